@@ -1,0 +1,329 @@
+Design review table
+===================
+
+The design review table lists the failing cases that have been found in the
+plan of the regulator. Each case is given with its severity, the fix that was
+taken or the reason why there is none, and the test or run that must show the
+fix to work. A case stays in the table after its fix lands, so that every
+covering run can be traced back to the failure it is meant to catch.
+
+The plan is the project's architecture document, "krail-sizer architecture",
+and is cited here as the plan. The findings of the first table come from
+"Design review of the plan", cited as the review. The regulator follows the
+transient-boosted DLDO of Oh and Hwang, cited as the paper.
+
+Built parts
+-----------
+
+At this point the project contains the specification file (aon_0v8), the
+specification reader, the LSB operating-point sweeps and width window of
+``krail size dldo``, and the pass array krail_passarray (netlister, tiler and
+LEF abstract), which is signed off for DRC, LVS, extraction and LEF. The LSB
+operating-point sweeps are the only simulation the project has run. The VGL
+replica, the behavioural loop model, the VTC, the controller (PPD, TDC, boost
+detector, counter), the benches and the macro do not exist yet.
+
+Nearly every covering run below is therefore not built yet. Its status names
+the part that will carry it and the step of the plan's build order (the plan,
+section Build order) in which that part is built.
+
+The severities of the first table are those of the review. The second table
+uses the same scale, in which high means that a binding row or the function of
+the regulator can fail, and medium means that a margin, a stretch row or the
+strength of a test is at stake.
+
+Findings of the review
+----------------------
+
+The figures in this table come from the review's operating-point probes,
+cost probes, counter mapping and discrete-time models of the loop. None of
+them has been repeated by the project.
+
+.. list-table:: Findings of the review of the plan
+   :header-rows: 1
+   :widths: 14 26 7 23 16 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - Boost makes the loop oscillate at the fast corner
+     - At ff_cold with the gate at VSS the LSB carries 122 uA, which is
+       12.2 mV per code per period on 1 nF. With V_res = 12 mV the per-cycle
+       gain G is about 1 and boost makes it 4. The review's models oscillated
+       at 180 to 750 mV peak-to-peak after 1 to 5 mA and 0.1 to 10 mA steps.
+     - high
+     - The VGL replica holds an on unit near 21 uA at every corner (2.1 mV per
+       code per period). V_res is chosen so that K_bst G stays at or below 1
+       (at least 8.4 mV in the review).
+       BOOST is held off after UP changes sign. The skew cell is biased from
+       IBIAS with a MIM load, so T_res tracks C_C/I_C.
+     - Behavioural loadstep at ff_cold and ss_cold over 10 step phases, with
+       boost on and off. Mixed loadstep at ff_cold.
+     - Not built yet. VGL replica (step 2), loop model (step 3), skew cell
+       and boost logic (step 5), loadstep bench (step 6).
+   * - The PPD and TDC have no defined behaviour for large errors
+     - In the review's models the 0.1 to 10 mA step dropped VOUT to 0.03 to
+       0.2 V. The error pulse (15 to 30 ns) outlasted the ring, which then sat
+       high and stopped counting. On the release VOUT rose to within 2 mV of
+       VIN, PHI_OUT never fired and PHI_ERR stayed high. Start-up from 0 V gave
+       no defined edge, and the boost taps merged for pulses wider than a
+       quarter of the ring.
+     - high
+     - The PPD, the ring and the boost detector are cleared on every rising
+       CK, and the comparator outputs are held low during reset. A conversion
+       still running when CK rises, or a missing edge, is an overrange that
+       adds N_max in the known direction. The XSPICE models do the same.
+     - The tdcrange bench at ss_cold and ff_cold. The startup bench. The
+       release in loadstep. The agree window across the step.
+     - Not built yet. tdcrange with the controller (step 5), loadstep
+       (step 6), startup and agree with the macro (step 7).
+   * - The ripple is 2 to 4 times the budget, and the dither alone does not
+       fix it
+     - At 5 mA and ff_cold, C_L/g_ds is one to two periods and the limit cycle
+       spans three or more codes. The review's models gave 17 to 49 mV
+       peak-to-peak for the plain array, 12 to 24 mV with the half-step dither
+       and 8 to 27 mV with the LSB cut by 40 %, against 10 mV.
+     - high
+     - The replica cuts the step to 2.1 mV per code per period, and the dead
+       band of plus or minus V_res lets the loop park at one code. The review's
+       model with the replica unit and a dead band parked at nine loads from
+       4.6 to 5.4 mA. This is a model result only. The dither and the
+       interleaved VTC pairs remain as fallbacks.
+     - Behavioural ripple sweep from 4.6 to 5.4 mA in 0.05 mA steps at every
+       corner, with comparator noise. Mixed ripple bench at ff_cold.
+     - Not built yet. Loop study (step 3), ripple bench (step 6).
+   * - Sign-off does not finish in 60 minutes on two cores
+     - The limits gave 80 bench runs. At the review's measured costs (about
+       10 s per microsecond of the mixed circuit and 18 s per period of the
+       transistor circuit) they came to about 129 CPU-minutes, or about
+       92 minutes of wall time on two cores with faults and decks. Noise at a
+       0.2 ns step made the mixed circuit 8.7 times slower.
+     - high
+     - Four corners are signed off, and ff, 125 C runs outside CI. Noise takes
+       one value per period. Short runs start from the predicted OVR code with
+       windows of 2 x 1.5 us. Trim runs once and the IM3 fault is aimed at one
+       point. A ledger test holds the measured cost against 60 minutes on two
+       cores.
+     - The CI ledger test, and a run of the CI script under
+       ``taskset -c 0,1``. Both are recorded in the CI budget.
+     - Part of the first build step, which is being built now. The ledger can
+       hold measured bench costs only once the benches exist (steps 5 to 7).
+   * - The clock cycle cannot hold the TDC conversion
+     - The review's Yosys mapping of the counter ran at a 3.45 ns
+       register-to-register period at ss_cold (VIN 1.0 V). Four boost pulses
+       per turn then force a ring period of 13.8 ns, and the first conversion
+       window of the plan left 14 ns, about one turn.
+     - high
+     - A conversion may run until CK rises 50 ns after release. N_max is the
+       number of turns that fit at ss_cold. Boost may step the counter by four
+       where the counter cannot count four tap edges. The code is applied at
+       the rising CK.
+     - Transistor-level run at ss_cold with OVR_CODE 40 codes below lock. The
+       agree bench across the step.
+     - Not built yet. Controller (step 5), both runs with the macro (step 7).
+   * - loadreg.delta can be negative and then fails its lone maximum
+     - The loadreg row has only a maximum, and signoff fails a figure that
+       meets a lone maximum by being negative. The review's model gave
+       -3.3 mV at ff_cold.
+     - high
+     - The bench prints the absolute difference as loadreg.delta and the
+       signed value under another name.
+     - Unit test of the loadreg figures with the two loads in both orders.
+       The loadreg bench at ff_cold.
+     - Not built yet. Both land with the loadreg bench (step 6).
+   * - The undershoot and boost-cut stretch rows are out of reach
+     - The 100 ns edge of the 0.1 to 10 mA step draws 0.5 nC (0.5 V on 1 nF)
+       before the first decision can act. An undershoot under 150 mV needs the
+       array to follow the load within about 17 ns. The review's models gave
+       0.7 to 0.78 V of undershoot and a boost cut of 0 to 30 %.
+     - medium
+     - None within a loop sampled at 10 MHz on 1 nF. Both rows are measured
+       and printed as unmet, and the datasheet gives the analysis. A
+       continuous-time droop comparator would change the architecture and
+       needs a review of its own.
+     - The loadstep bench over step phases at tt, ss_cold and ff_cold, with
+       boost on and off.
+     - Not built yet. Loadstep bench (step 6). Both rows stay on the pending
+       list.
+   * - The trim range shrinks at the top, and Eq. (1) misses at the trim ends
+     - At a trim ratio of 1.125 and VIN = 1.0 V the mirror ran out of headroom
+       near the top of the ramp. The review's probe gave a VOUT of 0.85 to
+       0.88 V instead of 0.9 V.
+     - medium
+     - The trim range is sized from simulated ramps at ss_hot and
+       VIN = 1.0 V (a ratio of about 0.86 to 1.25) and must span 0.7 to 0.9 V
+       monotonically. The Eq. (1) proof is held at the mid code.
+     - The trim bench at ss_hot (VIN 1.0 V) and tt, at both ends and the mid
+       code.
+     - Not built yet. VTC and trim DAC (step 4), trim bench and Eq. (1) proof
+       (step 6).
+   * - The 500 kHz sleep mode cannot hold VOUT, and the iq bench cannot
+       measure it
+     - In the review's case at 500 kHz and 0.1 mA, code 0 dropped VOUT by
+       200 mV per period and one LSB raised it by tens of millivolts. The iq
+       windows were shorter than one 2 us period, and the charge change of the
+       load capacitor was comparable to the 15 uA row.
+     - medium
+     - SLEEP hands the loop a bank of long-channel units and scales the ramp
+       and comparator bias down by the clock ratio. The iq bench averages over
+       whole limit cycles and subtracts the charge change of the load
+       capacitor.
+     - The iq bench at 500 kHz and 0.1 mA over at least 20 us, at ff_cold and
+       tt.
+     - Not built yet. iq bench (step 7), sleep mode (step 9).
+   * - A wider IM3 mirror may not fail the dropout case
+     - At ss_cold, VIN = 1.0 V and 10 mA the array is near full code, so a
+       target raised by a wider mirror can leave VOUT inside the window and the
+       planted fault would pass.
+     - medium
+     - The fault narrows the IM3 mirror by 10 %, which the review puts at a
+       VOUT of about 0.72 V at every point.
+     - The IM3 fault run against spec:vout_dropout.
+     - Not built yet. IM3 fault with the closed-loop benches (step 6).
+
+Three of these fixes are reopened by the second table. The overrange direction
+of *The PPD and TDC have no defined behaviour for large errors* fails for a
+collapsed output (*A collapsed output counts down and locks at code 0*). The
+parking of *The ripple is 2 to 4 times the budget* needs an output conductance
+that a replica following VOUT removes (*A replica that follows VOUT leaves no
+code to park on*). The V_res rule of *Boost makes the loop oscillate at the
+fast corner* cannot be met together with the output error budget (*No V_res
+meets both the boost gain limit and the output budget*).
+
+Cases found by reading the plan
+-------------------------------
+
+A second reading of the plan found six more cases. They were found by reading
+the plan, and nothing was simulated to find them. Their figures are arithmetic
+on the plan's own numbers, made in that reading. The arithmetic of *A replica
+that follows VOUT leaves no code to park on*, *Preset starts hide the dead band
+from the output rows*, *Boost is held off for a step that arrives while VOUT is
+above VREF* and *No V_res meets both the boost gain limit and the output
+budget* was worked again for this table as a calculation and gave the same
+figures. The swing and pole figures of *The loop swings about 50 mV at 0.1 mA*
+were not worked again.
+
+Each case states the rule that the part must follow. The example in
+parentheses is one way to meet the rule, not the only one. Every case is held
+open on the project's pending list until the part that carries its rule is
+built.
+
+.. list-table:: Cases found by reading the plan (nothing simulated)
+   :header-rows: 1
+   :widths: 14 26 7 23 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Covering test or run
+     - Status
+   * - A collapsed output counts down and locks at code 0
+     - At start-up (code 0, VOUT = 0 V) and after the 0.1 to 10 mA step
+       (VOUT at tens of millivolts) the NMOS comparator on VOUT stops below
+       about 0.45 V. PHI_REF comes and PHI_OUT does not, which the plan's
+       overrange rule reads as VOUT above the ramp's reach, so the counter
+       counts down and sits at code 0. After a load release the same missing
+       edge must count down, so one pattern of edges needs two directions.
+     - high
+     - The overrange direction for a missing PHI_OUT must follow the level of
+       VOUT, up when VOUT has collapsed and down when it is above the ramp's
+       reach. The PPD and its XSPICE model must tell the two apart (for
+       example a coarse detector of VOUT below about 0.5 V that forces an
+       overrange up).
+     - The tdcrange bench with a collapsed VOUT. The startup bench from RSTN.
+       The step and the release in loadstep.
+     - Not built yet. Open on the pending list. Controller (step 5), startup
+       bench (step 7).
+   * - A replica that follows VOUT leaves no code to park on
+     - With the replica drain on VOUT and 21 uA held by its amplifier, the
+       settled unit current hardly depends on VOUT and the static g_ds is near
+       zero. At 5 mA code 238 gives 4.998 mA, and the missing 2 uA moves VOUT
+       by 0.2 mV per period out of the dead band. The swing is then at least
+       2 V_res (10 to 16 mV) against 10 mV, while a 2 us ripple window sees
+       only 4 mV of drift and passes.
+     - high
+     - The on units must keep enough static output conductance that the
+       static step I_LSB/g_ds at the ripple load is smaller than 2 V_res (for
+       example the replica drain held at 0.8 V, buffered from VREF). The
+       ripple window must be long enough to show a slow drift across the dead
+       band.
+     - Test of the replica's unit current against VOUT. Loop study at 5 mA.
+       The ripple bench with the longer window.
+     - Not built yet. Open on the pending list. VGL replica (step 2), loop
+       study (step 3), ripple bench (step 6).
+   * - The loop swings about 50 mV at 0.1 mA
+     - At tt, 0.1 mA, V_res = 8 mV and no boost, one code is worth 2.1 mV per
+       period and acts about 15 ns after the sample. From code 4 at zero error
+       the swing grows until the counter clips at 0, to about +26/-24 mV,
+       because the pole product of about 0.99 + 0.15 G exceeds 1 at G = 0.26.
+       With the 13 mV mismatch allowance VOUT reaches 0.839 V. The loadreg
+       bench reports only the mean, ripple runs only at 5 mA and the study
+       sweeps only 4.6 to 5.4 mA.
+     - high
+     - The loop must be damped at light load, so that the minimum and maximum
+       of VOUT at 0.1 mA, with the mismatch allowance, stay within 0.775 to
+       0.825 V (for example a proportional term). The loop study must include
+       0.1 mA, and a row of the project's own must hold the extremes of VOUT
+       there.
+     - Loop study at 0.1 mA. A closed-loop row on the minimum and maximum of
+       VOUT at 0.1 mA.
+     - Not built yet. Open on the pending list. Loop study (step 3),
+       closed-loop benches (step 6).
+   * - Preset starts hide the dead band from the output rows
+     - Short runs start at the code predicted for 0.8 V, so at 10 mA a sample
+       whose VTC balance point lies within V_res = 8 mV of 0.8 V never changes
+       code and reads 0.800 V. With a true offset sigma of 6 mV about 80 % of
+       the samples read zero error and the measured 3 sigma is about 14 mV, a
+       pass. In use VOUT can park on the far side of the band, 18 + 8 = 26 mV
+       off, outside 25 mV. The corner rows never meet the band with the
+       adverse sign, and 1.5 us Monte Carlo runs cannot hold the bench's 2 us
+       average.
+     - high
+     - The output rows must measure the dead band with its adverse sign. The
+       loadreg bench must let VOUT enter the band from above and from below
+       (for example preset codes on both sides) and report the result further
+       from 0.8 V. Every run, Monte Carlo included, must hold the full 2 us
+       average, and the CI budget must carry that cost.
+     - The loadreg bench from both sides at the corners and in Monte Carlo.
+       The CI ledger test with the added runs.
+     - Not built yet. Open on the pending list. Loadreg bench (step 6), CI
+       budget.
+   * - Boost is held off for a step that arrives while VOUT is above VREF
+     - At 0.1 mA VOUT cycles about VREF, so about half of all steps arrive
+       with UP recorded as down. The 10 mA step then flips UP, and the
+       hold-off keeps BOOST off until recovery. With N_max = (50 - 36)/3.5 = 4
+       turns, climbing 480 codes takes 120 periods (12 us) against 3 us with
+       boost, and 16 us if one turn is lost, of the 20 us limit. A loadstep at
+       one phase can pass with boost working and never show the slow case.
+     - medium
+     - A load step must receive boost whatever the sign of the error when it
+       arrives, so the hold-off may start only on a true overshoot (for
+       example UP changing sign between two consecutive conversions that both
+       exceed V_tauD). The loadstep bench must start from both signs of the
+       initial error and report the slower settling.
+     - Loop study of steps from both signs. The loadstep bench from both
+       signs.
+     - Not built yet. Open on the pending list. Loop study (step 3),
+       controller (step 5), loadstep bench (step 6).
+   * - No V_res meets both the boost gain limit and the output budget
+     - The plan keeps V_res between 5 and 8 mV (the plan, sections Ripple and
+       the limit cycle and Budgets). K_bst G below 1 with K_bst = 4 and
+       2.1 mV per code needs V_res of at least 8.4 mV (K_bst G is 1.05 at
+       8 mV and 1.68 at 5 mV). With V_res spread by plus or minus 20 %, that
+       needs 10.5 mV nominal and up to 12.6 mV, and the output error is then
+       12.6 + 4 + 13 = 29.6 mV against 25 mV.
+     - high
+     - One V_res must keep K_bst G below 1 for every measured count and stay
+       within 5 to 8 mV over its spread, at every corner. With K_bst = 4 on
+       measured counts no V_res does (for example K_bst = 2 for measured
+       counts and 4 for overrange only, with V_res centred near 6.4 mV). The
+       same arithmetic gives 5.1 to 7.7 mV, K_bst G of at most 0.82 and an
+       output error of at most 24.7 mV for that example.
+     - Loop study at every corner with the V_res, G and N_max of the sizing.
+       The tdcrange bench for the skew cell's T_res.
+     - Not built yet. Open on the pending list. Loop study (step 3), skew
+       cell and boost logic (step 5).

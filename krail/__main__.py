@@ -1,0 +1,3 @@
+from krail.cli import main
+
+raise SystemExit(main())

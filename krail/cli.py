@@ -1,0 +1,75 @@
+import argparse
+import sys
+import time
+from importlib import resources
+from pathlib import Path
+
+from krail.errors import KrailError
+
+
+def default_spec():
+    return resources.files("krail").joinpath("specs", "aon_0v8.toml")
+
+
+def cmd_size(args):
+    from krail import size, spec
+
+    if args.block != "dldo":
+        raise KrailError(f"unknown block '{args.block}', krail sizes dldo")
+    regulator = spec.load(args.spec or default_spec())
+    size.run(regulator, Path(args.build), jobs=args.jobs)
+
+
+def cmd_tile(args):
+    from krail.tile import passarray
+
+    if args.block != "passarray":
+        raise KrailError(f"unknown block '{args.block}', krail tiles passarray")
+    passarray.build(Path(args.size_json), Path(args.build), bits=args.bits)
+
+
+def cmd_build(args):
+    start = time.monotonic()
+    args.block = "dldo"
+    cmd_size(args)
+    args.block = "passarray"
+    args.size_json = str(Path(args.build) / "size.json")
+    args.bits = None
+    cmd_tile(args)
+    print(f"krail build: {time.monotonic() - start:.1f} s")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="krail", description="sizes, tiles and signs off a digital LDO")
+    verbs = top.add_subparsers(dest="verb", required=True)
+
+    size = verbs.add_parser("size", help="size a block from a specification")
+    size.add_argument("block")
+    size.add_argument("--spec", help="specification (default: the embedded aon_0v8.toml)")
+    size.add_argument("--build", default="build")
+    size.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: free cores)")
+    size.set_defaults(run=cmd_size)
+
+    tile = verbs.add_parser("tile", help="draw and netlist a block from size.json")
+    tile.add_argument("block")
+    tile.add_argument("--bits", type=int)
+    tile.add_argument("--from", dest="size_json", default="build/size.json")
+    tile.add_argument("--build", default="build")
+    tile.set_defaults(run=cmd_tile)
+
+    build = verbs.add_parser("build", help="size and tile everything")
+    build.add_argument("--spec", help="specification (default: the embedded aon_0v8.toml)")
+    build.add_argument("--build", default="build")
+    build.add_argument("--jobs", type=int, default=0)
+    build.set_defaults(run=cmd_build)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except KrailError as error:
+        print(f"krail: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,2 @@
+class KrailError(Exception):
+    pass

@@ -1,0 +1,156 @@
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from krail import kit
+from krail.errors import KrailError
+
+TAG = "krail"
+TIMEOUT = 120.0
+THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.MULTILINE)
+FAILURE = re.compile(r"\berror\b|solution failed|aborted|timestep too small|no convergence|fatal", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    text: str
+    fields: tuple
+    points: int
+
+
+@dataclass(frozen=True)
+class Result:
+    deck: Deck
+    folder: Path
+    rows: list
+    cached: bool
+    seconds: float
+
+
+def free_cores():
+    return len(os.sched_getaffinity(0))
+
+
+def key(deck, models):
+    text = deck.text + "".join(f"\n{path} {sha}" for path, sha in models)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def parse(stdout, stderr, deck, folder):
+    """rows of the deck's result lines; fails on any error, an unreadable line or a missing point"""
+    for line in (stderr + "\n" + stdout).splitlines():
+        if FAILURE.search(line):
+            raise KrailError(f"ngspice failed in {folder}: {line.strip()}")
+
+    rows = []
+    for number, line in enumerate(stdout.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != TAG:
+            continue
+        values = words[1:]
+        if len(values) != len(deck.fields):
+            raise KrailError(f"unparsed output in {folder}, line {number}: expected {len(deck.fields)} "
+                             f"figures ({' '.join(deck.fields)}), got {line.strip()!r}")
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise KrailError(f"unparsed output in {folder}, line {number}: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise KrailError(f"unparsed output in {folder}, line {number}: {line.strip()!r} is not finite")
+        rows.append(dict(zip(deck.fields, numbers)))
+
+    if len(rows) != deck.points:
+        raise KrailError(f"missing output in {folder}: {len(rows)} of {deck.points} points of {deck.name}")
+    return rows
+
+
+def cached(deck, folder):
+    try:
+        stored = json.loads((folder / "result.json").read_text())
+    except (OSError, ValueError):
+        return None
+    rows = stored.get("rows") if isinstance(stored, dict) else None
+    if (not isinstance(rows, list) or len(rows) != deck.points
+            or any(not isinstance(row, dict) or sorted(row) != sorted(deck.fields) for row in rows)):
+        return None
+    return Result(deck, folder, rows, True, 0.0)
+
+
+def simulate(deck, folder, binary, start, timeout):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "result.json").unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(deck.text)
+    shutil.copyfile(start, folder / ".spiceinit")
+
+    began = time.monotonic()
+    try:
+        done = subprocess.run([str(binary), "-b", "deck.sp"], cwd=folder, env=kit.environment(),
+                              capture_output=True, text=True, errors="replace", timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise KrailError(f"ngspice timed out after {timeout:g} s in {folder}") from None
+    except OSError as error:
+        raise KrailError(f"cannot start {binary} in {folder}: {error}") from None
+    seconds = time.monotonic() - began
+    (folder / "stdout.txt").write_text(done.stdout)
+    (folder / "stderr.txt").write_text(done.stderr)
+
+    if done.returncode != 0:
+        lines = [line.strip() for line in (done.stderr + "\n" + done.stdout).splitlines() if line.strip()]
+        reasons = [line for line in lines if FAILURE.search(line)] or lines
+        reason = f": {reasons[0]}" if reasons else ""
+        raise KrailError(f"ngspice exited with {done.returncode} in {folder}{reason}")
+    rows = parse(done.stdout, done.stderr, deck, folder)
+
+    # written last and renamed, so a folder with result.json always holds a finished run
+    partial = folder / "result.json.part"
+    partial.write_text(json.dumps({"deck": deck.name, "seconds": seconds, "rows": rows}, indent=1))
+    os.replace(partial, folder / "result.json")
+    return Result(deck, folder, rows, False, seconds)
+
+
+def run(decks, root, jobs=0, timeout=TIMEOUT):
+    """results of the decks in their order, each run once in its own folder under root unless cached"""
+    for deck in decks:
+        if not THREADS.search(deck.text):
+            raise KrailError(f"deck {deck.name} does not set num_threads=1 in its control block")
+    if jobs < 0:
+        raise KrailError(f"jobs must be 0 (the free cores) or more, got {jobs}")
+    binary = kit.ngspice()
+    start = kit.spiceinit()
+    root = Path(root)
+
+    folders = [root / key(deck, kit.identity(deck.text)) for deck in decks]
+    results = {}
+    pending = {}
+    for deck, folder in zip(decks, folders):
+        if folder in results or folder in pending:
+            continue
+        found = cached(deck, folder)
+        if found:
+            results[folder] = found
+        else:
+            pending[folder] = deck
+
+    failures = []
+    if pending:
+        with ThreadPoolExecutor(max_workers=min(jobs or free_cores(), len(pending))) as pool:
+            futures = {folder: pool.submit(simulate, deck, folder, binary, start, timeout)
+                       for folder, deck in pending.items()}
+            for folder, future in futures.items():
+                try:
+                    results[folder] = future.result()
+                except KrailError as error:
+                    failures.append(str(error))
+    if failures:
+        more = f" (and {len(failures) - 1} more failed runs)" if len(failures) > 1 else ""
+        raise KrailError(failures[0] + more)
+    return [results[folder] for folder in folders]

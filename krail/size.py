@@ -1,0 +1,410 @@
+import json
+import math
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from krail import kit, ngspice
+from krail.errors import KrailError
+
+GENERATED_BY = "krail size dldo"
+START_NM = 1000
+ITERATIONS = 4
+UPPER_PROCESS = "ss"
+FIELDS = ("vin", "vd", "v_source", "v_drain", "ids", "gm", "gds")
+SETTLED = 1e-6
+PICK_RULE = "centre of the window rounded up to the width grid"
+
+
+@dataclass(frozen=True)
+class Array:
+    bits: int
+    unit_lsb: int
+    fine: tuple
+    units: dict
+
+    @classmethod
+    def of(cls, spec):
+        fine_bits = spec.unit_lsb.bit_length() - 1
+        if spec.unit_lsb != 1 << fine_bits or spec.bits <= fine_bits:
+            raise KrailError(f"a pass array of {spec.bits} bits cannot use units of {spec.unit_lsb} LSB")
+        fine = tuple(1 << bit for bit in range(fine_bits))
+        units = {bit: 1 << (bit - fine_bits) for bit in range(fine_bits, spec.bits)}
+        return cls(spec.bits, spec.unit_lsb, fine, units)
+
+    def halved(self):
+        msb = self.bits - 1
+        return Array(self.bits, self.unit_lsb, self.fine, {**self.units, msb: self.units[msb] // 2})
+
+    @property
+    def multiples(self):
+        return self.fine + (self.unit_lsb,)
+
+    @property
+    def lsb(self):
+        return sum(self.fine) + self.unit_lsb * sum(self.units.values())
+
+    def full_scale(self, device):
+        """array current from device(m), the current of one finger m LSB wide"""
+        return sum(device(m) for m in self.fine) + sum(self.units.values()) * device(self.unit_lsb)
+
+
+# conditions
+
+def temperatures(spec):
+    return (spec.tmin, spec.tnominal, spec.tmax)
+
+
+def supplies(spec):
+    return tuple(volts(v) for v in (spec.vin_min, spec.vin_nominal, spec.vin_max))
+
+
+def drains(spec):
+    return tuple(volts(v) for v in (spec.vout - spec.tolerance, spec.vout, spec.vout + spec.tolerance))
+
+
+def volts(value):
+    return round(value, 6)
+
+
+def slow_processes(spec):
+    # the second letter of a cornerMOSlv section is the pmos
+    slow = [process for process in spec.process_corners if process[1] == "s"]
+    if not slow:
+        raise KrailError(f"no process corner with a slow PMOS among {' '.join(spec.process_corners)}")
+    return slow
+
+
+def describe(case):
+    return f"{case['process']}, {case['temp']:g} C, VIN {case['vin']:g} V, drain {case['vd']:.4g} V"
+
+
+# decks
+
+def library(spec, process):
+    return f".lib {kit.model_file(spec.library + '.lib')} mos_{process}"
+
+
+def deck(spec, process, temp, width_nm):
+    device = f"@n.xm.n{spec.device}"
+    figures = " ".join(f"$&{device}[{name}]" for name in ("ids", "gm", "gds"))
+    text = f"""* {GENERATED_BY}: {spec.device} at {process}, {temp:g} C, w = {width_nm} nm
+{library(spec, process)}
+.temp {temp:g}
+vs s 0 {spec.vin_nominal:.6g}
+vg g 0 0
+vd d 0 {spec.vout:.6g}
+xm d g s s {spec.device} w={width_nm / 1000:.6g}u l={spec.length * 1e6:.6g}u ng=1
+.control
+set num_threads=1
+foreach supply {" ".join(f"{v:.6g}" for v in supplies(spec))}
+  alter vs dc = $supply
+  foreach drain {" ".join(f"{v:.6g}" for v in drains(spec))}
+    alter vd dc = $drain
+    op
+    echo "{ngspice.TAG} $supply $drain $&v(s) $&v(d) {figures}"
+  end
+end
+quit
+.endc
+.end
+"""
+    name = f"{process} {temp:g} C w={width_nm} nm"
+    return ngspice.Deck(name, text, FIELDS, len(supplies(spec)) * len(drains(spec)))
+
+
+def points(spec, process, temp, width_nm, result):
+    found = {}
+    for row in result.rows:
+        # a failed op leaves the node voltages off their sources, so the figures of that line are stale
+        if abs(row["v_source"] - row["vin"]) > SETTLED or abs(row["v_drain"] - row["vd"]) > SETTLED:
+            raise KrailError(f"unsettled operating point in {result.folder}: VIN {row['vin']:g} V, "
+                             f"drain {row['vd']:g} V solved as {row['v_source']:g} V and {row['v_drain']:g} V")
+        if row["ids"] <= 0:
+            raise KrailError(f"drain current of {row['ids']:g} A in {result.folder} at VIN {row['vin']:g} V, "
+                             f"drain {row['vd']:g} V")
+        found[volts(row["vin"]), volts(row["vd"])] = {
+            "process": process, "temp": temp, "vin": volts(row["vin"]), "vd": volts(row["vd"]),
+            "width_um": width_nm / 1000, "id_a": row["ids"], "gm_s": row["gm"], "gds_s": row["gds"]}
+
+    expected = {(vin, vd) for vin in supplies(spec) for vd in drains(spec)}
+    if set(found) != expected:
+        missing, unexpected = (", ".join(f"{vin:g}/{vd:g} V" for vin, vd in sorted(pairs)) or "none"
+                               for pairs in (expected - set(found), set(found) - expected))
+        raise KrailError(f"output of {result.folder} does not match the VIN/drain grid: missing {missing}, "
+                         f"unexpected {unexpected}")
+    return list(found.values())
+
+
+class Sweeps:
+    def __init__(self, spec, folder, jobs):
+        self.spec = spec
+        self.folder = folder
+        self.jobs = jobs
+        self.table = {}
+        self.done = set()
+        self.runs = 0
+        self.cached = 0
+
+    def sweep(self, processes, width_nm, multiples):
+        wanted = [(process, temp, width_nm * m) for process in processes
+                  for temp in temperatures(self.spec) for m in multiples]
+        wanted = [item for item in dict.fromkeys(wanted) if item not in self.done]
+        decks = [deck(self.spec, *item) for item in wanted]
+        for item, result in zip(wanted, ngspice.run(decks, self.folder, self.jobs)):
+            for point in points(self.spec, *item, result):
+                self.table[item[0], item[1], point["vin"], point["vd"], item[2]] = point
+            self.done.add(item)
+            self.cached += result.cached
+            self.runs += not result.cached
+
+    def current(self, process, temp, vin, vd, width_nm):
+        return self.table[process, temp, volts(vin), volts(vd), width_nm]["id_a"]
+
+
+# window
+
+def worst(cases, figure):
+    """the case with the lowest figure"""
+    if not cases:
+        raise KrailError(f"no cases to take the lowest {figure} from")
+    return min(cases, key=lambda case: case[figure])
+
+
+def bounds(spec, array, width_nm, current, drop):
+    """LSB width window from currents swept at width_nm; current(process, temp, vin, vd, width_nm) in A"""
+    vin = volts(spec.vin_min)
+    low_vd, mid_vd = drains(spec)[:2]
+    if not 0 <= drop < mid_vd - low_vd:
+        raise KrailError(f"wiring drop of {drop * 1e3:.2f} mV is outside 0 to {(mid_vd - low_vd) * 1e3:.1f} mV")
+    share = drop / (mid_vd - low_vd)
+
+    # full array at the slow corners after the wiring drop
+    lows = []
+    for process in slow_processes(spec):
+        for temp in temperatures(spec):
+            def device(m):
+                low = current(process, temp, vin, low_vd, width_nm * m)
+                mid = current(process, temp, vin, mid_vd, width_nm * m)
+                return low + (mid - low) * share
+            lows.append(case("full", array, process, temp, vin, low_vd + drop, array.full_scale(device),
+                             width_nm, spec.iload_max))
+    low = worst(lows, "current_a")
+
+    # halved msb at the most current it could carry
+    if UPPER_PROCESS not in spec.process_corners:
+        raise KrailError(f"process corner {UPPER_PROCESS} is needed for the upper bound of the LSB width")
+    halved = array.halved()
+    full = halved.full_scale(lambda m: current(UPPER_PROCESS, spec.tmin, vin, low_vd, width_nm * m))
+    high = case("halved_msb", halved, UPPER_PROCESS, spec.tmin, vin, low_vd, full, width_nm, spec.iload_max)
+
+    return {"low_um": low["bound_um"], "high_um": high["bound_um"], "low_case": low, "high_case": high,
+            "pick_rule": PICK_RULE}
+
+
+def case(name, array, process, temp, vin, vd, current, width_nm, iload):
+    return {"array": name, "lsb": array.lsb, "process": process, "temp": temp, "vin": vin, "vd": volts(vd),
+            "width_um": width_nm / 1000, "current_a": current, "iload_a": iload,
+            "bound_um": width_nm / 1000 * iload / current}
+
+
+def check_width(width_um, window):
+    low, high = window["low_case"], window["high_case"]
+    if width_um < window["low_um"]:
+        raise KrailError(f"W = {width_um:.3f} um is below the lower bound {window['low_um']:.3f} um: the full array "
+                         f"({low['lsb']} LSB) carries less than {low['iload_a'] * 1e3:g} mA at {describe(low)}")
+    if width_um > window["high_um"]:
+        raise KrailError(f"W = {width_um:.3f} um is above the upper bound {window['high_um']:.3f} um: the array with "
+                         f"halved MSB ({high['lsb']} LSB) carries {high['iload_a'] * 1e3:g} mA at {describe(high)}")
+
+
+def pick(window, grid_nm):
+    low, high = window["low_case"], window["high_case"]
+    if window["low_um"] > window["high_um"]:
+        raise KrailError(f"no LSB width fits: the lower bound {window['low_um']:.3f} um (full array at "
+                         f"{describe(low)}) is above the upper bound {window['high_um']:.3f} um (halved MSB at "
+                         f"{describe(high)})")
+
+    # rounded up: the dropout side later loses current to extraction and mismatch that the sweep does not see
+    centre_nm = (window["low_um"] + window["high_um"]) / 2 * 1000
+    width_nm = math.ceil(centre_nm / grid_nm - 1e-9) * grid_nm
+    check_width(width_nm / 1000, window)
+    return width_nm
+
+
+def wiring(spec, width_nm):
+    # imported here so that the sizing does not pull in klayout until it needs the tiler's estimate
+    from krail.tile import passarray
+
+    ohms = passarray.wiring_estimate(width_nm / 1000, spec.bits, spec.unit_lsb)
+    if not isinstance(ohms, (int, float)) or not math.isfinite(ohms) or ohms < 0:
+        raise KrailError(f"wiring estimate of the pass array is {ohms!r} ohm")
+    return float(ohms)
+
+
+# figures per corner
+
+def signoff_name(spec, process, temp, vin):
+    for corner in spec.corners:
+        if corner.process == process and math.isclose(corner.temp, temp) and math.isclose(corner.vin, vin):
+            return corner.name
+    return None
+
+
+def corner_figures(spec, array, width_nm, current, table):
+    low_vd, mid_vd = drains(spec)[:2]
+    figures = []
+    for process in spec.process_corners:
+        for temp in temperatures(spec):
+            for vin in supplies(spec):
+                lsb = table[process, temp, vin, mid_vd, width_nm]
+                figures.append({
+                    "process": process, "temp": temp, "vin": vin, "signoff": signoff_name(spec, process, temp, vin),
+                    "i_lsb_a": lsb["id_a"], "gm_s": lsb["gm_s"], "gds_s": lsb["gds_s"],
+                    "full_scale_low_a": array.full_scale(lambda m: current(process, temp, vin, low_vd, width_nm * m)),
+                    "full_scale_a": array.full_scale(lambda m: current(process, temp, vin, mid_vd, width_nm * m)),
+                    "step_v": lsb["id_a"] / spec.fck / spec.cload})
+    return figures
+
+
+# run
+
+# gate driver of each bit, an inverter from VIN to VGL; its nmos discharges the msb gates in a few ns
+DRIVER = {"nmos_width_um": 1.0, "pmos_width_um": 2.0, "length_um": 0.13}
+
+
+def run(spec, build_dir, jobs=0):
+    start = time.monotonic()
+    build_dir = Path(build_dir)
+    array = Array.of(spec)
+    grid_nm = round(spec.width_grid * 1e9)
+    sweeps = Sweeps(spec, build_dir / "runs" / "size", jobs)
+    slow = list(dict.fromkeys(slow_processes(spec) + [UPPER_PROCESS]))
+
+    width_nm = START_NM
+    history = []
+    for _ in range(ITERATIONS):
+        sweeps.sweep(slow, width_nm, array.multiples)
+        ohms = wiring(spec, width_nm)
+        window = bounds(spec, array, width_nm, sweeps.current, spec.iload_max * ohms)
+        chosen = pick(window, grid_nm)
+        history.append({"swept_um": width_nm / 1000, "low_um": window["low_um"], "high_um": window["high_um"],
+                        "pick_um": chosen / 1000})
+        if chosen == width_nm:
+            break
+        width_nm = chosen
+    else:
+        picks = ", ".join(f"{step['pick_um']:.3f}" for step in history)
+        raise KrailError(f"the LSB width did not settle in {ITERATIONS} sweeps: picks {picks} um")
+    window["iterations"] = history
+
+    sweeps.sweep(spec.process_corners, width_nm, array.multiples)
+    corners = corner_figures(spec, array, width_nm, sweeps.current, sweeps.table)
+    seconds = time.monotonic() - start
+    result = report(spec, array, width_nm, window, ohms, sweeps, corners, seconds)
+
+    build_dir.mkdir(parents=True, exist_ok=True)
+    (build_dir / "size.json").write_text(json.dumps(result, indent=1) + "\n")
+    (build_dir / "size.md").write_text(markdown(result))
+    print(f"krail size: W = {width_nm / 1000:g} um in [{window['low_um']:.3f}, {window['high_um']:.3f}] um, "
+          f"{sweeps.runs} runs, {sweeps.cached} cached, {seconds:.1f} s")
+    return result
+
+
+def report(spec, array, width_nm, window, ohms, sweeps, corners, seconds):
+    width_um = width_nm / 1000
+    sweep = [sweeps.table[process, temp, vin, vd, width_nm * m]
+             for process in spec.process_corners for temp in temperatures(spec) for m in array.multiples
+             for vin in supplies(spec) for vd in drains(spec)]
+    return {
+        "generated_by": GENERATED_BY,
+        "spec": {"name": spec.name, "path": str(spec.path), "sha256": spec.sha256},
+        "kit": {"name": kit.KIT, "path": str(kit.folder()), "library": spec.library,
+                "models": [{"path": path, "sha256": sha} for path, sha in kit.identity(library(spec, "tt"))]},
+        "device": {"name": spec.device, "length_um": spec.length * 1e6, "fingers": 1},
+        "conditions": {"processes": list(spec.process_corners), "temps": list(temperatures(spec)),
+                       "vins": list(supplies(spec)), "drains": list(drains(spec)),
+                       "iload_max_a": spec.iload_max, "fck_hz": spec.fck, "cload_f": spec.cload},
+        "pass": {
+            "bits": spec.bits, "length_um": spec.length * 1e6, "lsb_width_um": width_um,
+            "width_grid_um": spec.width_grid * 1e6, "unit_lsb": spec.unit_lsb,
+            "unit_width_um": width_um * spec.unit_lsb, "fine_widths_um": [width_um * m for m in array.fine],
+            "units_per_bit": {str(bit): count for bit, count in array.units.items()},
+            "lsb_full": array.lsb, "lsb_halved_msb": array.halved().lsb,
+            "window": window, "wiring_ohm": ohms, "wiring_drop_v": spec.iload_max * ohms},
+        "driver": dict(DRIVER),
+        "sweep": sweep,
+        "corners": corners,
+        "worst": {"full_scale": worst(corners, "full_scale_low_a"), "halved_msb": window["high_case"]},
+        "timing": {"seconds": seconds, "runs": sweeps.runs, "cached": sweeps.cached},
+    }
+
+
+def markdown(result):
+    array = result["pass"]
+    window = array["window"]
+    low, high = window["low_case"], window["high_case"]
+    vd_low, vd = result["conditions"]["drains"][:2]
+    iload = result["conditions"]["iload_max_a"] * 1e3
+    lines = [
+        f"# LSB sizing of {result['spec']['name']}, generated by {GENERATED_BY}",
+        "",
+        f"Specification {result['spec']['path']} (sha256 {result['spec']['sha256'][:12]}), kit {result['kit']['name']}, "
+        f"library {result['kit']['library']}, device {result['device']['name']} with "
+        f"L = {array['length_um']:g} um and one finger per device.",
+        "",
+        "## Window",
+        "",
+        f"The lower bound is the narrowest LSB with which the full array ({low['lsb']} LSB) carries {iload:g} mA "
+        f"at VIN = {low['vin']:g} V and the output at {vd_low:g} V, after the wiring drop of "
+        f"{array['wiring_drop_v'] * 1e3:.1f} mV ({array['wiring_ohm']:g} ohm), in every corner with a slow PMOS. "
+        f"The upper bound is the widest LSB with which the array with halved MSB ({high['lsb']} LSB) still does not "
+        f"carry {iload:g} mA at its most favourable slow case. Currents scale linearly in width about the swept width.",
+        "",
+        "| Bound | Width (um) | Set by | Array current at swept W (mA) |",
+        "|---|---|---|---|",
+        f"| lower | {window['low_um']:.3f} | full array, {describe(low)} | {low['current_a'] * 1e3:.2f} |",
+        f"| upper | {window['high_um']:.3f} | halved MSB, {describe(high)} | {high['current_a'] * 1e3:.2f} |",
+        "",
+        "## Chosen width",
+        "",
+        f"The LSB is W = {array['lsb_width_um']:g} um, the centre of the window rounded up to the "
+        f"{array['width_grid_um'] * 1e3:g} nm width grid. The rounding is upwards because the dropout side later "
+        f"loses current to extraction and mismatch that the sweep does not see. The device was swept again at each "
+        f"pick until the pick held.",
+        "",
+        "| Swept W (um) | Lower bound (um) | Upper bound (um) | Pick (um) |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {step['swept_um']:g} | {step['low_um']:.3f} | {step['high_um']:.3f} | {step['pick_um']:g} |"
+              for step in window["iterations"]]
+    lines += ["", "## Units per bit", "", "| Bit | Device | Width (um) | Units | LSB |", "|---|---|---|---|---|"]
+    for bit, width in enumerate(array["fine_widths_um"]):
+        lines.append(f"| {bit} | finger | {width:g} | | {1 << bit} |")
+    for bit, count in array["units_per_bit"].items():
+        lines.append(f"| {bit} | unit | {array['unit_width_um']:g} | {count} | {count * array['unit_lsb']} |")
+
+    worst_case = result["worst"]["full_scale"]
+    lines += [
+        "",
+        "## Corners",
+        "",
+        f"I_LSB, g_m and g_ds are those of the LSB device at a drain of {vd:g} V with the gate at VSS. The step is "
+        f"I_LSB T / C_L with T = {1e9 / result['conditions']['fck_hz']:g} ns and "
+        f"C_L = {result['conditions']['cload_f'] * 1e9:g} nF. The lowest full-scale current is "
+        f"{worst_case['full_scale_low_a'] * 1e3:.2f} mA at {worst_case['process']}, {worst_case['temp']:g} C, "
+        f"VIN {worst_case['vin']:g} V, and the halved MSB carries {high['current_a'] * 1e3:.2f} mA at {describe(high)}.",
+        "",
+        f"| Process | Temp (C) | VIN (V) | Sign-off | I_LSB (uA) | g_m (uS) | g_ds (uS) "
+        f"| Full scale at {vd_low:g} V (mA) | Full scale at {vd:g} V (mA) | Step (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in result["corners"]:
+        lines.append(f"| {corner['process']} | {corner['temp']:g} | {corner['vin']:g} | {corner['signoff'] or ''} "
+                     f"| {corner['i_lsb_a'] * 1e6:.1f} | {corner['gm_s'] * 1e6:.1f} | {corner['gds_s'] * 1e6:.1f} "
+                     f"| {corner['full_scale_low_a'] * 1e3:.2f} | {corner['full_scale_a'] * 1e3:.2f} "
+                     f"| {corner['step_v'] * 1e3:.2f} |")
+    timing = result["timing"]
+    lines += ["", f"The sizing took {timing['seconds']:.1f} s with {timing['runs']} ngspice runs and "
+              f"{timing['cached']} cached runs.", ""]
+    return "\n".join(lines)
