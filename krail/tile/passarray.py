@@ -487,5 +487,39 @@ def read_size(path):
 
 
 def wiring_estimate(lsb_width_um, bits=9, unit_lsb=8):
-    """Series resistance of the VIN and VOUT wiring of the array, in ohms, as the tiler draws it."""
-    return 0.3
+    """Series resistance of the VIN and VOUT wiring of the array, in ohms, as the tiler draws it.
+
+    Each net is a spine feeding straps, straps feeding metal3 columns and columns feeding the devices.
+    A conductor that delivers its current evenly along its length counts a third of its resistance.
+    """
+    floor = plan(lsb_width_um, bits, unit_lsb)
+    g = Geometry(floor)
+    stripes = g.stripes()
+    units = sum(1 for slot in floor.slots.values() if slot.kind != "dummy")
+    vias = len(fit(floor.unit_width + 0.13, 0.19, 0.22, 0.05))
+    contacts = len(fit(floor.unit_width, 0.16, 0.18, 0.07))
+    total = 0.0
+    for net in ("VIN", "VOUT"):
+        straps = [strap for strap in g.straps if strap[0] == net]
+        columns = [stripe for stripe in stripes if stripe[0] == net]
+        spine = parallel(SHEET["TopMetal1"], SHEET["TopMetal2"]) * (g.height / SPINE) / 3
+        feed = SHEET["TopMetal1"] * (g.x_slots - SPINE) / STRAP
+        across = parallel(SHEET["TopMetal1"], SHEET["Metal5"] / 2) * (g.slots_width / STRAP) / 3
+        cuts = CUT["TopVia1"] / len(fit(g.slots_width, 0.42, 0.42, 0.5))
+        strap = (feed + across + cuts) / len(straps)
+        reach = (STRAP + STRAP_GAP) / 2
+        conductance = 0.0
+        for _, _, spans in columns:
+            crossings = sum(
+                1 for _, y0, y1 in straps for low, high in spans if min(high, y1) - max(low, y0) > 0.5
+            )
+            stack = CUT["Via3"] / 5 + CUT["Via4"] / 5
+            conductance += 1.0 / (SHEET["Metal3"] * reach / STRIPE_WIDTH / 2 + stack / max(crossings, 1))
+        column = 1.0 / conductance
+        device = (CUT["Via1"] / vias + CUT["Via2"] / vias + 22.0 / contacts) / units
+        total += spine + strap + column + device
+    return round(total, 4)
+
+
+def parallel(*sheets):
+    return 1.0 / sum(1.0 / r for r in sheets)

@@ -1,0 +1,123 @@
+import math
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from krail import netlist
+from krail.errors import KrailError
+from krail.tile import passarray
+from krail.tile.layers import LAYERS
+
+LSB = 0.44
+
+
+@pytest.fixture(scope="module")
+def floor():
+    return passarray.plan(LSB, 9, 8)
+
+
+@pytest.fixture(scope="module")
+def drawn(floor):
+    tiler, top, geometry = passarray.build_layout(floor)
+    return tiler.layout, top.cell, geometry
+
+
+def size_of(floor):
+    counts = floor.units_per_bit()
+    return {
+        "pass": {
+            "bits": 9, "length_um": 0.13, "lsb_width_um": LSB, "unit_lsb": 8, "unit_width_um": LSB * 8,
+            "fine_widths_um": [LSB, 2 * LSB, 4 * LSB],
+            "units_per_bit": {str(bit): count for bit, count in counts.items()},
+        },
+        "driver": {"nmos_width_um": 1.0, "pmos_width_um": 2.0},
+    }
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def test_units_per_bit(floor):
+    assert floor.units_per_bit() == {3: 1, 4: 2, 5: 4, 6: 8, 7: 16, 8: 32}
+    fine = {s.bit: s.width for s in floor.slots.values() if s.kind == "fine"}
+    assert fine == {0: LSB, 1: 2 * LSB, 2: 4 * LSB}
+
+
+def test_every_centroid_near_the_centre(floor):
+    centre_x = (floor.columns - 1) / 2 * passarray.PITCH_X
+    centre_y = (passarray.ROWS - 1) / 2 * floor.pitch_y
+    for bit in range(9):
+        slots = [s for s in floor.slots.values() if s.bit == bit and s.kind != "dummy"]
+        weight = sum(s.width for s in slots)
+        x = sum(s.column * passarray.PITCH_X * s.width for s in slots) / weight
+        y = sum(s.row * floor.pitch_y * s.width for s in slots) / weight
+        assert abs(x - centre_x) <= passarray.PITCH_X + 1e-9, (bit, x, centre_x)
+        assert abs(y - centre_y) <= floor.pitch_y + 1e-9, (bit, y, centre_y)
+
+
+def test_dummies_surround_the_array(floor):
+    for (row, column), slot in floor.slots.items():
+        if row in (-1, passarray.ROWS) or column in (-1, floor.columns):
+            assert slot.kind == "dummy", (row, column)
+    assert len(floor.slots) == (passarray.ROWS + 2) * (floor.columns + 2)
+
+
+def test_guard_ring_present(drawn):
+    layout, top, geometry = drawn
+    ring = layout.cell("krail_pa_guard_ring")
+    assert ring is not None
+    assert any(inst.cell_index == ring.cell_index() for inst in top.each_inst())
+    tie = region(layout, ring, "Activ")
+    polygons = list(tie.merged().each())
+    assert len(polygons) == 1 and polygons[0].holes() == 1
+    well = region(layout, top, "NWell")
+    ring_box = db.Box(*(round(v * 1000) for v in (geometry.ring_x0, geometry.ring_y0, geometry.ring_x1, geometry.ring_y1)))
+    assert (db.Region(ring_box) - well).is_empty()
+
+
+def test_no_two_devices_overlap(drawn, floor):
+    layout, top, _ = drawn
+    active = db.Region()
+    pieces = 0
+    for inst in top.each_inst():
+        child = layout.cell(inst.cell_index)
+        if not child.name.startswith("krail_pa_") or child.name in ("krail_pa_guard_ring", "krail_pa_driver"):
+            continue
+        shapes = region(layout, child, "Activ").transformed(inst.cplx_trans)
+        active += shapes
+        pieces += shapes.count()
+    assert pieces == len(floor.slots)
+    assert active.merged().count() == pieces
+
+
+def test_netlist_and_layout_agree_on_devices(drawn, floor):
+    layout, top, _ = drawn
+    gates = (region(layout, top, "GatPoly") & region(layout, top, "Activ")).merged().count()
+    dummies = sum(1 for inst in top.each_inst() if layout.cell(inst.cell_index).name == "krail_pa_dummy")
+    devices = [line for line in netlist.passarray_lines(size_of(floor)) if line.startswith("x")]
+    assert gates - dummies == len(devices)
+
+
+def test_netlist_refuses_missing_units(floor):
+    size = size_of(floor)
+    del size["pass"]["units_per_bit"]["8"]
+    with pytest.raises(KrailError, match="units for bits"):
+        netlist.passarray_lines(size)
+    with pytest.raises(KrailError, match="lacks"):
+        netlist.passarray_lines({"pass": {}})
+
+
+def test_size_json_missing_or_garbled(tmp_path):
+    with pytest.raises(KrailError, match="no such file"):
+        passarray.read_size(tmp_path / "size.json")
+    (tmp_path / "size.json").write_text("{ not json")
+    with pytest.raises(KrailError, match="not a size.json"):
+        passarray.read_size(tmp_path / "size.json")
+
+
+def test_bits_disagree(tmp_path):
+    (tmp_path / "size.json").write_text('{"pass": {"lsb_width_um": 0.44, "bits": 9, "unit_lsb": 8}}')
+    with pytest.raises(KrailError, match="disagrees"):
+        passarray.build(tmp_path / "size.json", tmp_path, bits=8)

@@ -1,0 +1,37 @@
+# krail-sizer
+
+krail-sizer turns a regulator specification into a sized, tiled and signed-off digital low-dropout regulator on IHP SG13G2 sg13_lv devices. The regulator follows the transient-boosted digital LDO of "A 110-nm CMOS 0.7-V Input Transient-Enhanced Digital Low-Dropout Regulator With 99.98% Current Efficiency at 80-mA Load" (Oh and Hwang, IEEE TVLSI). The command is `krail`.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine. The first makes a Python 3.11 virtual environment in `.venv`, installs the package with its test dependencies, sizes the regulator and draws the pass array, using `specs/aon_0v8.toml` (also embedded in the package as the default specification):
+
+    make build
+
+The second passes the tests:
+
+    make test
+
+The steps can also be run one at a time:
+
+    .venv/bin/krail size dldo --spec specs/aon_0v8.toml
+    .venv/bin/krail tile passarray --bits 9 --from build/size.json
+
+`krail size dldo` writes `build/size.json` and `build/size.md`. `krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. Nothing under `build/` is committed.
+
+## Tools the project needs
+
+The machine must provide ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages (numpy, klayout, pytest) come from PyPI through `make build`.
+
+Sign-off is `signoff run signoff/dldo.toml` (also `make signoff`), run from the repository root. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| krail/ | the Python package: specification reader, sizing, netlister, tiler, LEF writer |
+| specs/ | regulator specifications |
+| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| doc/ | the design review table, the array notes and the CI budget |
+| tests/ | pytest tests, with inputs written here in tests/cases |
+| .ci/run | the CI script |
