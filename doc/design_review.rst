@@ -109,8 +109,9 @@ them has been repeated by the project.
        cores.
      - The CI ledger test, and a run of the CI script under
        ``taskset -c 0,1``. Both are recorded in the CI budget.
-     - Part of the first build step, which is being built now. The ledger can
-       hold measured bench costs only once the benches exist (steps 5 to 7).
+     - The ledger test runs in CI with the plan's allocations for the parts
+       not built. The CI script ran in 36 s under ``taskset -c 0,1``. Bench
+       costs can be measured only once the benches exist (steps 5 to 7).
    * - The clock cycle cannot hold the TDC conversion
      - The review's Yosys mapping of the counter ran at a 3.45 ns
        register-to-register period at ss_cold (VIN 1.0 V). Four boost pulses

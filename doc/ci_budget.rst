@@ -1,0 +1,67 @@
+CI budget
+=========
+
+CI runs ``bash .ci/run`` on a clean checkout and must end within 60 minutes
+on two cores. The ledger below records the measured time of each CI stage and
+of each sign-off check, and the number of runs that the sign-off limits ask of
+each bench. The test ``tests/test_budget.py`` reads both tables, recounts the
+bench runs from ``signoff/dldo.limits.toml`` and holds the total against
+60 minutes.
+
+Each budget counts its measured time or its allocation, whichever is greater.
+Stages and checks are counted as measured wall time. A bench counts its runs
+times its seconds per run, shared between the two cores. A bench that is not
+built yet has no seconds, and its time is carried by the allocation of its
+budget. The allocations are those of the plan's budget table (build 5 min,
+DRC, LVS and extraction 10 min, benches 32 min, faults 8 min).
+
+Measured run
+------------
+
+The stage and check times come from one run of the CI script on a clean clone
+of the repository, with an empty HOME, under ``taskset -c 0,1``, made while
+this ledger was written. Its wall time was 36 s. ``krail size dldo`` took
+4.5 s cold in that run (84 ngspice runs) and 0.2 s with every run cached.
+
+.. csv-table:: Ledger
+   :header: "Item", "Kind", "Budget", "Runs", "Seconds", "Source"
+
+   "packages", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
+   "install", "stage", "set-up", 1, 10, "CI run under taskset -c 0,1"
+   "build", "stage", "build", 1, 5, "CI run under taskset -c 0,1"
+   "test", "stage", "tests", 1, 11, "CI run under taskset -c 0,1"
+   "pending", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
+   "signoff lock", "check", "layout", 1, 0.0, "report.json of the same run"
+   "signoff drc", "check", "layout", 1, 9.5, "report.json of the same run"
+   "signoff lvs", "check", "layout", 1, 1.2, "report.json of the same run"
+   "signoff pex", "check", "layout", 1, 4.8, "report.json of the same run"
+   "signoff lef", "check", "layout", 1, 0.1, "report.json of the same run"
+   "signoff spec", "check", "benches", 1, 0.0, "report.json of the same run, no bench built"
+   "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
+   "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
+   "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
+   "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
+   "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
+
+.. csv-table:: Allocations
+   :header: "Budget", "Minutes", "Covers"
+
+   "build", 5, "sizing, tiling and netlisting of every cell"
+   "layout", 10, "DRC, LVS, extraction and LEF of every cell"
+   "benches", 32, "every bench run of the limits"
+   "faults", 8, "every planted fault"
+
+Bench runs
+----------
+
+A run is one corner, one set of ``at`` parameters and one mismatch sample.
+Rows that share a bench, a corner and a parameter set share the run. The
+loadreg bench carries 8 corner runs (four corners at VIN 1.0 and 1.32 V) and
+40 mismatch samples at tt. The iq bench carries two loads at each corner and
+the sleep run at 500 kHz at each corner.
+
+The plan's cost probes put the mixed circuit at about 10 s per simulated
+microsecond, so the 40 loadreg samples alone need about 17 minutes on two
+cores if each sample holds two full 2 us averages after a 1 us start. That
+is more than the plan's estimate of 2 x 1.5 us per sample, and it must be
+measured against the benches allocation once the loadreg bench exists.

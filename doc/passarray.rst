@@ -1,0 +1,98 @@
+Pass array
+==========
+
+krail_passarray is the binary-weighted PMOS pass array of the regulator with
+its nine gate drivers. Each bit is a set of sg13_lv_pmos devices between VIN
+and VOUT whose gates are driven by an inverter that switches between VIN (off)
+and VGL (on). A bit is on when its input ``D[n]`` is high. The VGL replica is
+not built yet, so every bench ties VGL to VSS.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - VIN
+     - supply
+     - TopMetal2
+     - input supply, sources and n-well of the pass devices, driver supply
+   * - VOUT
+     - output
+     - TopMetal2
+     - drains of the pass devices
+   * - VSS
+     - supply
+     - Metal1
+     - substrate tie of the drivers
+   * - VGL
+     - input
+     - Metal1
+     - gate-low rail, the source of each driver NMOS
+   * - D[8:0]
+     - input
+     - Metal2
+     - bit inputs, high turns the bit on
+
+Sizing
+------
+
+``krail size dldo`` picks the LSB width from operating-point sweeps of one
+device with its gate at VSS. The lower bound is the narrowest width with which
+the full array (511 LSB) carries 10 mA at VIN = 1.0 V and VOUT = 0.775 V in
+every corner with a slow PMOS (ss and fs), after the wiring drop that the
+tiler estimates. The upper bound is the widest width with which the array with
+its MSB halved (383 LSB) still cannot carry 10 mA at ss, -40 C. The pick is
+the centre of the window rounded up to the 20 nm grid, because the full-array
+side loses current later to extraction and mismatch that the sweep cannot see.
+In the CI run recorded in the CI budget the window was 0.386 to 0.476 um and
+the pick was W = 0.44 um.
+
+Bits 0 to 2 are single fingers of W, 2 W and 4 W. Bits 3 to 8 are built from
+1 to 32 units of 8 W (3.52 um), one finger each. Every device has L = 0.13 um.
+The driver of each bit is an NMOS of 1 um and a PMOS of 2 um.
+
+Layout
+------
+
+The devices sit in slots of 1.10 um by 7.90 um, three rows of 23 columns,
+with a ring of dummy units (gate, source and drain at VIN) around them and an
+n-well tie ring at VIN around all. The centre slot holds the one unit of
+bit 3, the fine fingers of bits 1 and 2 sit beside it and the finger of bit 0
+below it. The other slots are filled in point-symmetric pairs about the centre,
+with bits 4 to 8 interleaved, so the centroid of each bit lies within one slot
+pitch of the centre of the array. The slot mirrored from bit 0 and the one
+pair left over hold dummies.
+
+Each device has its gate contact above the channel. A short Metal1 stub takes
+the gate to a Metal2 track of its bit in the channel above the row, and the
+tracks run left to one Metal3 line per bit, which drops to the bit's driver in
+the row below. Sources and drains rise through Metal2 to Metal3 columns that
+run the full height of the array (VIN on the left of each slot, VOUT on the
+right). Straps on Metal4, Metal5 and TopMetal1 alternate between VIN and VOUT
+across the array and join TopMetal1 spines, VIN on the left and VOUT on the
+right. TopMetal2 covers both spines and carries the pins.
+
+The tiler estimates the series resistance of the VIN and VOUT wiring from the
+same geometry, with the high-resistance values of the kit's extraction deck.
+The estimate is 0.64 ohm, or 6.4 mV at 10 mA, which the sizing adds to the
+dropout case. The wiring test of the test suite simulates the array with every
+bit on at ss, 125 C, VIN = 1.0 V and VOUT = 0.775 V from the schematic and
+from Magic's extracted netlist, converts the lost current into an effective
+resistance and holds the estimate within 25 % of it. A run of that comparison
+gave 11.63 mA from the schematic, 11.35 mA after extraction and an effective
+resistance of 0.72 ohm. The drop is larger than the 5 mV that the plan
+expected, because the single column of Via3 and Via4 at each strap crossing
+and the Via1 and Via2 stacks of each device are each about 20 ohm per cut.
+
+Sign-off
+--------
+
+krail_passarray passes drc, lvs, pex and lef in ``signoff run
+signoff/dldo.toml``. LVS matches 84 devices (18 driver devices, 63 units and
+3 fingers) and 13 ports, after signoff drops the shorted dummies. The cell
+measures 50.86 um by 49.42 um (2526 um2).
