@@ -1,9 +1,10 @@
 PYTHON ?= python3.11
 VENV := .venv
-KRAIL := $(VENV)/bin/krail
+# run the package of this tree, so that a patched copy of the project builds its own code
+KRAIL := $(VENV)/bin/python -m krail
 SPEC ?= specs/aon_0v8.toml
 
-.PHONY: all build test signoff clean
+.PHONY: all build test signoff proof clean check-guard
 
 all: build
 
@@ -23,5 +24,11 @@ test: $(VENV)/.installed
 signoff: build
 	signoff run signoff/dldo.toml
 
+proof: $(VENV)/.installed
+	$(KRAIL) proof lsb
+
 clean:
 	rm -rf build
+
+check-guard: $(VENV)/.installed
+	$(VENV)/bin/python rules/guard_ring.py build/gds/krail_passarray.gds

@@ -36,10 +36,12 @@ this ledger was written. Its wall time was 36 s. ``krail size dldo`` took
    "signoff lvs", "check", "layout", 1, 1.2, "report.json of the same run"
    "signoff pex", "check", "layout", 1, 4.8, "report.json of the same run"
    "signoff lef", "check", "layout", 1, 0.1, "report.json of the same run"
-   "signoff spec", "check", "benches", 1, 0.0, "report.json of the same run, no bench built"
+   "signoff spec", "check", "benches", 1, 4.2, "report.json of the same run"
+   "signoff faults", "check", "faults", 1, 10, "report.json of the same run"
    "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
    "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
+   "lsb", "bench", "benches", 4, 0.3, "one run of its deck at ss_hot on the extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
 

@@ -18,10 +18,14 @@ Built parts
 At this point the project contains the specification file (aon_0v8), the
 specification reader, the LSB operating-point sweeps and width window of
 ``krail size dldo``, and the pass array krail_passarray (netlister, tiler and
-LEF abstract), which is signed off for DRC, LVS, extraction and LEF. The LSB
-operating-point sweeps are the only simulation the project has run. The VGL
-replica, the behavioural loop model, the VTC, the controller (PPD, TDC, boost
-detector, counter), the benches and the macro do not exist yet.
+LEF abstract), which is signed off for DRC, LVS, extraction and LEF. The
+array's faults gate_short, spacing_cut and guard_ring are planted in sign-off,
+the guard-ring rule check is written, and the lsb bench on the extracted array
+proves the LSB current of the sizing. The LSB operating-point sweeps, the lsb
+bench and the array runs of the test suite are the only simulations the
+project has run. The VGL replica, the behavioural loop model, the VTC, the
+controller (PPD, TDC, boost detector, counter), the closed-loop benches and
+the macro do not exist yet.
 
 Nearly every covering run below is therefore not built yet. Its status names
 the part that will carry it and the step of the plan's build order (the plan,

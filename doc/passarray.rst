@@ -89,6 +89,82 @@ resistance of 0.72 ohm. The drop is larger than the 5 mV that the plan
 expected, because the single column of Via3 and Via4 at each strap crossing
 and the Via1 and Via2 stacks of each device are each about 20 ohm per cut.
 
+LSB bench
+---------
+
+The lsb bench drives ``D[8:0]`` of the extracted array with VGL at VSS and
+VOUT held at 0.8 V, in one DC sweep of 19 codes: code 0, each bit alone and,
+for each bit, the code of all bits below it. It prints the LSB current, the
+ratio of each bit to the LSB and the differential nonlinearity of every carry
+from code 2^n - 1 to 2^n. Those carries are the worst steps of a binary
+array, and measuring both codes of each carry directly keeps the wiring drop
+of the large currents on both sides of the step. The array is monotonic when
+the lowest of them stays above -1 LSB.
+
+Two rows of the project's own hold the bench at every signed-off corner. The
+row lsb_drive holds the LSB current at 21 uA or more, the current that the
+VGL replica will set, and lsb_monotonic holds the carries. ``krail proof lsb``
+reads the LSB currents of lsb_drive from signoff's values.csv and compares
+them with the LSB current that size.json predicts for each corner. The proof
+holds when every error is within 10 %. One run of that comparison after
+``signoff run`` gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Measured (uA)
+     - Predicted (uA)
+     - Error (%)
+   * - ff_cold
+     - 120.45
+     - 121.96
+     - -1.24
+   * - tt
+     - 64.30
+     - 64.86
+     - -0.85
+   * - ss_cold
+     - 22.74
+     - 22.88
+     - -0.62
+   * - ss_hot
+     - 22.00
+     - 22.13
+     - -0.59
+
+At tt the worst carry of the extracted array was -0.28 LSB (bit 7), in a run
+of the deck on the netlist of ``signoff extract``.
+
+Planted faults and the guard-ring check
+---------------------------------------
+
+Three faults are planted by signoff in a copy of the project, each a patch
+under ``tests/faults`` that the copy's ``make build`` turns into a layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What the patch does
+     - Caught by
+   * - gate_short
+     - bridges the Metal2 tracks of bits 7 and 8 in the middle row
+     - lvs
+   * - spacing_cut
+     - cuts the slot pitch to 1.00 um, so adjacent Activ sits 0.19 um apart
+     - drc (Act.b)
+   * - guard_ring
+     - leaves the tie ring out
+     - the guard-ring check
+
+The guard-ring check (``make check-guard``) reads the built GDS with KLayout.
+It fails, naming the cell and the gap, unless the pass units and dummies lie
+inside one closed ring of n-well tie (Activ outside pSD and inside NWell), no
+farther than the 0.60 um that the tiler promises from the boundary of the
+slots, at least 0.36 um wide on every side, and joined through contacts, vias
+and metal to a VIN label.
+
 Sign-off
 --------
 

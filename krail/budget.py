@@ -118,14 +118,24 @@ def bench_runs(limits):
     return {bench: len(keys) for bench, keys in sorted(runs.items())}
 
 
-def check(ledger_path, limits_path):
-    entries, allocations = read_ledger(ledger_path)
-    limits_path = Path(limits_path)
+def read_config(path):
+    """A sign-off configuration with the rows and corners of the files it includes."""
+    path = Path(path)
     try:
-        limits = tomllib.loads(limits_path.read_text())
+        config = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KrailError(f"{limits_path}: {error}") from error
-    wanted = bench_runs(limits)
+        raise KrailError(f"{path}: {error}") from error
+    included = config.pop("include", None)
+    if included:
+        parent = read_config(path.parents[1] / included if not Path(included).is_absolute() else included)
+        for key in ("corner", "spec"):
+            config[key] = parent.get(key, []) + config.get(key, [])
+    return config
+
+
+def check(ledger_path, config_path):
+    entries, allocations = read_ledger(ledger_path)
+    wanted = bench_runs(read_config(config_path))
     listed = {entry.item: entry.runs for entry in entries if entry.kind == "bench"}
     if listed != wanted:
         raise KrailError(f"the ledger lists bench runs {listed}, the limits ask {wanted}")

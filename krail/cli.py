@@ -28,6 +28,14 @@ def cmd_tile(args):
     passarray.build(Path(args.size_json), Path(args.build), bits=args.bits)
 
 
+def cmd_proof(args):
+    from krail import proof
+
+    if args.name != "lsb":
+        raise KrailError(f"unknown proof '{args.name}', krail proves lsb")
+    print(proof.lsb(args.values, args.size_json))
+
+
 def cmd_build(args):
     start = time.monotonic()
     args.block = "dldo"
@@ -56,6 +64,12 @@ def parser():
     tile.add_argument("--from", dest="size_json", default="build/size.json")
     tile.add_argument("--build", default="build")
     tile.set_defaults(run=cmd_tile)
+
+    prove = verbs.add_parser("proof", help="compare signed-off figures with the sizing's prediction")
+    prove.add_argument("name")
+    prove.add_argument("--values", default="build/signoff/dldo/spec/values.csv")
+    prove.add_argument("--from", dest="size_json", default="build/size.json")
+    prove.set_defaults(run=cmd_proof)
 
     build = verbs.add_parser("build", help="size and tile everything")
     build.add_argument("--spec", help="specification (default: the embedded aon_0v8.toml)")

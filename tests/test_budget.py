@@ -9,10 +9,11 @@ from krail.errors import KrailError
 ROOT = Path(__file__).resolve().parents[1]
 LEDGER = ROOT / "doc" / "ci_budget.rst"
 LIMITS = ROOT / "signoff" / "dldo.limits.toml"
+CONFIG = ROOT / "signoff" / "dldo.toml"
 
 
 def test_ci_fits_two_cores_in_an_hour():
-    seconds = budget.check(LEDGER, LIMITS)
+    seconds = budget.check(LEDGER, CONFIG)
     assert seconds <= 3600
     print(f"CI budget: {seconds:.0f} s of 3600 s on two cores")
 
@@ -22,6 +23,8 @@ def test_bench_runs_from_the_limits():
 
     runs = budget.bench_runs(tomllib.loads(LIMITS.read_text()))
     assert runs == {"iq": 12, "loadreg": 48, "loadstep": 4, "ripple": 4, "trim": 4}
+    runs = budget.bench_runs(budget.read_config(CONFIG))
+    assert runs == {"iq": 12, "loadreg": 48, "loadstep": 4, "lsb": 4, "ripple": 4, "trim": 4}
 
 
 def with_line(tmp_path, old, new):
@@ -38,9 +41,9 @@ def test_one_second_over_fails(tmp_path):
     over = 3600 - spent + 1
     path = with_line(tmp_path, '"test", "stage", "tests", 1, 11,', f'"test", "stage", "tests", 1, {11 + over:.1f},')
     with pytest.raises(KrailError, match="over 3600"):
-        budget.check(path, LIMITS)
+        budget.check(path, CONFIG)
     under = with_line(tmp_path, '"test", "stage", "tests", 1, 11,', f'"test", "stage", "tests", 1, {11 + over - 2:.1f},')
-    assert budget.check(under, LIMITS) <= 3600
+    assert budget.check(under, CONFIG) <= 3600
 
 
 def test_measured_bench_over_its_allocation_counts():
@@ -52,21 +55,21 @@ def test_measured_bench_over_its_allocation_counts():
 def test_stale_bench_count_fails(tmp_path):
     path = with_line(tmp_path, '"loadreg", "bench", "benches", 48,', '"loadreg", "bench", "benches", 47,')
     with pytest.raises(KrailError, match="the limits ask"):
-        budget.check(path, LIMITS)
+        budget.check(path, CONFIG)
 
 
 def test_garbled_or_missing_ledger_fails(tmp_path):
     with pytest.raises(KrailError, match="no such file"):
-        budget.check(tmp_path / "none.rst", LIMITS)
+        budget.check(tmp_path / "none.rst", CONFIG)
     path = with_line(tmp_path, '"build", "stage", "build", 1, 5,', '"build", "stage", "build", 1, five,')
     with pytest.raises(KrailError, match="build"):
-        budget.check(path, LIMITS)
+        budget.check(path, CONFIG)
     path = with_line(tmp_path, ".. csv-table:: Allocations", ".. csv-table:: Other")
     with pytest.raises(KrailError, match="Allocations"):
-        budget.check(path, LIMITS)
+        budget.check(path, CONFIG)
     path = with_line(tmp_path, '"build", "stage", "build", 1, 5,', '"build", "stage", "build", 1, ,')
     with pytest.raises(KrailError, match="measured seconds"):
-        budget.check(path, LIMITS)
+        budget.check(path, CONFIG)
 
 
 def test_garbled_limits_fail(tmp_path):

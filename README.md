@@ -23,7 +23,7 @@ The steps can also be run one at a time:
 
 The machine must provide ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages (numpy, klayout, pytest) come from PyPI through `make build`.
 
-Sign-off is `signoff run signoff/dldo.toml` (also `make signoff`), run from the repository root. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
+Sign-off is `signoff run signoff/dldo.toml` (also `make signoff`), run from the repository root. After it, `make proof` compares the LSB current that sign-off measured on the extracted array with the sizing's prediction, and `make check-guard` runs the project's guard-ring rule check on the built array. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
 
 ## Repository
 
@@ -31,7 +31,9 @@ Sign-off is `signoff run signoff/dldo.toml` (also `make signoff`), run from the 
 |---|---|
 | krail/ | the Python package: specification reader, sizing, netlister, tiler, LEF writer |
 | specs/ | regulator specifications |
+| benches/ | ngspice decks of the benches |
+| rules/ | the project's own layout rule checks |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | doc/ | the design review table, the array notes and the CI budget |
-| tests/ | pytest tests, with inputs written here in tests/cases |
+| tests/ | pytest tests, with inputs written here in tests/cases and the planted faults in tests/faults |
 | .ci/run | the CI script |
