@@ -38,11 +38,11 @@ def with_line(tmp_path, old, new):
 def test_one_second_over_fails(tmp_path):
     entries, allocations = budget.read_ledger(LEDGER)
     spent = budget.total(entries, allocations)
-    over = 3600 - spent + 1
-    path = with_line(tmp_path, '"test", "stage", "tests", 1, 11,', f'"test", "stage", "tests", 1, {11 + over:.1f},')
+    anchor = '   "packages", "stage",'
+    over = with_line(tmp_path, anchor, f'   "extra", "stage", "tests", 1, {3600 - spent + 1:.3f}, "test"\n{anchor}')
     with pytest.raises(KrailError, match="over 3600"):
-        budget.check(path, CONFIG)
-    under = with_line(tmp_path, '"test", "stage", "tests", 1, 11,', f'"test", "stage", "tests", 1, {11 + over - 2:.1f},')
+        budget.check(over, CONFIG)
+    under = with_line(tmp_path, anchor, f'   "extra", "stage", "tests", 1, {3600 - spent - 1:.3f}, "test"\n{anchor}')
     assert budget.check(under, CONFIG) <= 3600
 
 
