@@ -21,11 +21,13 @@ specification reader, the LSB operating-point sweeps and width window of
 LEF abstract), which is signed off for DRC, LVS, extraction and LEF. The
 array's faults gate_short, spacing_cut and guard_ring are planted in sign-off,
 the guard-ring rule check is written, and the lsb bench on the extracted array
-proves the LSB current of the sizing. The LSB operating-point sweeps, the lsb
-bench and the array runs of the test suite are the only simulations the
-project has run. The VGL replica, the behavioural loop model, the VTC, the
-controller (PPD, TDC, boost detector, counter), the closed-loop benches and
-the macro do not exist yet.
+proves the LSB current of the sizing. The behavioural loop model and its study
+(the document "Loop study") choose V_res, N_max, boost and the ripple measure.
+The LSB operating-point sweeps, the device curves of the loop study, the lsb
+bench, the array runs of the test suite and the loop model are the only
+simulations the project has run. The VGL replica, the VTC, the controller
+(PPD, TDC, boost detector, counter), the closed-loop benches and the macro do
+not exist yet.
 
 Nearly every covering run below is therefore not built yet. Its status names
 the part that will carry it and the step of the plan's build order (the plan,
@@ -66,8 +68,10 @@ them has been repeated by the project.
        IBIAS with a MIM load, so T_res tracks C_C/I_C.
      - Behavioural loadstep at ff_cold and ss_cold over 10 step phases, with
        boost on and off. Mixed loadstep at ff_cold.
-     - Not built yet. VGL replica (step 2), loop model (step 3), skew cell
-       and boost logic (step 5), loadstep bench (step 6).
+     - Loop study: settles after 1 to 5 mA and 0.1 to 10 mA steps at
+       ff_cold over ten phases with no sustained ringing, with the replica,
+       V_res = 6.4 mV and boost of 2 on measured counts. The replica, skew
+       cell, boost logic and loadstep bench are not built yet.
    * - The PPD and TDC have no defined behaviour for large errors
      - In the review's models the 0.1 to 10 mA step dropped VOUT to 0.03 to
        0.2 V. The error pulse (15 to 30 ns) outlasted the ring, which then sat
@@ -82,8 +86,9 @@ them has been repeated by the project.
        adds N_max in the known direction. The XSPICE models do the same.
      - The tdcrange bench at ss_cold and ff_cold. The startup bench. The
        release in loadstep. The agree window across the step.
-     - Not built yet. tdcrange with the controller (step 5), loadstep
-       (step 6), startup and agree with the macro (step 7).
+     - The loop model holds the clear, overrange and missing-edge rules, and
+       the loop study runs the step, the release and start-up with them. The
+       tdcrange, startup and agree benches are not built yet.
    * - The ripple is 2 to 4 times the budget, and the dither alone does not
        fix it
      - At 5 mA and ff_cold, C_L/g_ds is one to two periods and the limit cycle
@@ -98,7 +103,9 @@ them has been repeated by the project.
        interleaved VTC pairs remain as fallbacks.
      - Behavioural ripple sweep from 4.6 to 5.4 mA in 0.05 mA steps at every
        corner, with comparator noise. Mixed ripple bench at ff_cold.
-     - Not built yet. Loop study (step 3), ripple bench (step 6).
+     - Loop study: the replica, dead band, half-step dither and a
+       proportional term hold 5.8 mV at most over the sweep at seven corners.
+       The ripple bench is not built yet.
    * - Sign-off does not finish in 60 minutes on two cores
      - The limits gave 80 bench runs. At the review's measured costs (about
        10 s per microsecond of the mixed circuit and 18 s per period of the
@@ -128,7 +135,8 @@ them has been repeated by the project.
        the rising CK.
      - Transistor-level run at ss_cold with OVR_CODE 40 codes below lock. The
        agree bench across the step.
-     - Not built yet. Controller (step 5), both runs with the macro (step 7).
+     - The loop model uses N_max = 4 turns of a 3.5 ns ring. The
+       transistor-level run and the agree bench are not built yet.
    * - loadreg.delta can be negative and then fails its lone maximum
      - The loadreg row has only a maximum, and signoff fails a figure that
        meets a lone maximum by being negative. The review's model gave
@@ -151,8 +159,9 @@ them has been repeated by the project.
        needs a review of its own.
      - The loadstep bench over step phases at tt, ss_cold and ff_cold, with
        boost on and off.
-     - Not built yet. Loadstep bench (step 6). Both rows stay on the pending
-       list.
+     - Loop study: undershoot of 780 to 786 mV and a boost cut of about 1 %
+       at seven corners. Both rows stay on the pending list until the
+       loadstep bench measures them.
    * - The trim range shrinks at the top, and Eq. (1) misses at the trim ends
      - At a trim ratio of 1.125 and VIN = 1.0 V the mirror ran out of headroom
        near the top of the ramp. The review's probe gave a VOUT of 0.85 to
@@ -241,8 +250,9 @@ built.
        overrange up).
      - The tdcrange bench with a collapsed VOUT. The startup bench from RSTN.
        The step and the release in loadstep.
-     - Not built yet. Open on the pending list. Controller (step 5), startup
-       bench (step 7).
+     - Held in the loop study: start-up with the plan's rule stays at 0 V,
+       with a low detector at 0.5 V it settles at 0.80 V. The PPD is not built
+       yet and the case stays on the pending list.
    * - A replica that follows VOUT leaves no code to park on
      - With the replica drain on VOUT and 21 uA held by its amplifier, the
        settled unit current hardly depends on VOUT and the static g_ds is near
@@ -258,8 +268,9 @@ built.
        band.
      - Test of the replica's unit current against VOUT. Loop study at 5 mA.
        The ripple bench with the longer window.
-     - Not built yet. Open on the pending list. VGL replica (step 2), loop
-       study (step 3), ripple bench (step 6).
+     - Held in the loop study: a replica following VOUT oscillates near the
+       rails, one with its drain at 0.8 V parks. The replica is not built yet
+       and the case stays on the pending list.
    * - The loop swings about 50 mV at 0.1 mA
      - At tt, 0.1 mA, V_res = 8 mV and no boost, one code is worth 2.1 mV per
        period and acts about 15 ns after the sample. From code 4 at zero error
@@ -276,8 +287,9 @@ built.
        there.
      - Loop study at 0.1 mA. A closed-loop row on the minimum and maximum of
        VOUT at 0.1 mA.
-     - Not built yet. Open on the pending list. Loop study (step 3),
-       closed-loop benches (step 6).
+     - Held in the loop study: 770 to 836 mV without damping, 799.7 to
+       803.4 mV with one LSB per count for one period. The controller and the
+       row are not built yet and the case stays on the pending list.
    * - Preset starts hide the dead band from the output rows
      - Short runs start at the code predicted for 0.8 V, so at 10 mA a sample
        whose VTC balance point lies within V_res = 8 mV of 0.8 V never changes
@@ -312,8 +324,10 @@ built.
        initial error and report the slower settling.
      - Loop study of steps from both signs. The loadstep bench from both
        signs.
-     - Not built yet. Open on the pending list. Loop study (step 3),
-       controller (step 5), loadstep bench (step 6).
+     - Held in the loop study: 11.2 to 11.6 us with the plan's hold-off,
+       3.9 to 5.7 us from either sign with the hold-off started between two
+       large errors. The controller is not built yet and the case stays on
+       the pending list.
    * - No V_res meets both the boost gain limit and the output budget
      - The plan keeps V_res between 5 and 8 mV (the plan, sections Ripple and
        the limit cycle and Budgets). K_bst G below 1 with K_bst = 4 and
@@ -330,5 +344,6 @@ built.
        output error of at most 24.7 mV for that example.
      - Loop study at every corner with the V_res, G and N_max of the sizing.
        The tdcrange bench for the skew cell's T_res.
-     - Not built yet. Open on the pending list. Loop study (step 3), skew
-       cell and boost logic (step 5).
+     - Sized: V_res = 6.4 mV, boost of 2 on measured counts and 4 on
+       overrange. The skew cell that must hold the plus or minus 20 % is not
+       built yet and the case stays on the pending list.

@@ -36,6 +36,15 @@ def cmd_proof(args):
     print(proof.lsb(args.values, args.size_json))
 
 
+def cmd_study(args):
+    from krail import study
+
+    if args.name != "loop":
+        raise KrailError(f"unknown study '{args.name}', krail studies loop")
+    results = study.run(args.size_json, args.out, quick=args.quick)
+    print(f"krail study: loop study in {results['seconds']:.0f} s, tables and plots in {args.out}")
+
+
 def cmd_build(args):
     start = time.monotonic()
     args.block = "dldo"
@@ -70,6 +79,13 @@ def parser():
     prove.add_argument("--values", default="build/signoff/dldo/spec/values.csv")
     prove.add_argument("--from", dest="size_json", default="build/size.json")
     prove.set_defaults(run=cmd_proof)
+
+    studied = verbs.add_parser("study", help="run a study of the behavioural models")
+    studied.add_argument("name")
+    studied.add_argument("--from", dest="size_json", default="build/size.json")
+    studied.add_argument("--out", default="doc/loop")
+    studied.add_argument("--quick", action="store_true", help="short windows, for a first look")
+    studied.set_defaults(run=cmd_study)
 
     build = verbs.add_parser("build", help="size and tile everything")
     build.add_argument("--spec", help="specification (default: the embedded aon_0v8.toml)")

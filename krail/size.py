@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from krail import kit, ngspice
+from krail import kit, loopsize, ngspice
 from krail.errors import KrailError
 
 GENERATED_BY = "krail size dldo"
@@ -300,12 +300,20 @@ def run(spec, build_dir, jobs=0):
 
     sweeps.sweep(spec.process_corners, width_nm, array.multiples)
     corners = corner_figures(spec, array, width_nm, sweeps.current, sweeps.table)
+
+    # device curves and loop figures of the study corners
+    mid_vd = drains(spec)[1]
+    slow = min(sweeps.current(process, temp, spec.vin_min, mid_vd, width_nm)
+               for process in slow_processes(spec) for temp in temperatures(spec))
+    loop = loopsize.run(spec, lambda process: library(spec, process), width_nm / 1000,
+                        build_dir / "runs" / "size", jobs, slow)
     seconds = time.monotonic() - start
     result = report(spec, array, width_nm, window, ohms, sweeps, corners, seconds)
+    result["loop"] = loop
 
     build_dir.mkdir(parents=True, exist_ok=True)
     (build_dir / "size.json").write_text(json.dumps(result, indent=1) + "\n")
-    (build_dir / "size.md").write_text(markdown(result))
+    (build_dir / "size.md").write_text(markdown(result) + loopsize.markdown(result["loop"]))
     print(f"krail size: W = {width_nm / 1000:g} um in [{window['low_um']:.3f}, {window['high_um']:.3f}] um, "
           f"{sweeps.runs} runs, {sweeps.cached} cached, {seconds:.1f} s")
     return result
@@ -324,7 +332,8 @@ def report(spec, array, width_nm, window, ohms, sweeps, corners, seconds):
         "device": {"name": spec.device, "length_um": spec.length * 1e6, "fingers": 1},
         "conditions": {"processes": list(spec.process_corners), "temps": list(temperatures(spec)),
                        "vins": list(supplies(spec)), "drains": list(drains(spec)),
-                       "iload_max_a": spec.iload_max, "fck_hz": spec.fck, "cload_f": spec.cload},
+                       "iload_max_a": spec.iload_max, "fck_hz": spec.fck, "cload_f": spec.cload,
+                       "esr_ohm": spec.esr, "iload_min_a": spec.iload_min},
         "pass": {
             "bits": spec.bits, "length_um": spec.length * 1e6, "lsb_width_um": width_um,
             "width_grid_um": spec.width_grid * 1e6, "unit_lsb": spec.unit_lsb,
