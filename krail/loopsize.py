@@ -161,6 +161,8 @@ def run(spec, library_of, width_um, folder, jobs, slow_current):
         decks.append(drain_deck(spec, library_of(corner["process"]), corner, width_um, 0.0))
         decks.append(drain_deck(spec, library_of(corner["process"]), corner, width_um, vgl[corner["name"]]))
     results = ngspice.run(decks, folder, jobs)
+    runs = sum(not result.cached for result in gates + results)
+    cached = len(gates) + len(results) - runs
 
     slope = RAMP_CURRENT / RAMP_CAPACITOR
     crossing = spec.vout / slope
@@ -221,6 +223,8 @@ def run(spec, library_of, width_um, folder, jobs, slow_current):
             "measure": "chosen by the loop study",
         },
         "corners": figures,
+        "runs": runs,
+        "cached": cached,
     }
 
 

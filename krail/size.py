@@ -307,6 +307,8 @@ def run(spec, build_dir, jobs=0):
                for process in slow_processes(spec) for temp in temperatures(spec))
     loop = loopsize.run(spec, lambda process: library(spec, process), width_nm / 1000,
                         build_dir / "runs" / "size", jobs, slow)
+    sweeps.runs += loop.pop("runs")
+    sweeps.cached += loop.pop("cached")
     seconds = time.monotonic() - start
     result = report(spec, array, width_nm, window, ohms, sweeps, corners, seconds)
     result["loop"] = loop
