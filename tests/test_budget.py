@@ -35,6 +35,12 @@ def with_line(tmp_path, old, new):
     return path
 
 
+def build_row():
+    import re
+
+    return re.search(r'"build", "stage", "build", 1, [0-9.]+,', LEDGER.read_text()).group(0)
+
+
 def test_one_second_over_fails(tmp_path):
     entries, allocations = budget.read_ledger(LEDGER)
     spent = budget.total(entries, allocations)
@@ -61,13 +67,13 @@ def test_stale_bench_count_fails(tmp_path):
 def test_garbled_or_missing_ledger_fails(tmp_path):
     with pytest.raises(KrailError, match="no such file"):
         budget.check(tmp_path / "none.rst", CONFIG)
-    path = with_line(tmp_path, '"build", "stage", "build", 1, 5,', '"build", "stage", "build", 1, five,')
+    path = with_line(tmp_path, build_row(), '"build", "stage", "build", 1, five,')
     with pytest.raises(KrailError, match="build"):
         budget.check(path, CONFIG)
     path = with_line(tmp_path, ".. csv-table:: Allocations", ".. csv-table:: Other")
     with pytest.raises(KrailError, match="Allocations"):
         budget.check(path, CONFIG)
-    path = with_line(tmp_path, '"build", "stage", "build", 1, 5,', '"build", "stage", "build", 1, ,')
+    path = with_line(tmp_path, build_row(), '"build", "stage", "build", 1, ,')
     with pytest.raises(KrailError, match="measured seconds"):
         budget.check(path, CONFIG)
 
