@@ -23,6 +23,8 @@ array's faults gate_short, spacing_cut and guard_ring are planted in sign-off,
 the guard-ring rule check is written, and the lsb bench on the extracted array
 proves the LSB current of the sizing. The behavioural loop model and its study
 (the document "Loop study") choose V_res, N_max, boost and the ripple measure.
+The VTC is sized and netlisted, with its ramps simulated at every corner, but
+it has no layout yet.
 The LSB operating-point sweeps, the device curves of the loop study, the lsb
 bench, the array runs of the test suite and the loop model are the only
 simulations the project has run. The VGL replica, the VTC, the controller
@@ -172,8 +174,10 @@ them has been repeated by the project.
        monotonically. The Eq. (1) proof is held at the mid code.
      - The trim bench at ss_hot (VIN 1.0 V) and tt, at both ends and the mid
        code.
-     - Not built yet. VTC and trim DAC (step 4), trim bench and Eq. (1) proof
-       (step 6).
+     - Sized on simulated ramps of the schematic: 0.609 to 0.908 V at
+       ss_hot, rising at every code (the document "Voltage-to-time
+       converter"). The trim bench on the extracted cell and the Eq. (1)
+       proof are not built yet.
    * - The 500 kHz sleep mode cannot hold VOUT, and the iq bench cannot
        measure it
      - In the review's case at 500 kHz and 0.1 mA, code 0 dropped VOUT by

@@ -21,11 +21,15 @@ def cmd_size(args):
 
 
 def cmd_tile(args):
+    from krail import vtc
     from krail.tile import passarray
 
-    if args.block != "passarray":
-        raise KrailError(f"unknown block '{args.block}', krail tiles passarray")
-    passarray.build(Path(args.size_json), Path(args.build), bits=args.bits)
+    if args.block == "passarray":
+        passarray.build(Path(args.size_json), Path(args.build), bits=args.bits)
+    elif args.block == "vtc":
+        vtc.build(Path(args.size_json), Path(args.build))
+    else:
+        raise KrailError(f"unknown block '{args.block}', krail tiles passarray and vtc")
 
 
 def cmd_proof(args):
@@ -49,10 +53,11 @@ def cmd_build(args):
     start = time.monotonic()
     args.block = "dldo"
     cmd_size(args)
-    args.block = "passarray"
     args.size_json = str(Path(args.build) / "size.json")
     args.bits = None
-    cmd_tile(args)
+    for block in ("passarray", "vtc"):
+        args.block = block
+        cmd_tile(args)
     print(f"krail build: {time.monotonic() - start:.1f} s")
 
 

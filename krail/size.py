@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from krail import kit, loopsize, ngspice
+from krail import kit, loopsize, ngspice, vtc
 from krail.errors import KrailError
 
 GENERATED_BY = "krail size dldo"
@@ -309,9 +309,22 @@ def run(spec, build_dir, jobs=0):
                         build_dir / "runs" / "size", jobs, slow)
     sweeps.runs += loop.pop("runs")
     sweeps.cached += loop.pop("cached")
+
+    # the VTC on simulated ramps
+    signed = [{"name": c.name, "process": c.process, "vin": c.vin, "temp": c.temp, "cap": c.cap or "typ"}
+              for c in spec.corners]
+
+    def vtc_library(corner):
+        return f"{library(spec, corner['process'])}\n.lib {kit.model_file('cornerCAP.lib')} cap_{corner['cap']}"
+
+    ramps = vtc.size(spec, signed, vtc_library, build_dir / "runs" / "size", jobs, build_dir / "runs" / "vtc",
+                     loop["t_res_s"], loop["tau_d_s"])
+    sweeps.runs += ramps.pop("runs")
+    sweeps.cached += ramps.pop("cached")
     seconds = time.monotonic() - start
     result = report(spec, array, width_nm, window, ohms, sweeps, corners, seconds)
     result["loop"] = loop
+    result["vtc"] = ramps
 
     build_dir.mkdir(parents=True, exist_ok=True)
     (build_dir / "size.json").write_text(json.dumps(result, indent=1) + "\n")

@@ -7,19 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from krail import kit, size, spec
-from krail.tile import passarray
+from krail import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "fullscale" / "array_op.sp"
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    size.run(spec.load(ROOT / "specs" / "aon_0v8.toml"), build, jobs=2)
-    passarray.build(build / "size.json", build)
-    return build
 
 
 def array_current(folder, netlist, process, temp, vin, vout):

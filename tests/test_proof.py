@@ -121,14 +121,9 @@ def test_bench_worst_dnl_in_both_orders(tmp_path):
     assert second["ratio_b2"] == pytest.approx(4.8, abs=1e-6)
 
 
-def test_lsb_at_tt_against_the_operating_point(tmp_path):
+def test_lsb_at_tt_against_the_operating_point(built, tmp_path):
     """Hand calculation: the tt LSB current at 0.8 V from the 0.775 V point and its g_ds."""
-    build = tmp_path / "build"
-    from krail import size, spec
-    from krail.tile import passarray
-
-    size.run(spec.load(ROOT / "specs" / "aon_0v8.toml"), build, jobs=2)
-    passarray.build(build / "size.json", build)
+    build = built
     result = json.loads((build / "size.json").read_text())
     width = result["pass"]["lsb_width_um"]
     point = next(p for p in result["sweep"] if p["process"] == "tt" and p["temp"] == 27 and p["vin"] == 1.2

@@ -1,0 +1,316 @@
+import math
+from pathlib import Path
+
+from krail.errors import KrailError
+
+TRIM_BITS = 5
+
+# first sizes; the sizing checks them against simulated ramps
+SIZES = {
+    "unit_w": 2.0, "unit_l": 4.0,           # pmos mirror unit, 0.75 uA at 12 uA of IM2
+    "ramp_units": 16,                       # IM2 and IM3 at the mid trim code
+    "base_units": 12,                       # IM3 with every trim bit off
+    "diode_units": 4,                       # pmos diode carrying the mirror reference
+    "ref_w": 2.0, "ref_l": 2.0,             # nmos diode of IBIAS
+    "ref_ratio": 3,                         # nmos mirror feeding the pmos diode
+    "sleep_w": 0.3,                         # nmos kept on in sleep, 1/20 of the reference
+    "tail_ratio": 4,                        # comparator tail against IBIAS
+    "pair_w": 4.0, "pair_l": 2.0,           # nmos input pair
+    "load_w": 8.0, "load_l": 2.0,           # pmos mirror load
+    "reset_w": 2.0, "switch_w": 1.0,        # reset and bias switches, minimum length
+    "trim_pass_n": 4.0, "trim_pass_p": 4.0, # transmission gate from PB to a trim leg's gate
+    "logic_n": 0.5, "logic_p": 1.0,         # inverters and gates
+    "cap_w": 18.0, "cap_l": 18.0,           # C1 and C2, cap_cmim
+    "length": 0.13,
+}
+
+
+def trim_units(sizes):
+    """Units of each trim leg, bit 0 first: binary from a quarter unit."""
+    return [0.25 * 2**bit for bit in range(TRIM_BITS)]
+
+
+def ratio(sizes, code):
+    """IM3/IM2 at a trim code, from the units alone."""
+    if not 0 <= code < 2**TRIM_BITS:
+        raise KrailError(f"trim code {code} is outside 0 to {2**TRIM_BITS - 1}")
+    legs = sum(units for bit, units in enumerate(trim_units(sizes)) if code >> bit & 1)
+    return (sizes["base_units"] + legs) / sizes["ramp_units"]
+
+
+def mid_code():
+    return 2 ** (TRIM_BITS - 1)
+
+
+def pmos(name, d, g, s, w, l, b="VIN"):
+    return f"{name} {d} {g} {s} {b} sg13_lv_pmos w={w:g}u l={l:g}u ng=1"
+
+
+def nmos(name, d, g, s, w, l, b="VSS"):
+    return f"{name} {d} {g} {s} {b} sg13_lv_nmos w={w:g}u l={l:g}u ng=1"
+
+
+def comparator_lines(sizes):
+    """NMOS-input comparator: the ramp against a level, held low while CK is high."""
+    z = sizes
+    lmin = z["length"]
+    tail_w = z["ref_w"] * z["tail_ratio"]
+    return [
+        ".subckt krail_vtc_comparator RAMP LEVEL CK PHI NBIAS VIN VSS",
+        nmos("xtail", "tail", "NBIAS", "VSS", tail_w, z["ref_l"]),
+        nmos("xinr", "mirror", "RAMP", "tail", z["pair_w"], z["pair_l"]),
+        nmos("xinl", "out", "LEVEL", "tail", z["pair_w"], z["pair_l"]),
+        pmos("xlr", "mirror", "mirror", "VIN", z["load_w"], z["load_l"]),
+        pmos("xll", "out", "mirror", "VIN", z["load_w"], z["load_l"]),
+        "* the mirror output rises when the ramp passes the level",
+        nmos("xin", "low", "out", "VSS", z["logic_n"], lmin),
+        pmos("xip", "low", "out", "VIN", z["logic_p"], lmin),
+        "* PHI = NOR(CK, low)",
+        pmos("xnp1", "nor", "CK", "VIN", 2 * z["logic_p"], lmin),
+        pmos("xnp2", "PHI", "low", "nor", 2 * z["logic_p"], lmin),
+        nmos("xnn1", "PHI", "CK", "VSS", z["logic_n"], lmin),
+        nmos("xnn2", "PHI", "low", "VSS", z["logic_n"], lmin),
+        ".ends krail_vtc_comparator",
+    ]
+
+
+def vtc_lines(sizes):
+    z = sizes
+    lmin = z["length"]
+    uw, ul = z["unit_w"], z["unit_l"]
+    trim = " ".join(f"TRIM[{bit}]" for bit in range(TRIM_BITS - 1, -1, -1))
+    lines = [f".subckt krail_vtc VIN VSS VREF VOUT IBIAS CK SLEEP {trim} PHI_REF PHI_OUT"]
+
+    # bias: IBIAS into an nmos diode, mirrored into the pmos diode PB; sleep leaves 1/20 of it
+    lines.append(nmos("xref", "IBIAS", "IBIAS", "VSS", z["ref_w"], z["ref_l"]))
+    for k in range(z["ref_ratio"]):
+        lines.append(nmos(f"xmir{k}", "awake", "IBIAS", "VSS", z["ref_w"], z["ref_l"]))
+    lines.append(nmos("xwake", "PB", "sleepb", "awake", z["switch_w"], lmin))
+    lines.append(nmos("xkeep", "PB", "IBIAS", "VSS", z["sleep_w"], z["ref_l"]))
+    lines.append(nmos("xsn", "sleepb", "SLEEP", "VSS", z["logic_n"], lmin))
+    lines.append(pmos("xsp", "sleepb", "SLEEP", "VIN", z["logic_p"], lmin))
+    for k in range(z["diode_units"]):
+        lines.append(pmos(f"xdio{k}", "PB", "PB", "VIN", uw, ul))
+
+    # ramp of VREF: IM2 into C1
+    for k in range(z["ramp_units"]):
+        lines.append(pmos(f"xim2_{k}", "RA", "PB", "VIN", uw, ul))
+    # the legs that are off at the mid code, copied off on RA so that both ramps carry the same drains
+    for bit, units in enumerate(trim_units(z)[:-1]):
+        whole = int(units)
+        for k in range(max(whole, 1)):
+            lines.append(pmos(f"xdum{bit}_{k}", "RA", "VIN", "VIN", uw * (units if not whole else 1), ul))
+    lines.append(f"xc1 RA VSS cap_cmim w={z['cap_w']:g}u l={z['cap_l']:g}u")
+    lines.append(nmos("xrst1", "RA", "CK", "VSS", z["reset_w"], lmin))
+
+    # ramp of VOUT: IM3, the base and the trim legs, into C2
+    for k in range(z["base_units"]):
+        lines.append(pmos(f"xim3_{k}", "RB", "PB", "VIN", uw, ul))
+    for bit, units in enumerate(trim_units(z)):
+        gate = f"tg{bit}"
+        # the leg's gate swings between PB (on) and VIN (off), so no switch sits in the ramp's path
+        # a transmission gate, so the gate follows PB through the reset kicks at every corner
+        lines.append(nmos(f"xtin{bit}", f"tb{bit}", f"TRIM[{bit}]", "VSS", z["logic_n"], lmin))
+        lines.append(pmos(f"xtip{bit}", f"tb{bit}", f"TRIM[{bit}]", "VIN", z["logic_p"], lmin))
+        lines.append(pmos(f"xtp{bit}", gate, f"TRIM[{bit}]", "VIN", z["logic_p"], lmin))
+        lines.append(nmos(f"xtn{bit}", gate, f"TRIM[{bit}]", "PB", z["trim_pass_n"], lmin))
+        lines.append(pmos(f"xtq{bit}", gate, f"tb{bit}", "PB", z["trim_pass_p"], lmin))
+        whole = int(units)
+        if whole:
+            for k in range(whole):
+                lines.append(pmos(f"xleg{bit}_{k}", "RB", gate, "VIN", uw, ul))
+        else:
+            lines.append(pmos(f"xleg{bit}_0", "RB", gate, "VIN", uw * units, ul))
+    lines.append(f"xc2 RB VSS cap_cmim w={z['cap_w']:g}u l={z['cap_l']:g}u")
+    lines.append(nmos("xrst2", "RB", "CK", "VSS", z["reset_w"], lmin))
+
+    # comparators
+    lines.append("xcref RA VREF CK PHI_REF IBIAS VIN VSS krail_vtc_comparator")
+    lines.append("xcout RB VOUT CK PHI_OUT IBIAS VIN VSS krail_vtc_comparator")
+    lines.append(".ends krail_vtc")
+    return lines
+
+
+def build(size_json, build_dir):
+    """The schematic netlist of krail_vtc from the sizes in size.json."""
+    import json
+
+    path = Path(size_json)
+    if not path.is_file():
+        raise KrailError(f"{path}: no such file, run krail size dldo first")
+    try:
+        sizes = json.loads(path.read_text())["vtc"]["sizes"]
+        missing = set(SIZES) - set(sizes)
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KrailError(f"{path}: not a size.json with the VTC sizes ({error})") from error
+    if missing:
+        raise KrailError(f"{path}: the VTC sizes lack {sorted(missing)}")
+    out = write(sizes, Path(build_dir) / "netlist" / "krail_vtc.spice")
+    print(f"krail tile: krail_vtc netlist in {out}; its layout is not drawn yet")
+    return out
+
+
+def write(sizes, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = "* krail_vtc and its comparator, generated by krail tile vtc from size.json\n"
+    path.write_text(text + "\n".join(comparator_lines(sizes) + [""] + vtc_lines(sizes)) + "\n")
+    return path
+
+
+def balance(vref, sizes, code):
+    """Eq. (1) with C1 = C2: the output at which both ramps cross together."""
+    return vref * ratio(sizes, code)
+
+
+def slope(current, capacitance):
+    if capacitance <= 0:
+        raise KrailError("the ramp capacitor must be positive")
+    return current / capacitance
+
+
+def mim_capacitance(w_um, l_um, area_f_per_um2=1.5e-15, edge_f_per_um=40e-18):
+    return w_um * l_um * area_f_per_um2 + 2 * (w_um + l_um) * edge_f_per_um
+
+
+def ramp_current(sizes, ibias):
+    return ibias * sizes["ref_ratio"] * sizes["ramp_units"] / sizes["diode_units"]
+
+
+def predicted_crossing(sizes, ibias, level):
+    return level / slope(ramp_current(sizes, ibias), mim_capacitance(sizes["cap_w"], sizes["cap_l"]))
+
+
+def check_math(sizes):
+    if not math.isclose(ratio(sizes, mid_code()), 1.0):
+        raise KrailError(f"IM3/IM2 at the mid code is {ratio(sizes, mid_code()):g}, not 1")
+
+
+# sizing from simulated ramps
+
+REACH = 0.9
+PERIOD_CYCLES = 2
+TRIM_LOW = 0.7
+TRIM_HIGH = 0.9
+ERROR_BUDGET = 13e-3
+ERROR_PARTS = {"comparators": 9e-3, "mirror": 8e-3, "capacitors": 2e-3}
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+def ramp_deck(spec, library, corner, netlist, code, tag):
+    # library carries the mos and the mim corner of this corner
+    """One VTC with VOUT at the reference, two clock periods; prints the crossing of 0.8 and 0.9 V and the balance."""
+    from krail import ngspice
+
+    vin = corner["vin"]
+    period = 1.0 / spec.fck
+    half = period / 2
+    bits = code_bits(code)
+    trims = "\n".join(f"vt{bit} t{bit} 0 {vin * value:.6g}" for bit, value in enumerate(bits))
+    release = half + period
+    text = f"""* krail size dldo: VTC ramps at {corner['name']}, trim code {code}
+{library}
+.temp {corner['temp']:g}
+.include {netlist}
+vin vin 0 {vin:.6g}
+ibias vin ibias {1e-6:g}
+vref vref 0 {spec.vout:.6g}
+vout vout 0 {spec.vout:.6g}
+vck ck 0 pulse({vin:.6g} 0 {half:.6g} 100p 100p {half - 100e-12:.6g} {period:.6g})
+vsl sleep 0 0
+{trims}
+xdut vin 0 vref vout ibias ck sleep t4 t3 t2 t1 t0 phiref phiout krail_vtc
+.control
+set num_threads=1
+tran 0.2n {release + half:.6g}
+meas tran t08 when v(xdut.ra)={spec.vout:.6g} rise=2
+meas tran t09 when v(xdut.ra)={REACH:.6g} rise=2
+meas tran vbal find v(xdut.rb) when v(xdut.ra)={spec.vout:.6g} rise=2
+echo "{tag} $&t08 $&t09 $&vbal"
+quit
+.endc
+.end
+"""
+    return ngspice.Deck(f"vtc {corner['name']} code {code}", text, ("t08", "t09", "vbal"), 1)
+
+
+def check_trim(balances, low=TRIM_LOW, high=TRIM_HIGH):
+    """Balance points by trim code must rise with the code and span low to high."""
+    codes = sorted(balances)
+    if codes != list(range(2**TRIM_BITS)):
+        raise KrailError(f"trim balances for codes {codes}, expected 0 to {2**TRIM_BITS - 1}")
+    values = [balances[code] for code in codes]
+    falls = [code for code in codes[1:] if values[code] <= values[code - 1]]
+    if falls:
+        raise KrailError(f"the balance point does not rise at trim codes {falls}")
+    if values[0] > low:
+        raise KrailError(f"the lowest trim reaches {values[0]:.4f} V, short of {low} V")
+    if values[-1] < high:
+        raise KrailError(f"the highest trim reaches {values[-1]:.4f} V, short of {high} V")
+    return values[0], values[-1]
+
+
+def mismatch(sizes, gm_over_id_mirror=12.0, gm_over_id_pair=15.0, vout=0.8):
+    """3 sigma output error from the kit's mismatch coefficients, in volts, by part and in all."""
+    a_vt_p, a_beta_p, a_vt_n = 2.2e-3, 0.0033, 3.9e-3
+    area = sizes["unit_w"] * sizes["unit_l"] * sizes["ramp_units"]
+    mirror = math.sqrt(2) * math.hypot(gm_over_id_mirror * a_vt_p, a_beta_p) / math.sqrt(area)
+    pair = math.sqrt(2) * a_vt_n / math.sqrt(sizes["pair_w"] * sizes["pair_l"])
+    load = math.sqrt(2) * a_vt_p / math.sqrt(sizes["load_w"] * sizes["load_l"]) * gm_over_id_mirror / gm_over_id_pair
+    comparator = math.sqrt(2) * math.hypot(pair, load)
+    capacitor = math.sqrt(2) * 0.01 / math.sqrt(sizes["cap_w"] * sizes["cap_l"])
+    parts = {"comparators": 3 * comparator, "mirror": 3 * mirror * vout, "capacitors": 3 * capacitor * vout}
+    parts["total"] = math.sqrt(sum(value**2 for value in parts.values()))
+    return parts
+
+
+def size(spec, corners, library_of, folder, jobs, netlist_dir, t_res, tau_d):
+    """Checks of the VTC sizes on simulated ramps at every corner and at every trim code at ss_hot."""
+    from krail import ngspice
+
+    sizes = dict(SIZES)
+    check_math(sizes)
+    netlist = write(sizes, Path(netlist_dir) / "krail_vtc.spice")
+    decks = [ramp_deck(spec, library_of(c), c, netlist.resolve(), mid_code(), ngspice.TAG) for c in corners]
+    hot = next(c for c in corners if c["name"] == "ss_hot")
+    trims = [ramp_deck(spec, library_of(hot), hot, netlist.resolve(), code, ngspice.TAG)
+             for code in range(2**TRIM_BITS)]
+    results = ngspice.run(decks + trims, folder, jobs)
+
+    half = 0.5 / spec.fck
+    figures = []
+    for corner, result in zip(corners, results[:len(corners)]):
+        row = result.rows[0]
+        t08 = row["t08"] - 1.5 / spec.fck
+        t09 = row["t09"] - 1.5 / spec.fck
+        if not 0 < t09 < half:
+            raise KrailError(f"{corner['name']}: the ramp reaches {REACH} V {t09 * 1e9:.1f} ns after release, "
+                             f"not before the clock rises at {half * 1e9:g} ns")
+        slope_v_s = spec.vout / t08
+        figures.append({"name": corner["name"], "crossing_s": t08, "reach_s": t09, "slope_v_s": slope_v_s,
+                        "v_res_v": slope_v_s * t_res, "v_taud_v": slope_v_s * tau_d, "balance_mid_v": row["vbal"]})
+    balances = {code: result.rows[0]["vbal"] for code, result in enumerate(results[len(corners):])}
+    lowest, highest = check_trim(balances)
+    errors = mismatch(sizes)
+    if errors["total"] > ERROR_BUDGET:
+        raise KrailError(f"the predicted 3 sigma output error of the VTC is {errors['total'] * 1e3:.1f} mV, "
+                         f"over {ERROR_BUDGET * 1e3:g} mV")
+    runs = sum(not result.cached for result in results)
+    return {
+        "sizes": sizes,
+        "trim_units": trim_units(sizes),
+        "ratio_mid": ratio(sizes, mid_code()),
+        "ramp_current_a": ramp_current(sizes, 1e-6),
+        "capacitor_f": mim_capacitance(sizes["cap_w"], sizes["cap_l"]),
+        "predicted_crossing_s": predicted_crossing(sizes, 1e-6, spec.vout),
+        "corners": figures,
+        "trim_balance_v": [balances[code] for code in range(2**TRIM_BITS)],
+        "trim_lowest_v": lowest,
+        "trim_highest_v": highest,
+        "mismatch_3sigma_v": errors,
+        "runs": runs,
+        "cached": len(results) - runs,
+    }
