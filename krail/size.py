@@ -317,8 +317,7 @@ def run(spec, build_dir, jobs=0):
     def vtc_library(corner):
         return f"{library(spec, corner['process'])}\n.lib {kit.model_file('cornerCAP.lib')} cap_{corner['cap']}"
 
-    ramps = vtc.size(spec, signed, vtc_library, build_dir / "runs" / "size", jobs, build_dir / "runs" / "vtc",
-                     loop["t_res_s"], loop["tau_d_s"])
+    ramps = vtc.size(spec, signed, vtc_library, build_dir / "runs" / "size", jobs, loop["t_res_s"], loop["tau_d_s"])
     sweeps.runs += ramps.pop("runs")
     sweeps.cached += ramps.pop("cached")
     seconds = time.monotonic() - start

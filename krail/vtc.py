@@ -214,7 +214,7 @@ def ramp_deck(spec, library, corner, netlist, code, tag):
     text = f"""* krail size dldo: VTC ramps at {corner['name']}, trim code {code}
 {library}
 .temp {corner['temp']:g}
-.include {netlist}
+{netlist}
 vin vin 0 {vin:.6g}
 ibias vin ibias {1e-6:g}
 vref vref 0 {spec.vout:.6g}
@@ -267,16 +267,17 @@ def mismatch(sizes, gm_over_id_mirror=12.0, gm_over_id_pair=15.0, vout=0.8):
     return parts
 
 
-def size(spec, corners, library_of, folder, jobs, netlist_dir, t_res, tau_d):
+def size(spec, corners, library_of, folder, jobs, t_res, tau_d):
     """Checks of the VTC sizes on simulated ramps at every corner and at every trim code at ss_hot."""
     from krail import ngspice
 
     sizes = dict(SIZES)
     check_math(sizes)
-    netlist = write(sizes, Path(netlist_dir) / "krail_vtc.spice")
-    decks = [ramp_deck(spec, library_of(c), c, netlist.resolve(), mid_code(), ngspice.TAG) for c in corners]
+    # the netlist goes into each deck, so that the cache does not depend on where the project lies
+    netlist = "\n".join(comparator_lines(sizes) + vtc_lines(sizes))
+    decks = [ramp_deck(spec, library_of(c), c, netlist, mid_code(), ngspice.TAG) for c in corners]
     hot = next(c for c in corners if c["name"] == "ss_hot")
-    trims = [ramp_deck(spec, library_of(hot), hot, netlist.resolve(), code, ngspice.TAG)
+    trims = [ramp_deck(spec, library_of(hot), hot, netlist, code, ngspice.TAG)
              for code in range(2**TRIM_BITS)]
     results = ngspice.run(decks + trims, folder, jobs)
 
