@@ -20,26 +20,27 @@ Measured run
 
 The stage and check times come from one run of the CI script on a clean clone
 of the repository, with an empty HOME, under ``taskset -c 0,1``, made while
-this ledger was written. Its wall time was 72 s. ``krail size dldo`` took
-7.6 s cold in that run (84 runs of the LSB sweeps and 21 of the loop's device
-curves) and 0.3 s with every run cached in a run of its own.
+this ledger was written. Its wall time was 111 s. ``krail size dldo`` took
+31.5 s cold in that run (84 runs of the LSB sweeps, 21 of the loop's device
+curves and 36 of the VTC's ramps) and 0.5 s with every run cached in a run of
+its own.
 
 .. csv-table:: Ledger
    :header: "Item", "Kind", "Budget", "Runs", "Seconds", "Source"
 
    "packages", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
-   "install", "stage", "set-up", 1, 13, "CI run under taskset -c 0,1"
-   "build", "stage", "build", 1, 8, "CI run under taskset -c 0,1"
-   "test", "stage", "tests", 1, 24, "CI run under taskset -c 0,1"
+   "install", "stage", "set-up", 1, 11, "CI run under taskset -c 0,1"
+   "build", "stage", "build", 1, 32, "CI run under taskset -c 0,1"
+   "test", "stage", "tests", 1, 42, "CI run under taskset -c 0,1"
    "pending", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
    "proof", "stage", "tests", 1, 0, "CI run under taskset -c 0,1"
    "signoff lock", "check", "layout", 1, 0.2, "report.json of the same run"
-   "signoff drc", "check", "layout", 1, 9.3, "report.json of the same run"
+   "signoff drc", "check", "layout", 1, 9.0, "report.json of the same run"
    "signoff lvs", "check", "layout", 1, 1.2, "report.json of the same run"
-   "signoff pex", "check", "layout", 1, 4.6, "report.json of the same run"
-   "signoff lef", "check", "layout", 1, 0.2, "report.json of the same run"
-   "signoff spec", "check", "benches", 1, 12.9, "report.json of the same run"
-   "signoff faults", "check", "faults", 1, 13.8, "report.json of the same run"
+   "signoff pex", "check", "layout", 1, 5.7, "report.json of the same run"
+   "signoff lef", "check", "layout", 1, 0.1, "report.json of the same run"
+   "signoff spec", "check", "benches", 1, 12.3, "report.json of the same run"
+   "signoff faults", "check", "faults", 1, 13.7, "report.json of the same run"
    "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
    "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"

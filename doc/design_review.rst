@@ -123,7 +123,7 @@ them has been repeated by the project.
      - The CI ledger test, and a run of the CI script under
        ``taskset -c 0,1``. Both are recorded in the CI budget.
      - The ledger test runs in CI with the plan's allocations for the parts
-       not built. The CI script ran in 72 s under ``taskset -c 0,1``. Bench
+       not built. The CI script ran in 111 s under ``taskset -c 0,1``. Bench
        costs can be measured only once the benches exist (steps 5 to 7).
    * - The clock cycle cannot hold the TDC conversion
      - The review's Yosys mapping of the counter ran at a 3.45 ns
