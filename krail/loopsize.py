@@ -42,24 +42,25 @@ def study_corners(spec):
     return corners
 
 
-def drain_deck(spec, library, corner, width_um, gate):
+def sweep_deck(spec, library, corner, width_um, name, gate, drain, source, stop, step, node):
+    """One DC sweep of the LSB device, printing the swept node's voltage and the drain current per point."""
     vin = corner["vin"]
-    text = f"""* krail size dldo: {spec.device} drain sweep at {corner['name']}, gate at {gate:.6g} V
+    text = f"""* krail size dldo: {spec.device} {name} at {corner['name']}
 {library}
 .temp {corner['temp']:g}
 vs s 0 {vin:.6g}
 vg g 0 {gate:.6g}
-vd d 0 0
+vd d 0 {drain:.6g}
 xm d g s s {spec.device} w={width_um:.6g}u l={spec.length * 1e6:.6g}u ng=1
 .control
 set num_threads=1
-dc vd 0 {vin:.6g} {DRAIN_STEP:g}
+dc {source} 0 {stop:.6g} {step:g}
 let current = i(vd)
-let drain = v(d)
+let swept = v({node})
 let points = length(current)
 let n = 0
 while n lt points
-  let a = drain[n]
+  let a = swept[n]
   let b = current[n]
   echo "{ngspice.TAG} $&a $&b"
   let n = n + 1
@@ -68,39 +69,17 @@ quit
 .endc
 .end
 """
-    points = int(round(vin / DRAIN_STEP)) + 1
-    return ngspice.Deck(f"drain {corner['name']} gate {gate:.3f}", text, ("vd", "id"), points)
+    return ngspice.Deck(f"{name} {corner['name']}", text, ("v", "id"), int(round(stop / step)) + 1)
+
+
+def drain_deck(spec, library, corner, width_um, gate):
+    return sweep_deck(spec, library, corner, width_um, f"drain sweep, gate at {gate:.6g} V", gate, 0.0, "vd",
+                      corner["vin"], DRAIN_STEP, "d")
 
 
 def gate_deck(spec, library, corner, width_um):
-    vin = corner["vin"]
-    top = vin - 0.1
-    text = f"""* krail size dldo: {spec.device} gate sweep at {corner['name']}, drain at {spec.vout:.6g} V
-{library}
-.temp {corner['temp']:g}
-vs s 0 {vin:.6g}
-vg g 0 0
-vd d 0 {spec.vout:.6g}
-xm d g s s {spec.device} w={width_um:.6g}u l={spec.length * 1e6:.6g}u ng=1
-.control
-set num_threads=1
-dc vg 0 {top:.6g} {GATE_STEP:g}
-let current = i(vd)
-let gate = v(g)
-let points = length(current)
-let n = 0
-while n lt points
-  let a = gate[n]
-  let b = current[n]
-  echo "{ngspice.TAG} $&a $&b"
-  let n = n + 1
-end
-quit
-.endc
-.end
-"""
-    points = int(round(top / GATE_STEP)) + 1
-    return ngspice.Deck(f"gate {corner['name']}", text, ("vg", "id"), points)
+    return sweep_deck(spec, library, corner, width_um, f"gate sweep, drain at {spec.vout:.6g} V", 0.0, spec.vout,
+                      "vg", corner["vin"] - 0.1, GATE_STEP, "g")
 
 
 def replica_gate(gate, current, target):
@@ -154,7 +133,7 @@ def run(spec, library_of, width_um, folder, jobs, slow_current):
     gates = ngspice.run([gate_deck(spec, library_of(c["process"]), c, width_um) for c in corners], folder, jobs)
     vgl = {}
     for corner, result in zip(corners, gates):
-        vgl[corner["name"]] = replica_gate([r["vg"] for r in result.rows], [r["id"] for r in result.rows], target)
+        vgl[corner["name"]] = replica_gate([r["v"] for r in result.rows], [r["id"] for r in result.rows], target)
 
     decks = []
     for corner in corners:
@@ -173,7 +152,7 @@ def run(spec, library_of, width_um, folder, jobs, slow_current):
     figures = []
     for index, corner in enumerate(corners):
         vss, rep = results[2 * index], results[2 * index + 1]
-        grid = [round(row["vd"], 6) for row in vss.rows]
+        grid = [round(row["v"], 6) for row in vss.rows]
         i_vss = [row["id"] for row in vss.rows]
         i_rep = [row["id"] for row in rep.rows]
         entry = dict(corner, vgl_v=vgl[corner["name"]], vout_v=grid, i_vss_a=i_vss, i_vgl_a=i_rep)

@@ -338,6 +338,16 @@ def tables(results, loop):
     return "\n".join(out) + "\n"
 
 
+def finish(figure, axes, pyplot, title, xlabel, ylabel, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def figures(size, loop, corners, chosen, out_dir, cycles):
     import matplotlib
 
@@ -356,13 +366,8 @@ def figures(size, loop, corners, chosen, out_dir, cycles):
         axes.plot(RIPPLE_LOADS * 1e3, vpp * 1e3, marker=".", label=measure)
     axes.axhline(RIPPLE_LIMIT * 1e3, color="black", linewidth=0.8)
     axes.set_ylim(0, 60)
-    axes.set_xlabel("load (mA)")
-    axes.set_ylabel("ripple (mV peak to peak)")
-    axes.set_title("ripple at ff_cold (axis cut at 60 mV)")
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out_dir / "ripple.png")
-    pyplot.close(figure)
+    finish(figure, axes, pyplot, "ripple at ff_cold (axis cut at 60 mV)", "load (mA)", "ripple (mV peak to peak)",
+           out_dir / "ripple.png")
 
     # output after the 0.1 to 10 mA step at tt, with and without boost
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -374,13 +379,7 @@ def figures(size, loop, corners, chosen, out_dir, cycles):
         record = model.simulate(loop, corners["tt"], options, load, cycles, [code], [loop.vref], record_wave=True)
         t = np.arange(record.wave.shape[1]) * period_us / model.SUBSTEPS
         axes.plot(t, record.wave[0], linewidth=0.8, label="boost" if boost else "no boost")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title("0.1 to 10 mA step at tt")
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out_dir / "loadstep.png")
-    pyplot.close(figure)
+    finish(figure, axes, pyplot, "0.1 to 10 mA step at tt", "time (us)", "VOUT (V)", out_dir / "loadstep.png")
 
     # the lightest load with and without the proportional term
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -390,10 +389,4 @@ def figures(size, loop, corners, chosen, out_dir, cycles):
                                 [loop.vref], record_wave=True)
         t = np.arange(record.wave.shape[1]) * period_us / model.SUBSTEPS
         axes.plot(t, record.wave[0] * 1e3, linewidth=0.8, label=label)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VOUT (mV)")
-    axes.set_title("0.1 mA at tt")
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out_dir / "light.png")
-    pyplot.close(figure)
+    finish(figure, axes, pyplot, "0.1 mA at tt", "time (us)", "VOUT (mV)", out_dir / "light.png")
