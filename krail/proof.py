@@ -1,7 +1,7 @@
 import csv
-import json
 from pathlib import Path
 
+from krail import sizejson
 from krail.errors import KrailError
 
 LSB_LIMIT = 0.10
@@ -36,12 +36,10 @@ def read_values(path, row):
 def predicted_lsb(size_path):
     """LSB current of size.json at each signed-off corner, gate at VSS, drain at the nominal output."""
     path = Path(size_path)
-    if not path.is_file():
-        raise KrailError(f"{path}: no such file, run krail size dldo first")
+    corners = sizejson.read(path, "corners")["corners"]
     try:
-        corners = json.loads(path.read_text())["corners"]
         predicted = {entry["signoff"]: float(entry["i_lsb_a"]) for entry in corners if entry.get("signoff")}
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise KrailError(f"{path}: not a size.json of krail ({error})") from error
     if not predicted:
         raise KrailError(f"{path}: no signed-off corner")

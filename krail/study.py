@@ -265,25 +265,17 @@ def tables(results, loop):
     out += ["Ripple at 5 mA", "~~~~~~~~~~~~~~", "",
             "Largest peak-to-peak output over the loads from 4.6 to 5.4 mA, in mV, with its largest parked "
             "error in mV after the slash.", ""]
+    def by_corner(table, labels, cell):
+        rows = [[label] + [cell(table[f"{label}|{name}"]) for name in names] for label in labels]
+        return [grid(["Measure"] + names, rows), ""]
+
     measures = list(dict.fromkeys(key.split("|")[0] for key in results["ripple"]))
-    rows = []
-    for measure in measures:
-        cells = [measure]
-        for name in names:
-            entry = results["ripple"][f"{measure}|{name}"]
-            cells.append(f"{mv(entry['vpp_max_v'])} / {mv(entry['error_max_v'])}")
-        rows.append(cells)
-    out += [grid(["Measure"] + names, rows), ""]
+    out += by_corner(results["ripple"], measures,
+                     lambda entry: f"{mv(entry['vpp_max_v'])} / {mv(entry['error_max_v'])}")
 
     out += ["Lightest load", "~~~~~~~~~~~~~", "", "Lowest and highest output at 0.1 mA, in mV.", ""]
-    rows = []
-    for label in ("chosen", "no proportional", "replica and dead band"):
-        cells = [label]
-        for name in names:
-            entry = results["light"][f"{label}|{name}"]
-            cells.append(f"{mv(entry['vmin_v'])} to {mv(entry['vmax_v'])}")
-        rows.append(cells)
-    out += [grid(["Measure"] + names, rows), ""]
+    out += by_corner(results["light"], ("chosen", "no proportional", "replica and dead band"),
+                     lambda entry: f"{mv(entry['vmin_v'])} to {mv(entry['vmax_v'])}")
 
     out += ["Load step, release and start-up", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
             "Worst over ten step phases: settling within 10 mV after the 0.1 to 10 mA step with and without "

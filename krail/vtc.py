@@ -133,16 +133,11 @@ def vtc_lines(sizes):
 
 def build(size_json, build_dir):
     """The schematic netlist of krail_vtc from the sizes in size.json."""
-    import json
+    from krail import sizejson
 
     path = Path(size_json)
-    if not path.is_file():
-        raise KrailError(f"{path}: no such file, run krail size dldo first")
-    try:
-        sizes = json.loads(path.read_text())["vtc"]["sizes"]
-        missing = set(SIZES) - set(sizes)
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise KrailError(f"{path}: not a size.json with the VTC sizes ({error})") from error
+    sizes = sizejson.read(path, "vtc.sizes")["vtc"]["sizes"]
+    missing = set(SIZES) - set(sizes) if isinstance(sizes, dict) else set(SIZES)
     if missing:
         raise KrailError(f"{path}: the VTC sizes lack {sorted(missing)}")
     out = write(sizes, Path(build_dir) / "netlist" / "krail_vtc.spice")

@@ -1,16 +1,8 @@
-"""Cycle-by-cycle model of the regulator loop, integrating the output node inside each cycle.
-
-Every run of a batch shares one corner and one set of options; loads, start codes, start voltages and
-noise differ per run. Arrays have the batch as their first axis.
-"""
-
-import json
-import math
 from dataclasses import dataclass, field, replace
-from pathlib import Path
 
 import numpy as np
 
+from krail import sizejson
 from krail.errors import KrailError
 
 SUBSTEPS = 50
@@ -98,15 +90,7 @@ class Record:
 
 
 def load_size(path):
-    path = Path(path)
-    if not path.is_file():
-        raise KrailError(f"{path}: no such file, run krail size dldo first")
-    try:
-        size = json.loads(path.read_text())
-        size["loop"]["corners"], size["pass"]["bits"], size["conditions"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise KrailError(f"{path}: not a size.json with the loop figures ({error})") from error
-    return size
+    return sizejson.read(path, "loop.corners", "pass.bits", "conditions")
 
 
 def from_size(size, vref=None):
@@ -165,6 +149,8 @@ def unit_current(loop, corner, options, vout):
 
 def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False):
     """Run a batch for a number of cycles from the given codes and output voltages.
+
+    The runs of a batch share the corner and the options; loads, codes, voltages and noise differ per run.
 
     With dither the code counts half LSBs: its lowest bit drives one LSB unit for the first half of
     each period. With two updates per period the second VTC pair is released at the rising clock and

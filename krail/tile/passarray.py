@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from krail import sizejson
 from krail.errors import KrailError
 from krail.tile.layers import CUT, RULES, SHEET, Canvas, fit, nm, snap
 
@@ -475,15 +476,7 @@ def build(size_json, build_dir, bits=None):
 
 
 def read_size(path):
-    path = Path(path)
-    if not path.is_file():
-        raise KrailError(f"{path}: no such file, run krail size dldo first")
-    try:
-        size = json.loads(path.read_text())
-        size["pass"]["lsb_width_um"], size["pass"]["bits"], size["pass"]["unit_lsb"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise KrailError(f"{path}: not a size.json of krail ({error})") from error
-    return size
+    return sizejson.read(path, "pass.lsb_width_um", "pass.bits", "pass.unit_lsb")
 
 
 def wiring_estimate(lsb_width_um, bits=9, unit_lsb=8):
