@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from krail.errors import KrailError
@@ -42,93 +43,148 @@ def mid_code():
     return 2 ** (TRIM_BITS - 1)
 
 
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    kind: str  # nmos or pmos
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+
+    def line(self):
+        return f"{self.name} {self.d} {self.g} {self.s} {self.b} sg13_lv_{self.kind} w={self.w:g}u l={self.l:g}u ng=1"
+
+
+@dataclass(frozen=True)
+class Mim:
+    name: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+
+    def line(self):
+        return f"{self.name} {self.top} {self.bottom} cap_cmim w={self.w:g}u l={self.l:g}u"
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple
+
+    def line(self):
+        return f"{self.name} {' '.join(self.nets)} {self.cell}"
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple
+    parts: tuple
+
+    def lines(self):
+        return [f".subckt {self.name} {' '.join(self.ports)}"] + [part.line() for part in self.parts] + [f".ends {self.name}"]
+
+
 def pmos(name, d, g, s, w, l, b="VIN"):
-    return f"{name} {d} {g} {s} {b} sg13_lv_pmos w={w:g}u l={l:g}u ng=1"
+    return Mos(name, "pmos", d, g, s, b, w, l)
 
 
 def nmos(name, d, g, s, w, l, b="VSS"):
-    return f"{name} {d} {g} {s} {b} sg13_lv_nmos w={w:g}u l={l:g}u ng=1"
+    return Mos(name, "nmos", d, g, s, b, w, l)
 
 
-def comparator_lines(sizes):
+def comparator(sizes):
     """NMOS-input comparator: the ramp against a level, held low while CK is high."""
     z = sizes
     lmin = z["length"]
     tail_w = z["ref_w"] * z["tail_ratio"]
-    return [
-        ".subckt krail_vtc_comparator RAMP LEVEL CK PHI NBIAS VIN VSS",
+    return Subckt("krail_vtc_comparator", ("RAMP", "LEVEL", "CK", "PHI", "NBIAS", "VIN", "VSS"), (
         nmos("xtail", "tail", "NBIAS", "VSS", tail_w, z["ref_l"]),
         nmos("xinr", "mirror", "RAMP", "tail", z["pair_w"], z["pair_l"]),
         nmos("xinl", "out", "LEVEL", "tail", z["pair_w"], z["pair_l"]),
         pmos("xlr", "mirror", "mirror", "VIN", z["load_w"], z["load_l"]),
         pmos("xll", "out", "mirror", "VIN", z["load_w"], z["load_l"]),
-        "* the mirror output rises when the ramp passes the level",
         nmos("xin", "low", "out", "VSS", z["logic_n"], lmin),
         pmos("xip", "low", "out", "VIN", z["logic_p"], lmin),
-        "* PHI = NOR(CK, low)",
         pmos("xnp1", "nor", "CK", "VIN", 2 * z["logic_p"], lmin),
         pmos("xnp2", "PHI", "low", "nor", 2 * z["logic_p"], lmin),
         nmos("xnn1", "PHI", "CK", "VSS", z["logic_n"], lmin),
         nmos("xnn2", "PHI", "low", "VSS", z["logic_n"], lmin),
-        ".ends krail_vtc_comparator",
-    ]
+    ))
 
 
-def vtc_lines(sizes):
+def ports():
+    trim = tuple(f"TRIM[{bit}]" for bit in range(TRIM_BITS - 1, -1, -1))
+    return ("VIN", "VSS", "VREF", "VOUT", "IBIAS", "CK", "SLEEP") + trim + ("PHI_REF", "PHI_OUT")
+
+
+def vtc(sizes):
     z = sizes
     lmin = z["length"]
     uw, ul = z["unit_w"], z["unit_l"]
-    trim = " ".join(f"TRIM[{bit}]" for bit in range(TRIM_BITS - 1, -1, -1))
-    lines = [f".subckt krail_vtc VIN VSS VREF VOUT IBIAS CK SLEEP {trim} PHI_REF PHI_OUT"]
+    parts = []
 
     # bias: IBIAS into an nmos diode, mirrored into the pmos diode PB; sleep leaves 1/20 of it
-    lines.append(nmos("xref", "IBIAS", "IBIAS", "VSS", z["ref_w"], z["ref_l"]))
+    parts.append(nmos("xref", "IBIAS", "IBIAS", "VSS", z["ref_w"], z["ref_l"]))
     for k in range(z["ref_ratio"]):
-        lines.append(nmos(f"xmir{k}", "awake", "IBIAS", "VSS", z["ref_w"], z["ref_l"]))
-    lines.append(nmos("xwake", "PB", "sleepb", "awake", z["switch_w"], lmin))
-    lines.append(nmos("xkeep", "PB", "IBIAS", "VSS", z["sleep_w"], z["ref_l"]))
-    lines.append(nmos("xsn", "sleepb", "SLEEP", "VSS", z["logic_n"], lmin))
-    lines.append(pmos("xsp", "sleepb", "SLEEP", "VIN", z["logic_p"], lmin))
+        parts.append(nmos(f"xmir{k}", "awake", "IBIAS", "VSS", z["ref_w"], z["ref_l"]))
+    parts.append(nmos("xwake", "PB", "sleepb", "awake", z["switch_w"], lmin))
+    parts.append(nmos("xkeep", "PB", "IBIAS", "VSS", z["sleep_w"], z["ref_l"]))
+    parts.append(nmos("xsn", "sleepb", "SLEEP", "VSS", z["logic_n"], lmin))
+    parts.append(pmos("xsp", "sleepb", "SLEEP", "VIN", z["logic_p"], lmin))
     for k in range(z["diode_units"]):
-        lines.append(pmos(f"xdio{k}", "PB", "PB", "VIN", uw, ul))
+        parts.append(pmos(f"xdio{k}", "PB", "PB", "VIN", uw, ul))
 
     # ramp of VREF: IM2 into C1
     for k in range(z["ramp_units"]):
-        lines.append(pmos(f"xim2_{k}", "RA", "PB", "VIN", uw, ul))
+        parts.append(pmos(f"xim2_{k}", "RA", "PB", "VIN", uw, ul))
     # the legs that are off at the mid code, copied off on RA so that both ramps carry the same drains
     for bit, units in enumerate(trim_units(z)[:-1]):
         whole = int(units)
         for k in range(max(whole, 1)):
-            lines.append(pmos(f"xdum{bit}_{k}", "RA", "VIN", "VIN", uw * (units if not whole else 1), ul))
-    lines.append(f"xc1 RA VSS cap_cmim w={z['cap_w']:g}u l={z['cap_l']:g}u")
-    lines.append(nmos("xrst1", "RA", "CK", "VSS", z["reset_w"], lmin))
+            parts.append(pmos(f"xdum{bit}_{k}", "RA", "VIN", "VIN", uw * (units if not whole else 1), ul))
+    parts.append(Mim("xc1", "RA", "VSS", z["cap_w"], z["cap_l"]))
+    parts.append(nmos("xrst1", "RA", "CK", "VSS", z["reset_w"], lmin))
 
     # ramp of VOUT: IM3, the base and the trim legs, into C2
     for k in range(z["base_units"]):
-        lines.append(pmos(f"xim3_{k}", "RB", "PB", "VIN", uw, ul))
+        parts.append(pmos(f"xim3_{k}", "RB", "PB", "VIN", uw, ul))
     for bit, units in enumerate(trim_units(z)):
         gate = f"tg{bit}"
         # the leg's gate swings between PB (on) and VIN (off), so no switch sits in the ramp's path
         # a transmission gate, so the gate follows PB through the reset kicks at every corner
-        lines.append(nmos(f"xtin{bit}", f"tb{bit}", f"TRIM[{bit}]", "VSS", z["logic_n"], lmin))
-        lines.append(pmos(f"xtip{bit}", f"tb{bit}", f"TRIM[{bit}]", "VIN", z["logic_p"], lmin))
-        lines.append(pmos(f"xtp{bit}", gate, f"TRIM[{bit}]", "VIN", z["logic_p"], lmin))
-        lines.append(nmos(f"xtn{bit}", gate, f"TRIM[{bit}]", "PB", z["trim_pass_n"], lmin))
-        lines.append(pmos(f"xtq{bit}", gate, f"tb{bit}", "PB", z["trim_pass_p"], lmin))
+        parts.append(nmos(f"xtin{bit}", f"tb{bit}", f"TRIM[{bit}]", "VSS", z["logic_n"], lmin))
+        parts.append(pmos(f"xtip{bit}", f"tb{bit}", f"TRIM[{bit}]", "VIN", z["logic_p"], lmin))
+        parts.append(pmos(f"xtp{bit}", gate, f"TRIM[{bit}]", "VIN", z["logic_p"], lmin))
+        parts.append(nmos(f"xtn{bit}", gate, f"TRIM[{bit}]", "PB", z["trim_pass_n"], lmin))
+        parts.append(pmos(f"xtq{bit}", gate, f"tb{bit}", "PB", z["trim_pass_p"], lmin))
         whole = int(units)
         if whole:
             for k in range(whole):
-                lines.append(pmos(f"xleg{bit}_{k}", "RB", gate, "VIN", uw, ul))
+                parts.append(pmos(f"xleg{bit}_{k}", "RB", gate, "VIN", uw, ul))
         else:
-            lines.append(pmos(f"xleg{bit}_0", "RB", gate, "VIN", uw * units, ul))
-    lines.append(f"xc2 RB VSS cap_cmim w={z['cap_w']:g}u l={z['cap_l']:g}u")
-    lines.append(nmos("xrst2", "RB", "CK", "VSS", z["reset_w"], lmin))
+            parts.append(pmos(f"xleg{bit}_0", "RB", gate, "VIN", uw * units, ul))
+    parts.append(Mim("xc2", "RB", "VSS", z["cap_w"], z["cap_l"]))
+    parts.append(nmos("xrst2", "RB", "CK", "VSS", z["reset_w"], lmin))
 
     # comparators
-    lines.append("xcref RA VREF CK PHI_REF IBIAS VIN VSS krail_vtc_comparator")
-    lines.append("xcout RB VOUT CK PHI_OUT IBIAS VIN VSS krail_vtc_comparator")
-    lines.append(".ends krail_vtc")
-    return lines
+    parts.append(Instance("xcref", "krail_vtc_comparator", ("RA", "VREF", "CK", "PHI_REF", "IBIAS", "VIN", "VSS")))
+    parts.append(Instance("xcout", "krail_vtc_comparator", ("RB", "VOUT", "CK", "PHI_OUT", "IBIAS", "VIN", "VSS")))
+    return Subckt("krail_vtc", ports(), tuple(parts))
+
+
+def cells(sizes):
+    """The subcircuits of krail_vtc, leaves first."""
+    return [comparator(sizes), vtc(sizes)]
+
+
+def netlist_text(sizes):
+    return "\n".join(line for cell in cells(sizes) for line in cell.lines() + [""])
 
 
 def build(size_json, build_dir):
@@ -149,7 +205,7 @@ def write(sizes, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     text = "* krail_vtc and its comparator, generated by krail tile vtc from size.json\n"
-    path.write_text(text + "\n".join(comparator_lines(sizes) + [""] + vtc_lines(sizes)) + "\n")
+    path.write_text(text + netlist_text(sizes))
     return path
 
 
@@ -269,7 +325,7 @@ def size(spec, corners, library_of, folder, jobs, t_res, tau_d):
     sizes = dict(SIZES)
     check_math(sizes)
     # the netlist goes into each deck, so that the cache does not depend on where the project lies
-    netlist = "\n".join(comparator_lines(sizes) + vtc_lines(sizes))
+    netlist = netlist_text(sizes)
     decks = [ramp_deck(spec, library_of(c), c, netlist, mid_code(), ngspice.TAG) for c in corners]
     hot = next(c for c in corners if c["name"] == "ss_hot")
     trims = [ramp_deck(spec, library_of(hot), hot, netlist, code, ngspice.TAG)
