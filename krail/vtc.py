@@ -187,8 +187,7 @@ def netlist_text(sizes):
     return "\n".join(line for cell in cells(sizes) for line in cell.lines() + [""])
 
 
-def build(size_json, build_dir):
-    """The schematic netlist of krail_vtc from the sizes in size.json."""
+def read_sizes(size_json):
     from krail import sizejson
 
     path = Path(size_json)
@@ -196,9 +195,15 @@ def build(size_json, build_dir):
     missing = set(SIZES) - set(sizes) if isinstance(sizes, dict) else set(SIZES)
     if missing:
         raise KrailError(f"{path}: the VTC sizes lack {sorted(missing)}")
-    out = write(sizes, Path(build_dir) / "netlist" / "krail_vtc.spice")
-    print(f"krail tile: krail_vtc netlist in {out}; its layout is not drawn yet")
-    return out
+    return sizes
+
+
+def build(size_json, build_dir):
+    """The layout, netlist and abstract of krail_vtc from the sizes in size.json."""
+    from krail.tile import vtc as tile
+
+    tile.build(size_json, build_dir)
+    return Path(build_dir) / "netlist" / "krail_vtc.spice"
 
 
 def write(sizes, path):

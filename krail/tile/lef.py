@@ -36,7 +36,7 @@ def pins(layout, cell):
     return found
 
 
-def write(layout, cell, path):
+def write(layout, cell, path, directions=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     dbu = layout.dbu
@@ -62,7 +62,7 @@ def write(layout, cell, path):
         "  SYMMETRY X Y ;",
     ]
     for net in sorted(found):
-        direction = DIRECTION.get(net, "INPUT")
+        direction = {**DIRECTION, **(directions or {})}.get(net, "INPUT")
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {USE.get(net, 'SIGNAL')} ;", "    PORT"]
         for metal, pin_box in found[net]:
             lines.append(f"      LAYER {metal} ;")

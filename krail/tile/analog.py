@@ -1,0 +1,679 @@
+import fnmatch
+import math
+import os
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import klayout.db as db
+
+from krail.errors import KrailError
+from krail.tile.layers import Canvas, fit, snap
+
+PREFIX = "krail_an_"
+
+# rows, um
+BOTTOM = 0.35
+GAP = 0.40
+TAP_GAP = 0.60
+TAP_SIZE = 1.0
+TAP_REACH = 24.0
+BLOCK_GAP = 1.0
+WELL = 0.31
+
+# channels, um
+WIRE = 0.20
+POWER_WIRE = 0.50
+POWER_TRUNK = 1.00
+SPACE = 0.25
+LANE = 0.50
+EDGE = 0.50
+EMPTY = 1.20
+MARGIN = 1.00
+VIA = 0.19
+VIA_SPACE = 0.22
+VIA_END = 0.145
+
+# gate contact above the channel, from the top of the active
+GATE_POLY = (0.18, 0.48)
+GATE_CONT = 0.33
+GATE_METAL = (0.20, 0.54)
+
+# capacitor plates and the stacks that bring them down
+CAP_RIM = 0.60
+CAP_FOOT = 2.00
+CAP_PAD = (0.40, 1.40)
+CAP_STACK_X = 1.50
+
+
+@dataclass(frozen=True)
+class Terminal:
+    pin: str
+    x: float
+    y: float
+    up: bool
+
+
+@dataclass
+class Part:
+    """A drawn piece of a row: its cell, size and the ends of its stubs, origin at the bottom left."""
+    cell: object
+    width: float
+    height: float
+    terminals: tuple
+    block: bool = False
+    kind: str = ""
+
+
+@dataclass(frozen=True)
+class Row:
+    """Devices left to right by name pattern; 'dummy:NAME' is a copy of NAME tied to its bulk."""
+    entries: tuple
+    kind: str = ""
+
+
+@dataclass(frozen=True)
+class Matched:
+    """Groups of unit devices interleaved about one centre in rows, with dummies at the row ends."""
+    groups: tuple
+    rows: int
+
+
+@dataclass
+class Placed:
+    item: object
+    part: Part
+    nets: dict
+    x: float = 0.0
+    y: float = 0.0
+
+
+@dataclass
+class Block:
+    name: str
+    canvas: Canvas
+    width: float
+    height: float
+    ports: tuple
+    port_x: dict
+    places: dict = field(default_factory=dict)
+    pitch: float = 0.0
+
+    def part(self):
+        terminals = tuple(Terminal(port, self.port_x[port], 0.0, False) for port in self.ports)
+        return Part(self.canvas, self.width, self.height, terminals, block=True)
+
+
+def load_kit():
+    base = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    if not (base / "sg13g2_pycell_lib").is_dir():
+        raise KrailError(f"no IHP SG13G2 PCells under {base}")
+    for path in (str(base / "pycell4klayout-api" / "source" / "python"), str(base)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    import pya
+
+    # the kit warns on every PCell that psutil is missing
+    verbosity = pya.Logger.verbosity
+    pya.Logger.set_verbosity(-1)
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        pya.Logger.set_verbosity(verbosity)
+
+
+def tag(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def bulk_rail(mos):
+    return mos.b
+
+
+def dummy_of(mos, name):
+    rail = bulk_rail(mos)
+    return replace(mos, name=name, d=rail, g=rail, s=rail)
+
+
+class Parts:
+    """Cells of the kit's PCells, with the contacts and via landings that the rows route from."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cells = {}
+        load_kit()
+
+    def pcell(self, name, params, cell_name):
+        import pya
+
+        verbosity = pya.Logger.verbosity
+        pya.Logger.set_verbosity(-1)
+        try:
+            variant = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        finally:
+            pya.Logger.set_verbosity(verbosity)
+        if variant is None:
+            raise KrailError(f"the kit's library SG13_dev has no PCell {name}")
+        cell = self.layout.cell(self.layout.convert_cell_to_static(variant.cell_index()))
+        cell.name = PREFIX + "kit_" + cell_name
+        # the kit's labels would name nets of the extraction
+        for layer in self.layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(layer).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(layer).erase(shape)
+        # the buried layer of ntap1 leaves notches against the one the deck derives from the well
+        buried = self.layout.find_layer(32, 0)
+        if buried is not None:
+            cell.clear(buried)
+        return cell
+
+    def place_kit(self, canvas, cell, x, y):
+        canvas.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(round(x * 1000), round(y * 1000)))))
+
+    def mos(self, kind, w, l):
+        key = (kind, w, l)
+        if key in self.cells:
+            return self.cells[key]
+        if w < 0.3:
+            raise KrailError(f"a {kind} finger of {w:g} um is under the 0.3 um that the rows route")
+        name = f"{kind}_w{tag(w)}_l{tag(l)}"
+        kit = self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}, name)
+        c = Canvas(self.layout, PREFIX + name)
+        self.place_kit(c, kit, 0.0, BOTTOM)
+        active = db.Region(kit.begin_shapes_rec(self.layout.layer(1, 0))).bbox()
+        poly = db.Region(kit.begin_shapes_rec(self.layout.layer(5, 0))).bbox()
+        length = active.width() / 1000
+        top = BOTTOM + w
+        gate = (poly.left + poly.right) / 2000
+        half_gate = max(l / 2, 0.15)
+
+        # gate contact above the active
+        c.box("GatPoly", gate - l / 2, top, gate + l / 2, top + GATE_POLY[0] + 0.01)
+        c.box("GatPoly", gate - half_gate, top + GATE_POLY[0], gate + half_gate, top + GATE_POLY[1])
+        c.box("Cont", gate - 0.08, top + GATE_CONT - 0.08, gate + 0.08, top + GATE_CONT + 0.08)
+        c.box("Metal1", gate - 0.145, top + GATE_METAL[0], gate + 0.145, top + GATE_METAL[1])
+        c.box("Via1", gate - VIA / 2, top + GATE_CONT - VIA / 2, gate + VIA / 2, top + GATE_CONT + VIA / 2)
+
+        # source and drain landings at the foot of their stripes
+        source, drain = 0.15, length - 0.15
+        landing = BOTTOM + 0.15
+        for x in (source, drain):
+            c.box("Metal1", x - 0.145, BOTTOM - 0.02, x + 0.145, BOTTOM + 0.30)
+            c.box("Via1", x - VIA / 2, landing - VIA / 2, x + VIA / 2, landing + VIA / 2)
+        terminals = (
+            Terminal("S", source, landing + VIA_END, False),
+            Terminal("D", drain, landing + VIA_END, False),
+            Terminal("G", gate, top + GATE_CONT - VIA_END, True),
+        )
+        part = Part(c, length, top + GATE_METAL[1], terminals, kind=kind)
+        self.cells[key] = part
+        return part
+
+    def tap(self, kind):
+        if kind in self.cells:
+            return self.cells[kind]
+        # 1 um square, so that the buried layer of an ntap1 keeps its minimum width
+        pcell = "ntap1" if kind == "pmos" else "ptap1"
+        kit = self.pcell(pcell, {"w": f"{TAP_SIZE:g}u", "l": f"{TAP_SIZE:g}u"}, pcell)
+        c = Canvas(self.layout, PREFIX + pcell)
+        self.place_kit(c, kit, 0.0, BOTTOM)
+        x, y = TAP_SIZE / 2, BOTTOM + TAP_SIZE / 2
+        c.box("Metal1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
+        c.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        part = Part(c, TAP_SIZE, BOTTOM + TAP_SIZE, (Terminal("TIE", x, y + VIA_END, False),), kind=kind)
+        self.cells[kind] = part
+        return part
+
+    def cap(self, w, l):
+        key = ("cap", w, l)
+        if key in self.cells:
+            return self.cells[key]
+        name = f"cmim_w{tag(w)}_l{tag(l)}"
+        kit = self.pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, name)
+        c = Canvas(self.layout, PREFIX + name)
+        width = w + 2 * CAP_RIM
+        self.place_kit(c, kit, CAP_RIM, CAP_FOOT + CAP_RIM)
+        low, high = CAP_PAD
+        middle = (low + high) / 2
+
+        # top plate out on a topmetal1 tab to a metal5 island
+        top_x = CAP_STACK_X
+        c.box("TopMetal1", top_x - 0.82, low - 0.3, top_x + 0.82, CAP_FOOT + CAP_RIM + 1.0)
+        c.box("TopVia1", top_x - 0.21, middle - 0.21, top_x + 0.21, middle + 0.21)
+        c.box("Metal5", top_x - 0.5, low, top_x + 0.5, high)
+
+        # bottom plate down on a metal5 tongue
+        bottom_x = width - CAP_STACK_X
+        c.box("Metal5", bottom_x - 0.5, low, bottom_x + 0.5, CAP_FOOT + 0.01)
+
+        for x in (top_x, bottom_x):
+            for metal in ("Metal4", "Metal3", "Metal2"):
+                c.box(metal, x - 0.5, low, x + 0.5, high)
+            for via in ("Via4", "Via3", "Via2"):
+                cuts(c, via, x - 0.5, low, x + 0.5, high, 0.1)
+        terminals = (Terminal("PLUS", top_x, middle, False), Terminal("MINUS", bottom_x, middle, False))
+        part = Part(c, width, CAP_FOOT + l + 2 * CAP_RIM, terminals, block=True)
+        self.cells[key] = part
+        return part
+
+
+def cuts(canvas, via, x0, y0, x1, y1, margin=0.005):
+    """An array of vias filling a rectangle."""
+    xs = fit(x1 - x0, VIA, VIA_SPACE, margin)
+    ys = fit(y1 - y0, VIA, VIA_SPACE, margin)
+    if not xs or not ys:
+        raise KrailError(f"no room for a {via} in {x1 - x0:.3f} by {y1 - y0:.3f} um")
+    for x in xs:
+        for y in ys:
+            canvas.box(via, x0 + x - VIA / 2, y0 + y - VIA / 2, x0 + x + VIA / 2, y0 + y + VIA / 2)
+
+
+# floorplan
+
+def centroid(groups, rows):
+    """Slots of a matched array as {(row, column): device or None}, None for a dummy.
+
+    Devices of one group that share nets and size sit in pairs of slots mirrored through the centre,
+    so each group's centroid is the array's. Devices left single pair up with a single of the same size.
+    """
+    count = sum(len(group) for group in groups)
+    if rows < 1 or count == 0:
+        raise KrailError("a matched array needs at least one row and one device")
+    columns = math.ceil(count / rows)
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+
+    def mirror(slot):
+        return rows - 1 - slot[0], columns - 1 - slot[1]
+
+    def distance(slot):
+        # rows count double, so that the groups spread along the rows first
+        return (2 * (slot[0] - centre[0])) ** 2 + (slot[1] - centre[1]) ** 2
+
+    slots = [(r, c) for r in range(rows) for c in range(columns)]
+    pairs = sorted({min(s, mirror(s)) for s in slots if s != mirror(s)}, key=lambda s: (distance(s), s))
+    middle = [s for s in slots if s == mirror(s)]
+
+    units = []
+    singles = []
+    for group in groups:
+        by_kind = {}
+        for mos in group:
+            by_kind.setdefault((mos.d, mos.g, mos.s, mos.w, mos.l), []).append(mos)
+        couples = []
+        for same in by_kind.values():
+            couples += [(same[k], same[k + 1]) for k in range(0, len(same) - 1, 2)]
+            if len(same) % 2:
+                singles.append(same[-1])
+        if couples:
+            units.append(couples)
+    singles.sort(key=lambda mos: (mos.w, mos.l))
+    odd = [(singles[k], singles[k + 1]) for k in range(0, len(singles) - 1, 2)]
+    if odd:
+        units.append(odd)
+    alone = singles[-1] if len(singles) % 2 else None
+
+    grid = {}
+    if alone is not None and middle:
+        grid[middle.pop()] = alone
+        alone = None
+    left = [len(couples) for couples in units]
+    for slot in pairs:
+        open_groups = [k for k in range(len(units)) if left[k]]
+        if open_groups:
+            k = max(open_groups, key=lambda k: (left[k] / len(units[k]), -k))
+            first, second = units[k][len(units[k]) - left[k]]
+            left[k] -= 1
+        elif alone is not None:
+            first, second, alone = alone, None, None
+        else:
+            first = second = None
+        grid[slot] = first
+        grid[mirror(slot)] = second
+    for slot in middle:
+        grid[slot] = None
+    return grid, columns
+
+
+class Plan:
+    """The devices of one subcircuit taken by a floorplan, row by row, each exactly once."""
+
+    def __init__(self, subckt, entries):
+        self.subckt = subckt
+        self.parts = {part.name: part for part in subckt.parts}
+        self.placed = {}
+        self.rows = []
+        self.grids = []
+        dummies = 0
+        for entry in entries:
+            if isinstance(entry, Matched):
+                groups = [self.take(pattern) for pattern in entry.groups]
+                grid, columns = centroid(groups, entry.rows)
+                unit = groups[0][0]
+                first = len(self.rows)
+                for r in range(entry.rows):
+                    row = [dummy_of(unit, f"dummy{dummies}")]
+                    for c in range(columns):
+                        row.append(grid[(r, c)] or dummy_of(unit, f"dummy{dummies + 1 + c}"))
+                    row.append(dummy_of(unit, f"dummy{dummies + columns + 1}"))
+                    dummies += columns + 2
+                    self.rows.append(("matched", row))
+                self.grids.append((first, entry.rows, columns, grid))
+                continue
+            row = []
+            for pattern in entry.entries:
+                if pattern.startswith("dummy:"):
+                    original = self.parts.get(pattern[6:])
+                    if original is None:
+                        raise KrailError(f"{subckt.name}: floorplan entry '{pattern}' copies no device")
+                    row.append(dummy_of(original, f"dummy{dummies}"))
+                    dummies += 1
+                else:
+                    row += self.take(pattern, entry.kind)
+            self.rows.append(("row", row))
+        missing = [name for name in self.parts if name not in self.placed]
+        if missing:
+            raise KrailError(f"{subckt.name}: the floorplan places no {', '.join(missing)}")
+
+    def take(self, pattern, kind=""):
+        names = [name for name in self.parts if fnmatch.fnmatchcase(name, pattern)
+                 and (not kind or getattr(self.parts[name], "kind", "") == kind)]
+        if not names:
+            raise KrailError(f"{self.subckt.name}: floorplan entry '{pattern}' matches no device")
+        for name in names:
+            if name in self.placed:
+                raise KrailError(f"{self.subckt.name}: device {name} is placed twice, "
+                                 f"by '{self.placed[name]}' and by '{pattern}'")
+            self.placed[name] = pattern
+        return [self.parts[name] for name in names]
+
+
+# drawing
+
+def width_of(net, power):
+    return POWER_WIRE if net in power else WIRE
+
+
+class Stack:
+    """Rows of parts with a routing channel below each: metal2 stubs from the terminals, one metal3
+    track per net in each half of a channel, metal4 trunks across the channels."""
+
+    def __init__(self, layout, parts, subckt, entries, blocks, power=("VIN", "VSS"), pins=False, name=None):
+        self.layout = layout
+        self.kit = parts
+        self.subckt = subckt
+        self.plan = Plan(subckt, entries)
+        self.blocks = blocks
+        self.power = set(power)
+        self.canvas = Canvas(layout, name or subckt.name)
+        self.pins = pins
+        self.rows = [self.row(kind, items) for kind, items in self.plan.rows]
+        self.draw()
+
+    def part_of(self, item):
+        from krail.vtc import Instance, Mim, Mos
+
+        if isinstance(item, Mos):
+            return Placed(item, self.kit.mos(item.kind, item.w, item.l), {"S": item.s, "D": item.d, "G": item.g})
+        if isinstance(item, Mim):
+            return Placed(item, self.kit.cap(item.w, item.l), {"PLUS": item.top, "MINUS": item.bottom})
+        if isinstance(item, Instance):
+            block = self.blocks.get(item.cell)
+            if block is None:
+                raise KrailError(f"{self.subckt.name}: no layout of {item.cell} for {item.name}")
+            if len(item.nets) != len(block.ports):
+                raise KrailError(f"{self.subckt.name}: {item.name} has {len(item.nets)} nets, {item.cell} has {len(block.ports)} ports")
+            return Placed(item, block.part(), dict(zip(block.ports, item.nets)))
+        raise KrailError(f"{self.subckt.name}: cannot draw {item!r}")
+
+    def row(self, kind, items):
+        placed = [self.part_of(item) for item in items]
+        kinds = {p.part.kind for p in placed if not p.part.block}
+        if len(kinds) > 1:
+            names = ", ".join(p.item.name for p in placed)
+            raise KrailError(f"{self.subckt.name}: a row mixes nmos and pmos ({names})")
+        if kinds:
+            device = kinds.pop()
+            rails = {p.item.b for p in placed}
+            if len(rails) > 1:
+                raise KrailError(f"{self.subckt.name}: a {device} row has bulks {sorted(rails)}")
+            rail = rails.pop()
+            tap = self.kit.tap(device)
+            placed = [Placed(None, tap, {"TIE": rail})] + placed + [Placed(None, tap, {"TIE": rail})]
+        else:
+            device = ""
+        pitch = max(p.part.width for p in placed[1:-1]) + GAP if kind == "matched" else 0.0
+        width = self.lay(placed, pitch)
+
+        # more taps where a device would lie too far from the row's ends
+        if device and width > TAP_REACH:
+            count = math.ceil(width / TAP_REACH)
+            starts = [p.x for p in placed]
+            cuts_at = {min(range(2, len(placed) - 1), key=lambda i: abs(starts[i] - width * k / count))
+                       for k in range(1, count)}
+            placed = [q for i, p in enumerate(placed)
+                      for q in ([Placed(None, tap, {"TIE": rail})] if i in cuts_at else []) + [p]]
+            width = self.lay(placed, pitch)
+        x = width
+        return {"placed": placed, "width": x, "kind": device,
+                "height": max(p.part.height for p in placed)}
+
+    def lay(self, placed, pitch):
+        x = 0.0
+        for k, p in enumerate(placed):
+            if k:
+                before = placed[k - 1]
+                if before.part.block or p.part.block:
+                    x += BLOCK_GAP
+                elif before.item is None or p.item is None:
+                    x += TAP_GAP
+                elif pitch:
+                    x += pitch - before.part.width
+                else:
+                    x += GAP
+            p.x = x
+            x += p.part.width
+        return x
+
+    def draw(self):
+        c = self.canvas
+        rows = self.rows
+        width = max(row["width"] for row in rows) + 2 * MARGIN
+        for row in rows:
+            shift = snap((width - row["width"]) / 2)
+            for p in row["placed"]:
+                p.x = snap(p.x + shift)
+
+        # terminals by channel: the lower half takes stubs from below, the upper half from above
+        ends = {}
+        for k, row in enumerate(rows):
+            for p in row["placed"]:
+                for t in p.part.terminals:
+                    net = p.nets[t.pin]
+                    channel = k + 1 if t.up else k
+                    ends.setdefault((channel, not t.up, net), []).append((p, t))
+        ports = self.subckt.ports
+        self.port_x = {}
+        step = (width - 2 * MARGIN) / len(ports)
+        for i, port in enumerate(ports):
+            self.port_x[port] = snap(MARGIN + (i + 0.5) * step)
+            ends.setdefault((0, False, port), []).append((None, Terminal(port, self.port_x[port], 0.0, True)))
+
+        # trunks on lanes free of blocks and of each other
+        channels_of = {}
+        for channel, upper, net in ends:
+            channels_of.setdefault(net, set()).add((channel, upper))
+        trunk_nets = [net for net, keys in channels_of.items() if len(keys) > 1]
+
+        def x_of(p, t):
+            return t.x + (p.x if p is not None else 0.0)
+
+        lanes = [round(MARGIN / 2 + k * LANE, 3) for k in range(int((width - MARGIN) / LANE) + 1)]
+        taken = {}
+        self.trunks = {}
+        spans = {}
+        for net in trunk_nets:
+            keys = channels_of[net]
+            spans[net] = (min(ch for ch, _ in keys), max(ch for ch, _ in keys), min(keys), max(keys))
+        for net in sorted(trunk_nets, key=lambda n: (-(spans[n][1] - spans[n][0]), n not in self.power, n)):
+            low, high = spans[net][0], spans[net][1]
+            xs = [x_of(p, t) for key, found in ends.items() if key[2] == net for p, t in found]
+            want = sum(xs) / len(xs)
+            reach = 1 if net in self.power else 0
+            blocked = []
+            for k in range(low, high):
+                for p in rows[k]["placed"]:
+                    if p.part.block:
+                        blocked.append((p.x - 0.6 - reach * LANE, p.x + p.part.width + 0.6 + reach * LANE))
+            chosen = None
+            for lane in sorted(range(len(lanes)), key=lambda i: abs(lanes[i] - want)):
+                if lane - reach < 0 or lane + reach >= len(lanes):
+                    continue
+                if any(a <= lanes[lane] <= b for a, b in blocked):
+                    continue
+                if any(abs(i - lane) <= r + reach and not (high < a or b < low)
+                       for i, held in taken.items() for a, b, r in held):
+                    continue
+                chosen = lane
+                break
+            if chosen is None:
+                raise KrailError(f"{self.subckt.name}: no free lane for the trunk of {net}")
+            taken.setdefault(chosen, []).append((low, high, reach))
+            self.trunks[net] = lanes[chosen]
+
+        # tracks, packed left to right within each half
+        tracks = {}
+        for (channel, upper, net), found in ends.items():
+            xs = [x_of(p, t) for p, t in found]
+            half = width_of(net, self.power) / 2
+            pad = 0.2 + (POWER_TRUNK / 2 if net in self.power else 0.0)
+            if net in self.trunks:
+                xs.append(self.trunks[net])
+            x0, x1 = min(xs) - pad, max(xs) + pad
+            if x1 - x0 < 1.0:
+                x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
+            tracks.setdefault((channel, upper), []).append([snap(x0), snap(x1), net, 2 * half])
+        levels = {}
+        for key, found in tracks.items():
+            rowset = []
+            for track in sorted(found, key=lambda t: (t[3] < POWER_WIRE, t[0])):
+                for level in rowset:
+                    if level["right"] + SPACE + 0.05 <= track[0] and level["wide"] == track[3]:
+                        level["tracks"].append(track)
+                        level["right"] = track[1]
+                        break
+                else:
+                    rowset.append({"tracks": [track], "right": track[1], "wide": track[3]})
+            levels[key] = rowset
+
+        # heights and positions
+        y = 0.0
+        self.channel_span = []
+        for k in range(len(rows) + 1):
+            start = y
+            stack = levels.get((k, False), []) + levels.get((k, True), [])
+            if stack:
+                y += EDGE
+                for i, level in enumerate(stack):
+                    if i:
+                        y += SPACE
+                    centre = y + level["wide"] / 2
+                    for track in level["tracks"]:
+                        track.append(centre)
+                    y += level["wide"]
+                y += EDGE
+            elif k < len(rows):
+                y += EMPTY
+            self.channel_span.append((start, y))
+            if k < len(rows):
+                rows[k]["y"] = y
+                y += rows[k]["height"]
+        height = snap(y)
+        width = snap(width)
+        self.width, self.height = width, height
+
+        # parts
+        self.places = {}
+        for row in rows:
+            for p in row["placed"]:
+                p.y = row["y"]
+                c.place(p.part.cell, p.x, p.y)
+                if p.item is not None:
+                    self.places[p.item.name] = (p.x + p.part.width / 2, p.y + p.part.height / 2)
+
+        # wells
+        for row in rows:
+            if row["kind"] == "pmos":
+                placed = row["placed"]
+                top = max(p.item.w for p in placed if p.item is not None) if len(placed) > 2 else TAP_SIZE
+                top = max(top, TAP_SIZE)
+                c.box("NWell", placed[0].x - WELL, row["y"] + BOTTOM - WELL,
+                      placed[-1].x + placed[-1].part.width + WELL, row["y"] + BOTTOM + top + WELL)
+                # one implant over the row's devices, as apart they would leave slivers
+                devices = [p for p in placed if p.item is not None]
+                for first, last in runs(devices, placed):
+                    c.box("pSD", first.x - 0.18, row["y"] + BOTTOM - 0.30,
+                          last.x + last.part.width + 0.18, row["y"] + BOTTOM + top + 0.30)
+
+        # tracks
+        track_at = {}
+        for key, rowset in levels.items():
+            for level in rowset:
+                for x0, x1, net, wide, centre in level["tracks"]:
+                    c.box("Metal3", x0, centre - wide / 2, x1, centre + wide / 2)
+                    track_at[(key[0], key[1], net)] = (centre, wide)
+
+        # stubs
+        for (channel, upper, net), found in ends.items():
+            centre, wide = track_at[(channel, upper, net)]
+            for p, t in found:
+                x = x_of(p, t)
+                y_end = t.y + (p.y if p is not None else 0.0)
+                half = (width_of(net, self.power) if p is None else WIRE) / 2
+                if t.up:
+                    c.box("Metal2", x - half, y_end, x + half, centre + VIA_END)
+                else:
+                    c.box("Metal2", x - half, centre - VIA_END, x + half, y_end)
+                cuts(c, "Via2", x - half, centre - wide / 2, x + half, centre + wide / 2)
+                if p is None and self.pins:
+                    c.pin("Metal2", net, x - half, 0.0, x + half, 0.5)
+
+        # trunks
+        for net, x in self.trunks.items():
+            ys = [track_at[key][0] for key in track_at if key[2] == net]
+            wide = POWER_TRUNK if net in self.power else WIRE
+            track = width_of(net, self.power)
+            y0, y1 = min(ys) - track / 2 - 0.05, max(ys) + track / 2 + 0.05
+            if y1 - y0 < 1.0:
+                y0, y1 = (y0 + y1) / 2 - 0.5, (y0 + y1) / 2 + 0.5
+            c.box("Metal4", x - wide / 2, y0, x + wide / 2, y1)
+            for y in ys:
+                cuts(c, "Via3", x - wide / 2, y - track / 2, x + wide / 2, y + track / 2)
+
+
+def runs(devices, placed):
+    """First and last device of each run of devices between taps."""
+    found = []
+    for p in placed:
+        if p.item is None:
+            found.append([])
+        else:
+            found[-1].append(p)
+    return [(run[0], run[-1]) for run in found if run]
+
+
+def draw(layout, parts, subckt, entries, blocks, pins=False):
+    stack = Stack(layout, parts, subckt, entries, blocks, pins=pins)
+    block = Block(subckt.name, stack.canvas, stack.width, stack.height, subckt.ports, stack.port_x, stack.places)
+    block.stack = stack
+    return block
+
+
+def write_gds(layout, cell, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.clear_cells()
+    options.add_cell(cell.cell_index())
+    layout.write(str(path), options)
+    return path

@@ -17,7 +17,7 @@ The steps can also be run one at a time:
     .venv/bin/krail size dldo --spec specs/aon_0v8.toml
     .venv/bin/krail tile passarray --bits 9 --from build/size.json
 
-`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop and the figures of Eqs. (3) to (7). `krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. `krail tile vtc --from build/size.json` writes the schematic netlist of the VTC; its layout is not drawn yet. Nothing under `build/` is committed.
+`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop and the figures of Eqs. (3) to (7). `krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. `krail tile vtc --from build/size.json` does the same for the VTC, whose floorplan lies in `krail/tile/vtc.py`. Nothing under `build/` is committed.
 
 The loop study runs the behavioural model of the loop on `build/size.json` and writes its tables and plots to `doc/loop` (about five minutes, not part of CI; it needs `pip install ".[plot]"` for the plots):
 
