@@ -18,16 +18,19 @@ GAP = 0.40
 TAP_GAP = 0.60
 TAP_SIZE = 1.0
 TAP_REACH = 24.0
+RUN_GAP = 1.5
 BLOCK_GAP = 1.0
+FINGER = 4.0
 WELL = 0.31
 
 # channels, um
 WIRE = 0.20
 POWER_WIRE = 0.50
 POWER_TRUNK = 1.00
-SPACE = 0.25
+LEVEL_SPACE = 0.30
 LANE = 0.50
-EDGE = 0.50
+EDGE = 0.40
+PORT_EDGE = 0.60
 EMPTY = 1.20
 MARGIN = 1.00
 VIA = 0.19
@@ -67,7 +70,8 @@ class Part:
 
 @dataclass(frozen=True)
 class Row:
-    """Devices left to right by name pattern; 'dummy:NAME' is a copy of NAME tied to its bulk."""
+    """Devices left to right by name pattern; 'dummy:NAME' is a copy of NAME tied to its bulk,
+    'nmos:PATTERN' takes only the nmos of a pattern."""
     entries: tuple
     kind: str = ""
 
@@ -141,6 +145,7 @@ class Parts:
     def __init__(self, layout):
         self.layout = layout
         self.cells = {}
+        self.kits = {}
         load_kit()
 
     def pcell(self, name, params, cell_name):
@@ -170,15 +175,18 @@ class Parts:
     def place_kit(self, canvas, cell, x, y):
         canvas.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(round(x * 1000), round(y * 1000)))))
 
-    def mos(self, kind, w, l):
-        key = (kind, w, l)
+    def mos(self, kind, w, l, tie=""):
+        """A transistor; tie S or D straps the gate to that side in metal1, SD to both."""
+        key = (kind, w, l, tie)
         if key in self.cells:
             return self.cells[key]
         if w < 0.3:
             raise KrailError(f"a {kind} finger of {w:g} um is under the 0.3 um that the rows route")
         name = f"{kind}_w{tag(w)}_l{tag(l)}"
-        kit = self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}, name)
-        c = Canvas(self.layout, PREFIX + name)
+        if name not in self.kits:
+            self.kits[name] = self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}, name)
+        kit = self.kits[name]
+        c = Canvas(self.layout, PREFIX + name + (f"_tie{tie.lower()}" if tie else ""))
         self.place_kit(c, kit, 0.0, BOTTOM)
         active = db.Region(kit.begin_shapes_rec(self.layout.layer(1, 0))).bbox()
         poly = db.Region(kit.begin_shapes_rec(self.layout.layer(5, 0))).bbox()
@@ -186,26 +194,31 @@ class Parts:
         top = BOTTOM + w
         gate = (poly.left + poly.right) / 2000
         half_gate = max(l / 2, 0.15)
+        source, drain = 0.15, length - 0.15
 
         # gate contact above the active
         c.box("GatPoly", gate - l / 2, top, gate + l / 2, top + GATE_POLY[0] + 0.01)
         c.box("GatPoly", gate - half_gate, top + GATE_POLY[0], gate + half_gate, top + GATE_POLY[1])
         c.box("Cont", gate - 0.08, top + GATE_CONT - 0.08, gate + 0.08, top + GATE_CONT + 0.08)
         c.box("Metal1", gate - 0.145, top + GATE_METAL[0], gate + 0.145, top + GATE_METAL[1])
-        c.box("Via1", gate - VIA / 2, top + GATE_CONT - VIA / 2, gate + VIA / 2, top + GATE_CONT + VIA / 2)
+        if not tie:
+            c.box("Via1", gate - VIA / 2, top + GATE_CONT - VIA / 2, gate + VIA / 2, top + GATE_CONT + VIA / 2)
+        for side, x in (("S", source), ("D", drain)):
+            if side in tie:
+                c.box("Metal1", x - 0.08, top - 0.1, x + 0.08, top + GATE_METAL[1])
+                c.box("Metal1", min(x, gate) - 0.08, top + GATE_METAL[0], max(x, gate) + 0.08, top + GATE_METAL[1])
 
         # source and drain landings at the foot of their stripes
-        source, drain = 0.15, length - 0.15
         landing = BOTTOM + 0.15
-        for x in (source, drain):
+        for x in (source, drain) if tie != "SD" else (source,):
             c.box("Metal1", x - 0.145, BOTTOM - 0.02, x + 0.145, BOTTOM + 0.30)
             c.box("Via1", x - VIA / 2, landing - VIA / 2, x + VIA / 2, landing + VIA / 2)
-        terminals = (
-            Terminal("S", source, landing + VIA_END, False),
-            Terminal("D", drain, landing + VIA_END, False),
-            Terminal("G", gate, top + GATE_CONT - VIA_END, True),
-        )
-        part = Part(c, length, top + GATE_METAL[1], terminals, kind=kind)
+        terminals = [Terminal("S", source, landing + VIA_END, False)]
+        if tie != "SD":
+            terminals.append(Terminal("D", drain, landing + VIA_END, False))
+        if not tie:
+            terminals.append(Terminal("G", gate, top + GATE_CONT - VIA_END, True))
+        part = Part(c, length, top + GATE_METAL[1], tuple(terminals), kind=kind)
         self.cells[key] = part
         return part
 
@@ -367,6 +380,9 @@ class Plan:
                         raise KrailError(f"{subckt.name}: floorplan entry '{pattern}' copies no device")
                     row.append(dummy_of(original, f"dummy{dummies}"))
                     dummies += 1
+                elif pattern.split(":")[0] in ("nmos", "pmos"):
+                    kind, _, rest = pattern.partition(":")
+                    row += self.take(rest, kind)
                 else:
                     row += self.take(pattern, entry.kind)
             self.rows.append(("row", row))
@@ -393,9 +409,39 @@ def width_of(net, power):
     return POWER_WIRE if net in power else WIRE
 
 
+def tie_of(mos):
+    if mos.g == mos.s == mos.d:
+        return "SD"
+    if mos.g == mos.s:
+        return "S"
+    if mos.g == mos.d:
+        return "D"
+    return ""
+
+
+def levels(nodes, below, space):
+    """Tracks of one channel in levels from the bottom: a node after every node it must lie above,
+    nodes side by side in a level where their spans leave room (the constrained left-edge rule)."""
+    placed = {}
+    rows = []
+    while len(placed) < len(nodes):
+        ready = sorted((n for n in nodes if n not in placed and all(m in placed for m in below.get(n, ()))),
+                       key=lambda n: nodes[n][0])
+        level = []
+        right = None
+        for n in ready:
+            if right is None or nodes[n][0] >= right + space:
+                level.append(n)
+                right = nodes[n][1]
+        for n in level:
+            placed[n] = len(rows)
+        rows.append(level)
+    return rows
+
+
 class Stack:
-    """Rows of parts with a routing channel below each: metal2 stubs from the terminals, one metal3
-    track per net in each half of a channel, metal4 trunks across the channels."""
+    """Rows of parts, each with a routing channel below it and one above the last: metal2 stubs from the
+    terminals, a metal3 track per net in each channel, and metal4 trunks joining a net's tracks."""
 
     def __init__(self, layout, parts, subckt, entries, blocks, power=("VIN", "VSS"), pins=False, name=None):
         self.layout = layout
@@ -413,49 +459,60 @@ class Stack:
         from krail.vtc import Instance, Mim, Mos
 
         if isinstance(item, Mos):
-            return Placed(item, self.kit.mos(item.kind, item.w, item.l), {"S": item.s, "D": item.d, "G": item.g})
+            # wide devices in parallel fingers, which the comparison merges
+            count = math.ceil(item.w / FINGER - 1e-9)
+            w = round(item.w / count, 2)
+            part = self.kit.mos(item.kind, w, item.l, tie_of(item))
+            return [Placed(item, part, {"S": item.s, "D": item.d, "G": item.g}) for _ in range(count)]
         if isinstance(item, Mim):
-            return Placed(item, self.kit.cap(item.w, item.l), {"PLUS": item.top, "MINUS": item.bottom})
+            return [Placed(item, self.kit.cap(item.w, item.l), {"PLUS": item.top, "MINUS": item.bottom})]
         if isinstance(item, Instance):
             block = self.blocks.get(item.cell)
             if block is None:
                 raise KrailError(f"{self.subckt.name}: no layout of {item.cell} for {item.name}")
             if len(item.nets) != len(block.ports):
-                raise KrailError(f"{self.subckt.name}: {item.name} has {len(item.nets)} nets, {item.cell} has {len(block.ports)} ports")
-            return Placed(item, block.part(), dict(zip(block.ports, item.nets)))
+                raise KrailError(f"{self.subckt.name}: {item.name} has {len(item.nets)} nets, "
+                                 f"{item.cell} has {len(block.ports)} ports")
+            return [Placed(item, block.part(), dict(zip(block.ports, item.nets)))]
         raise KrailError(f"{self.subckt.name}: cannot draw {item!r}")
 
     def row(self, kind, items):
-        placed = [self.part_of(item) for item in items]
-        kinds = {p.part.kind for p in placed if not p.part.block}
-        if len(kinds) > 1:
-            names = ", ".join(p.item.name for p in placed)
-            raise KrailError(f"{self.subckt.name}: a row mixes nmos and pmos ({names})")
-        if kinds:
-            device = kinds.pop()
-            rails = {p.item.b for p in placed}
+        """Parts left to right; each run of one device kind gets taps at its ends and where it is long."""
+        placed = [p for item in items for p in self.part_of(item)]
+        runs = []
+        for p in placed:
+            device = "" if p.part.block else p.part.kind
+            if not runs or runs[-1][0] != device or not device:
+                runs.append((device, []))
+            runs[-1][1].append(p)
+        pitch = max(p.part.width for p in placed) + GAP if kind == "matched" else 0.0
+        laid = []
+        wells = []
+        for device, run in runs:
+            if not device:
+                laid += run
+                continue
+            rails = {p.item.b for p in run}
             if len(rails) > 1:
-                raise KrailError(f"{self.subckt.name}: a {device} row has bulks {sorted(rails)}")
+                raise KrailError(f"{self.subckt.name}: a {device} run has bulks {sorted(rails)}")
             rail = rails.pop()
             tap = self.kit.tap(device)
-            placed = [Placed(None, tap, {"TIE": rail})] + placed + [Placed(None, tap, {"TIE": rail})]
-        else:
-            device = ""
-        pitch = max(p.part.width for p in placed[1:-1]) + GAP if kind == "matched" else 0.0
-        width = self.lay(placed, pitch)
-
-        # more taps where a device would lie too far from the row's ends
-        if device and width > TAP_REACH:
-            count = math.ceil(width / TAP_REACH)
-            starts = [p.x for p in placed]
-            cuts_at = {min(range(2, len(placed) - 1), key=lambda i: abs(starts[i] - width * k / count))
-                       for k in range(1, count)}
-            placed = [q for i, p in enumerate(placed)
-                      for q in ([Placed(None, tap, {"TIE": rail})] if i in cuts_at else []) + [p]]
-            width = self.lay(placed, pitch)
-        x = width
-        return {"placed": placed, "width": x, "kind": device,
-                "height": max(p.part.height for p in placed)}
+            width = self.lay(run, pitch)
+            count = max(1, math.ceil(width / TAP_REACH))
+            starts = [p.x for p in run]
+            inner = {min(range(1, len(run)), key=lambda i: abs(starts[i] - width * k / count))
+                     for k in range(1, count)} if len(run) > 1 else set()
+            with_taps = [Placed(None, tap, {"TIE": rail})]
+            for i, p in enumerate(run):
+                if i in inner:
+                    with_taps.append(Placed(None, tap, {"TIE": rail}))
+                with_taps.append(p)
+            with_taps.append(Placed(None, tap, {"TIE": rail}))
+            wells.append((device, with_taps))
+            laid += with_taps
+        width = self.lay(laid, pitch)
+        return {"placed": laid, "width": width, "wells": wells,
+                "height": max(p.part.height for p in laid)}
 
     def lay(self, placed, pitch):
         x = 0.0
@@ -464,6 +521,8 @@ class Stack:
                 before = placed[k - 1]
                 if before.part.block or p.part.block:
                     x += BLOCK_GAP
+                elif before.item is None and p.item is None:
+                    x += RUN_GAP
                 elif before.item is None or p.item is None:
                     x += TAP_GAP
                 elif pitch:
@@ -477,57 +536,71 @@ class Stack:
     def draw(self):
         c = self.canvas
         rows = self.rows
-        width = max(row["width"] for row in rows) + 2 * MARGIN
+        width = snap(max(row["width"] for row in rows) + 2 * MARGIN)
         for row in rows:
             shift = snap((width - row["width"]) / 2)
             for p in row["placed"]:
                 p.x = snap(p.x + shift)
 
-        # terminals by channel: the lower half takes stubs from below, the upper half from above
-        ends = {}
+        # stubs by channel and net: a row's channel lies below it, the gates go up to the next one
+        stubs = {}
         for k, row in enumerate(rows):
             for p in row["placed"]:
                 for t in p.part.terminals:
-                    net = p.nets[t.pin]
-                    channel = k + 1 if t.up else k
-                    ends.setdefault((channel, not t.up, net), []).append((p, t))
+                    stubs.setdefault(k + 1 if t.up else k, {}).setdefault(p.nets[t.pin], []).append((p, t))
         ports = self.subckt.ports
         self.port_x = {}
         step = (width - 2 * MARGIN) / len(ports)
         for i, port in enumerate(ports):
             self.port_x[port] = snap(MARGIN + (i + 0.5) * step)
-            ends.setdefault((0, False, port), []).append((None, Terminal(port, self.port_x[port], 0.0, True)))
-
-        # trunks on lanes free of blocks and of each other
-        channels_of = {}
-        for channel, upper, net in ends:
-            channels_of.setdefault(net, set()).add((channel, upper))
-        trunk_nets = [net for net, keys in channels_of.items() if len(keys) > 1]
+            stubs.setdefault(0, {}).setdefault(port, []).append((None, Terminal(port, self.port_x[port], 0.0, True)))
 
         def x_of(p, t):
             return t.x + (p.x if p is not None else 0.0)
 
+        def half_of(p, net):
+            return (width_of(net, self.power) if p is None else WIRE) / 2
+
+        # a stub from below must end under any stub from above at its place, else the net splits in two
+        nodes = {}
+        below = {}
+        for channel, nets in stubs.items():
+            groups = {(net, ""): found for net, found in nets.items()}
+            while True:
+                after = {}
+                for a, found_a in groups.items():
+                    for b, found_b in groups.items():
+                        if a[0] != b[0] and any(
+                                t.up and not u.up and abs(x_of(p, t) - x_of(q, u)) < half_of(p, a[0]) + half_of(q, b[0]) + 0.26
+                                for p, t in found_a for q, u in found_b):
+                            after.setdefault(b, set()).add(a)
+                stuck = cycle(groups, after)
+                if stuck is None:
+                    break
+                found = groups.pop(stuck)
+                groups[(stuck[0], "up")] = [(p, t) for p, t in found if t.up]
+                groups[(stuck[0], "down")] = [(p, t) for p, t in found if not t.up]
+            for node, found in groups.items():
+                nodes[(channel, node)] = found
+            below[channel] = after
+
+        # trunks on lanes clear of blocks and of each other
+        keys_of = {}
+        for channel, node in nodes:
+            keys_of.setdefault(node[0], []).append(channel)
         lanes = [round(MARGIN / 2 + k * LANE, 3) for k in range(int((width - MARGIN) / LANE) + 1)]
         taken = {}
         self.trunks = {}
-        spans = {}
-        for net in trunk_nets:
-            keys = channels_of[net]
-            spans[net] = (min(ch for ch, _ in keys), max(ch for ch, _ in keys), min(keys), max(keys))
-        for net in sorted(trunk_nets, key=lambda n: (-(spans[n][1] - spans[n][0]), n not in self.power, n)):
-            low, high = spans[net][0], spans[net][1]
-            xs = [x_of(p, t) for key, found in ends.items() if key[2] == net for p, t in found]
+        spans = {net: (min(chs), max(chs)) for net, chs in keys_of.items() if len(chs) > 1}
+        for net in sorted(spans, key=lambda n: (n not in self.power, -(spans[n][1] - spans[n][0]), n)):
+            low, high = spans[net]
+            xs = [x_of(p, t) for (channel, node), found in nodes.items() if node[0] == net for p, t in found]
             want = sum(xs) / len(xs)
             reach = 1 if net in self.power else 0
-            blocked = []
-            for k in range(low, high):
-                for p in rows[k]["placed"]:
-                    if p.part.block:
-                        blocked.append((p.x - 0.6 - reach * LANE, p.x + p.part.width + 0.6 + reach * LANE))
+            blocked = [(p.x - 0.6 - reach * LANE, p.x + p.part.width + 0.6 + reach * LANE)
+                       for k in range(low, high) for p in rows[k]["placed"] if p.part.block]
             chosen = None
-            for lane in sorted(range(len(lanes)), key=lambda i: abs(lanes[i] - want)):
-                if lane - reach < 0 or lane + reach >= len(lanes):
-                    continue
+            for lane in sorted(range(reach, len(lanes) - reach), key=lambda i: abs(lanes[i] - want)):
                 if any(a <= lanes[lane] <= b for a, b in blocked):
                     continue
                 if any(abs(i - lane) <= r + reach and not (high < a or b < low)
@@ -540,46 +613,34 @@ class Stack:
             taken.setdefault(chosen, []).append((low, high, reach))
             self.trunks[net] = lanes[chosen]
 
-        # tracks, packed left to right within each half
-        tracks = {}
-        for (channel, upper, net), found in ends.items():
+        # tracks in levels
+        spans_x = {}
+        for (channel, node), found in nodes.items():
+            net = node[0]
             xs = [x_of(p, t) for p, t in found]
-            half = width_of(net, self.power) / 2
             pad = 0.2 + (POWER_TRUNK / 2 if net in self.power else 0.0)
             if net in self.trunks:
                 xs.append(self.trunks[net])
             x0, x1 = min(xs) - pad, max(xs) + pad
             if x1 - x0 < 1.0:
                 x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
-            tracks.setdefault((channel, upper), []).append([snap(x0), snap(x1), net, 2 * half])
-        levels = {}
-        for key, found in tracks.items():
-            rowset = []
-            for track in sorted(found, key=lambda t: (t[3] < POWER_WIRE, t[0])):
-                for level in rowset:
-                    if level["right"] + SPACE + 0.05 <= track[0] and level["wide"] == track[3]:
-                        level["tracks"].append(track)
-                        level["right"] = track[1]
-                        break
-                else:
-                    rowset.append({"tracks": [track], "right": track[1], "wide": track[3]})
-            levels[key] = rowset
-
-        # heights and positions
+            spans_x[(channel, node)] = (snap(x0), snap(x1))
         y = 0.0
+        track_at = {}
         self.channel_span = []
         for k in range(len(rows) + 1):
             start = y
-            stack = levels.get((k, False), []) + levels.get((k, True), [])
+            mine = {node: spans_x[(k, node)] for channel, node in nodes if channel == k}
+            stack = levels(mine, below.get(k, {}), LEVEL_SPACE)
             if stack:
-                y += EDGE
+                y += PORT_EDGE if k == 0 else EDGE
                 for i, level in enumerate(stack):
                     if i:
-                        y += SPACE
-                    centre = y + level["wide"] / 2
-                    for track in level["tracks"]:
-                        track.append(centre)
-                    y += level["wide"]
+                        y += LEVEL_SPACE
+                    wide = max(width_of(node[0], self.power) for node in level)
+                    for node in level:
+                        track_at[(k, node)] = (y + wide / 2, width_of(node[0], self.power))
+                    y += wide
                 y += EDGE
             elif k < len(rows):
                 y += EMPTY
@@ -587,9 +648,7 @@ class Stack:
             if k < len(rows):
                 rows[k]["y"] = y
                 y += rows[k]["height"]
-        height = snap(y)
-        width = snap(width)
-        self.width, self.height = width, height
+        self.width, self.height = width, snap(y)
 
         # parts
         self.places = {}
@@ -598,37 +657,31 @@ class Stack:
                 p.y = row["y"]
                 c.place(p.part.cell, p.x, p.y)
                 if p.item is not None:
-                    self.places[p.item.name] = (p.x + p.part.width / 2, p.y + p.part.height / 2)
+                    self.places.setdefault(p.item.name, []).append((p.x + p.part.width / 2, p.y + p.part.height / 2))
+        self.places = {name: (sum(x for x, _ in xy) / len(xy), sum(y for _, y in xy) / len(xy))
+                       for name, xy in self.places.items()}
 
-        # wells
+        # wells and implants
         for row in rows:
-            if row["kind"] == "pmos":
-                placed = row["placed"]
-                top = max(p.item.w for p in placed if p.item is not None) if len(placed) > 2 else TAP_SIZE
-                top = max(top, TAP_SIZE)
-                c.box("NWell", placed[0].x - WELL, row["y"] + BOTTOM - WELL,
-                      placed[-1].x + placed[-1].part.width + WELL, row["y"] + BOTTOM + top + WELL)
-                # one implant over the row's devices, as apart they would leave slivers
-                devices = [p for p in placed if p.item is not None]
-                for first, last in runs(devices, placed):
-                    c.box("pSD", first.x - 0.18, row["y"] + BOTTOM - 0.30,
-                          last.x + last.part.width + 0.18, row["y"] + BOTTOM + top + 0.30)
+            for device, run in row["wells"]:
+                if device != "pmos":
+                    continue
+                top = max([p.item.w for p in run if p.item is not None] + [TAP_SIZE])
+                y0 = row["y"] + BOTTOM
+                c.box("NWell", run[0].x - WELL, y0 - WELL, run[-1].x + run[-1].part.width + WELL, y0 + top + WELL)
+                # one implant over the devices between taps, as apart they would leave slivers
+                for first, last in runs(run):
+                    c.box("pSD", first.x - 0.18, y0 - 0.30, last.x + last.part.width + 0.18, y0 + top + 0.30)
 
-        # tracks
-        track_at = {}
-        for key, rowset in levels.items():
-            for level in rowset:
-                for x0, x1, net, wide, centre in level["tracks"]:
-                    c.box("Metal3", x0, centre - wide / 2, x1, centre + wide / 2)
-                    track_at[(key[0], key[1], net)] = (centre, wide)
-
-        # stubs
-        for (channel, upper, net), found in ends.items():
-            centre, wide = track_at[(channel, upper, net)]
-            for p, t in found:
+        # tracks and stubs
+        for (channel, node), (x0, x1) in spans_x.items():
+            centre, wide = track_at[(channel, node)]
+            net = node[0]
+            c.box("Metal3", x0, centre - wide / 2, x1, centre + wide / 2)
+            for p, t in nodes[(channel, node)]:
                 x = x_of(p, t)
                 y_end = t.y + (p.y if p is not None else 0.0)
-                half = (width_of(net, self.power) if p is None else WIRE) / 2
+                half = half_of(p, net)
                 if t.up:
                     c.box("Metal2", x - half, y_end, x + half, centre + VIA_END)
                 else:
@@ -636,29 +689,49 @@ class Stack:
                 cuts(c, "Via2", x - half, centre - wide / 2, x + half, centre + wide / 2)
                 if p is None and self.pins:
                     c.pin("Metal2", net, x - half, 0.0, x + half, 0.5)
+            # stubs of one net from both sides that nearly meet are joined, not left a notch apart
+            ups = [(x_of(p, t), half_of(p, net)) for p, t in nodes[(channel, node)] if t.up]
+            downs = [(x_of(p, t), half_of(p, net)) for p, t in nodes[(channel, node)] if not t.up]
+            for a, half_a in ups:
+                for b, half_b in downs:
+                    if abs(a - b) < half_a + half_b + 0.26:
+                        c.box("Metal2", min(a - half_a, b - half_b), centre - VIA_END,
+                              max(a + half_a, b + half_b), centre + VIA_END)
 
         # trunks
         for net, x in self.trunks.items():
-            ys = [track_at[key][0] for key in track_at if key[2] == net]
+            ys = [track_at[key] for key in track_at if key[1][0] == net]
             wide = POWER_TRUNK if net in self.power else WIRE
-            track = width_of(net, self.power)
-            y0, y1 = min(ys) - track / 2 - 0.05, max(ys) + track / 2 + 0.05
+            y0 = min(y - w / 2 for y, w in ys) - 0.05
+            y1 = max(y + w / 2 for y, w in ys) + 0.05
             if y1 - y0 < 1.0:
                 y0, y1 = (y0 + y1) / 2 - 0.5, (y0 + y1) / 2 + 0.5
             c.box("Metal4", x - wide / 2, y0, x + wide / 2, y1)
-            for y in ys:
-                cuts(c, "Via3", x - wide / 2, y - track / 2, x + wide / 2, y + track / 2)
+            for y, w in ys:
+                cuts(c, "Via3", x - wide / 2, y - w / 2, x + wide / 2, y + w / 2)
 
 
-def runs(devices, placed):
-    """First and last device of each run of devices between taps."""
+def cycle(nodes, after):
+    """A node to split when the order of the tracks has a cycle, else None."""
+    left = set(nodes)
+    while left:
+        free = [n for n in left if not (after.get(n, set()) & left)]
+        if not free:
+            both = [n for n in left if any(t.up for _, t in nodes[n]) and any(not t.up for _, t in nodes[n])]
+            return max(both, key=lambda n: len(after.get(n, ())))
+        left -= set(free)
+    return None
+
+
+def runs(run):
+    """First and last device of each stretch between taps."""
     found = []
-    for p in placed:
+    for p in run:
         if p.item is None:
             found.append([])
         else:
             found[-1].append(p)
-    return [(run[0], run[-1]) for run in found if run]
+    return [(stretch[0], stretch[-1]) for stretch in found if stretch]
 
 
 def draw(layout, parts, subckt, entries, blocks, pins=False):

@@ -19,8 +19,8 @@ def floorplans():
         Row(("xlr", "xll", "xip", "xnp*")),
     ]
     top = [
-        Row(("xref", "xmir*", "xkeep", "xwake", "xsn", "xrst*") + tuple(f"xt*{bit}" for bit in bits), kind="nmos"),
-        Row(("xsp",) + tuple(f"xt*{bit}" for bit in bits), kind="pmos"),
+        Row(("xref", "xmir*", "xkeep", "xwake", "xsn", "xrst*") + tuple(f"nmos:xt*{bit}" for bit in bits)
+            + ("xsp",) + tuple(f"pmos:xt*{bit}" for bit in bits)),
         Matched(("xdio*", "xim2_*", "xim3_*", "xleg*", "xdum*"), rows=MIRROR_ROWS),
         Row(("xcref", "xcout")),
         Row(("xc1", "xc2")),
