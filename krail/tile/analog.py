@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from krail.errors import KrailError
-from krail.tile.layers import Canvas, fit, snap
+from krail.tile.layers import Canvas, fit, nm, snap
 
 PREFIX = "krail_an_"
 
@@ -31,6 +31,7 @@ LEVEL_SPACE = 0.30
 LANE = 0.50
 EDGE = 0.40
 PORT_EDGE = 0.60
+PORT_SPACE = 0.60
 EMPTY = 1.20
 MARGIN = 1.00
 VIA = 0.19
@@ -47,6 +48,8 @@ CAP_RIM = 0.60
 CAP_FOOT = 2.00
 CAP_PAD = (0.40, 1.40)
 CAP_STACK_X = 1.50
+BRIDGE = 2.00
+ISLAND_Y = 1.00
 
 
 @dataclass(frozen=True)
@@ -66,6 +69,7 @@ class Part:
     terminals: tuple
     block: bool = False
     kind: str = ""
+    active: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -81,6 +85,14 @@ class Matched:
     """Groups of unit devices interleaved about one centre in rows, with dummies at the row ends."""
     groups: tuple
     rows: int
+
+
+@dataclass(frozen=True)
+class Over:
+    """Two capacitors side by side over the rows, mirrored about a shared bottom plate, their top plates
+    brought down beside them onto the trunks; the feet sit in the given row (negative from the top)."""
+    entries: tuple
+    row: int
 
 
 @dataclass
@@ -218,7 +230,7 @@ class Parts:
             terminals.append(Terminal("D", drain, landing + VIA_END, False))
         if not tie:
             terminals.append(Terminal("G", gate, top + GATE_CONT - VIA_END, True))
-        part = Part(c, length, top + GATE_METAL[1], tuple(terminals), kind=kind)
+        part = Part(c, length, top + GATE_METAL[1], tuple(terminals), kind=kind, active=w)
         self.cells[key] = part
         return part
 
@@ -233,7 +245,8 @@ class Parts:
         x, y = TAP_SIZE / 2, BOTTOM + TAP_SIZE / 2
         c.box("Metal1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
         c.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        part = Part(c, TAP_SIZE, BOTTOM + TAP_SIZE, (Terminal("TIE", x, y + VIA_END, False),), kind=kind)
+        part = Part(c, TAP_SIZE, BOTTOM + TAP_SIZE, (Terminal("TIE", x, y + VIA_END, False),), kind=kind,
+                    active=TAP_SIZE)
         self.cells[kind] = part
         return part
 
@@ -268,6 +281,32 @@ class Parts:
         part = Part(c, width, CAP_FOOT + l + 2 * CAP_RIM, terminals, block=True)
         self.cells[key] = part
         return part
+
+
+def lifted_cap(parts, w, l):
+    """A capacitor drawn over the rows: origin at the bottom left of its metal5 plate, the top plate
+    out on a topmetal1 tab to the left, down to a metal4 pad that a trunk reaches."""
+    key = ("lifted", w, l)
+    if key in parts.cells:
+        return parts.cells[key]
+    name = f"cmim_w{tag(w)}_l{tag(l)}"
+    if name not in parts.kits:
+        parts.kits[name] = parts.pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, name)
+    c = Canvas(parts.layout, PREFIX + name + "_lifted")
+    parts.place_kit(c, parts.kits[name], CAP_RIM, CAP_RIM)
+    plate = w + 2 * CAP_RIM
+    # the pad lands on a lane of the trunks, counted from the middle of the shared bottom plate
+    island = math.ceil((BRIDGE / 2 + plate + 1.1) / LANE) * LANE - BRIDGE / 2 - plate
+    x, y = -island, ISLAND_Y
+    # the tab reaches a full width into the plate, so that no corner of the join is narrower
+    c.box("TopMetal1", x - 0.82, y - 0.82, CAP_RIM + 0.18 + 1.74, y + 0.82)
+    c.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    c.box("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    c.box("Metal4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    cuts(c, "Via4", x - 0.5, y - 0.5, x + 0.5, y + 0.5, 0.1)
+    part = Part(c, plate, l + 2 * CAP_RIM, (Terminal("PLUS", x, y, False),), block=True)
+    parts.cells[key] = part
+    return part
 
 
 def cuts(canvas, via, x0, y0, x1, y1, margin=0.005):
@@ -356,8 +395,16 @@ class Plan:
         self.placed = {}
         self.rows = []
         self.grids = []
+        self.over = None
         dummies = 0
         for entry in entries:
+            if isinstance(entry, Over):
+                caps = [cap for pattern in entry.entries for cap in self.take(pattern)]
+                if len(caps) != 2 or {(cap.w, cap.l) for cap in caps} != {(caps[0].w, caps[0].l)}:
+                    raise KrailError(f"{subckt.name}: an overlay takes two capacitors of one size, "
+                                     f"not {', '.join(cap.name for cap in caps)}")
+                self.over = (caps, entry.row)
+                continue
             if isinstance(entry, Matched):
                 groups = [self.take(pattern) for pattern in entry.groups]
                 grid, columns = centroid(groups, entry.rows)
@@ -548,11 +595,26 @@ class Stack:
             for p in row["placed"]:
                 for t in p.part.terminals:
                     stubs.setdefault(k + 1 if t.up else k, {}).setdefault(p.nets[t.pin], []).append((p, t))
+        # ports at the foot, each under the middle of its net's terminals where they leave room
+        seen = {}
+        for nets in stubs.values():
+            for net, found in nets.items():
+                seen.setdefault(net, []).extend(p.x + t.x for p, t in found)
         ports = self.subckt.ports
-        self.port_x = {}
-        step = (width - 2 * MARGIN) / len(ports)
-        for i, port in enumerate(ports):
-            self.port_x[port] = snap(MARGIN + (i + 0.5) * step)
+        middle = {n: sum(seen[n]) / len(seen[n]) if seen.get(n) else width / 2 for n in ports}
+        wanted = sorted(ports, key=lambda n: middle[n])
+        room = [width_of(n, self.power) + PORT_SPACE for n in wanted]
+        xs = [middle[n] for n in wanted]
+        xs[0] = max(xs[0], MARGIN + room[0] / 2)
+        for i in range(1, len(xs)):
+            xs[i] = max(xs[i], xs[i - 1] + (room[i - 1] + room[i]) / 2)
+        xs[-1] = min(xs[-1], width - MARGIN - room[-1] / 2)
+        for i in range(len(xs) - 2, -1, -1):
+            xs[i] = min(xs[i], xs[i + 1] - (room[i] + room[i + 1]) / 2)
+        if xs[0] < MARGIN + room[0] / 2 - 1e-6:
+            raise KrailError(f"{self.subckt.name}: the foot has no room for {len(ports)} ports")
+        self.port_x = {port: snap(x) for port, x in zip(wanted, xs)}
+        for port in ports:
             stubs.setdefault(0, {}).setdefault(port, []).append((None, Terminal(port, self.port_x[port], 0.0, True)))
 
         def x_of(p, t):
@@ -592,7 +654,17 @@ class Stack:
         taken = {}
         self.trunks = {}
         spans = {net: (min(chs), max(chs)) for net, chs in keys_of.items() if len(chs) > 1}
+        pinned = self.pinned(width, lanes)
+        for net, (lane, row) in pinned.items():
+            if net not in keys_of:
+                raise KrailError(f"{self.subckt.name}: {net} of a capacitor reaches no other terminal")
+            low, high = min(keys_of[net]), max(max(keys_of[net]), row + 1)
+            spans[net] = (low, high)
+            taken.setdefault(lane, []).append((low, high, 1))
+            self.trunks[net] = lanes[lane]
         for net in sorted(spans, key=lambda n: (n not in self.power, -(spans[n][1] - spans[n][0]), n)):
+            if net in pinned:
+                continue
             low, high = spans[net]
             xs = [x_of(p, t) for (channel, node), found in nodes.items() if node[0] == net for p, t in found]
             want = sum(xs) / len(xs)
@@ -627,6 +699,7 @@ class Stack:
             spans_x[(channel, node)] = (snap(x0), snap(x1))
         y = 0.0
         track_at = {}
+        self.debug = []
         self.channel_span = []
         for k in range(len(rows) + 1):
             start = y
@@ -640,6 +713,7 @@ class Stack:
                     wide = max(width_of(node[0], self.power) for node in level)
                     for node in level:
                         track_at[(k, node)] = (y + wide / 2, width_of(node[0], self.power))
+                        self.debug.append((k, node, round(y, 2), mine[node]))
                     y += wide
                 y += EDGE
             elif k < len(rows):
@@ -666,7 +740,7 @@ class Stack:
             for device, run in row["wells"]:
                 if device != "pmos":
                     continue
-                top = max([p.item.w for p in run if p.item is not None] + [TAP_SIZE])
+                top = max(p.part.active for p in run)
                 y0 = row["y"] + BOTTOM
                 c.box("NWell", run[0].x - WELL, y0 - WELL, run[-1].x + run[-1].part.width + WELL, y0 + top + WELL)
                 # one implant over the devices between taps, as apart they would leave slivers
@@ -678,6 +752,7 @@ class Stack:
             centre, wide = track_at[(channel, node)]
             net = node[0]
             c.box("Metal3", x0, centre - wide / 2, x1, centre + wide / 2)
+            vias = []
             for p, t in nodes[(channel, node)]:
                 x = x_of(p, t)
                 y_end = t.y + (p.y if p is not None else 0.0)
@@ -686,7 +761,9 @@ class Stack:
                     c.box("Metal2", x - half, y_end, x + half, centre + VIA_END)
                 else:
                     c.box("Metal2", x - half, centre - VIA_END, x + half, y_end)
-                cuts(c, "Via2", x - half, centre - wide / 2, x + half, centre + wide / 2)
+                if all(abs(x - other) >= half + other_half + VIA_SPACE for other, other_half in vias):
+                    cuts(c, "Via2", x - half, centre - wide / 2, x + half, centre + wide / 2)
+                    vias.append((x, half))
                 if p is None and self.pins:
                     c.pin("Metal2", net, x - half, 0.0, x + half, 0.5)
             # stubs of one net from both sides that nearly meet are joined, not left a notch apart
@@ -699,16 +776,61 @@ class Stack:
                               max(a + half_a, b + half_b), centre + VIA_END)
 
         # trunks
+        feet = self.lift(c, rows, width)
         for net, x in self.trunks.items():
             ys = [track_at[key] for key in track_at if key[1][0] == net]
             wide = POWER_TRUNK if net in self.power else WIRE
-            y0 = min(y - w / 2 for y, w in ys) - 0.05
-            y1 = max(y + w / 2 for y, w in ys) + 0.05
+            reach = ys + feet.get(net, [])
+            y0 = min(y - w / 2 for y, w in reach) - 0.05
+            y1 = max(y + w / 2 for y, w in reach) + 0.05
             if y1 - y0 < 1.0:
                 y0, y1 = (y0 + y1) / 2 - 0.5, (y0 + y1) / 2 + 0.5
             c.box("Metal4", x - wide / 2, y0, x + wide / 2, y1)
             for y, w in ys:
                 cuts(c, "Via3", x - wide / 2, y - w / 2, x + wide / 2, y + w / 2)
+
+    def pinned(self, width, lanes):
+        """Lanes of the nets that the overlaid capacitors fix: the top plates' pads and the shared bottom plate."""
+        if self.plan.over is None:
+            return {}
+        caps, row = self.plan.over
+        row = row % len(self.rows)
+        part = lifted_cap(self.kit, caps[0].w, caps[0].l)
+        middle = min(range(len(lanes)), key=lambda i: abs(lanes[i] - width / 2))
+        offset = round((BRIDGE / 2 + part.width - part.terminals[0].x) / LANE)
+        if middle - offset - 1 < 0 or middle + offset + 1 >= len(lanes):
+            raise KrailError(f"{self.subckt.name}: the rows are narrower than the capacitors over them")
+        if any(p.part.block for p in self.rows[row]["placed"]):
+            raise KrailError(f"{self.subckt.name}: the capacitors' feet would land on a block in row {row}")
+        self.over_at = (middle, offset, row, part)
+        nets = {caps[0].top: middle - offset, caps[1].top: middle + offset, caps[0].bottom: middle}
+        if len(nets) != 3 or caps[1].bottom != caps[0].bottom:
+            raise KrailError(f"{self.subckt.name}: the capacitors over the rows share their bottom plate only")
+        return {net: (lane, row) for net, lane in nets.items()}
+
+    def lift(self, c, rows, width):
+        """Draws the overlaid capacitors; returns the feet that the trunks reach, by net."""
+        if self.plan.over is None:
+            return {}
+        caps, _ = self.plan.over
+        middle, offset, row, part = self.over_at
+        centre = round(MARGIN / 2 + middle * LANE, 3)
+        bottom = rows[row]["y"]
+        top = bottom + part.height
+        if top > self.height:
+            self.height = snap(top + MARGIN)
+        left = centre - BRIDGE / 2 - part.width
+        c.cell.insert(db.CellInstArray(part.cell.cell.cell_index(), db.Trans(db.Trans.R0, db.Point(nm(left), nm(bottom)))))
+        c.cell.insert(db.CellInstArray(part.cell.cell.cell_index(),
+                                       db.Trans(db.Trans.M90, db.Point(nm(centre + BRIDGE / 2 + part.width), nm(bottom)))))
+        for cap, x in zip(caps, (left, centre + BRIDGE / 2)):
+            self.places[cap.name] = (x + part.width / 2, bottom + part.height / 2)
+
+        # shared bottom plate down onto the trunk between the plates
+        c.box("Metal5", centre - BRIDGE / 2, bottom, centre + BRIDGE / 2, bottom + BRIDGE)
+        cuts(c, "Via4", centre - POWER_TRUNK / 2, bottom + 0.3, centre + POWER_TRUNK / 2, bottom + BRIDGE - 0.3, 0.1)
+        foot = bottom + ISLAND_Y
+        return {caps[0].top: [(foot, 1.0)], caps[1].top: [(foot, 1.0)], caps[0].bottom: [(bottom + BRIDGE / 2, BRIDGE)]}
 
 
 def cycle(nodes, after):

@@ -5,7 +5,7 @@ import klayout.db as db
 from krail import vtc
 from krail.errors import KrailError
 from krail.tile import analog, lef
-from krail.tile.analog import Matched, Row
+from krail.tile.analog import Matched, Over, Row
 
 MIRROR_ROWS = 6
 DIRECTION = {"PHI_REF": "OUTPUT", "PHI_OUT": "OUTPUT"}
@@ -23,7 +23,7 @@ def floorplans():
             + ("xsp",) + tuple(f"pmos:xt*{bit}" for bit in bits)),
         Matched(("xdio*", "xim2_*", "xim3_*", "xleg*", "xdum*"), rows=MIRROR_ROWS),
         Row(("xcref", "xcout")),
-        Row(("xc1", "xc2")),
+        Over(("xc1", "xc2"), row=-2),
     ]
     return {"krail_vtc_comparator": comparator, "krail_vtc": top}
 
