@@ -53,7 +53,7 @@ def test_mirror_centroids_agree(blocks):
 def test_matched_array_has_dummies_at_the_row_ends(blocks):
     stack = blocks["krail_vtc"].stack
     for kind, row in stack.plan.rows:
-        if kind == "matched":
+        if kind in ("matched", "flipped"):
             assert row[0].name.startswith("dummy") and row[-1].name.startswith("dummy")
             assert row[0].d == row[0].g == row[0].s == "VIN"
 

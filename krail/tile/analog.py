@@ -17,7 +17,7 @@ BOTTOM = 0.35
 GAP = 0.40
 TAP_GAP = 0.60
 TAP_SIZE = 1.0
-TAP_REACH = 24.0
+TAP_REACH = 30.0
 RUN_GAP = 1.5
 BLOCK_GAP = 1.0
 FINGER = 4.0
@@ -33,7 +33,7 @@ EDGE = 0.40
 PORT_EDGE = 0.60
 PORT_SPACE = 0.60
 EMPTY = 1.20
-MARGIN = 1.00
+MARGIN = 0.60
 VIA = 0.19
 VIA_SPACE = 0.22
 VIA_END = 0.145
@@ -416,7 +416,7 @@ class Plan:
                         row.append(grid[(r, c)] or dummy_of(unit, f"dummy{dummies + 1 + c}"))
                     row.append(dummy_of(unit, f"dummy{dummies + columns + 1}"))
                     dummies += columns + 2
-                    self.rows.append(("matched", row))
+                    self.rows.append(("matched" if r % 2 == 0 else "flipped", row))
                 self.grids.append((first, entry.rows, columns, grid))
                 continue
             row = []
@@ -532,7 +532,7 @@ class Stack:
             if not runs or runs[-1][0] != device or not device:
                 runs.append((device, []))
             runs[-1][1].append(p)
-        pitch = max(p.part.width for p in placed) + GAP if kind == "matched" else 0.0
+        pitch = max(p.part.width for p in placed) + GAP if kind in ("matched", "flipped") else 0.0
         laid = []
         wells = []
         for device, run in runs:
@@ -558,7 +558,7 @@ class Stack:
             wells.append((device, with_taps))
             laid += with_taps
         width = self.lay(laid, pitch)
-        return {"placed": laid, "width": width, "wells": wells,
+        return {"placed": laid, "width": width, "wells": wells, "flipped": kind == "flipped",
                 "height": max(p.part.height for p in laid)}
 
     def lay(self, placed, pitch):
@@ -590,10 +590,13 @@ class Stack:
                 p.x = snap(p.x + shift)
 
         # stubs by channel and net: a row's channel lies below it, the gates go up to the next one
+        # a flipped row is mirrored in its band, its gates going down
         stubs = {}
         for k, row in enumerate(rows):
             for p in row["placed"]:
                 for t in p.part.terminals:
+                    if row["flipped"]:
+                        t = Terminal(t.pin, t.x, row["height"] - t.y, not t.up)
                     stubs.setdefault(k + 1 if t.up else k, {}).setdefault(p.nets[t.pin], []).append((p, t))
         # ports at the foot, each under the middle of its net's terminals where they leave room
         seen = {}
@@ -699,7 +702,6 @@ class Stack:
             spans_x[(channel, node)] = (snap(x0), snap(x1))
         y = 0.0
         track_at = {}
-        self.debug = []
         self.channel_span = []
         for k in range(len(rows) + 1):
             start = y
@@ -713,7 +715,6 @@ class Stack:
                     wide = max(width_of(node[0], self.power) for node in level)
                     for node in level:
                         track_at[(k, node)] = (y + wide / 2, width_of(node[0], self.power))
-                        self.debug.append((k, node, round(y, 2), mine[node]))
                     y += wide
                 y += EDGE
             elif k < len(rows):
@@ -729,9 +730,14 @@ class Stack:
         for row in rows:
             for p in row["placed"]:
                 p.y = row["y"]
-                c.place(p.part.cell, p.x, p.y)
+                if row["flipped"]:
+                    c.place(p.part.cell, p.x, p.y + row["height"], mirror=True)
+                    middle = p.y + row["height"] - p.part.height / 2
+                else:
+                    c.place(p.part.cell, p.x, p.y)
+                    middle = p.y + p.part.height / 2
                 if p.item is not None:
-                    self.places.setdefault(p.item.name, []).append((p.x + p.part.width / 2, p.y + p.part.height / 2))
+                    self.places.setdefault(p.item.name, []).append((p.x + p.part.width / 2, middle))
         self.places = {name: (sum(x for x, _ in xy) / len(xy), sum(y for _, y in xy) / len(xy))
                        for name, xy in self.places.items()}
 
@@ -742,6 +748,8 @@ class Stack:
                     continue
                 top = max(p.part.active for p in run)
                 y0 = row["y"] + BOTTOM
+                if row["flipped"]:
+                    y0 = row["y"] + row["height"] - BOTTOM - top
                 c.box("NWell", run[0].x - WELL, y0 - WELL, run[-1].x + run[-1].part.width + WELL, y0 + top + WELL)
                 # one implant over the devices between taps, as apart they would leave slivers
                 for first, last in runs(run):
