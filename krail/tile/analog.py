@@ -14,10 +14,10 @@ PREFIX = "krail_an_"
 
 # rows, um
 BOTTOM = 0.35
-GAP = 0.40
+GAP = 0.30
 TAP_GAP = 0.60
 TAP_SIZE = 1.0
-TAP_REACH = 30.0
+TAP_REACH = 34.0
 RUN_GAP = 1.5
 BLOCK_GAP = 1.0
 FINGER = 4.0
