@@ -28,8 +28,10 @@ WIRE = 0.20
 POWER_WIRE = 0.50
 POWER_TRUNK = 1.00
 LEVEL_SPACE = 0.30
+SPACE = 0.21
+WIDE_SPACE = 0.24
 LANE = 0.50
-EDGE = 0.40
+EDGE = 0.30
 PORT_EDGE = 0.60
 PORT_SPACE = 0.60
 EMPTY = 1.20
@@ -711,7 +713,7 @@ class Stack:
                 y += PORT_EDGE if k == 0 else EDGE
                 for i, level in enumerate(stack):
                     if i:
-                        y += LEVEL_SPACE
+                        y += self.spacing(k, stack[i - 1], level, nodes, x_of, half_of)
                     wide = max(width_of(node[0], self.power) for node in level)
                     for node in level:
                         track_at[(k, node)] = (y + wide / 2, width_of(node[0], self.power))
@@ -796,6 +798,18 @@ class Stack:
             c.box("Metal4", x - wide / 2, y0, x + wide / 2, y1)
             for y, w in ys:
                 cuts(c, "Via3", x - wide / 2, y - w / 2, x + wide / 2, y + w / 2)
+
+    def spacing(self, channel, low, high, nodes, x_of, half_of):
+        """Space between two levels of tracks: more where a stub from below ends under one from above."""
+        for a in low:
+            for b in high:
+                if a[0] != b[0] and any(
+                        t.up and not u.up and abs(x_of(p, t) - x_of(q, u)) < half_of(p, a[0]) + half_of(q, b[0]) + 0.26
+                        for p, t in nodes[(channel, a)] for q, u in nodes[(channel, b)]):
+                    return LEVEL_SPACE
+        if any(width_of(node[0], self.power) > 0.39 for node in low + high):
+            return WIDE_SPACE
+        return SPACE
 
     def pinned(self, width, lanes):
         """Lanes of the nets that the overlaid capacitors fix: the top plates' pads and the shared bottom plate."""
