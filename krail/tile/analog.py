@@ -9,6 +9,7 @@ import klayout.db as db
 
 from krail.errors import KrailError
 from krail.tile.layers import Canvas, fit, nm, snap
+from krail.vtc import Instance, Mim, Mos
 
 PREFIX = "krail_an_"
 
@@ -40,7 +41,7 @@ VIA = 0.19
 VIA_SPACE = 0.22
 VIA_END = 0.145
 
-# gate contact above the channel, from the top of the active
+# gate contact, from the top of the active
 GATE_POLY = (0.18, 0.48)
 GATE_CONT = 0.33
 GATE_METAL = (0.20, 0.54)
@@ -79,7 +80,6 @@ class Row:
     """Devices left to right by name pattern; 'dummy:NAME' is a copy of NAME tied to its bulk,
     'nmos:PATTERN' takes only the nmos of a pattern."""
     entries: tuple
-    kind: str = ""
 
 
 @dataclass(frozen=True)
@@ -115,7 +115,7 @@ class Block:
     ports: tuple
     port_x: dict
     places: dict = field(default_factory=dict)
-    pitch: float = 0.0
+    stack: object = None
 
     def part(self):
         terminals = tuple(Terminal(port, self.port_x[port], 0.0, False) for port in self.ports)
@@ -144,13 +144,8 @@ def tag(value):
     return f"{value:g}".replace(".", "p")
 
 
-def bulk_rail(mos):
-    return mos.b
-
-
 def dummy_of(mos, name):
-    rail = bulk_rail(mos)
-    return replace(mos, name=name, d=rail, g=rail, s=rail)
+    return replace(mos, name=name, d=mos.b, g=mos.b, s=mos.b)
 
 
 class Parts:
@@ -163,6 +158,9 @@ class Parts:
         load_kit()
 
     def pcell(self, name, params, cell_name):
+        """A static copy of one of the kit's PCells, made once."""
+        if cell_name in self.kits:
+            return self.kits[cell_name]
         import pya
 
         verbosity = pya.Logger.verbosity
@@ -184,6 +182,7 @@ class Parts:
         buried = self.layout.find_layer(32, 0)
         if buried is not None:
             cell.clear(buried)
+        self.kits[cell_name] = cell
         return cell
 
     def place_kit(self, canvas, cell, x, y):
@@ -197,9 +196,7 @@ class Parts:
         if w < 0.3:
             raise KrailError(f"a {kind} finger of {w:g} um is under the 0.3 um that the rows route")
         name = f"{kind}_w{tag(w)}_l{tag(l)}"
-        if name not in self.kits:
-            self.kits[name] = self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}, name)
-        kit = self.kits[name]
+        kit = self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}, name)
         c = Canvas(self.layout, PREFIX + name + (f"_tie{tie.lower()}" if tie else ""))
         self.place_kit(c, kit, 0.0, BOTTOM)
         active = db.Region(kit.begin_shapes_rec(self.layout.layer(1, 0))).bbox()
@@ -284,31 +281,29 @@ class Parts:
         self.cells[key] = part
         return part
 
-
-def lifted_cap(parts, w, l):
-    """A capacitor drawn over the rows: origin at the bottom left of its metal5 plate, the top plate
-    out on a topmetal1 tab to the left, down to a metal4 pad that a trunk reaches."""
-    key = ("lifted", w, l)
-    if key in parts.cells:
-        return parts.cells[key]
-    name = f"cmim_w{tag(w)}_l{tag(l)}"
-    if name not in parts.kits:
-        parts.kits[name] = parts.pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, name)
-    c = Canvas(parts.layout, PREFIX + name + "_lifted")
-    parts.place_kit(c, parts.kits[name], CAP_RIM, CAP_RIM)
-    plate = w + 2 * CAP_RIM
-    # the pad lands on a lane of the trunks, counted from the middle of the shared bottom plate
-    island = math.ceil((BRIDGE / 2 + plate + 1.1) / LANE) * LANE - BRIDGE / 2 - plate
-    x, y = -island, ISLAND_Y
-    # the tab reaches a full width into the plate, so that no corner of the join is narrower
-    c.box("TopMetal1", x - 0.82, y - 0.82, CAP_RIM + 0.18 + 1.74, y + 0.82)
-    c.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    c.box("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-    c.box("Metal4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-    cuts(c, "Via4", x - 0.5, y - 0.5, x + 0.5, y + 0.5, 0.1)
-    part = Part(c, plate, l + 2 * CAP_RIM, (Terminal("PLUS", x, y, False),), block=True)
-    parts.cells[key] = part
-    return part
+    def lifted(self, w, l):
+        """A capacitor drawn over the rows: origin at the bottom left of its metal5 plate, the top plate
+        out on a topmetal1 tab to the left, down to a metal4 pad that a trunk reaches."""
+        key = ("lifted", w, l)
+        if key in self.cells:
+            return self.cells[key]
+        name = f"cmim_w{tag(w)}_l{tag(l)}"
+        kit = self.pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, name)
+        c = Canvas(self.layout, PREFIX + name + "_lifted")
+        self.place_kit(c, kit, CAP_RIM, CAP_RIM)
+        plate = w + 2 * CAP_RIM
+        # the pad lands on a lane of the trunks, counted from the middle of the shared bottom plate
+        island = math.ceil((BRIDGE / 2 + plate + 1.1) / LANE) * LANE - BRIDGE / 2 - plate
+        x, y = -island, ISLAND_Y
+        # the tab reaches a full width into the plate, so that no corner of the join is narrower
+        c.box("TopMetal1", x - 0.82, y - 0.82, CAP_RIM + 0.18 + 1.74, y + 0.82)
+        c.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        c.box("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        c.box("Metal4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        cuts(c, "Via4", x - 0.5, y - 0.5, x + 0.5, y + 0.5, 0.1)
+        part = Part(c, plate, l + 2 * CAP_RIM, (Terminal("PLUS", x, y, False),), block=True)
+        self.cells[key] = part
+        return part
 
 
 def cuts(canvas, via, x0, y0, x1, y1, margin=0.005):
@@ -433,7 +428,7 @@ class Plan:
                     kind, _, rest = pattern.partition(":")
                     row += self.take(rest, kind)
                 else:
-                    row += self.take(pattern, entry.kind)
+                    row += self.take(pattern)
             self.rows.append(("row", row))
         missing = [name for name in self.parts if name not in self.placed]
         if missing:
@@ -505,8 +500,6 @@ class Stack:
         self.draw()
 
     def part_of(self, item):
-        from krail.vtc import Instance, Mim, Mos
-
         if isinstance(item, Mos):
             # wide devices in parallel fingers, which the comparison merges
             count = math.ceil(item.w / FINGER - 1e-9)
@@ -590,111 +583,15 @@ class Stack:
             shift = snap((width - row["width"]) / 2)
             for p in row["placed"]:
                 p.x = snap(p.x + shift)
-
-        # stubs by channel and net: a row's channel lies below it, the gates go up to the next one
-        # a flipped row is mirrored in its band, its gates going down
-        stubs = {}
-        for k, row in enumerate(rows):
-            for p in row["placed"]:
-                for t in p.part.terminals:
-                    if row["flipped"]:
-                        t = Terminal(t.pin, t.x, row["height"] - t.y, not t.up)
-                    stubs.setdefault(k + 1 if t.up else k, {}).setdefault(p.nets[t.pin], []).append((p, t))
-        # ports at the foot, each under the middle of its net's terminals where they leave room
-        seen = {}
-        for nets in stubs.values():
-            for net, found in nets.items():
-                seen.setdefault(net, []).extend(p.x + t.x for p, t in found)
-        ports = self.subckt.ports
-        middle = {n: sum(seen[n]) / len(seen[n]) if seen.get(n) else width / 2 for n in ports}
-        wanted = sorted(ports, key=lambda n: middle[n])
-        room = [width_of(n, self.power) + PORT_SPACE for n in wanted]
-        xs = [middle[n] for n in wanted]
-        xs[0] = max(xs[0], MARGIN + room[0] / 2)
-        for i in range(1, len(xs)):
-            xs[i] = max(xs[i], xs[i - 1] + (room[i - 1] + room[i]) / 2)
-        xs[-1] = min(xs[-1], width - MARGIN - room[-1] / 2)
-        for i in range(len(xs) - 2, -1, -1):
-            xs[i] = min(xs[i], xs[i + 1] - (room[i] + room[i + 1]) / 2)
-        if xs[0] < MARGIN + room[0] / 2 - 1e-6:
-            raise KrailError(f"{self.subckt.name}: the foot has no room for {len(ports)} ports")
-        self.port_x = {port: snap(x) for port, x in zip(wanted, xs)}
-        for port in ports:
-            stubs.setdefault(0, {}).setdefault(port, []).append((None, Terminal(port, self.port_x[port], 0.0, True)))
-
-        def x_of(p, t):
-            return t.x + (p.x if p is not None else 0.0)
-
-        def half_of(p, net):
-            return (width_of(net, self.power) if p is None else WIRE) / 2
-
-        # a stub from below must end under any stub from above at its place, else the net splits in two
-        nodes = {}
-        below = {}
-        for channel, nets in stubs.items():
-            groups = {(net, ""): found for net, found in nets.items()}
-            while True:
-                after = {}
-                for a, found_a in groups.items():
-                    for b, found_b in groups.items():
-                        if a[0] != b[0] and any(
-                                t.up and not u.up and abs(x_of(p, t) - x_of(q, u)) < half_of(p, a[0]) + half_of(q, b[0]) + 0.26
-                                for p, t in found_a for q, u in found_b):
-                            after.setdefault(b, set()).add(a)
-                stuck = cycle(groups, after)
-                if stuck is None:
-                    break
-                found = groups.pop(stuck)
-                groups[(stuck[0], "up")] = [(p, t) for p, t in found if t.up]
-                groups[(stuck[0], "down")] = [(p, t) for p, t in found if not t.up]
-            for node, found in groups.items():
-                nodes[(channel, node)] = found
-            below[channel] = after
-
-        # trunks on lanes clear of blocks and of each other
-        keys_of = {}
-        for channel, node in nodes:
-            keys_of.setdefault(node[0], []).append(channel)
-        lanes = [round(MARGIN / 2 + k * LANE, 3) for k in range(int((width - MARGIN) / LANE) + 1)]
-        taken = {}
-        self.trunks = {}
-        spans = {net: (min(chs), max(chs)) for net, chs in keys_of.items() if len(chs) > 1}
-        pinned = self.pinned(width, lanes)
-        for net, (lane, row) in pinned.items():
-            if net not in keys_of:
-                raise KrailError(f"{self.subckt.name}: {net} of a capacitor reaches no other terminal")
-            low, high = min(keys_of[net]), max(max(keys_of[net]), row + 1)
-            spans[net] = (low, high)
-            taken.setdefault(lane, []).append((low, high, 1))
-            self.trunks[net] = lanes[lane]
-        for net in sorted(spans, key=lambda n: (n not in self.power, -(spans[n][1] - spans[n][0]), n)):
-            if net in pinned:
-                continue
-            low, high = spans[net]
-            xs = [x_of(p, t) for (channel, node), found in nodes.items() if node[0] == net for p, t in found]
-            want = sum(xs) / len(xs)
-            reach = 1 if net in self.power else 0
-            blocked = [(p.x - 0.6 - reach * LANE, p.x + p.part.width + 0.6 + reach * LANE)
-                       for k in range(low, high) for p in rows[k]["placed"] if p.part.block]
-            chosen = None
-            for lane in sorted(range(reach, len(lanes) - reach), key=lambda i: abs(lanes[i] - want)):
-                if any(a <= lanes[lane] <= b for a, b in blocked):
-                    continue
-                if any(abs(i - lane) <= r + reach and not (high < a or b < low)
-                       for i, held in taken.items() for a, b, r in held):
-                    continue
-                chosen = lane
-                break
-            if chosen is None:
-                raise KrailError(f"{self.subckt.name}: no free lane for the trunk of {net}")
-            taken.setdefault(chosen, []).append((low, high, reach))
-            self.trunks[net] = lanes[chosen]
+        stubs = self.stubs(width)
+        nodes, below = self.order(stubs)
+        self.trunks = self.lanes(nodes, width)
 
         # tracks in levels
         spans_x = {}
         for (channel, node), found in nodes.items():
             net = node[0]
-            xs = [x_of(p, t) for p, t in found]
+            xs = [self.x_of(p, t) for p, t in found]
             pad = 0.2 + (POWER_TRUNK / 2 if net in self.power else 0.0)
             if net in self.trunks:
                 xs.append(self.trunks[net])
@@ -704,16 +601,14 @@ class Stack:
             spans_x[(channel, node)] = (snap(x0), snap(x1))
         y = 0.0
         track_at = {}
-        self.channel_span = []
         for k in range(len(rows) + 1):
-            start = y
             mine = {node: spans_x[(k, node)] for channel, node in nodes if channel == k}
             stack = levels(mine, below.get(k, {}), LEVEL_SPACE)
             if stack:
                 y += PORT_EDGE if k == 0 else EDGE
                 for i, level in enumerate(stack):
                     if i:
-                        y += self.spacing(k, stack[i - 1], level, nodes, x_of, half_of)
+                        y += self.spacing(k, stack[i - 1], level, nodes)
                     wide = max(width_of(node[0], self.power) for node in level)
                     for node in level:
                         track_at[(k, node)] = (y + wide / 2, width_of(node[0], self.power))
@@ -721,7 +616,6 @@ class Stack:
                 y += EDGE
             elif k < len(rows):
                 y += EMPTY
-            self.channel_span.append((start, y))
             if k < len(rows):
                 rows[k]["y"] = y
                 y += rows[k]["height"]
@@ -764,9 +658,9 @@ class Stack:
             c.box("Metal3", x0, centre - wide / 2, x1, centre + wide / 2)
             vias = []
             for p, t in nodes[(channel, node)]:
-                x = x_of(p, t)
+                x = self.x_of(p, t)
                 y_end = t.y + (p.y if p is not None else 0.0)
-                half = half_of(p, net)
+                half = self.half_of(p, net)
                 if t.up:
                     c.box("Metal2", x - half, y_end, x + half, centre + VIA_END)
                 else:
@@ -777,8 +671,8 @@ class Stack:
                 if p is None and self.pins:
                     c.pin("Metal2", net, x - half, 0.0, x + half, 0.5)
             # stubs of one net from both sides that nearly meet are joined, not left a notch apart
-            ups = [(x_of(p, t), half_of(p, net)) for p, t in nodes[(channel, node)] if t.up]
-            downs = [(x_of(p, t), half_of(p, net)) for p, t in nodes[(channel, node)] if not t.up]
+            ups = [(self.x_of(p, t), self.half_of(p, net)) for p, t in nodes[(channel, node)] if t.up]
+            downs = [(self.x_of(p, t), self.half_of(p, net)) for p, t in nodes[(channel, node)] if not t.up]
             for a, half_a in ups:
                 for b, half_b in downs:
                     if abs(a - b) < half_a + half_b + 0.26:
@@ -799,13 +693,126 @@ class Stack:
             for y, w in ys:
                 cuts(c, "Via3", x - wide / 2, y - w / 2, x + wide / 2, y + w / 2)
 
-    def spacing(self, channel, low, high, nodes, x_of, half_of):
+    def stubs(self, width):
+        """Stub ends by channel and net: a row's channel lies below it and its gates go up to the next;
+        a flipped row is mirrored in its band, its gates going down. The ports come up from the foot."""
+        stubs = {}
+        for k, row in enumerate(self.rows):
+            for p in row["placed"]:
+                for t in p.part.terminals:
+                    if row["flipped"]:
+                        t = Terminal(t.pin, t.x, row["height"] - t.y, not t.up)
+                    stubs.setdefault(k + 1 if t.up else k, {}).setdefault(p.nets[t.pin], []).append((p, t))
+
+        # each port under the middle of its net's terminals where the others leave room
+        seen = {}
+        for nets in stubs.values():
+            for net, found in nets.items():
+                seen.setdefault(net, []).extend(p.x + t.x for p, t in found)
+        ports = self.subckt.ports
+        middle = {n: sum(seen[n]) / len(seen[n]) if seen.get(n) else width / 2 for n in ports}
+        wanted = sorted(ports, key=lambda n: middle[n])
+        room = [width_of(n, self.power) + PORT_SPACE for n in wanted]
+        xs = [middle[n] for n in wanted]
+        xs[0] = max(xs[0], MARGIN + room[0] / 2)
+        for i in range(1, len(xs)):
+            xs[i] = max(xs[i], xs[i - 1] + (room[i - 1] + room[i]) / 2)
+        xs[-1] = min(xs[-1], width - MARGIN - room[-1] / 2)
+        for i in range(len(xs) - 2, -1, -1):
+            xs[i] = min(xs[i], xs[i + 1] - (room[i] + room[i + 1]) / 2)
+        if xs[0] < MARGIN + room[0] / 2 - 1e-6:
+            raise KrailError(f"{self.subckt.name}: the foot has no room for {len(ports)} ports")
+        self.port_x = {port: snap(x) for port, x in zip(wanted, xs)}
+        for port in ports:
+            stubs.setdefault(0, {}).setdefault(port, []).append((None, Terminal(port, self.port_x[port], 0.0, True)))
+        return stubs
+
+    def order(self, stubs):
+        """Tracks by channel, and the tracks each must lie above. A stub from below must end under any stub
+        from above at its place; where that goes round in a circle, one net takes two tracks."""
+        nodes = {}
+        below = {}
+        for channel, nets in stubs.items():
+            groups = {(net, ""): found for net, found in nets.items()}
+            while True:
+                after = {}
+                for a, found_a in groups.items():
+                    for b, found_b in groups.items():
+                        if a[0] != b[0] and self.meet(found_a, a[0], found_b, b[0]):
+                            after.setdefault(b, set()).add(a)
+                stuck = cycle(groups, after)
+                if stuck is None:
+                    break
+                found = groups.pop(stuck)
+                groups[(stuck[0], "up")] = [(p, t) for p, t in found if t.up]
+                groups[(stuck[0], "down")] = [(p, t) for p, t in found if not t.up]
+            for node, found in groups.items():
+                nodes[(channel, node)] = found
+            below[channel] = after
+        return nodes, below
+
+    def lanes(self, nodes, width):
+        """Trunk of each net with more than one track, on a lane clear of blocks and of the other trunks."""
+        rows = self.rows
+        keys_of = {}
+        for channel, node in nodes:
+            keys_of.setdefault(node[0], []).append(channel)
+        lanes = [round(MARGIN / 2 + k * LANE, 3) for k in range(int((width - MARGIN) / LANE) + 1)]
+        taken = {}
+        trunks = {}
+        spans = {net: (min(chs), max(chs)) for net, chs in keys_of.items() if len(chs) > 1}
+        pinned = self.pinned(width, lanes)
+        for net, (lane, row) in pinned.items():
+            if net not in keys_of:
+                raise KrailError(f"{self.subckt.name}: {net} of a capacitor reaches no other terminal")
+            low, high = min(keys_of[net]), max(max(keys_of[net]), row + 1)
+            if any(p.x - 0.6 <= lanes[lane] <= p.x + p.part.width + 0.6
+                   for k in range(low, high) for p in rows[k]["placed"] if p.part.block):
+                raise KrailError(f"{self.subckt.name}: the trunk of {net} to its capacitor would cross a block")
+            spans[net] = (low, high)
+            taken.setdefault(lane, []).append((low, high, 1))
+            trunks[net] = lanes[lane]
+        for net in sorted(spans, key=lambda n: (n not in self.power, -(spans[n][1] - spans[n][0]), n)):
+            if net in pinned:
+                continue
+            low, high = spans[net]
+            xs = [self.x_of(p, t) for (channel, node), found in nodes.items() if node[0] == net for p, t in found]
+            want = sum(xs) / len(xs)
+            reach = 1 if net in self.power else 0
+            blocked = [(p.x - 0.6 - reach * LANE, p.x + p.part.width + 0.6 + reach * LANE)
+                       for k in range(low, high) for p in rows[k]["placed"] if p.part.block]
+            chosen = None
+            for lane in sorted(range(reach, len(lanes) - reach), key=lambda i: abs(lanes[i] - want)):
+                if any(a <= lanes[lane] <= b for a, b in blocked):
+                    continue
+                if any(abs(i - lane) <= r + reach and not (high < a or b < low)
+                       for i, held in taken.items() for a, b, r in held):
+                    continue
+                chosen = lane
+                break
+            if chosen is None:
+                raise KrailError(f"{self.subckt.name}: no free lane for the trunk of {net}")
+            taken.setdefault(chosen, []).append((low, high, reach))
+            trunks[net] = lanes[chosen]
+        return trunks
+
+    def x_of(self, p, t):
+        return t.x + (p.x if p is not None else 0.0)
+
+    def half_of(self, p, net):
+        return (width_of(net, self.power) if p is None else WIRE) / 2
+
+    def meet(self, lower, lower_net, upper, upper_net):
+        """Whether a stub from below of one net and a stub from above of the other share a place."""
+        return any(t.up and not u.up and abs(self.x_of(p, t) - self.x_of(q, u))
+                   < self.half_of(p, lower_net) + self.half_of(q, upper_net) + 0.26
+                   for p, t in lower for q, u in upper)
+
+    def spacing(self, channel, low, high, nodes):
         """Space between two levels of tracks: more where a stub from below ends under one from above."""
         for a in low:
             for b in high:
-                if a[0] != b[0] and any(
-                        t.up and not u.up and abs(x_of(p, t) - x_of(q, u)) < half_of(p, a[0]) + half_of(q, b[0]) + 0.26
-                        for p, t in nodes[(channel, a)] for q, u in nodes[(channel, b)]):
+                if a[0] != b[0] and self.meet(nodes[(channel, a)], a[0], nodes[(channel, b)], b[0]):
                     return LEVEL_SPACE
         if any(width_of(node[0], self.power) > 0.39 for node in low + high):
             return WIDE_SPACE
@@ -817,7 +824,7 @@ class Stack:
             return {}
         caps, row = self.plan.over
         row = row % len(self.rows)
-        part = lifted_cap(self.kit, caps[0].w, caps[0].l)
+        part = self.kit.lifted(caps[0].w, caps[0].l)
         middle = min(range(len(lanes)), key=lambda i: abs(lanes[i] - width / 2))
         offset = round((BRIDGE / 2 + part.width - part.terminals[0].x) / LANE)
         if middle - offset - 1 < 0 or middle + offset + 1 >= len(lanes):
@@ -862,7 +869,7 @@ def cycle(nodes, after):
         free = [n for n in left if not (after.get(n, set()) & left)]
         if not free:
             both = [n for n in left if any(t.up for _, t in nodes[n]) and any(not t.up for _, t in nodes[n])]
-            return max(both, key=lambda n: len(after.get(n, ())))
+            return max(sorted(both), key=lambda n: len(after.get(n, ())))
         left -= set(free)
     return None
 
@@ -880,9 +887,7 @@ def runs(run):
 
 def draw(layout, parts, subckt, entries, blocks, pins=False):
     stack = Stack(layout, parts, subckt, entries, blocks, pins=pins)
-    block = Block(subckt.name, stack.canvas, stack.width, stack.height, subckt.ports, stack.port_x, stack.places)
-    block.stack = stack
-    return block
+    return Block(subckt.name, stack.canvas, stack.width, stack.height, subckt.ports, stack.port_x, stack.places, stack)
 
 
 def write_gds(layout, cell, path):
