@@ -503,7 +503,7 @@ class Stack:
         if isinstance(item, Mos):
             # wide devices in parallel fingers, which the comparison merges
             count = math.ceil(item.w / FINGER - 1e-9)
-            w = round(item.w / count, 2)
+            w = snap(item.w / count)
             part = self.kit.mos(item.kind, w, item.l, tie_of(item))
             return [Placed(item, part, {"S": item.s, "D": item.d, "G": item.g}) for _ in range(count)]
         if isinstance(item, Mim):
