@@ -1,5 +1,6 @@
 import json
 
+import klayout.db as db
 import pytest
 
 from krail import vtc
@@ -28,8 +29,8 @@ def test_floorplan_refuses_a_device_it_does_not_place():
 def test_floorplan_refuses_a_device_placed_twice():
     plans = tile.floorplans()
     comparator = vtc.cells(vtc.SIZES)[0]
-    rows = plans["krail_vtc_comparator"] + [analog.Row(("xtail",))]
-    with pytest.raises(KrailError, match="xtail is placed twice"):
+    rows = plans["krail_vtc_comparator"] + [analog.Row(("xtail0",))]
+    with pytest.raises(KrailError, match="xtail0 is placed twice"):
         analog.Plan(comparator, rows)
 
 
@@ -68,6 +69,22 @@ def test_ports_are_labelled_and_the_layout_written(tmp_path):
         assert f"PIN {port}\n" in text
     assert "PIN PHI_OUT\n    DIRECTION OUTPUT" in text
     assert "PIN CK\n    DIRECTION INPUT" in text
+    text = (tmp_path / "lef" / "krail_vtc_comparator.lef").read_text()
+    assert "PIN PHI\n    DIRECTION OUTPUT" in text
+    assert (tmp_path / "netlist" / "krail_vtc_comparator.spice").read_text().count(".subckt") == 1
+
+
+def test_comparator_gds_labels_its_ports_alone(tmp_path):
+    size = {"vtc": {"sizes": dict(vtc.SIZES)}}
+    (tmp_path / "size.json").write_text(json.dumps(size))
+    tile.build(tmp_path / "size.json", tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "krail_vtc_comparator.gds"))
+    (top,) = layout.top_cells()
+    labels = [shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each()
+              if shape.is_text()]
+    assert top.name == "krail_vtc_comparator"
+    assert sorted(labels) == sorted(vtc.comparator(vtc.SIZES).ports)
 
 
 def test_missing_or_garbled_size_json_fails(tmp_path):

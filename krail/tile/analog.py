@@ -21,7 +21,7 @@ TAP_SIZE = 1.0
 TAP_REACH = 34.0
 RUN_GAP = 1.5
 BLOCK_GAP = 1.0
-FINGER = 4.0
+FINGER = 6.0
 WELL = 0.31
 
 # channels, um
@@ -77,7 +77,7 @@ class Part:
 
 @dataclass(frozen=True)
 class Row:
-    """Devices left to right by name pattern; 'dummy:NAME' is a copy of NAME tied to its bulk,
+    """Devices left to right by name pattern; 'dummy:NAME' is one finger of NAME tied to its bulk,
     'nmos:PATTERN' takes only the nmos of a pattern."""
     entries: tuple
 
@@ -146,6 +146,10 @@ def tag(value):
 
 def dummy_of(mos, name):
     return replace(mos, name=name, d=mos.b, g=mos.b, s=mos.b)
+
+
+def fingers(mos):
+    return math.ceil(mos.w / FINGER - 1e-9)
 
 
 class Parts:
@@ -422,7 +426,9 @@ class Plan:
                     original = self.parts.get(pattern[6:])
                     if original is None:
                         raise KrailError(f"{subckt.name}: floorplan entry '{pattern}' copies no device")
-                    row.append(dummy_of(original, f"dummy{dummies}"))
+                    # one finger is enough to give the outer finger of the original its neighbour
+                    dummy = dummy_of(original, f"dummy{dummies}")
+                    row.append(replace(dummy, w=snap(dummy.w / fingers(dummy))))
                     dummies += 1
                 elif pattern.split(":")[0] in ("nmos", "pmos"):
                     kind, _, rest = pattern.partition(":")
@@ -502,7 +508,7 @@ class Stack:
     def part_of(self, item):
         if isinstance(item, Mos):
             # wide devices in parallel fingers, which the comparison merges
-            count = math.ceil(item.w / FINGER - 1e-9)
+            count = fingers(item)
             w = snap(item.w / count)
             part = self.kit.mos(item.kind, w, item.l, tie_of(item))
             return [Placed(item, part, {"S": item.s, "D": item.d, "G": item.g}) for _ in range(count)]

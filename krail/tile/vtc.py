@@ -8,28 +8,32 @@ from krail.tile import analog, lef
 from krail.tile.analog import Matched, Over, Row
 
 MIRROR_ROWS = 6
-DIRECTION = {"PHI_REF": "OUTPUT", "PHI_OUT": "OUTPUT"}
+COMPARATOR = "krail_vtc_comparator"
+DIRECTION = {"PHI_REF": "OUTPUT", "PHI_OUT": "OUTPUT", "PHI": "OUTPUT"}
 
 
 def floorplans():
     """Rows of each cell, bottom up, by device name; an edit here follows a change of the netlist."""
     bits = range(vtc.TRIM_BITS)
     comparator = [
-        Row(("dummy:xinr", "xinr", "xinl", "dummy:xinl", "xtail", "xin", "xnn*")),
-        Row(("xlr", "xll", "xip", "xnp*")),
+        Row(("xtail*", "dummy:xinr", "xinr", "xinl", "dummy:xinl")),
+        Row(("dummy:xmr0", "xmr0", "xml0", "xml1", "xmr1", "xmr2", "xml2", "dummy:xml2", "xsn*", "xnn*")),
+        Row(("dummy:xsr0", "xsr0", "xsl0", "xsl1", "xsr1", "xsr2", "xsl2", "dummy:xsl2", "xsp", "xcr", "xcl", "xnp*")),
     ]
     top = [
-        Row(("xref", "xmir*", "xkeep", "xwake", "xsn", "xrst*") + tuple(f"nmos:xt*{bit}" for bit in bits)
-            + ("xsp",) + tuple(f"pmos:xt*{bit}" for bit in bits)),
-        Matched(("xdio*", "xim2_*", "xim3_*", "xleg*", "xdum*"), rows=MIRROR_ROWS),
+        Row(("xref", "xmir*", "xkeep", "xwake", "xsln", "xnb", "xpfs*", "xpcs", "xrst*")
+            + tuple(f"nmos:xt*{bit}" for bit in bits)
+            + ("xslp", "xpf", "xpc") + tuple(f"pmos:xt*{bit}" for bit in bits)),
+        Matched(("xdio*", "xim2_*", "xim3_*", "xleg*", "xdum*", "xnbs"), rows=MIRROR_ROWS),
         Row(("xcref", "xcout")),
         Over(("xc1", "xc2"), row=-2),
     ]
-    return {"krail_vtc_comparator": comparator, "krail_vtc": top}
+    return {COMPARATOR: comparator, "krail_vtc": top}
 
 
 def draw(sizes, plans=None):
-    """Layout of krail_vtc and its comparator; returns the layout and the blocks by cell name."""
+    """Layout of krail_vtc and its comparator, each with its ports labelled; returns the layout and the
+    blocks by cell name."""
     plans = plans or floorplans()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -39,20 +43,21 @@ def draw(sizes, plans=None):
     for cell in cells:
         if cell.name not in plans:
             raise KrailError(f"no floorplan for {cell.name}")
-        blocks[cell.name] = analog.draw(layout, parts, cell, plans[cell.name], blocks, pins=cell is cells[-1])
-    top = blocks["krail_vtc"]
-    top.canvas.box("prBoundary", 0.0, 0.0, top.width, top.height)
+        block = analog.draw(layout, parts, cell, plans[cell.name], blocks, pins=True)
+        block.canvas.box("prBoundary", 0.0, 0.0, block.width, block.height)
+        blocks[cell.name] = block
     return layout, blocks
 
 
 def build(size_json, build_dir):
     sizes = vtc.read_sizes(size_json)
     layout, blocks = draw(sizes)
-    top = blocks["krail_vtc"]
     build_dir = Path(build_dir)
-    analog.write_gds(layout, top.canvas.cell, build_dir / "gds" / "krail_vtc.gds")
+    for name, block in blocks.items():
+        analog.write_gds(layout, block.canvas.cell, build_dir / "gds" / f"{name}.gds")
+        lef.write(layout, block.canvas.cell, build_dir / "lef" / f"{name}.lef", DIRECTION)
+        print(f"krail tile: {name} {block.width:.2f} x {block.height:.2f} um, {block.width * block.height:.0f} um2, "
+              f"{len(block.places)} parts")
     vtc.write(sizes, build_dir / "netlist" / "krail_vtc.spice")
-    lef.write(layout, top.canvas.cell, build_dir / "lef" / "krail_vtc.lef", DIRECTION)
-    print(f"krail tile: krail_vtc {top.width:.2f} x {top.height:.2f} um, {top.width * top.height:.0f} um2, "
-          f"{len(top.places)} parts")
+    vtc.write_comparator(sizes, build_dir / "netlist" / f"{COMPARATOR}.spice")
     return layout, blocks
