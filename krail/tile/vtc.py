@@ -16,14 +16,18 @@ def floorplans():
     """Rows of each cell, bottom up, by device name; an edit here follows a change of the netlist."""
     bits = range(vtc.TRIM_BITS)
     comparator = [
-        Row(("xtail*", "dummy:xinr", "xinr", "xinl", "dummy:xinl")),
-        Row(("dummy:xmr0", "xmr0", "xml0", "xml1", "xmr1", "xmr2", "xml2", "dummy:xml2", "xsn*", "xnn*")),
-        Row(("dummy:xsr0", "xsr0", "xsl0", "xsl1", "xsr1", "xsr2", "xsl2", "dummy:xsl2", "xsp", "xcr", "xcl", "xnp*")),
+        Row(("xtail*", "xnn*")),
+        Row(("dummy:xinr", "xinr", "xinl", "dummy:xinl", "xsn*")),
+        Row(("dummy:xmr0", "xmr0", "xml0", "xml1", "xmr1", "xmr2", "xml2", "dummy:xml2")),
+        Row(("dummy:xsr0", "xsr0", "xsl0", "xsl1", "xsr1", "xsr2", "xsl2", "dummy:xsl2", "xsp")),
+        Row(("xcr", "xcl", "xnp*")),
     ]
+
+    # the bias in two rows, the short devices first, so that neither is wider than the mirror array
     top = [
-        Row(("xref", "xmir*", "xkeep", "xwake", "xsln", "xnb", "xpfs*", "xpcs", "xrst*")
-            + tuple(f"nmos:xt*{bit}" for bit in bits)
+        Row(("xwake", "xsln", "xrst*") + tuple(f"nmos:xt*{bit}" for bit in bits)
             + ("xslp", "xpf", "xpc") + tuple(f"pmos:xt*{bit}" for bit in bits)),
+        Row(("xref", "xmir*", "xkeep", "xnb", "xpfs*", "xpcs")),
         Matched(("xdio*", "xim2_*", "xim3_*", "xleg*", "xdum*", "xnbs"), rows=MIRROR_ROWS),
         Row(("xcref", "xcout")),
         Over(("xc1", "xc2"), row=-2),
