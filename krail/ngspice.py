@@ -25,6 +25,7 @@ class Deck:
     text: str
     fields: tuple
     points: int
+    named: bool = False
 
 
 @dataclass(frozen=True)
@@ -45,11 +46,39 @@ def key(deck, models):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+NAMED = re.compile(r"^(\w+) = (\S*)\s*$")
+
+
+def parse_named(stdout, deck, folder):
+    """one row of the figures that a bench prints as 'name = number'; every field must be there once"""
+    found = {}
+    for number, line in enumerate(stdout.splitlines(), 1):
+        match = NAMED.match(line)
+        if not match or match.group(1) not in deck.fields:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise KrailError(f"unparsed output in {folder}, line {number}: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise KrailError(f"unparsed output in {folder}, line {number}: {line.strip()!r} is not finite")
+        if name in found:
+            raise KrailError(f"{name} printed twice in {folder}")
+        found[name] = value
+    missing = [name for name in deck.fields if name not in found]
+    if missing:
+        raise KrailError(f"missing output in {folder}: {deck.name} printed no {', '.join(missing)}")
+    return [found]
+
+
 def parse(stdout, stderr, deck, folder):
     """rows of the deck's result lines; fails on any error, an unreadable line or a missing point"""
     for line in (stderr + "\n" + stdout).splitlines():
         if FAILURE.search(line):
             raise KrailError(f"ngspice failed in {folder}: {line.strip()}")
+    if deck.named:
+        return parse_named(stdout, deck, folder)
 
     rows = []
     for number, line in enumerate(stdout.splitlines(), 1):

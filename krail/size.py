@@ -327,7 +327,13 @@ def run(spec, build_dir, jobs=0):
 
     build_dir.mkdir(parents=True, exist_ok=True)
     (build_dir / "size.json").write_text(json.dumps(result, indent=1) + "\n")
-    (build_dir / "size.md").write_text(markdown(result) + loopsize.markdown(result["loop"]))
+    (build_dir / "size.md").write_text(markdown(result) + loopsize.markdown(result["loop"]) + "\n"
+                                       + vtc.markdown(result["vtc"]))
+    for miss in ramps["end_to_end_misses"] + ramps["eq1_misses"]:
+        print(f"krail size: VTC miss: {miss}")
+    for row in ramps["trim_end_to_end"]:
+        if row["miss"]:
+            print(f"krail size: VTC trim miss at {row['name']}: {row['miss']}")
     print(f"krail size: W = {width_nm / 1000:g} um in [{window['low_um']:.3f}, {window['high_um']:.3f}] um, "
           f"{sweeps.runs} runs, {sweeps.cached} cached, {seconds:.1f} s")
     return result

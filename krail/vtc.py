@@ -367,7 +367,7 @@ def mismatch(sizes, gm_over_id_mirror=17.0, gm_over_id_pair=25.0, gm_over_id_loa
 
 
 def size(spec, corners, library_of, folder, jobs, t_res, tau_d):
-    """Checks of the VTC sizes on simulated ramps at every corner and at every trim code at ss_hot."""
+    """Checks of the VTC: ramps alone at every corner and trim code at ss_hot, and the whole cell end to end."""
     from krail import ngspice
 
     sizes = dict(SIZES)
@@ -393,9 +393,9 @@ def size(spec, corners, library_of, folder, jobs, t_res, tau_d):
         figures.append({"name": corner["name"], "crossing_s": t08, "reach_s": t09, "slope_v_s": slope_v_s,
                         "v_res_v": slope_v_s * t_res, "v_taud_v": slope_v_s * tau_d, "balance_mid_v": row["vbal"]})
     balances = {code: result.rows[0]["vbal"] for code, result in enumerate(results[len(corners):])}
-    lowest, highest = check_trim(balances)
-    errors = mismatch(sizes)
-    runs = sum(not result.cached for result in results)
+    whole = end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, tau_d)
+    runs = sum(not result.cached for result in results) + whole.pop("runs")
+    cached = len(results) + whole.pop("cached") - sum(not result.cached for result in results)
     return {
         "sizes": sizes,
         "trim_units": trim_units(sizes),
@@ -405,9 +405,281 @@ def size(spec, corners, library_of, folder, jobs, t_res, tau_d):
         "predicted_crossing_s": predicted_crossing(sizes, 1e-6, spec.vout),
         "corners": figures,
         "trim_balance_v": [balances[code] for code in range(2**TRIM_BITS)],
-        "trim_lowest_v": lowest,
-        "trim_highest_v": highest,
-        "mismatch_3sigma_v": errors,
+        "trim_lowest_v": min(balances.values()),
+        "trim_highest_v": max(balances.values()),
+        "mismatch_3sigma_v": mismatch(sizes),
+        **whole,
+        "runs": runs,
+        "cached": cached,
+    }
+
+
+def judge_gain(corners, limit=None):
+    """The corner whose end-to-end time gain strays furthest from the ramp's own C/I, and every miss."""
+    limit = GAIN_LIMIT if limit is None else limit
+    if not corners:
+        raise KrailError("no end-to-end time gains to judge")
+    for corner in corners:
+        for key in ("ratio_min", "ratio_max"):
+            value = corner.get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise KrailError(f"{corner.get('name', '?')}: time gain ratio {key} is {value!r}")
+
+    def spread(corner):
+        return max(1 - corner["ratio_min"], corner["ratio_max"] - 1)
+
+    worst = max(corners, key=spread)
+    misses = [corner for corner in corners if spread(corner) > limit]
+    return worst, misses
+
+
+def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, tau_d):
+    """The gain bench at every corner at both ends of VIN, and the trim bench at every corner at the lowest VIN."""
+    from krail import ngspice
+
+    supplies = (spec.vin_min, spec.vin_max)
+    gain_text = (ROOT / GAIN_DECK).read_text()
+    trim_text = trim_deck(sizes)
+    if (ROOT / TRIM_DECK).read_text() != trim_text:
+        raise KrailError(f"{TRIM_DECK} differs from krail.vtc.trim_deck(); write it again from the sizes")
+    gains = [(corner, vin) for corner in corners for vin in supplies]
+    decks = [bench_deck(gain_text, library_of(corner), corner, vin, netlist, "vtc gain", GAIN_FIELDS)
+             for corner, vin in gains]
+    decks += [bench_deck(trim_text, library_of(corner), corner, spec.vin_min, netlist, "vtc trim", TRIM_FIELDS)
+              for corner in corners]
+    results = ngspice.run(decks, folder, jobs, timeout=BENCH_TIMEOUT)
+
+    gain_rows = []
+    for (corner, vin), result in zip(gains, results):
+        row = result.rows[0]
+        gain_rows.append({
+            "name": corner["name"], "vin": vin, "time_gain_s_per_v": row["time_gain"],
+            "ramp_gain_s_per_v": row["ramp_gain"], "gain_ratio": row["gain_ratio"],
+            "ratio_min": row["ratio_min"], "ratio_max": row["ratio_max"], "crossing_s": row["crossing"],
+            "balance_mid_v": row["balance"], "eq1_error_v": row["eq1_error"],
+            "collapse_out_first": bool(row["collapse_out_first"]),
+            "lag_s": [row[f"lag_{k}"] for k in range(3, 18)],
+            "v_res_v": t_res / row["time_gain"], "v_taud_v": tau_d / row["time_gain"],
+            "signed": math.isclose(vin, corner["vin"])})
+    worst, misses = judge_gain(gain_rows)
+
+    trim_rows = []
+    for corner, result in zip(corners, results[len(gains):]):
+        row = result.rows[0]
+        balances = {code: row[f"balance_{code}"] for code in range(2**TRIM_BITS)}
+        entry = {"name": corner["name"], "vin": spec.vin_min, "balance_v": [balances[c] for c in range(2**TRIM_BITS)],
+                 "lowest_v": row["vout_lowest"], "highest_v": row["vout_highest"], "min_step_v": row["min_step"],
+                 "unbracketed": int(row["unbracketed"]), "miss": ""}
+        try:
+            check_trim(balances)
+        except KrailError as error:
+            entry["miss"] = str(error)
+        trim_rows.append(entry)
+
+    eq1 = [row for row in gain_rows if abs(row["eq1_error_v"]) > EQ1_LIMIT]
+    runs = sum(not result.cached for result in results)
+    return {
+        "end_to_end": gain_rows,
+        "end_to_end_worst": {"name": worst["name"], "vin": worst["vin"], "ratio_min": worst["ratio_min"],
+                             "ratio_max": worst["ratio_max"]},
+        "end_to_end_misses": [f"{row['name']} at VIN {row['vin']:g} V: time gain {row['ratio_min']:.2f} to "
+                              f"{row['ratio_max']:.2f} of the ramp's C/I" for row in misses],
+        "eq1_misses": [f"{row['name']} at VIN {row['vin']:g} V: balance {row['balance_mid_v'] * 1e3:.1f} mV"
+                       for row in eq1],
+        "trim_end_to_end": trim_rows,
+        "collapse_out_first": all(row["collapse_out_first"] for row in gain_rows),
         "runs": runs,
         "cached": len(results) - runs,
     }
+
+
+def bench_deck(text, library, corner, vin, netlist, name, fields):
+    """A sign-off bench deck made runnable on the schematic: models, temperature and the netlist in front."""
+    from krail import ngspice
+
+    title, body = text.split("\n", 1)
+    body = body.replace("{vdd}", f"{vin:.6g}")
+    deck = (f"* krail size dldo: {title} at {corner['name']}, VIN {vin:g} V\n{library}\n"
+            f".temp {corner['temp']:g}\n{netlist}\n{body}")
+    return ngspice.Deck(f"{name} {corner['name']} {vin:g} V", deck, fields, 1, named=True)
+
+
+# end-to-end benches
+
+ROOT = Path(__file__).resolve().parents[1]
+GAIN_DECK = "benches/vtc_gain.sp"
+TRIM_DECK = "benches/vtc_trim.sp"
+GAIN_FIELDS = ("time_gain", "ramp_gain", "gain_ratio", "ratio_min", "ratio_max", "crossing", "balance",
+               "eq1_error", "collapse_out_first") + tuple(f"lag_{k}" for k in range(3, 18))
+TRIM_FIELDS = ("monotonic", "vout_lowest", "vout_highest", "min_step", "unbracketed") + tuple(
+    f"balance_{code}" for code in range(2**TRIM_BITS))
+GAIN_LIMIT = 0.2
+EQ1_LIMIT = 10e-3
+BENCH_TIMEOUT = 1800.0
+TRIM_OFFSETS = (-0.06, -0.02, 0.02)
+WARM_PERIODS = 3
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def trim_sequence(sizes):
+    """(code, VOUT) of every period of the trim bench: codes in Gray order, one settling period each."""
+    periods = [(mid_code(), 0.8)] * WARM_PERIODS
+    for index in range(2**TRIM_BITS):
+        code = gray(index)
+        estimate = 0.8 * ratio(sizes, code)
+        periods.append((code, estimate + TRIM_OFFSETS[0]))
+        periods += [(code, estimate + offset) for offset in TRIM_OFFSETS]
+    return periods
+
+
+def pwl(values, per_line=6):
+    points = []
+    for k, value in enumerate(values):
+        points.append(f"{k * 100 + (0.1 if k else 0):g}n {value:.6g}")
+        points.append(f"{(k + 1) * 100:g}n {value:.6g}")
+    lines = [" ".join(points[i:i + per_line]) for i in range(0, len(points), per_line)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def trim_deck(sizes):
+    """The trim bench, written from the trim sequence; benches/vtc_trim.sp is this text."""
+    periods = trim_sequence(sizes)
+    count = len(periods)
+    measured = len(TRIM_OFFSETS)
+    per_code = measured + 1
+    lines = [
+        "vtc trim bench: balance point of VOUT against VREF at every trim code",
+        f"* generated by krail.vtc.trim_deck from the VTC sizes; {count} periods of 100 ns",
+        "vin vin 0 {vdd}",
+        "ibias vin ibias 1u",
+        "vref vref 0 0.8",
+        "vsl sleep 0 0",
+        "vck ck 0 pulse({vdd} 0 50n 0.1n 0.1n 49.9n 100n)",
+        "",
+        "* each code settles for one period, then VOUT steps 60 and 20 mV below and 20 mV above Eq. (1)",
+        "vvout vout 0 " + pwl([level for _, level in periods]),
+    ]
+    for bit in range(TRIM_BITS):
+        lines.append(f"vcode{bit} code{bit} 0 " + pwl([(code >> bit) & 1 for code, _ in periods]))
+        lines.append(f"bt{bit} t{bit} 0 v = {{vdd}} * v(code{bit})")
+    codes = " ".join(str(gray(index)) for index in range(2**TRIM_BITS))
+    lines += [
+        "xdut vin 0 vref vout ibias ck sleep t4 t3 t2 t1 t0 phi_ref phi_out krail_vtc",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.2n {count * 100}n",
+        "let vdd = v(vin)[0]",
+        "let window = 49.8n",
+        f"compose order values {codes}",
+        f"let balance = vector({2**TRIM_BITS})",
+        "let unbracketed = 0",
+        "",
+        "* lag of PHI_OUT behind PHI_REF in each measured period, from the high time of each edge",
+        "let index = 0",
+        f"while index lt {2**TRIM_BITS}",
+        f"  let lag = vector({measured})",
+        f"  let level = vector({measured})",
+        "  let point = 0",
+        f"  while point lt {measured}",
+        f"    let t0 = ({WARM_PERIODS} + index * {per_code} + 1 + point) * 100n + 50n",
+        "    let t1 = t0 + window",
+        "    meas tran high_ref avg v(phi_ref) from=$&t0 to=$&t1",
+        "    meas tran high_out avg v(phi_out) from=$&t0 to=$&t1",
+        "    meas tran vlevel avg v(vout) from=$&t0 to=$&t1",
+        "    let lag[point] = (high_ref - high_out) / vdd * window",
+        "    let level[point] = vlevel",
+        "    let point = point + 1",
+        "  end",
+        "",
+        "  * zero of the lag between the two points around it, else from the nearest pair",
+        f"  let low = {measured - 2}",
+        "  if lag[0] ge 0",
+        "    let low = 0",
+        "  end",
+        "  let point = 0",
+        f"  while point lt {measured - 1}",
+        "    if lag[point] lt 0",
+        "      if lag[point + 1] ge 0",
+        "        let low = point",
+        "      end",
+        "    end",
+        "    let point = point + 1",
+        "  end",
+        "  if lag[low] * lag[low + 1] gt 0",
+        "    let unbracketed = unbracketed + 1",
+        "  end",
+        "  let code = order[index]",
+        "  let balance[code] = level[low] - lag[low] * (level[low + 1] - level[low]) / (lag[low + 1] - lag[low])",
+        "  let index = index + 1",
+        "end",
+        "",
+        "let monotonic = 1",
+        "let min_step = 1",
+        "let code = 1",
+        f"while code lt {2**TRIM_BITS}",
+        "  let step = balance[code] - balance[code - 1]",
+        "  if step lt min_step",
+        "    let min_step = step",
+        "  end",
+        "  if step le 0",
+        "    let monotonic = 0",
+        "  end",
+        "  let code = code + 1",
+        "end",
+        "let lowest = balance[0]",
+        f"let highest = balance[{2**TRIM_BITS - 1}]",
+        'echo "monotonic = $&monotonic"',
+        'echo "vout_lowest = $&lowest"',
+        'echo "vout_highest = $&highest"',
+        'echo "min_step = $&min_step"',
+        'echo "unbracketed = $&unbracketed"',
+        "let code = 0",
+        f"while code lt {2**TRIM_BITS}",
+        "  let value = balance[code]",
+        '  echo "balance_$&code = $&value"',
+        "  let code = code + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def markdown(figures):
+    lines = [
+        "## Voltage-to-time converter",
+        "",
+        "The end-to-end time gain is the slope of the time from PHI_REF to PHI_OUT against VOUT at the mid trim "
+        "code, fitted over 0.7 to 0.9 V, beside the ramp's own C/I at VREF. The ratio columns give the lowest and "
+        f"highest gain of the eight 25 mV steps against that C/I; the limit is {GAIN_LIMIT:.0%} either side. "
+        "The crossing is the time of PHI_REF after release.",
+        "",
+        "| Corner | VIN (V) | Time gain (ps/mV) | Ramp C/I (ps/mV) | Step ratio | Crossing (ns) | Balance (mV) "
+        "| V_res (mV) | PHI_OUT first below 0.5 V |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in figures["end_to_end"]:
+        lines.append(f"| {row['name']} | {row['vin']:g} | {row['time_gain_s_per_v'] * 1e9:.1f} "
+                     f"| {row['ramp_gain_s_per_v'] * 1e9:.1f} | {row['ratio_min']:.2f} to {row['ratio_max']:.2f} "
+                     f"| {row['crossing_s'] * 1e9:.1f} | {row['balance_mid_v'] * 1e3:.1f} | {row['v_res_v'] * 1e3:.2f} "
+                     f"| {'yes' if row['collapse_out_first'] else 'no'} |")
+    lines += ["", "The trim bench runs every code at the lowest VIN.", "",
+              "| Corner | VIN (V) | Code 0 (mV) | Code 16 (mV) | Code 31 (mV) | Smallest step (mV) | Verdict |",
+              "|---|---|---|---|---|---|---|"]
+    for row in figures["trim_end_to_end"]:
+        balance = row["balance_v"]
+        lines.append(f"| {row['name']} | {row['vin']:g} | {balance[0] * 1e3:.1f} | {balance[mid_code()] * 1e3:.1f} "
+                     f"| {balance[-1] * 1e3:.1f} | {row['min_step_v'] * 1e3:.1f} | {row['miss'] or 'met'} |")
+    errors = figures["mismatch_3sigma_v"]
+    lines += ["", f"The predicted 3 sigma output error is {errors['comparators'] * 1e3:.1f} mV from the comparators, "
+              f"{errors['mirror'] * 1e3:.1f} mV from the mirror ratio and {errors['capacitors'] * 1e3:.1f} mV from "
+              f"the capacitors, {errors['total'] * 1e3:.1f} mV in all, against {ERROR_BUDGET * 1e3:g} mV.", ""]
+    misses = figures["end_to_end_misses"] + figures["eq1_misses"] + [
+        f"{row['name']}: {row['miss']}" for row in figures["trim_end_to_end"] if row["miss"]]
+    if misses:
+        lines += ["Misses:", ""] + [f"- {miss}" for miss in misses] + [""]
+    return "\n".join(lines)

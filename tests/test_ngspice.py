@@ -104,3 +104,20 @@ def test_missing_kit_and_ngspice(tmp_path, monkeypatch):
 def test_missing_model_file():
     with pytest.raises(KrailError, match="nosuch.lib"):
         kit.identity(".lib nosuch.lib mos_tt\n")
+
+
+def named(fields=("gain", "balance")):
+    return ngspice.Deck("bench", "", fields, 1, named=True)
+
+
+def test_named_figures_are_read_and_checked(tmp_path):
+    rows = ngspice.parse("gain = 3.4e-08\nnoise = 1\nbalance = 0.8\n", "", named(), tmp_path)
+    assert rows == [{"gain": 3.4e-08, "balance": 0.8}]
+    with pytest.raises(KrailError, match="printed no balance"):
+        ngspice.parse("gain = 3.4e-08\n", "", named(), tmp_path)
+    with pytest.raises(KrailError, match="unparsed"):
+        ngspice.parse("gain = 3.4e-08\nbalance = \n", "", named(), tmp_path)
+    with pytest.raises(KrailError, match="unparsed"):
+        ngspice.parse("gain = nan\nbalance = 0.8\n", "", named(), tmp_path)
+    with pytest.raises(KrailError, match="twice"):
+        ngspice.parse("gain = 1\ngain = 2\nbalance = 0.8\n", "", named(), tmp_path)

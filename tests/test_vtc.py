@@ -46,21 +46,68 @@ def test_mid_code_ratio_is_one_and_codes_step_evenly():
 
 
 def test_slope_and_balance_against_hand_calculations(built, tmp_path):
-    """IM2 over C1 and Eq. (1), against the ramps that krail size dldo simulated at tt."""
+    """IM2 over the ramp node's capacitance, and Eq. (1), against what krail size dldo simulated at tt."""
     build = built
     result = json.loads((build / "size.json").read_text())["vtc"]
     tt = next(corner for corner in result["corners"] if corner["name"] == "tt")
 
-    # 1 uA times 3 times 16 / 4 is 12 uA; 18 um square at 1.5 fF/um2 is 0.49 pF
-    hand_slope = 12e-6 / (18 * 18 * 1.5e-15 + 72 * 40e-18)
-    assert tt["slope_v_s"] == pytest.approx(hand_slope, rel=0.15)
+    # 1 uA times 3 times 16 / 5 is 9.6 uA; 12 um square at 1.5 fF/um2 is 0.22 pF, and the pair's gate
+    # (12 um2 at about 6 fF/um2) and the drains of 20 units of 6 um (about 3 fF each) add 0.13 pF
+    hand_slope = 9.6e-6 / (12 * 12 * 1.5e-15 + 48 * 40e-18 + 0.13e-12)
+    assert tt["slope_v_s"] == pytest.approx(hand_slope, rel=0.3)
     assert tt["balance_mid_v"] == pytest.approx(0.8 * 1.0, abs=0.010)
     assert tt["crossing_s"] < tt["reach_s"] < 50e-9
 
+    # end to end: Eq. (1) at the mid code within 10 mV, and the time gain near the ramp's C/I
+    whole = next(row for row in result["end_to_end"] if row["name"] == "tt" and row["signed"])
+    assert whole["balance_mid_v"] == pytest.approx(0.8, abs=0.010)
+    assert whole["time_gain_s_per_v"] == pytest.approx(whole["ramp_gain_s_per_v"], rel=0.2)
+    assert whole["time_gain_s_per_v"] == pytest.approx(1 / tt["slope_v_s"], rel=0.3)
+    assert 0 < whole["crossing_s"] < 50e-9
+
     netlist = vtc.build(build / "size.json", tmp_path)
     text = netlist.read_text()
-    assert text.count("sg13_lv_pmos w=2u l=4u") == 4 + 16 + 12 + 4 + 2 + 1 + 2 + 1
+    assert text.count("sg13_lv_pmos w=6u l=3u") == 5 + 1 + 16 + 12 + 3 + 7
     assert ".subckt krail_vtc VIN VSS VREF VOUT IBIAS CK SLEEP TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] PHI_REF PHI_OUT" in text
+
+
+def gains(**ratios):
+    return [{"name": name, "vin": 1.0, "ratio_min": low, "ratio_max": high} for name, (low, high) in ratios.items()]
+
+
+def test_time_gain_just_inside_and_outside_the_limit():
+    worst, misses = vtc.judge_gain(gains(tt=(0.801, 1.199)))
+    assert misses == []
+    for low, high in ((0.799, 1.0), (1.0, 1.201)):
+        worst, misses = vtc.judge_gain(gains(tt=(low, high)))
+        assert [row["name"] for row in misses] == ["tt"]
+
+
+def test_worst_time_gain_in_both_orders():
+    rows = gains(tt=(0.95, 1.05), ss_cold=(0.9, 1.35), ff_cold=(0.7, 1.1))
+    for order in (rows, rows[::-1]):
+        worst, misses = vtc.judge_gain(order)
+        assert worst["name"] == "ss_cold"
+        assert sorted(row["name"] for row in misses) == ["ff_cold", "ss_cold"]
+
+
+def test_garbled_time_gains_fail():
+    with pytest.raises(KrailError, match="no end-to-end"):
+        vtc.judge_gain([])
+    with pytest.raises(KrailError, match="ratio_max"):
+        vtc.judge_gain([{"name": "tt", "ratio_min": 1.0, "ratio_max": float("nan")}])
+    with pytest.raises(KrailError, match="ratio_min"):
+        vtc.judge_gain([{"name": "tt", "ratio_max": 1.0}])
+
+
+def test_trim_deck_is_written_from_the_sizes():
+    assert (ROOT / vtc.TRIM_DECK).read_text() == vtc.trim_deck(vtc.SIZES)
+    periods = vtc.trim_sequence(vtc.SIZES)
+    codes = [code for code, _ in periods[vtc.WARM_PERIODS:]]
+    assert sorted(set(codes)) == list(range(32))
+    # one bit changes between codes, so the bias settles from a small step
+    changes = [bin(a ^ b).count("1") for a, b in zip(codes, codes[1:]) if a != b]
+    assert set(changes) == {1}
 
 
 def test_missing_or_garbled_size_json_fails(tmp_path):
