@@ -351,3 +351,98 @@ built.
      - Sized: V_res = 6.4 mV, boost of 2 on measured counts and 4 on
        overrange. The skew cell that must hold the plus or minus 20 % is not
        built yet and the case stays on the pending list.
+
+Cases found on the VTC schematic
+--------------------------------
+
+A check of the first VTC netlist at crossings that its sizing did not run
+found the first three cases below. The redesign of the comparators and the
+end-to-end sizing found the others. The figures of the status column come from
+one cold run of ``krail size dldo`` on the schematic and from the sign-off
+benches on the extracted cell, as the document "Voltage-to-time converter"
+gives them.
+
+.. list-table:: Cases found on the VTC schematic
+   :header-rows: 1
+   :widths: 14 26 7 23 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Covering test or run
+     - Status
+   * - The comparators change the time gain that the loop sees
+     - With a diode-loaded NMOS pair, the end-to-end time gain at the mid
+       code spread from about 17 ps/mV (ff, 125 C, VIN 1.0 V) to 86 ps/mV
+       (ss, -40 C, VIN 1.0 V), against 31 to 50 ps/mV from the ramps, so a
+       fixed T_res gives V_res of about 3 to 15 mV. The pair fell into triode
+       at the top of the level range, where its drains sit one PMOS gate
+       voltage under VIN.
+     - high
+     - The end-to-end time gain must stay within 20 % of the ramp's own C/I
+       over levels of 0.7 to 0.9 V at VIN 1.0 and 1.32 V at every corner,
+       and the sizing must take V_res from it (for example a folded cascode
+       that keeps the pair saturated).
+     - The vtc_gain bench at every signed-off corner at VIN 1.0 and 1.32 V,
+       rows vtc_gain_low and vtc_gain_high; the same deck in
+       ``krail size dldo``.
+     - Folded-cascode comparators: within 6 % at VIN 1.32 V at every corner.
+       At VIN 1.0 V within 20 % up to about 0.85 V; the step from 0.875 to
+       0.9 V reaches 1.44 to 1.92 of C/I because the ramp itself slows
+       there (next case). vtc_gain_high stays on the pending list.
+   * - The top trim codes have no balance point at VIN 1.0 V
+     - At trim code 31 and VIN 1.0 V, PHI_OUT led PHI_REF for every VOUT up
+       to VIN at ff, 125 C, and it never fired above about 0.86 V at ss,
+       -40 C.
+     - high
+     - A balance point must exist at every trim code at every corner at
+       VIN 1.0 V, rising with the code and spanning 0.7 to 0.9 V.
+     - The vtc_trim bench at every signed-off corner at VIN 1.0 V, rows
+       vtc_trim_monotonic, vtc_trim_low and vtc_trim_high; the same deck in
+       ``krail size dldo``.
+     - Met on the schematic: 0.60 to 0.92 V or more, rising at every code at
+       every signed-off corner. The crossings outside CI are not run.
+   * - A collapsed VOUT fires PHI_OUT first
+     - The loop model assumed that the comparator on VOUT stops below 0.45 V,
+       so that a collapsed output gives no PHI_OUT. The first netlist fired
+       PHI_OUT at once at 0 V at every corner tried.
+     - medium
+     - The overrange direction of a missing or leading edge must follow the
+       measured edge order, and a low detector is built only if some corner
+       shows a missing or late PHI_OUT between 0 and 0.5 V.
+     - The vtc_gain bench with VOUT at 0 to 0.5 V, row vtc_collapse.
+     - PHI_OUT leads at every level at every signed-off corner at both VIN
+       values, so no low detector is built. The loop model still carries
+       its 0.45 V floor until the loop study is run again.
+   * - The ramp slows at the top of the level range at VIN 1.0 V
+     - With 0.1 V across them the mirror units leave saturation, their
+       current falls by 6 to 14 % and their channel charge moves onto the
+       ramp node, so the local slope of the ramp at 0.9 V is 40 to 60 % of
+       its slope at 0.8 V at the slow and hot corners.
+     - medium
+     - The time gain near the operating point (0.8 V) must hold, and the
+       loss at the top must be measured and printed, not hidden in a fit.
+     - vtc_gain steps from 0.825 to 0.9 V at VIN 1.0 V.
+     - Measured and printed as a miss; see the first case.
+   * - The ramp's C/I moves with VIN
+     - The ramp's own C/I at VREF is 38.3 ps/mV at VIN 1.0 V and 33.1 ps/mV
+       at 1.32 V at tt, so V_res at a fixed T_res moves from 5.5 to 9.1 mV
+       over the signed-off corners and both VIN values, against the window of
+       5.1 to 7.7 mV.
+     - high
+     - T_res must track the ramp's C/I over VIN as well as over the corners,
+       or the ramp's current must be made independent of VIN.
+     - The tdcrange bench for T_res against the ramp at VIN 1.0 and 1.32 V;
+       V_res in size.json at both VIN values.
+     - Open for the skew cell. size.json carries V_res at both VIN values.
+   * - The output error under mismatch exceeds its budget
+     - The kit's coefficients predict 13.8 mV at 3 sigma (11.2 mV from the
+       comparators, 7.5 mV from the mirror ratio, 2.8 mV from the
+       capacitors) against 13 mV. The folded cascode adds the NMOS mirror and
+       the fold sources to the pair, and the mirror is the largest part.
+     - high
+     - The balance point at the mid code must stay within 13 mV of 0.8 V at
+       3 sigma over 40 mismatch samples.
+     - The vtc_mc bench, row vtc_mismatch, 40 samples at tt.
+     - See the pending list for the figure of the sign-off run.

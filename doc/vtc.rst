@@ -3,14 +3,12 @@ Voltage-to-time converter
 
 krail_vtc turns VREF and VOUT into the edges PHI_REF and PHI_OUT once per
 clock period. While CK is low, the mirror currents IM2 and IM3 charge the MIM
-capacitors C1 and C2 from 0 V. Two NMOS-input comparators fire when the ramps
-pass VREF and VOUT. While CK is high, NMOS switches hold both capacitors at VSS
-and a NOR gate holds both outputs low. With C1 = C2 the balance point is
-Eq. (1) of the paper, VOUT = VREF IM3/IM2.
-
-The circuit is sized and netlisted. Its layout, the benches on the extracted
-cell, the mismatch run and the noise analysis are not done yet, so the cell
-stays on the pending list.
+capacitors C1 and C2 from 0 V. Two comparators fire when the ramps pass VREF
+and VOUT. While CK is high, NMOS switches hold both capacitors at VSS and a
+NOR gate in each comparator holds its output low. With C1 = C2 the balance
+point is Eq. (1) of the paper, VOUT = VREF IM3/IM2. The loop sees the cell end
+to end, from VOUT - VREF to the time from PHI_REF to PHI_OUT, so the cell is
+sized and signed off on that time and not on the ramps alone.
 
 Ports
 -----
@@ -35,7 +33,7 @@ Ports
      - high resets the ramps and holds the outputs low
    * - SLEEP
      - input
-     - high cuts the bias to 1/20 for the 500 kHz clock
+     - high cuts the mirror reference to the sleep leg
    * - TRIM[4:0]
      - input
      - trim code, 16 gives IM3/IM2 = 1
@@ -46,77 +44,225 @@ Ports
 Circuit
 -------
 
-IBIAS is mirrored three times into a PMOS diode (PB), whose four units set
-0.75 uA per unit. IM2 is 16 units (12 uA). IM3 is a base of 12 units and five
-binary legs of 1/4 to 4 units, so one trim step is 1/64 of IM2 and the range
-is 0.75 to 1.23 of IM2. The units are W = 2 um, L = 4 um, a size set by the
-mismatch of the ratio and by the headroom at VIN = 1.0 V. The legs are
-switched at their gates, between PB (on) and VIN (off), so no switch sits in
-the path of the ramp current. A transmission gate carries PB to each leg,
-because an NMOS pass gate alone, nearly off with PB above half of VIN, let the
-reset edges pull the leg gates under PB and moved the balance point at
-ff_cold in a probe of an earlier netlist. The legs that are off
-at the mid code are copied, off, on the ramp of C1, so both ramps carry the
-same drains. In sleep an NMOS switch opens the main reference leg and a
-1/20 leg stays on.
+IBIAS is mirrored three times into a PMOS diode (PB) of five units. The unit
+is W = 6 um, L = 3 um, wide enough to stay near saturation with 0.1 V across
+it at VIN = 1.0 V and large enough for the ratio of the two ramps to match.
+IM2 is 16 units. IM3 is a base of 12 units and five binary legs of 1/4 to 4
+units, so one trim step is 1/64 of IM2 and the nominal ratio runs from 0.75
+to 1.23. The legs are switched at their gates, between PB (on) and VIN (off),
+through a transmission gate, so no switch sits in the path of the ramp
+current. The legs that are off at the mid code are copied, off, on the ramp of
+C1, so both ramps carry the same drains. C1 and C2 are cap_cmim of 12 um by
+12 um (0.22 pF); the mirror drains and the comparator inputs add about half as
+much again.
 
-The comparators are an NMOS pair of W = 4 um, L = 2 um with a tail of 4 uA and
-a PMOS mirror load of W = 8 um, L = 2 um, followed by an inverter and the NOR
-with CK. C1 and C2 are cap_cmim of 18 um by 18 um (0.49 pF).
+Each comparator is a folded cascode. The NMOS pair (W = 12 um, L = 1 um) works
+into PMOS sources whose drains the cascodes hold about 0.15 V under VIN, so
+the pair stays saturated with its gates at 0.9 V and VIN at 1.0 V. A
+diode-loaded pair, as in the first netlist, has its drains one PMOS gate
+voltage under VIN; there it fell into triode at the top of the level range,
+its delay moved by several nanoseconds and the end-to-end time gain spread
+from 17 to 86 ps/mV. The fold sources carry 1.2 times the tail current, so
+the cascodes never turn off. An NMOS mirror turns the two branches into one
+output, and a second stage built from the same NMOS units trips near the
+mirror's own balance, so its threshold follows the corner. The NOR with CK
+follows.
+
+The comparator bias comes from one PB unit (NB, the NMOS tail bias), so that
+the comparators scale with PB in sleep. PF, the gate of the fold sources, is a
+PMOS diode fed by two NB units. PC, the cascode gate, is a small PMOS diode fed
+by one NB unit, which puts it one large gate voltage under VIN at every
+corner.
+
+The supply current of the cell was 40 to 54 uA in the exploration runs of the
+schematic (tt, ss_cold, ss_hot, ff_cold, ff, 125 C at 1.0 V and ss, -40 C at
+1.32 V), within the plan's 56 uA.
 
 Sizing
 ------
 
-``krail size dldo`` writes the sizes into size.json and checks them on
-simulated ramps of the schematic. At every signed-off corner it runs the VTC
-with VOUT at VREF and the mid trim code, and at ss_hot (VIN = 1.0 V, the
-slow MIM corner) it runs every trim code. The ramp must pass 0.9 V before CK
-rises, the balance points must rise with the code and span 0.7 to 0.9 V, and
-the 3 sigma output error that the kit's mismatch coefficients predict must
-stay under 13 mV. size.json carries the slope, the crossing time, V_res and
-V_tauD (Eq. (2)) of each corner, and the balance point of each trim code.
+``krail size dldo`` runs two kinds of simulation of the schematic. The ramp
+decks run the ramps alone at every signed-off corner and every trim code at
+ss_hot, as before, and are kept for comparison. The end-to-end decks are the
+sign-off benches themselves, made runnable on the schematic by putting the
+models, the temperature and the netlist in front of them:
 
-One run of ``krail size dldo`` gave these figures at the mid code.
+- ``benches/vtc_gain.sp`` steps VOUT from 0.7 to 0.9 V in 25 mV steps at the
+  mid code, one step a clock period after three periods that settle the bias,
+  and then holds VOUT at 0 to 0.5 V. It prints the end-to-end time gain (the
+  least-squares slope of the lag of PHI_OUT behind PHI_REF), the ramp's own
+  C/I at VREF (from the crossings of C1's ramp 25 mV either side of VREF), the
+  lowest and highest gain of the eight steps against that C/I, the time of
+  PHI_REF after release, the balance point and its distance from Eq. (1), and
+  whether PHI_OUT leads PHI_REF at every collapsed level. The time of an edge
+  is read from the high time of PHI up to the rising CK, so a missing edge
+  reads as the whole window and no measurement can fail.
+- ``benches/vtc_trim.sp`` runs every trim code in Gray order, so that one leg
+  switches at a time. Each code settles for one period and is then measured
+  with VOUT 60 and 20 mV below and 20 mV above Eq. (1). The balance point is
+  the zero of the lag between the two points around it. The deck is written by
+  ``krail.vtc.trim_deck`` from the sizes, and a test holds the committed deck
+  equal to it.
+
+The gain deck runs at every signed-off corner at VIN 1.0 and 1.32 V, and the
+trim deck at every signed-off corner at VIN 1.0 V. size.json carries the
+figures of each run under ``vtc.end_to_end`` and ``vtc.trim_end_to_end``, with
+V_res and V_tauD from the end-to-end gain, beside the ramp-only figures, and
+size.md prints them. A time gain outside 20 % of the ramp's C/I, a balance
+point more than 10 mV from Eq. (1) and a trim range that falls or misses 0.7
+or 0.9 V are printed as misses.
+
+One cold run of ``krail size dldo`` gave these figures of the schematic. The
+step ratio is the lowest and highest gain of the eight steps against the
+ramp's C/I.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Crossing of 0.8 V (ns)
-     - Crossing of 0.9 V (ns)
+     - VIN (V)
+     - Time gain (ps/mV)
+     - Ramp C/I (ps/mV)
+     - Step ratio
+     - PHI_REF (ns)
      - Balance (mV)
-     - V_res (mV)
    * - tt
-     - 29.8
-     - 33.6
-     - 799.8
-     - 7.2
+     - 1.0
+     - 42.3
+     - 38.3
+     - 0.94 to 1.68
+     - 30.8
+     - 799.7
+   * - tt
+     - 1.32
+     - 32.6
+     - 33.1
+     - 0.95 to 1.03
+     - 27.6
+     - 799.9
    * - ss_cold
-     - 39.7
-     - 45.8
-     - 799.2
-     - 5.4
+     - 1.0
+     - 48.7
+     - 46.1
+     - 0.94 to 1.44
+     - 36.5
+     - 806.0
+   * - ss_cold
+     - 1.32
+     - 38.6
+     - 39.0
+     - 0.94 to 1.03
+     - 31.6
+     - 799.8
    * - ss_hot
-     - 36.0
-     - 43.2
+     - 1.0
+     - 48.6
+     - 41.1
+     - 0.95 to 1.92
+     - 33.8
+     - 799.8
+   * - ss_hot
+     - 1.32
+     - 35.1
+     - 35.8
+     - 0.96 to 1.02
+     - 30.8
      - 799.9
-     - 5.9
    * - ff_cold
-     - 24.6
-     - 27.7
+     - 1.0
+     - 37.3
+     - 35.3
+     - 0.95 to 1.50
+     - 27.5
+     - 799.7
+   * - ff_cold
+     - 1.32
+     - 29.4
+     - 29.9
+     - 0.94 to 1.02
+     - 24.2
      - 799.9
-     - 8.7
 
-The slope is 20 to 32 mV/ns over the corners, against 24.5 mV/ns from IM2
-over C1 alone. V_res in the table holds T_res at its nominal 267 ps, so it
-spreads by the same amount. The loop study assumed a spread of plus or minus
-20 %, so the skew cell must track C_C/I_C to hold V_res within 5 to 8 mV.
+At VIN = 1.32 V the comparators follow the ramp: every step lies within 6 %
+of the ramp's C/I at every corner. At VIN = 1.0 V the steps hold up to a level
+of 0.85 V (0.825 V at ss_hot) and then rise, to 1.44 to 1.92 times the C/I in
+the last step from 0.875 to 0.9 V. The comparators are not the cause: their
+delay, run alone with an ideal ramp, moves by less than 0.1 ns from 0.7 to
+0.9 V at these corners. The ramp of C2 itself slows there, because the mirror
+units have only 0.1 V across them, their current falls and their channel
+charge moves onto the ramp node as they leave saturation. The end-to-end gain
+at VIN = 1.0 V is therefore within 20 % of C/I only up to about 0.85 V, and
+the rows on the highest step stay on the pending list.
 
-At ss_hot the trim spans 0.609 to 0.908 V and rises at every code. The top is
-compressed from the 0.987 V of Eq. (1), because the legs lose headroom near
-the top of the ramp at VIN = 1.0 V. The predicted 3 sigma output error is
-8.7 mV from the comparators, 8.0 mV from the mirror ratio and 1.9 mV from the
-capacitors, 11.9 mV in all, within the budget of 13 mV. The prediction uses
-the kit's coefficients (A_VT of 2.2 mV um for the PMOS and 3.9 mV um for the
-NMOS) and a g_m/I_D of 12 per volt for the mirror. It is not a Monte Carlo
-run.
+The trim bench at VIN = 1.0 V gave a balance point rising at every code at
+every signed-off corner, from 0.599 to 0.922 V at tt, 0.599 to 0.930 V at
+ss_cold, 0.601 to 0.916 V at ss_hot and 0.600 to 0.926 V at ff_cold, with a
+smallest step of 3.2 to 5.3 mV. The top is compressed from the 0.987 V of
+Eq. (1) for the same reason as the gain. At up to three codes near the top the
+balance lay outside the three measured points and was extrapolated from the
+nearest two.
+
+Collapsed output
+----------------
+
+With VOUT held at 0, 0.1, 0.2, 0.3, 0.4 and 0.5 V, PHI_OUT led PHI_REF at
+every signed-off corner at both VIN values. The folded comparator still fires
+with its inputs at 0.2 V; at 0 and 0.1 V the ramp is above VOUT from release,
+and PHI_OUT rises at once. A collapsed output therefore counts up without
+help, and no low detector is built. The row vtc_collapse holds this on the
+extracted cell.
+
+Mismatch
+--------
+
+The 3 sigma output error that the kit's mismatch coefficients predict is
+11.2 mV from the comparators, 7.5 mV from the mirror ratio and 2.8 mV from the
+capacitors, 13.8 mV in all, against the 13 mV of the output budget. The
+prediction refers the fold sources and the NMOS mirror to the pair by their
+currents and g_m/I_D. Monte Carlo runs of the two comparators alone at tt
+(24 samples, exploration runs of the schematic) put the NMOS mirror first
+(13 mV at 3 sigma), then the pair (7 mV) and the fold sources (6 mV). A
+longer mirror cut its share but made the comparator slower and moved its
+delay with the level at the hot corners, so it was not taken. The sign-off row
+vtc_mismatch runs the balance point at the mid code over 40 mismatch samples
+of the extracted cell.
+
+Noise
+-----
+
+``benches/vtc_noise.sp`` runs a .noise analysis of the extracted
+krail_vtc_comparator at its trip point, biased by the same devices as in
+krail_vtc, and refers the noise at the second stage to RAMP. The row
+comparator_noise holds the rms of the difference of the two comparators'
+inputs, the value that the long benches inject once per clock period, under
+1 mV, the figure that the loop study assumed. On the schematic it was 0.16 mV
+at tt, 0.11 mV at ss_cold, 0.22 mV at ss_hot and 0.12 mV at ff_cold, over
+1 kHz to 10 GHz, with a bandwidth of 2.6 to 3.7 MHz. A hand calculation from
+the shot noise of the weak-inversion pair, fold sources and mirror agrees with
+the noise floor within 2 %, and a trrandom transient agrees with the .noise
+transfer (tests/test_vtc_noise.py). The .noise figure holds the input still
+against the comparator's bandwidth. The ramp passes the comparator's linear
+range in well under a nanosecond, so the noise that matters in operation may
+be wider in band than this analysis, and it has not been simulated.
+
+trnoise does not repeat under signoff's fixed seed, and trrandom does; the
+README gives the source that the long benches use.
+
+Layout
+------
+
+``krail tile vtc`` draws krail_vtc and krail_vtc_comparator from the kit's
+PCells through klayout.db, one cell per file, with a LEF abstract each. The
+rows are taken from the device lists of the netlister, so a change of counts
+needs no change of the tiler, and a device that no row places is an error.
+The PMOS units of PB, IM2, IM3, the trim legs, the copied legs and the NB
+feed are interleaved about one centre in six rows of eight with dummies at
+the row ends. C1 and C2 are mirror images over the array on one shared VSS
+bottom plate. The comparator is drawn once, as its own signed-off cell, and
+placed twice; its pair sits between dummies, and its mirror and fold sources
+are interleaved. krail_vtc is 46.76 um by 118.99 um (5564 um2) and the
+comparator 21.92 um by 35.74 um (783 um2). The cell is over the plan's area
+allocation of 3000 um2 for the VTC, because the mirror units that the
+headroom at VIN = 1.0 V and the ratio's matching ask for take 2.3 times the
+gate area of the first netlist; the macro's row of 30000 um2 is the binding
+one.

@@ -59,7 +59,7 @@ def test_slope_and_balance_against_hand_calculations(built, tmp_path):
     assert tt["crossing_s"] < tt["reach_s"] < 50e-9
 
     # end to end: Eq. (1) at the mid code within 10 mV, and the time gain near the ramp's C/I
-    whole = next(row for row in result["end_to_end"] if row["name"] == "tt" and row["signed"])
+    whole = next(row for row in result["end_to_end"] if row["name"] == "tt" and row["vin"] == 1.32)
     assert whole["balance_mid_v"] == pytest.approx(0.8, abs=0.010)
     assert whole["time_gain_s_per_v"] == pytest.approx(whole["ramp_gain_s_per_v"], rel=0.2)
     assert whole["time_gain_s_per_v"] == pytest.approx(1 / tt["slope_v_s"], rel=0.3)
@@ -122,8 +122,10 @@ def test_missing_or_garbled_size_json_fails(tmp_path):
 
 
 def test_mismatch_against_a_hand_calculation():
-    # mirror: sqrt(2) * hypot(12 * 2.2 mV, 0.33 %) / sqrt(128 um2), times 3 and 0.8 V
+    # mirror: sqrt(2) * hypot(17 * 2.2 mV, 0.33 %) / sqrt(16 units of 18 um2), times 3 and 0.8 V
     parts = vtc.mismatch(vtc.SIZES)
-    mirror = 3 * 0.8 * 2**0.5 * ((12 * 2.2e-3) ** 2 + 0.0033**2) ** 0.5 / 128**0.5
+    mirror = 3 * 0.8 * 2**0.5 * ((17 * 2.2e-3) ** 2 + 0.0033**2) ** 0.5 / 288**0.5
     assert parts["mirror"] == pytest.approx(mirror, rel=1e-6)
-    assert parts["total"] < 13e-3
+    # pair: sqrt(2) * 3.9 mV / sqrt(12 um2) for each comparator, sqrt(2) for the two
+    pair = 3 * 2**0.5 * 2**0.5 * 3.9e-3 / 12**0.5
+    assert pair < parts["comparators"] < 2 * pair

@@ -2,6 +2,7 @@ import fnmatch
 import math
 import os
 import sys
+import tempfile
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -134,10 +135,16 @@ def load_kit():
     # the kit warns on every PCell that psutil is missing
     verbosity = pya.Logger.verbosity
     pya.Logger.set_verbosity(-1)
-    try:
-        import sg13g2_pycell_lib  # noqa: F401
-    finally:
-        pya.Logger.set_verbosity(verbosity)
+    # the kit preprocesses its modules into fixed file names in the temporary folder, so two
+    # builds at once (the planted faults) remove each other's files; each import gets its own
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="krail-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
+            pya.Logger.set_verbosity(verbosity)
 
 
 def tag(value):
