@@ -47,6 +47,10 @@ its own.
    "lsb", "bench", "benches", 4, 0.3, "one run of its deck at ss_hot on the extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
+   "vtc_gain", "bench", "benches", 8, 20, "signoff run under taskset -c 0,1, extracted krail_vtc"
+   "vtc_mc", "bench", "benches", 40, 6, "signoff run under taskset -c 0,1, extracted krail_vtc"
+   "vtc_noise", "bench", "benches", 4, 0.4, "signoff run under taskset -c 0,1, extracted comparator"
+   "vtc_trim", "bench", "benches", 4, 153, "signoff run under taskset -c 0,1, extracted krail_vtc"
 
 .. csv-table:: Allocations
    :header: "Budget", "Minutes", "Covers"

@@ -23,13 +23,13 @@ array's faults gate_short, spacing_cut and guard_ring are planted in sign-off,
 the guard-ring rule check is written, and the lsb bench on the extracted array
 proves the LSB current of the sizing. The behavioural loop model and its study
 (the document "Loop study") choose V_res, N_max, boost and the ripple measure.
-The VTC is sized and netlisted, with its ramps simulated at every corner, but
-it has no layout yet.
-The LSB operating-point sweeps, the device curves of the loop study, the lsb
-bench, the array runs of the test suite and the loop model are the only
-simulations the project has run. The VGL replica, the VTC, the controller
-(PPD, TDC, boost detector, counter), the closed-loop benches and the macro do
-not exist yet.
+The VTC krail_vtc and its comparator krail_vtc_comparator are sized end to end
+on the schematic, drawn, and signed off for DRC, LVS, extraction and LEF, with
+benches of the time gain, the edge order of a collapsed output, the trim, the
+mismatch of the balance point and the comparator noise on the extracted
+cells.
+The VGL replica, the controller (PPD, TDC, boost detector, counter), the
+closed-loop benches and the macro do not exist yet.
 
 Nearly every covering run below is therefore not built yet. Its status names
 the part that will carry it and the step of the plan's build order (the plan,
@@ -174,10 +174,12 @@ them has been repeated by the project.
        monotonically. The Eq. (1) proof is held at the mid code.
      - The trim bench at ss_hot (VIN 1.0 V) and tt, at both ends and the mid
        code.
-     - Sized on simulated ramps of the schematic: 0.609 to 0.908 V at
-       ss_hot, rising at every code (the document "Voltage-to-time
-       converter"). The trim bench on the extracted cell and the Eq. (1)
-       proof are not built yet.
+     - The trim range is now taken from the balance points of the whole
+       VTC at every signed-off corner at VIN 1.0 V (vtc_trim bench, rows
+       vtc_trim_monotonic, vtc_trim_low, vtc_trim_high), and the balance
+       point at the mid code against Eq. (1) is the row vtc_eq1 (see the
+       third table). The closed-loop trim bench and the Eq. (1) proof on the
+       closed loop are not built yet.
    * - The 500 kHz sleep mode cannot hold VOUT, and the iq bench cannot
        measure it
      - In the review's case at 500 kHz and 0.1 mA, code 0 dropped VOUT by

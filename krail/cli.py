@@ -43,8 +43,23 @@ def cmd_proof(args):
 def cmd_study(args):
     from krail import study
 
+    if args.name == "vtc":
+        from krail import vtc
+
+        rows = vtc.crossings(args.netlist, Path(args.build) / "runs" / "crossings")
+        print("| Crossing | Process | Temp (C) | VIN (V) | Time gain (ps/mV) | Step ratio | PHI_REF (ns) "
+              "| Balance less VREF (mV) | PHI_OUT first | Trim (V) | Smallest step (mV) | Trim verdict |")
+        print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+        for row in rows:
+            print(f"| {row['name']} | {row['process']} | {row['temp']:g} | {row['vin']:g} "
+                  f"| {row['time_gain_s_per_v'] * 1e9:.1f} | {row['ratio_min']:.2f} to {row['ratio_max']:.2f} "
+                  f"| {row['crossing_s'] * 1e9:.1f} | {row['eq1_error_v'] * 1e3:.1f} "
+                  f"| {'yes' if row['collapse_out_first'] else 'no'} "
+                  f"| {row['trim_lowest_v']:.3f} to {row['trim_highest_v']:.3f} | {row['trim_min_step_v'] * 1e3:.1f} "
+                  f"| {row['trim_verdict']} |")
+        return
     if args.name != "loop":
-        raise KrailError(f"unknown study '{args.name}', krail studies loop")
+        raise KrailError(f"unknown study '{args.name}', krail studies loop and vtc")
     results = study.run(args.size_json, args.out, quick=args.quick)
     print(f"krail study: loop study in {results['seconds']:.0f} s, tables and plots in {args.out}")
 
@@ -90,6 +105,9 @@ def parser():
     studied.add_argument("--from", dest="size_json", default="build/size.json")
     studied.add_argument("--out", default="doc/loop")
     studied.add_argument("--quick", action="store_true", help="short windows, for a first look")
+    studied.add_argument("--netlist", default="build/signoff/dldo/netlists/krail_vtc.spice",
+                         help="netlist of krail_vtc for the vtc study (default: the extracted one)")
+    studied.add_argument("--build", default="build")
     studied.set_defaults(run=cmd_study)
 
     build = verbs.add_parser("build", help="size and tile everything")

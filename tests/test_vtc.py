@@ -102,12 +102,20 @@ def test_garbled_time_gains_fail():
 
 def test_trim_deck_is_written_from_the_sizes():
     assert (ROOT / vtc.TRIM_DECK).read_text() == vtc.trim_deck(vtc.SIZES)
-    periods = vtc.trim_sequence(vtc.SIZES)
+    periods, starts = vtc.trim_sequence(vtc.SIZES)
     codes = [code for code, _ in periods[vtc.WARM_PERIODS:]]
     assert sorted(set(codes)) == list(range(32))
     # one bit changes between codes, so the bias settles from a small step
     changes = [bin(a ^ b).count("1") for a, b in zip(codes, codes[1:]) if a != b]
     assert set(changes) == {1}
+
+    # every measured period sits at its code and at Eq. (1) 60, 20 mV below and 20 mV above
+    for index, start in enumerate(starts):
+        code = vtc.gray(index)
+        assert periods[start - 1][0] == code
+        for point, offset in enumerate(vtc.TRIM_OFFSETS):
+            level = periods[start + point]
+            assert level == (code, pytest.approx(0.8 * vtc.ratio(vtc.SIZES, code) + offset))
 
 
 def test_missing_or_garbled_size_json_fails(tmp_path):
@@ -129,3 +137,12 @@ def test_mismatch_against_a_hand_calculation():
     # pair: sqrt(2) * 3.9 mV / sqrt(12 um2) for each comparator, sqrt(2) for the two
     pair = 3 * 2**0.5 * 2**0.5 * 3.9e-3 / 12**0.5
     assert pair < parts["comparators"] < 2 * pair
+
+
+def test_crossings_refuse_a_missing_or_foreign_netlist(tmp_path):
+    with pytest.raises(KrailError, match="no netlist"):
+        vtc.crossings(tmp_path / "none.spice", tmp_path)
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt krail_passarray VIN VOUT\n.ends\n")
+    with pytest.raises(KrailError, match="no subcircuit krail_vtc"):
+        vtc.crossings(other, tmp_path)

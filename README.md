@@ -4,7 +4,7 @@ krail-sizer turns a regulator specification into a sized, tiled and signed-off d
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first makes a Python 3.11 virtual environment in `.venv`, installs the package with its test dependencies, sizes the regulator and draws the pass array, using `specs/aon_0v8.toml` (also embedded in the package as the default specification):
+Two commands do all the set-up on a fresh machine. The first makes a Python 3.11 virtual environment in `.venv`, installs the package with its test dependencies, sizes the regulator and draws the pass array and the voltage-to-time converter (VTC), using `specs/aon_0v8.toml` (also embedded in the package as the default specification):
 
     make build
 
@@ -16,8 +16,9 @@ The steps can also be run one at a time:
 
     .venv/bin/krail size dldo --spec specs/aon_0v8.toml
     .venv/bin/krail tile passarray --bits 9 --from build/size.json
+    .venv/bin/krail tile vtc --from build/size.json
 
-`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop and the figures of Eqs. (3) to (7). `krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. `krail tile vtc --from build/size.json` does the same for the VTC, whose floorplan lies in `krail/tile/vtc.py`. Nothing under `build/` is committed.
+`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7) and the VTC's end-to-end figures. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner; a cold sizing takes about seven minutes on two cores, and every run is cached under `build/runs` by the hash of its deck. `benches/vtc_trim.sp` is written by `krail.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it. `krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. `krail tile vtc --from build/size.json` does the same for krail_vtc and its comparator, krail_vtc_comparator, whose floorplans lie in `krail/tile/vtc.py`. Nothing under `build/` is committed.
 
 The loop study runs the behavioural model of the loop on `build/size.json` and writes its tables and plots to `doc/loop` (about five minutes, not part of CI; it needs `pip install ".[plot]"` for the plots):
 
@@ -31,7 +32,7 @@ Sign-off is `signoff run signoff/dldo.toml` (also `make signoff`), run from the 
 
 ## Comparator noise
 
-The bench `benches/vtc_noise.sp` runs a .noise analysis of one krail_vtc_comparator held at its trip point (LEVEL at 0.8 V, CK low, RAMP where the second stage sits at half of VIN), biased from an ideal 1 uA IBIAS through the same bias devices as in krail_vtc. It integrates the noise at the second stage from 1 kHz to 10 GHz, refers it to RAMP by the gain at 1 kHz and prints it as `vn_in`. The two comparators of the VTC are independent, so `sigma_period`, which is sqrt(2) times `vn_in`, is the spread of the difference of their inputs, and the row comparator_noise holds it under 1 mV. On the schematic (`signoff sim signoff/dldo.toml vtc_noise --schematic`, with krail_vtc_comparator added to the configuration as a cell) it is 0.16 mV at tt and 0.22 mV at ss_hot, the largest of the four corners. `tests/test_vtc_noise.py` compares the figure at tt with the shot noise of the first stage and with a transient that injects white noise at RAMP.
+The bench `benches/vtc_noise.sp` runs a .noise analysis of one krail_vtc_comparator held at its trip point (LEVEL at 0.8 V, CK low, RAMP where the second stage sits at half of VIN), biased from an ideal 1 uA IBIAS through the same bias devices as in krail_vtc. It integrates the noise at the second stage from 1 kHz to 10 GHz, refers it to RAMP by the gain at 1 kHz and prints it as `vn_in`. The two comparators of the VTC are taken as independent, although they share their bias, so `sigma_period`, which is sqrt(2) times `vn_in`, is the spread of the difference of their inputs, and the row comparator_noise holds it under 1 mV. On the schematic (`signoff sim signoff/dldo.toml vtc_noise --schematic`) it is 0.16 mV at tt and 0.22 mV at ss_hot, the largest of the four corners, and on the extracted comparator 0.15 and 0.20 mV. `tests/test_vtc_noise.py` compares the figure at tt with the shot noise of the first stage and with a transient that injects white noise at RAMP.
 
 A trnoise source does not repeat under signoff's fixed seed, while trrandom does: two runs of `tests/cases/trnoise/repeat.sp` print different rms values for trnoise and the same for trrandom, and `tests/test_trnoise_repeat.py` repeats that check. The long benches therefore inject comparator noise with trrandom, one Gaussian value per clock period of 100 ns with the sigma of comparator_noise, written `trrandom(2 100n 0 {sigma} 0)` (type 2 is Gaussian; then the step, the delay, the sigma and the mean). `krail.noise.from_file` reads that sigma from signoff's `values.csv` or from the bench's printed output.
 
