@@ -509,6 +509,7 @@ class Stack:
         self.power = set(power)
         self.canvas = Canvas(layout, name or subckt.name)
         self.pins = pins
+        self.guarded = {cap.top for cap in self.plan.over[0]} if self.plan.over else set()
         self.rows = [self.row(kind, items) for kind, items in self.plan.rows]
         self.draw()
 
@@ -612,8 +613,10 @@ class Stack:
             if x1 - x0 < 1.0:
                 x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
             spans_x[(channel, node)] = (snap(x0), snap(x1))
+        self.pair(spans_x)
         y = 0.0
         track_at = {}
+        shields = []
         for k in range(len(rows) + 1):
             mine = {node: spans_x[(k, node)] for channel, node in nodes if channel == k}
             stack = levels(mine, below.get(k, {}), LEVEL_SPACE)
@@ -623,9 +626,17 @@ class Stack:
                     if i:
                         y += self.spacing(k, stack[i - 1], level, nodes)
                     wide = max(width_of(node[0], self.power) for node in level)
+                    guarded = [node for node in level if node[0] in self.guarded]
+                    if guarded:
+                        shields.append((y + WIRE / 2, [spans_x[(k, node)] for node in guarded]))
+                        y += WIRE + SPACE
                     for node in level:
                         track_at[(k, node)] = (y + wide / 2, width_of(node[0], self.power))
                     y += wide
+                    if guarded:
+                        y += SPACE
+                        shields.append((y + WIRE / 2, [spans_x[(k, node)] for node in guarded]))
+                        y += WIRE
                 y += EDGE
             elif k < len(rows):
                 y += EMPTY
@@ -694,10 +705,15 @@ class Stack:
 
         # trunks
         feet = self.lift(c, rows, width)
+        self.shield(c, shields, feet)
         for net, x in self.trunks.items():
             ys = [track_at[key] for key in track_at if key[1][0] == net]
             wide = POWER_TRUNK if net in self.power else WIRE
             reach = ys + feet.get(net, [])
+            # the top plates' trunks run over the same height, the shorter one on as a matching stub
+            if net in self.guarded:
+                reach = [track_at[key] for key in track_at if key[1][0] in self.guarded]
+                reach += [foot for other in self.guarded for foot in feet.get(other, [])]
             y0 = min(y - w / 2 for y, w in reach) - 0.05
             y1 = max(y + w / 2 for y, w in reach) + 0.05
             if y1 - y0 < 1.0:
@@ -705,6 +721,52 @@ class Stack:
             c.box("Metal4", x - wide / 2, y0, x + wide / 2, y1)
             for y, w in ys:
                 cuts(c, "Via3", x - wide / 2, y - w / 2, x + wide / 2, y + w / 2)
+
+    def pair(self, spans_x):
+        """Tracks of the two capacitors' top plates made mirror images about the bottom plate's trunk,
+        each as long as the longer of the two."""
+        if self.plan.over is None:
+            return
+        caps, _ = self.plan.over
+        a, b = caps[0].top, caps[1].top
+        axis = self.trunks[caps[0].bottom]
+        for channel, node in list(spans_x):
+            if node[0] != a or (channel, (b, node[1])) not in spans_x:
+                continue
+            a0, a1 = spans_x[(channel, node)]
+            b0, b1 = spans_x[(channel, (b, node[1]))]
+            x0, x1 = min(a0, snap(2 * axis - b1)), max(a1, snap(2 * axis - b0))
+            spans_x[(channel, node)] = (x0, x1)
+            spans_x[(channel, (b, node[1]))] = (snap(2 * axis - x1), snap(2 * axis - x0))
+
+    def shield(self, c, shields, feet):
+        """Quiet neighbours of the capacitors' top plates: a track of the bottom plate's net above and below
+        each of theirs, and a line on each side of their trunks, all tied to the bottom plate's trunk."""
+        if not shields:
+            return
+        caps, _ = self.plan.over
+        quiet = caps[0].bottom
+        axis = self.trunks[quiet]
+        lines = [self.trunks[cap.top] + side * LANE for cap in caps for side in (-1, 1)]
+        for y, spans in shields:
+            x0 = min(min(x for x, _ in spans), axis - POWER_TRUNK / 2) - LANE - 0.3
+            x1 = max(max(x for _, x in spans), axis + POWER_TRUNK / 2) + LANE + 0.3
+            c.box("Metal3", x0, y - WIRE / 2, x1, y + WIRE / 2)
+            cuts(c, "Via3", axis - POWER_TRUNK / 2, y - WIRE / 2, axis + POWER_TRUNK / 2, y + WIRE / 2)
+            for x in lines:
+                if x0 < x - WIRE / 2 and x + WIRE / 2 < x1:
+                    cuts(c, "Via3", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        # the lines stop short of the pads that bring the top plates down
+        low = min(y for y, _ in shields) - WIRE / 2 - 0.05
+        high = max(y for y, _ in shields) + WIRE / 2 + 0.05
+        pads = sorted({y for cap in caps for y, _ in feet.get(cap.top, []) if low < y - 0.5 and y + 0.5 < high})
+        for x in lines:
+            start = low
+            for pad in pads:
+                c.box("Metal4", x - WIRE / 2, start, x + WIRE / 2, pad - 0.5 - WIDE_SPACE)
+                start = pad + 0.5 + WIDE_SPACE
+            c.box("Metal4", x - WIRE / 2, start, x + WIRE / 2, high)
+        feet.setdefault(quiet, []).extend((y, WIRE) for y, _ in shields)
 
     def stubs(self, width):
         """Stub ends by channel and net: a row's channel lies below it and its gates go up to the next;
@@ -753,7 +815,7 @@ class Stack:
                     for b, found_b in groups.items():
                         if a[0] != b[0] and self.meet(found_a, a[0], found_b, b[0]):
                             after.setdefault(b, set()).add(a)
-                stuck = cycle(groups, after)
+                stuck = cycle(groups, after) or self.unpaired(groups)
                 if stuck is None:
                     break
                 found = groups.pop(stuck)
@@ -763,6 +825,15 @@ class Stack:
                 nodes[(channel, node)] = found
             below[channel] = after
         return nodes, below
+
+    def unpaired(self, groups):
+        """A top plate's track to split in two because the other one's is split, else None."""
+        split = {net for net, side in groups if side}
+        for net in sorted(self.guarded):
+            found = groups.get((net, ""), [])
+            if split & (self.guarded - {net}) and any(t.up for _, t in found) and not all(t.up for _, t in found):
+                return (net, "")
+        return None
 
     def lanes(self, nodes, width):
         """Trunk of each net with more than one track, on a lane clear of blocks and of the other trunks."""

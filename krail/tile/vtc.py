@@ -25,7 +25,7 @@ def floorplans():
 
     # the bias in two rows, the short devices first, so that neither is wider than the mirror array
     top = [
-        Row(("xwake", "xsln", "xrst*") + tuple(f"nmos:xt*{bit}" for bit in bits)
+        Row(("xwake", "xsln") + tuple(f"nmos:xt*{bit}" for bit in bits) + ("xrst*",)
             + ("xslp", "xpf", "xpc") + tuple(f"pmos:xt*{bit}" for bit in bits)),
         Row(("xref", "xmir*", "xkeep", "xnb", "xpfs*", "xpcs")),
         Matched(("xdio*", "xim2_*", "xim3_*", "xleg*", "xdum*", "xnbs"), rows=MIRROR_ROWS),
