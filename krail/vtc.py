@@ -29,7 +29,7 @@ SIZES = {
     "reset_w": 2.0, "switch_w": 1.0,        # reset and bias switches, minimum length
     "trim_pass_n": 4.0, "trim_pass_p": 4.0, # transmission gate from PB to a trim leg's gate
     "logic_n": 0.5, "logic_p": 1.0,         # inverters and gates
-    "cap_w": 12.0, "cap_l": 12.0,           # C1 and C2, cap_cmim
+    "cap_w": 10.0, "cap_l": 10.0,           # C1 and C2, cap_cmim
     "length": 0.13,
 }
 
