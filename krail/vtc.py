@@ -27,7 +27,7 @@ SIZES = {
     "mirror_units": 3,
     "second_units": 2,                      # nmos of the second stage, in mirror units
     "reset_w": 2.0, "switch_w": 1.0,        # reset and bias switches, minimum length
-    "trim_pass_n": 4.0, "trim_pass_p": 4.0, # transmission gate from PB to a trim leg's gate
+    "trim_pass_n": 16.0, "trim_pass_p": 4.0,  # transmission gate from PB to a trim leg's gate
     "logic_n": 0.5, "logic_p": 1.0,         # inverters and gates
     "cap_w": 10.0, "cap_l": 10.0,           # C1 and C2, cap_cmim
     "length": 0.13,
@@ -182,8 +182,9 @@ def vtc(sizes):
         parts.append(pmos(f"xim3_{k}", "RB", "PB", "VIN", uw, ul))
     for bit, units in enumerate(trim_units(z)):
         gate = f"tg{bit}"
-        # the leg's gate swings between PB (on) and VIN (off), so no switch sits in the ramp's path
-        # a transmission gate, so the gate follows PB through the reset kicks at every corner
+        # the leg's gate swings between PB (on) and VIN (off), so no switch sits in the ramp's path;
+        # at ss_cold and VIN 1.0 V PB lies near the threshold of both pass devices, and with a narrow
+        # nmos the gate floated and the ramp lifted it, so the nmos is wide
         parts.append(nmos(f"xtin{bit}", f"tb{bit}", f"TRIM[{bit}]", "VSS", z["logic_n"], lmin))
         parts.append(pmos(f"xtip{bit}", f"tb{bit}", f"TRIM[{bit}]", "VIN", z["logic_p"], lmin))
         parts.append(pmos(f"xtp{bit}", gate, f"TRIM[{bit}]", "VIN", z["logic_p"], lmin))
