@@ -43,6 +43,10 @@ while k lt 18
   let k = k + 1
 end
 
+* supply current of the cell with IBIAS, over the periods with VOUT from 0.7 to 0.9 V
+meas tran supply_in avg i(vin) from=300n to=1200n
+let supply = -supply_in
+
 * ramp of C1: its own C/I at VREF, from its crossings 25 mV either side, in the period with VOUT at VREF
 let below = vref - 25m
 let above = vref + 25m
@@ -111,6 +115,7 @@ echo "crossing = $&crossing"
 echo "balance = $&balance"
 echo "eq1_error = $&eq1_error"
 echo "collapse_out_first = $&out_first"
+echo "supply = $&supply"
 let k = 3
 while k lt 18
   let value = lag[k]

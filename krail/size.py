@@ -329,7 +329,7 @@ def run(spec, build_dir, jobs=0):
     (build_dir / "size.json").write_text(json.dumps(result, indent=1) + "\n")
     (build_dir / "size.md").write_text(markdown(result) + loopsize.markdown(result["loop"]) + "\n"
                                        + vtc.markdown(result["vtc"]))
-    for miss in ramps["end_to_end_misses"] + ramps["eq1_misses"]:
+    for miss in ramps["end_to_end_misses"] + ramps["eq1_misses"] + ramps["supply_misses"]:
         print(f"krail size: VTC miss: {miss}")
     for row in ramps["trim_end_to_end"]:
         if row["miss"]:

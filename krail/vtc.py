@@ -457,7 +457,7 @@ def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, t
             "ramp_gain_s_per_v": row["ramp_gain"], "gain_ratio": row["gain_ratio"],
             "ratio_min": row["ratio_min"], "ratio_max": row["ratio_max"], "crossing_s": row["crossing"],
             "balance_mid_v": row["balance"], "eq1_error_v": row["eq1_error"],
-            "collapse_out_first": bool(row["collapse_out_first"]),
+            "collapse_out_first": bool(row["collapse_out_first"]), "supply_a": row["supply"],
             "lag_s": [row[f"lag_{k}"] for k in range(3, 18)],
             "v_res_v": t_res / row["time_gain"], "v_taud_v": tau_d / row["time_gain"],
             "signed": math.isclose(vin, corner["vin"])})
@@ -477,6 +477,7 @@ def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, t
         trim_rows.append(entry)
 
     eq1 = [row for row in gain_rows if abs(row["eq1_error_v"]) > EQ1_LIMIT]
+    supply = [row for row in gain_rows if row["supply_a"] > SUPPLY_LIMIT]
     runs = sum(not result.cached for result in results)
     return {
         "end_to_end": gain_rows,
@@ -486,6 +487,8 @@ def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, t
                               f"{row['ratio_max']:.2f} of the ramp's C/I" for row in misses],
         "eq1_misses": [f"{row['name']} at VIN {row['vin']:g} V: balance {row['balance_mid_v'] * 1e3:.1f} mV"
                        for row in eq1],
+        "supply_misses": [f"{row['name']} at VIN {row['vin']:g} V: supply {row['supply_a'] * 1e6:.1f} uA"
+                          for row in supply],
         "trim_end_to_end": trim_rows,
         "collapse_out_first": all(row["collapse_out_first"] for row in gain_rows),
         "runs": runs,
@@ -510,11 +513,12 @@ ROOT = Path(__file__).resolve().parents[1]
 GAIN_DECK = "benches/vtc_gain.sp"
 TRIM_DECK = "benches/vtc_trim.sp"
 GAIN_FIELDS = ("time_gain", "ramp_gain", "gain_ratio", "ratio_min", "ratio_max", "crossing", "balance",
-               "eq1_error", "collapse_out_first") + tuple(f"lag_{k}" for k in range(3, 18))
+               "eq1_error", "collapse_out_first", "supply") + tuple(f"lag_{k}" for k in range(3, 18))
 TRIM_FIELDS = ("monotonic", "vout_lowest", "vout_highest", "min_step", "unbracketed") + tuple(
     f"balance_{code}" for code in range(2**TRIM_BITS))
 GAIN_LIMIT = 0.2
 EQ1_LIMIT = 10e-3
+SUPPLY_LIMIT = 56e-6
 BENCH_TIMEOUT = 1800.0
 TRIM_OFFSETS = (-0.06, -0.02, 0.02)
 WARM_PERIODS = 3
@@ -667,14 +671,14 @@ def markdown(figures):
         "The crossing is the time of PHI_REF after release.",
         "",
         "| Corner | VIN (V) | Time gain (ps/mV) | Ramp C/I (ps/mV) | Step ratio | Crossing (ns) | Balance (mV) "
-        "| V_res (mV) | PHI_OUT first below 0.5 V |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| V_res (mV) | PHI_OUT first below 0.5 V | Supply (uA) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in figures["end_to_end"]:
         lines.append(f"| {row['name']} | {row['vin']:g} | {row['time_gain_s_per_v'] * 1e9:.1f} "
                      f"| {row['ramp_gain_s_per_v'] * 1e9:.1f} | {row['ratio_min']:.2f} to {row['ratio_max']:.2f} "
                      f"| {row['crossing_s'] * 1e9:.1f} | {row['balance_mid_v'] * 1e3:.1f} | {row['v_res_v'] * 1e3:.2f} "
-                     f"| {'yes' if row['collapse_out_first'] else 'no'} |")
+                     f"| {'yes' if row['collapse_out_first'] else 'no'} | {row['supply_a'] * 1e6:.1f} |")
     lines += ["", "The trim bench runs every code at the lowest VIN.", "",
               "| Corner | VIN (V) | Code 0 (mV) | Code 16 (mV) | Code 31 (mV) | Smallest step (mV) | Verdict |",
               "|---|---|---|---|---|---|---|"]
@@ -689,7 +693,7 @@ def markdown(figures):
               f"the capacitors (allocated {parts['comparators'] * 1e3:g}, {parts['mirror'] * 1e3:g} and "
               f"{parts['capacitors'] * 1e3:g} mV), {errors['total'] * 1e3:.1f} mV in all, against "
               f"{ERROR_BUDGET * 1e3:g} mV.", ""]
-    misses = figures["end_to_end_misses"] + figures["eq1_misses"] + [
+    misses = figures["end_to_end_misses"] + figures["eq1_misses"] + figures["supply_misses"] + [
         f"{row['name']}: {row['miss']}" for row in figures["trim_end_to_end"] if row["miss"]]
     if misses:
         lines += ["Misses:", ""] + [f"- {miss}" for miss in misses] + [""]
