@@ -51,9 +51,9 @@ def test_slope_and_balance_against_hand_calculations(built, tmp_path):
     result = json.loads((build / "size.json").read_text())["vtc"]
     tt = next(corner for corner in result["corners"] if corner["name"] == "tt")
 
-    # 1 uA times 3 times 16 / 5 is 9.6 uA; 12 um square at 1.5 fF/um2 is 0.22 pF, and the pair's gate
+    # 1 uA times 3 times 16 / 5 is 9.6 uA; 10 um square at 1.5 fF/um2 is 0.15 pF, and the pair's gate
     # (12 um2 at about 6 fF/um2) and the drains of 20 units of 6 um (about 3 fF each) add 0.13 pF
-    hand_slope = 9.6e-6 / (12 * 12 * 1.5e-15 + 48 * 40e-18 + 0.13e-12)
+    hand_slope = 9.6e-6 / (10 * 10 * 1.5e-15 + 40 * 40e-18 + 0.13e-12)
     assert tt["slope_v_s"] == pytest.approx(hand_slope, rel=0.3)
     assert tt["balance_mid_v"] == pytest.approx(0.8 * 1.0, abs=0.010)
     assert tt["crossing_s"] < tt["reach_s"] < 50e-9
