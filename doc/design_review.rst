@@ -389,10 +389,11 @@ gives them.
      - The vtc_gain bench at every signed-off corner at VIN 1.0 and 1.32 V,
        rows vtc_gain_low and vtc_gain_high; the same deck in
        ``krail size dldo``.
-     - Folded-cascode comparators: within 6 % at VIN 1.32 V at every corner.
-       At VIN 1.0 V within 20 % up to about 0.85 V; the step from 0.875 to
-       0.9 V reaches 1.44 to 1.92 of C/I because the ramp itself slows
-       there (next case). vtc_gain_high stays on the pending list.
+     - Folded-cascode comparators: within 9 % at VIN 1.32 V at every corner
+       on the schematic. At VIN 1.0 V within 20 % up to about 0.85 V; the
+       step from 0.875 to 0.9 V reaches 1.56 to 2.11 of C/I because the ramp
+       itself slows there (the fourth case). vtc_gain_high stays on the
+       pending list.
    * - The top trim codes have no balance point at VIN 1.0 V
      - At trim code 31 and VIN 1.0 V, PHI_OUT led PHI_REF for every VOUT up
        to VIN at ff, 125 C, and it never fired above about 0.86 V at ss,
@@ -428,10 +429,10 @@ gives them.
      - vtc_gain steps from 0.825 to 0.9 V at VIN 1.0 V.
      - Measured and printed as a miss; see the first case.
    * - The ramp's C/I moves with VIN
-     - The ramp's own C/I at VREF is 38.3 ps/mV at VIN 1.0 V and 33.1 ps/mV
-       at 1.32 V at tt, so V_res at a fixed T_res moves from 5.5 to 9.1 mV
-       over the signed-off corners and both VIN values, against the window of
-       5.1 to 7.7 mV.
+     - The ramp's own C/I at VREF is 30.3 ps/mV at VIN 1.0 V and 25.8 ps/mV
+       at 1.32 V at tt, so V_res at the loop's T_res of 267 ps moves from 6.6
+       to 11.6 mV over the signed-off corners and both VIN values, against
+       the window of 5.1 to 7.7 mV.
      - high
      - T_res must track the ramp's C/I over VIN as well as over the corners,
        or the ramp's current must be made independent of VIN.
@@ -439,8 +440,8 @@ gives them.
        V_res in size.json at both VIN values.
      - Open for the skew cell. size.json carries V_res at both VIN values.
    * - The output error under mismatch exceeds its budget
-     - The kit's coefficients predict 13.8 mV at 3 sigma (11.2 mV from the
-       comparators, 7.5 mV from the mirror ratio, 2.8 mV from the
+     - The kit's coefficients predict 13.9 mV at 3 sigma (11.2 mV from the
+       comparators, 7.5 mV from the mirror ratio, 3.4 mV from the
        capacitors) against 13 mV. The folded cascode adds the NMOS mirror and
        the fold sources to the pair, and the mirror is the largest part.
      - high

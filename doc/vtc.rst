@@ -51,10 +51,14 @@ IM2 is 16 units. IM3 is a base of 12 units and five binary legs of 1/4 to 4
 units, so one trim step is 1/64 of IM2 and the nominal ratio runs from 0.75
 to 1.23. The legs are switched at their gates, between PB (on) and VIN (off),
 through a transmission gate, so no switch sits in the path of the ramp
-current. The legs that are off at the mid code are copied, off, on the ramp of
-C1, so both ramps carry the same drains. C1 and C2 are cap_cmim of 12 um by
-12 um (0.22 pF); the mirror drains and the comparator inputs add about half as
-much again.
+current. At ss_cold and VIN = 1.0 V PB sits near the threshold of both
+devices of the transmission gate; with a 4 um NMOS the gate of the four-unit
+leg floated and the ramp lifted it through the leg's gate-drain capacitance,
+which put the balance point at the mid code 10 mV high. The NMOS of the gate
+is therefore 16 um wide. The legs that are off at the mid code are copied,
+off, on the ramp of C1, so both ramps carry the same drains. C1 and C2 are
+cap_cmim of 10 um by 10 um (0.15 pF); the mirror drains, the comparator inputs
+and the wiring add about as much again.
 
 Each comparator is a folded cascode. The NMOS pair (W = 12 um, L = 1 um) works
 into PMOS sources whose drains the cascodes hold about 0.15 V under VIN, so
@@ -74,9 +78,9 @@ PMOS diode fed by two NB units. PC, the cascode gate, is a small PMOS diode fed
 by one NB unit, which puts it one large gate voltage under VIN at every
 corner.
 
-The supply current of the cell was 40 to 54 uA in the exploration runs of the
-schematic (tt, ss_cold, ss_hot, ff_cold, ff, 125 C at 1.0 V and ss, -40 C at
-1.32 V), within the plan's 56 uA.
+The supply current of the cell with IBIAS is part of the gain bench and has a
+row of its own (vtc_supply, 56 uA at most, the plan's allocation for the
+ramps and comparators).
 
 Sizing
 ------
@@ -114,7 +118,7 @@ or 0.9 V are printed as misses.
 
 One cold run of ``krail size dldo`` gave these figures of the schematic. The
 step ratio is the lowest and highest gain of the eight steps against the
-ramp's C/I.
+ramp's C/I, and the supply includes IBIAS.
 
 .. list-table::
    :header-rows: 1
@@ -126,78 +130,97 @@ ramp's C/I.
      - Step ratio
      - PHI_REF (ns)
      - Balance (mV)
+     - Supply (uA)
    * - tt
      - 1.0
-     - 42.3
-     - 38.3
-     - 0.94 to 1.68
-     - 30.8
-     - 799.7
+     - 34.4
+     - 30.3
+     - 0.93 to 1.84
+     - 24.9
+     - 799.9
+     - 44.4
    * - tt
      - 1.32
-     - 32.6
-     - 33.1
-     - 0.95 to 1.03
-     - 27.6
-     - 799.9
+     - 25.1
+     - 25.8
+     - 0.93 to 1.03
+     - 22.1
+     - 800.0
+     - 52.5
    * - ss_cold
      - 1.0
-     - 48.7
-     - 46.1
-     - 0.94 to 1.44
-     - 36.5
-     - 806.0
+     - 38.7
+     - 36.2
+     - 0.94 to 1.56
+     - 29.2
+     - 799.5
+     - 40.4
    * - ss_cold
      - 1.32
-     - 38.6
-     - 39.0
-     - 0.94 to 1.03
-     - 31.6
+     - 29.6
+     - 30.2
+     - 0.93 to 1.02
+     - 25.1
      - 799.8
+     - 49.1
    * - ss_hot
      - 1.0
-     - 48.6
-     - 41.1
-     - 0.95 to 1.92
-     - 33.8
-     - 799.8
+     - 40.2
+     - 32.4
+     - 0.94 to 2.11
+     - 27.3
+     - 799.9
+     - 44.4
    * - ss_hot
      - 1.32
-     - 35.1
-     - 35.8
-     - 0.96 to 1.02
-     - 30.8
-     - 799.9
+     - 27.0
+     - 27.7
+     - 0.95 to 1.01
+     - 24.6
+     - 800.0
+     - 51.7
    * - ff_cold
      - 1.0
-     - 37.3
-     - 35.3
-     - 0.95 to 1.50
-     - 27.5
-     - 799.7
+     - 30.2
+     - 28.2
+     - 0.91 to 1.62
+     - 22.4
+     - 799.9
+     - 45.8
    * - ff_cold
      - 1.32
-     - 29.4
-     - 29.9
-     - 0.94 to 1.02
-     - 24.2
-     - 799.9
+     - 22.9
+     - 23.6
+     - 0.92 to 1.02
+     - 19.5
+     - 800.0
+     - 54.9
 
-At VIN = 1.32 V the comparators follow the ramp: every step lies within 6 %
+At VIN = 1.32 V the comparators follow the ramp: every step lies within 9 %
 of the ramp's C/I at every corner. At VIN = 1.0 V the steps hold up to a level
-of 0.85 V (0.825 V at ss_hot) and then rise, to 1.44 to 1.92 times the C/I in
-the last step from 0.875 to 0.9 V. The comparators are not the cause: their
-delay, run alone with an ideal ramp, moves by less than 0.1 ns from 0.7 to
-0.9 V at these corners. The ramp of C2 itself slows there, because the mirror
-units have only 0.1 V across them, their current falls and their channel
-charge moves onto the ramp node as they leave saturation. The end-to-end gain
-at VIN = 1.0 V is therefore within 20 % of C/I only up to about 0.85 V, and
-the rows on the highest step stay on the pending list.
+of about 0.85 V (0.825 V at ss_hot) and then rise, to 1.56 to 2.11 times the
+C/I in the last step from 0.875 to 0.9 V. The comparators are not the cause:
+their delay, run alone with an ideal ramp, moves by less than 0.1 ns from 0.7
+to 0.9 V at these corners. The ramp of C2 itself slows there, because the
+mirror units have only 0.1 V across them, their current falls and their
+channel charge moves onto the ramp node as they leave saturation. The
+end-to-end gain at VIN = 1.0 V is therefore within 20 % of C/I only up to
+about 0.85 V, and the row on the highest step stays on the pending list.
+Three designs were run against this step: the first netlist's units
+(W = 2 um, L = 4 um), the present units (W = 6 um, L = 3 um), and the present
+units with 1.6 pF of gate capacitance on PB to hold it against the ramps'
+coupling, which changed the slope near 0.9 V by under 1 %.
+
+The ramp's C/I moves with VIN by about 15 % (30.3 against 25.8 ps/mV at tt),
+because the mirror units' current and their drain capacitance depend on the
+voltage across them. V_res at the loop's T_res of 267 ps therefore spreads
+from 6.6 to 11.6 mV over the corners and both VIN values, and the skew cell
+must track the ramp at both ends of VIN.
 
 The trim bench at VIN = 1.0 V gave a balance point rising at every code at
-every signed-off corner, from 0.599 to 0.922 V at tt, 0.599 to 0.930 V at
-ss_cold, 0.601 to 0.916 V at ss_hot and 0.600 to 0.926 V at ff_cold, with a
-smallest step of 3.2 to 5.3 mV. The top is compressed from the 0.987 V of
+every signed-off corner, from 0.600 to 0.918 V at tt, 0.599 to 0.925 V at
+ss_cold, 0.604 to 0.913 V at ss_hot and 0.601 to 0.923 V at ff_cold, with a
+smallest step of 3.2 to 4.6 mV. The top is compressed from the 0.987 V of
 Eq. (1) for the same reason as the gain. At up to three codes near the top the
 balance lay outside the three measured points and was extrapolated from the
 nearest two.
@@ -216,8 +239,8 @@ Mismatch
 --------
 
 The 3 sigma output error that the kit's mismatch coefficients predict is
-11.2 mV from the comparators, 7.5 mV from the mirror ratio and 2.8 mV from the
-capacitors, 13.8 mV in all, against the 13 mV of the output budget. The
+11.2 mV from the comparators, 7.5 mV from the mirror ratio and 3.4 mV from the
+capacitors, 13.9 mV in all, against the 13 mV of the output budget. The
 prediction refers the fold sources and the NMOS mirror to the pair by their
 currents and g_m/I_D. Monte Carlo runs of the two comparators alone at tt
 (24 samples, exploration runs of the schematic) put the NMOS mirror first
