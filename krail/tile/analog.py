@@ -34,6 +34,10 @@ SPACE = 0.21
 WIDE_SPACE = 0.24
 LANE = 0.50
 EDGE = 0.30
+# clearance of the ramp nodes, whose every fF slows the conversion: empty space, as a grounded
+# shield at the minimum space loads them by some 80 fF
+QUIET = 2.00
+QUIET_LANES = 12
 PORT_EDGE = 0.60
 PORT_SPACE = 0.60
 EMPTY = 1.20
@@ -476,9 +480,10 @@ def tie_of(mos):
     return ""
 
 
-def levels(nodes, below, space):
+def levels(nodes, below, space, apart=()):
     """Tracks of one channel in levels from the bottom: a node after every node it must lie above,
-    nodes side by side in a level where their spans leave room (the constrained left-edge rule)."""
+    nodes side by side in a level where their spans leave room (the constrained left-edge rule).
+    Nodes of the nets apart share a level with no other net."""
     placed = {}
     rows = []
     while len(placed) < len(nodes):
@@ -487,6 +492,8 @@ def levels(nodes, below, space):
         level = []
         right = None
         for n in ready:
+            if level and (n[0] in apart) != (level[0][0] in apart):
+                continue
             if right is None or nodes[n][0] >= right + space:
                 level.append(n)
                 right = nodes[n][1]
@@ -509,7 +516,7 @@ class Stack:
         self.power = set(power)
         self.canvas = Canvas(layout, name or subckt.name)
         self.pins = pins
-        self.guarded = {cap.top for cap in self.plan.over[0]} if self.plan.over else set()
+        self.plates = {cap.top for cap in self.plan.over[0]} if self.plan.over else set()
         self.rows = [self.row(kind, items) for kind, items in self.plan.rows]
         self.draw()
 
@@ -616,27 +623,18 @@ class Stack:
         self.pair(spans_x)
         y = 0.0
         track_at = {}
-        shields = []
         for k in range(len(rows) + 1):
             mine = {node: spans_x[(k, node)] for channel, node in nodes if channel == k}
-            stack = levels(mine, below.get(k, {}), LEVEL_SPACE)
+            stack = levels(mine, below.get(k, {}), LEVEL_SPACE, self.plates)
             if stack:
                 y += PORT_EDGE if k == 0 else EDGE
                 for i, level in enumerate(stack):
                     if i:
-                        y += self.spacing(k, stack[i - 1], level, nodes)
+                        y += self.spacing(k, stack[i - 1], level, nodes, mine)
                     wide = max(width_of(node[0], self.power) for node in level)
-                    guarded = [node for node in level if node[0] in self.guarded]
-                    if guarded:
-                        shields.append((y + WIRE / 2, [spans_x[(k, node)] for node in guarded]))
-                        y += WIRE + SPACE
                     for node in level:
                         track_at[(k, node)] = (y + wide / 2, width_of(node[0], self.power))
                     y += wide
-                    if guarded:
-                        y += SPACE
-                        shields.append((y + WIRE / 2, [spans_x[(k, node)] for node in guarded]))
-                        y += WIRE
                 y += EDGE
             elif k < len(rows):
                 y += EMPTY
@@ -705,15 +703,14 @@ class Stack:
 
         # trunks
         feet = self.lift(c, rows, width)
-        self.shield(c, shields, feet)
         for net, x in self.trunks.items():
             ys = [track_at[key] for key in track_at if key[1][0] == net]
             wide = POWER_TRUNK if net in self.power else WIRE
             reach = ys + feet.get(net, [])
             # the top plates' trunks run over the same height, the shorter one on as a matching stub
-            if net in self.guarded:
-                reach = [track_at[key] for key in track_at if key[1][0] in self.guarded]
-                reach += [foot for other in self.guarded for foot in feet.get(other, [])]
+            if net in self.plates:
+                reach = [track_at[key] for key in track_at if key[1][0] in self.plates]
+                reach += [foot for other in self.plates for foot in feet.get(other, [])]
             y0 = min(y - w / 2 for y, w in reach) - 0.05
             y1 = max(y + w / 2 for y, w in reach) + 0.05
             if y1 - y0 < 1.0:
@@ -738,35 +735,6 @@ class Stack:
             x0, x1 = min(a0, snap(2 * axis - b1)), max(a1, snap(2 * axis - b0))
             spans_x[(channel, node)] = (x0, x1)
             spans_x[(channel, (b, node[1]))] = (snap(2 * axis - x1), snap(2 * axis - x0))
-
-    def shield(self, c, shields, feet):
-        """Quiet neighbours of the capacitors' top plates: a track of the bottom plate's net above and below
-        each of theirs, and a line on each side of their trunks, all tied to the bottom plate's trunk."""
-        if not shields:
-            return
-        caps, _ = self.plan.over
-        quiet = caps[0].bottom
-        axis = self.trunks[quiet]
-        lines = [self.trunks[cap.top] + side * LANE for cap in caps for side in (-1, 1)]
-        for y, spans in shields:
-            x0 = min(min(x for x, _ in spans), axis - POWER_TRUNK / 2) - LANE - 0.3
-            x1 = max(max(x for _, x in spans), axis + POWER_TRUNK / 2) + LANE + 0.3
-            c.box("Metal3", x0, y - WIRE / 2, x1, y + WIRE / 2)
-            cuts(c, "Via3", axis - POWER_TRUNK / 2, y - WIRE / 2, axis + POWER_TRUNK / 2, y + WIRE / 2)
-            for x in lines:
-                if x0 < x - WIRE / 2 and x + WIRE / 2 < x1:
-                    cuts(c, "Via3", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
-        # the lines stop short of the pads that bring the top plates down
-        low = min(y for y, _ in shields) - WIRE / 2 - 0.05
-        high = max(y for y, _ in shields) + WIRE / 2 + 0.05
-        pads = sorted({y for cap in caps for y, _ in feet.get(cap.top, []) if low < y - 0.5 and y + 0.5 < high})
-        for x in lines:
-            start = low
-            for pad in pads:
-                c.box("Metal4", x - WIRE / 2, start, x + WIRE / 2, pad - 0.5 - WIDE_SPACE)
-                start = pad + 0.5 + WIDE_SPACE
-            c.box("Metal4", x - WIRE / 2, start, x + WIRE / 2, high)
-        feet.setdefault(quiet, []).extend((y, WIRE) for y, _ in shields)
 
     def stubs(self, width):
         """Stub ends by channel and net: a row's channel lies below it and its gates go up to the next;
@@ -829,9 +797,9 @@ class Stack:
     def unpaired(self, groups):
         """A top plate's track to split in two because the other one's is split, else None."""
         split = {net for net, side in groups if side}
-        for net in sorted(self.guarded):
+        for net in sorted(self.plates):
             found = groups.get((net, ""), [])
-            if split & (self.guarded - {net}) and any(t.up for _, t in found) and not all(t.up for _, t in found):
+            if split & (self.plates - {net}) and any(t.up for _, t in found) and not all(t.up for _, t in found):
                 return (net, "")
         return None
 
@@ -854,7 +822,7 @@ class Stack:
                    for k in range(low, high) for p in rows[k]["placed"] if p.part.block):
                 raise KrailError(f"{self.subckt.name}: the trunk of {net} to its capacitor would cross a block")
             spans[net] = (low, high)
-            taken.setdefault(lane, []).append((low, high, 1))
+            taken.setdefault(lane, []).append((low, high, QUIET_LANES if net in self.plates else 1))
             trunks[net] = lanes[lane]
         for net in sorted(spans, key=lambda n: (n not in self.power, -(spans[n][1] - spans[n][0]), n)):
             if net in pinned:
@@ -892,8 +860,14 @@ class Stack:
                    < self.half_of(p, lower_net) + self.half_of(q, upper_net) + 0.26
                    for p, t in lower for q, u in upper)
 
-    def spacing(self, channel, low, high, nodes):
-        """Space between two levels of tracks: more where a stub from below ends under one from above."""
+    def spacing(self, channel, low, high, nodes, spans):
+        """Space between two levels of tracks: more where a stub from below ends under one from above,
+        and a wide gap between a top plate's track and another net's beside it."""
+        for a, b in [(a, b) for a in low for b in high] + [(b, a) for a in low for b in high]:
+            if a[0] in self.plates and b[0] not in self.plates:
+                (a0, a1), (b0, b1) = spans[a], spans[b]
+                if a0 < b1 + QUIET and b0 < a1 + QUIET:
+                    return QUIET
         for a in low:
             for b in high:
                 if a[0] != b[0] and self.meet(nodes[(channel, a)], a[0], nodes[(channel, b)], b[0]):
