@@ -404,8 +404,11 @@ gives them.
      - The vtc_trim bench at every signed-off corner at VIN 1.0 V, rows
        vtc_trim_monotonic, vtc_trim_low and vtc_trim_high; the same deck in
        ``krail size dldo``.
-     - Met on the schematic: 0.60 to 0.92 V or more, rising at every code at
-       every signed-off corner. The crossings outside CI are not run.
+     - Met on the schematic at every signed-off corner and on the extracted
+       cell at tt, ss_hot and ff_cold and at the four crossings. At ss_cold
+       the extracted balance point falls 3.2 mV from code 15 to 16, because
+       the pass gate from PB to a leg's gate barely conducts there;
+       vtc_trim_monotonic stays on the pending list.
    * - A collapsed VOUT fires PHI_OUT first
      - The loop model assumed that the comparator on VOUT stops below 0.45 V,
        so that a collapsed output gives no PHI_OUT. The first netlist fired
@@ -416,7 +419,8 @@ gives them.
        shows a missing or late PHI_OUT between 0 and 0.5 V.
      - The vtc_gain bench with VOUT at 0 to 0.5 V, row vtc_collapse.
      - PHI_OUT leads at every level at every signed-off corner at both VIN
-       values, so no low detector is built. The loop model still carries
+       values, on the schematic and on the extracted cell, and at the four
+       crossings, so no low detector is built. The loop model still carries
        its 0.45 V floor until the loop study is run again.
    * - The ramp slows at the top of the level range at VIN 1.0 V
      - With 0.1 V across them the mirror units leave saturation, their
@@ -448,4 +452,5 @@ gives them.
      - The balance point at the mid code must stay within 13 mV of 0.8 V at
        3 sigma over 40 mismatch samples.
      - The vtc_mc bench, row vtc_mismatch, 40 samples at tt.
-     - See the pending list for the figure of the sign-off run.
+     - Sign-off run: 3 sigma of 22 mV about a mean of 803.8 mV. Not met;
+       vtc_mismatch stays on the pending list.

@@ -225,6 +225,176 @@ Eq. (1) for the same reason as the gain. At up to three codes near the top the
 balance lay outside the three measured points and was extrapolated from the
 nearest two.
 
+Sign-off on the extracted cells
+-------------------------------
+
+signoff/dldo.toml runs the same decks on the extracted krail_vtc: vtc_gain at
+every signed-off corner at VIN 1.0 and 1.32 V (rows vtc_gain_low,
+vtc_gain_high, vtc_eq1, vtc_collapse and vtc_supply), vtc_trim at every
+signed-off corner at VIN 1.0 V (rows vtc_trim_monotonic, vtc_trim_low and
+vtc_trim_high) and vtc_mc over 40 mismatch samples at tt (row vtc_mismatch).
+vtc_gain_high, vtc_trim_monotonic and vtc_mismatch are not met yet; they are
+stretch rows until they are, and the pending list gives their figures. The
+sign-off run of the final layout, under ``taskset -c 0,1``, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN (V)
+     - Time gain (ps/mV)
+     - Ramp C/I (ps/mV)
+     - Step ratio
+     - PHI_REF (ns)
+     - Balance less VREF (mV)
+     - Supply (uA)
+   * - tt
+     - 1.0
+     - 39.1
+     - 34.1
+     - 0.94 to 1.87
+     - 30.0
+     - 3.1
+     - 45.6
+   * - tt
+     - 1.32
+     - 28.7
+     - 29.7
+     - 0.94 to 1.01
+     - 26.9
+     - 2.9
+     - 53.9
+   * - ss_cold
+     - 1.0
+     - 42.7
+     - 40.1
+     - 0.93 to 1.58
+     - 34.8
+     - 5.6
+     - 41.5
+   * - ss_cold
+     - 1.32
+     - 32.9
+     - 34.2
+     - 0.93 to 1.01
+     - 30.2
+     - 2.8
+     - 50.5
+   * - ss_hot
+     - 1.0
+     - 46.1
+     - 36.5
+     - 0.95 to 2.16
+     - 32.9
+     - 3.1
+     - 45.7
+   * - ss_hot
+     - 1.32
+     - 30.9
+     - 31.8
+     - 0.95 to 1.01
+     - 29.8
+     - 3.1
+     - 53.3
+   * - ff_cold
+     - 1.0
+     - 33.9
+     - 31.8
+     - 0.92 to 1.62
+     - 27.0
+     - 3.0
+     - 46.8
+   * - ff_cold
+     - 1.32
+     - 26.1
+     - 27.2
+     - 0.93 to 1.01
+     - 23.8
+     - 2.8
+     - 56.0
+
+The wiring adds about 15 % to the ramps' C/I. The balance point lies 2.8 to
+5.6 mV above VREF, within the 10 mV of vtc_eq1, and the supply stays at or
+under 56 uA (55.96 uA at ff_cold, VIN 1.32 V, which has no margin left).
+PHI_OUT leads at every collapsed level at every corner.
+
+The trim bench spans 0.615 to 0.917 V at tt, 0.613 to 0.926 V at ss_cold,
+0.618 to 0.912 V at ss_hot and 0.615 to 0.922 V at ff_cold. It rises at
+every code except at ss_cold, where the balance point falls 3.2 mV from code
+15 to 16 and jumps 26 mV from code 7 to 8. There PB lies near the threshold
+of both devices of the transmission gate that connects a leg's gate to it,
+and the wiring of the leg gates couples to the ramp, so the legs of two and
+four units do not hold their gates. The schematic rises at every code at
+every corner. A gate switch that does not pass PB at low VIN (steering each
+leg's drain instead) is the candidate fix; it is not built.
+
+The 40 mismatch samples of vtc_mc gave balance points from 787.9 to
+822.1 mV, a mean of 803.8 mV and 3 sigma of 22 mV, against 13 mV about 0.8 V.
+The row vtc_mismatch is not met. The comparator noise row comparator_noise
+gave 0.15 mV at tt, 0.11 mV at ss_cold, 0.20 mV at ss_hot and 0.12 mV at
+ff_cold on the extracted comparator.
+
+Crossings
+---------
+
+``krail study vtc`` runs the gain and trim decks once at the crossings that
+the specification's ranges allow and that sign-off does not run, on the
+extracted netlist of sign-off. It is not part of CI. One run on the netlist of
+the final layout gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VIN (V)
+     - Time gain (ps/mV)
+     - Step ratio
+     - PHI_REF (ns)
+     - Balance less VREF (mV)
+     - PHI_OUT first
+     - Trim (V)
+     - Smallest step (mV)
+   * - ff, 125 C
+     - 1.0
+     - 39.4
+     - 0.95 to 2.19
+     - 27.2
+     - 2.7
+     - yes
+     - 0.621 to 0.910
+     - 4.2
+   * - ss, -40 C
+     - 1.32
+     - 32.9
+     - 0.93 to 1.01
+     - 30.2
+     - 2.8
+     - yes
+     - 0.608 to 0.981
+     - 7.6
+   * - sf, 27 C
+     - 1.0
+     - 39.9
+     - 0.93 to 1.88
+     - 30.7
+     - 3.0
+     - yes
+     - 0.614 to 0.917
+     - 4.7
+   * - fs, 27 C
+     - 1.0
+     - 38.4
+     - 0.93 to 1.86
+     - 29.5
+     - 3.1
+     - yes
+     - 0.615 to 0.917
+     - 5.0
+
+The crossings behave as the signed-off corners: the trim rises at every code,
+Eq. (1) holds within 3.1 mV, and the last step at VIN 1.0 V misses as at the
+signed-off corners.
+
 Collapsed output
 ----------------
 
@@ -281,11 +451,16 @@ needs no change of the tiler, and a device that no row places is an error.
 The PMOS units of PB, IM2, IM3, the trim legs, the copied legs and the NB
 feed are interleaved about one centre in six rows of eight with dummies at
 the row ends. C1 and C2 are mirror images over the array on one shared VSS
-bottom plate. The comparator is drawn once, as its own signed-off cell, and
-placed twice; its pair sits between dummies, and its mirror and fold sources
-are interleaved. krail_vtc is 46.76 um by 118.99 um (5564 um2) and the
-comparator 21.92 um by 35.74 um (783 um2). The cell is over the plan's area
-allocation of 3000 um2 for the VTC, because the mirror units that the
-headroom at VIN = 1.0 V and the ratio's matching ask for take 2.3 times the
-gate area of the first netlist; the macro's row of 30000 um2 is the binding
-one.
+bottom plate. The two ramp nodes are routed as a mirrored pair of equal
+length with their reset devices side by side, and no other track runs within
+2 um of a ramp track; VSS shields beside them were tried and dropped, because
+they added about 80 fF to each ramp and PHI_REF then came only at the rising
+CK at ss_cold. The wiring of RA and RB differs by 0.4 fF. The comparator is
+drawn once, as its own signed-off cell, and placed twice; its pair sits
+between dummies, and its mirror and fold sources are interleaved. krail_vtc
+is 57.86 um by 146.04 um (8450 um2) and the comparator 21.92 um by 35.74 um
+(783 um2). The cell is well over the plan's allocation of 3000 um2 for the
+VTC: the mirror units that the headroom at VIN = 1.0 V and the ratio's
+matching ask for take 2.3 times the gate area of the first netlist, the ramp
+nodes keep clear space around them, and the wide pass devices of the trim
+widen the bias rows. The macro's row of 30000 um2 is the binding one.
