@@ -19,38 +19,41 @@ Measured run
 ------------
 
 The stage and check times come from one run of the CI script on a clean clone
-of the repository, with an empty HOME, under ``taskset -c 0,1``, made while
-this ledger was written. Its wall time was 111 s. ``krail size dldo`` took
-31.5 s cold in that run (84 runs of the LSB sweeps, 21 of the loop's device
-curves and 36 of the VTC's ramps) and 0.5 s with every run cached in a run of
-its own.
+of the repository, with an empty HOME, under ``taskset -c 0,1``, made with the
+VTC benches in place. It ran through the sign-off stage in 957 s of wall time
+and stopped there on a pending row that the lock refused, so the proof stage
+did not run in it; its time is that of the run before. ``krail size dldo``
+took most of the build stage cold (the LSB sweeps, the loop's device curves,
+the VTC's ramps and the twelve end-to-end VTC benches). The bench seconds are
+the mean time of a run of each bench on the extracted cells in the same run,
+two at a time.
 
 .. csv-table:: Ledger
    :header: "Item", "Kind", "Budget", "Runs", "Seconds", "Source"
 
    "packages", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
-   "install", "stage", "set-up", 1, 11, "CI run under taskset -c 0,1"
-   "build", "stage", "build", 1, 32, "CI run under taskset -c 0,1"
-   "test", "stage", "tests", 1, 42, "CI run under taskset -c 0,1"
+   "install", "stage", "set-up", 1, 10, "CI run under taskset -c 0,1"
+   "build", "stage", "build", 1, 339, "CI run under taskset -c 0,1"
+   "test", "stage", "tests", 1, 23, "CI run under taskset -c 0,1"
    "pending", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
-   "proof", "stage", "tests", 1, 0, "CI run under taskset -c 0,1"
+   "proof", "stage", "tests", 1, 0, "CI run before the VTC benches"
    "signoff lock", "check", "layout", 1, 0.2, "report.json of the same run"
-   "signoff drc", "check", "layout", 1, 9.0, "report.json of the same run"
-   "signoff lvs", "check", "layout", 1, 1.2, "report.json of the same run"
-   "signoff pex", "check", "layout", 1, 5.7, "report.json of the same run"
-   "signoff lef", "check", "layout", 1, 0.1, "report.json of the same run"
-   "signoff spec", "check", "benches", 1, 12.3, "report.json of the same run"
-   "signoff faults", "check", "faults", 1, 13.7, "report.json of the same run"
+   "signoff drc", "check", "layout", 1, 9.3, "report.json of the same run"
+   "signoff lvs", "check", "layout", 1, 1.6, "report.json of the same run"
+   "signoff pex", "check", "layout", 1, 5.1, "report.json of the same run"
+   "signoff lef", "check", "layout", 1, 0.4, "report.json of the same run"
+   "signoff spec", "check", "benches", 1, 569.5, "report.json of the same run"
+   "signoff faults", "check", "faults", 1, 15.9, "report.json of the same run"
    "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
    "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "lsb", "bench", "benches", 4, 0.3, "one run of its deck at ss_hot on the extracted array"
+   "lsb", "bench", "benches", 4, 3.0, "CI run under taskset -c 0,1, extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "vtc_gain", "bench", "benches", 8, 20, "signoff run under taskset -c 0,1, extracted krail_vtc"
-   "vtc_mc", "bench", "benches", 40, 6, "signoff run under taskset -c 0,1, extracted krail_vtc"
-   "vtc_noise", "bench", "benches", 4, 0.4, "signoff run under taskset -c 0,1, extracted comparator"
-   "vtc_trim", "bench", "benches", 4, 153, "signoff run under taskset -c 0,1, extracted krail_vtc"
+   "vtc_gain", "bench", "benches", 8, 21.5, "CI run under taskset -c 0,1, extracted cell"
+   "vtc_mc", "bench", "benches", 40, 6.5, "CI run under taskset -c 0,1, extracted cell"
+   "vtc_noise", "bench", "benches", 4, 0.4, "CI run under taskset -c 0,1, extracted cell"
+   "vtc_trim", "bench", "benches", 4, 169, "CI run under taskset -c 0,1, extracted cell"
 
 .. csv-table:: Allocations
    :header: "Budget", "Minutes", "Covers"
