@@ -55,8 +55,8 @@ def cmd_study(args):
                   f"| {row['time_gain_s_per_v'] * 1e9:.1f} | {row['ratio_min']:.2f} to {row['ratio_max']:.2f} "
                   f"| {row['crossing_s'] * 1e9:.1f} | {row['eq1_error_v'] * 1e3:.1f} "
                   f"| {'yes' if row['collapse_out_first'] else 'no'} "
-                  f"| {row['trim_lowest_v']:.3f} to {row['trim_highest_v']:.3f} | {row['trim_min_step_v'] * 1e3:.1f} "
-                  f"| {row['trim_verdict']} |")
+                  f"| {row['trim']['lowest_v']:.3f} to {row['trim']['highest_v']:.3f} "
+                  f"| {row['trim']['min_step_v'] * 1e3:.1f} | {row['trim']['miss'] or 'met'} |")
         return
     if args.name != "loop":
         raise KrailError(f"unknown study '{args.name}', krail studies loop and vtc")

@@ -451,30 +451,13 @@ def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, t
 
     gain_rows = []
     for (corner, vin), result in zip(gains, results):
-        row = result.rows[0]
-        gain_rows.append({
-            "name": corner["name"], "vin": vin, "time_gain_s_per_v": row["time_gain"],
-            "ramp_gain_s_per_v": row["ramp_gain"], "gain_ratio": row["gain_ratio"],
-            "ratio_min": row["ratio_min"], "ratio_max": row["ratio_max"], "crossing_s": row["crossing"],
-            "balance_mid_v": row["balance"], "eq1_error_v": row["eq1_error"],
-            "collapse_out_first": bool(row["collapse_out_first"]), "supply_a": row["supply"],
-            "lag_s": [row[f"lag_{k}"] for k in range(3, 18)],
-            "v_res_v": t_res / row["time_gain"], "v_taud_v": tau_d / row["time_gain"],
-            "signed": math.isclose(vin, corner["vin"])})
+        row = gain_figures(result.rows[0])
+        gain_rows.append({"name": corner["name"], "vin": vin, **row,
+                          "v_res_v": t_res / row["time_gain_s_per_v"], "v_taud_v": tau_d / row["time_gain_s_per_v"],
+                          "signed": math.isclose(vin, corner["vin"])})
     worst, misses = judge_gain(gain_rows)
-
-    trim_rows = []
-    for corner, result in zip(corners, results[len(gains):]):
-        row = result.rows[0]
-        balances = {code: row[f"balance_{code}"] for code in range(2**TRIM_BITS)}
-        entry = {"name": corner["name"], "vin": spec.vin_min, "balance_v": [balances[c] for c in range(2**TRIM_BITS)],
-                 "lowest_v": row["vout_lowest"], "highest_v": row["vout_highest"], "min_step_v": row["min_step"],
-                 "unbracketed": int(row["unbracketed"]), "miss": ""}
-        try:
-            check_trim(balances)
-        except KrailError as error:
-            entry["miss"] = str(error)
-        trim_rows.append(entry)
+    trim_rows = [{"name": corner["name"], "vin": spec.vin_min, **trim_figures(result.rows[0])}
+                 for corner, result in zip(corners, results[len(gains):])]
 
     eq1 = [row for row in gain_rows if abs(row["eq1_error_v"]) > EQ1_LIMIT]
     supply = [row for row in gain_rows if row["supply_a"] > SUPPLY_LIMIT]
@@ -494,6 +477,28 @@ def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, t
         "runs": runs,
         "cached": len(results) - runs,
     }
+
+
+def gain_figures(row):
+    """The gain bench's printed figures under the names of size.json."""
+    return {"time_gain_s_per_v": row["time_gain"], "ramp_gain_s_per_v": row["ramp_gain"],
+            "gain_ratio": row["gain_ratio"], "ratio_min": row["ratio_min"], "ratio_max": row["ratio_max"],
+            "crossing_s": row["crossing"], "balance_mid_v": row["balance"], "eq1_error_v": row["eq1_error"],
+            "collapse_out_first": bool(row["collapse_out_first"]), "supply_a": row["supply"],
+            "lag_s": [row[f"lag_{k}"] for k in range(3, 18)]}
+
+
+def trim_figures(row):
+    """The trim bench's printed figures under the names of size.json, with the verdict of check_trim."""
+    balances = {code: row[f"balance_{code}"] for code in range(2**TRIM_BITS)}
+    try:
+        check_trim(balances)
+        miss = ""
+    except KrailError as error:
+        miss = str(error)
+    return {"balance_v": [balances[code] for code in range(2**TRIM_BITS)], "lowest_v": row["vout_lowest"],
+            "highest_v": row["vout_highest"], "min_step_v": row["min_step"],
+            "unbracketed": int(row["unbracketed"]), "miss": miss}
 
 
 def bench_deck(text, library, corner, vin, netlist, name, fields):
@@ -730,18 +735,5 @@ def crossings(netlist_path, folder, jobs=0):
     decks = [bench_deck(gain_text, library(c), c, c["vin"], netlist, "vtc gain", GAIN_FIELDS) for c in CROSSINGS]
     decks += [bench_deck(trim_text, library(c), c, c["vin"], netlist, "vtc trim", TRIM_FIELDS) for c in CROSSINGS]
     results = ngspice.run(decks, folder, jobs, timeout=BENCH_TIMEOUT)
-    rows = []
-    for corner, gain, trim in zip(CROSSINGS, results, results[len(CROSSINGS):]):
-        g, r = gain.rows[0], trim.rows[0]
-        balances = {code: r[f"balance_{code}"] for code in range(2**TRIM_BITS)}
-        try:
-            check_trim(balances)
-            verdict = "met"
-        except KrailError as error:
-            verdict = str(error)
-        rows.append({**corner, "time_gain_s_per_v": g["time_gain"], "ramp_gain_s_per_v": g["ramp_gain"],
-                     "ratio_min": g["ratio_min"], "ratio_max": g["ratio_max"], "crossing_s": g["crossing"],
-                     "eq1_error_v": g["eq1_error"], "collapse_out_first": bool(g["collapse_out_first"]),
-                     "trim_lowest_v": r["vout_lowest"], "trim_highest_v": r["vout_highest"],
-                     "trim_min_step_v": r["min_step"], "trim_verdict": verdict})
-    return rows
+    return [{**corner, **gain_figures(gain.rows[0]), "trim": trim_figures(trim.rows[0])}
+            for corner, gain, trim in zip(CROSSINGS, results, results[len(CROSSINGS):])]
