@@ -1,7 +1,8 @@
 import math
+import re
 from pathlib import Path
 
-from krail import ngspice, proof
+from krail import proof
 from krail.errors import KrailError
 
 ROW = "comparator_noise"
@@ -29,13 +30,15 @@ def from_values(path, limit=LIMIT):
 
 def from_text(text, limit=LIMIT):
     """Per-period sigma from what the vtc_noise bench printed, one figure a run."""
+    pattern = re.compile(rf"^\s*{FIGURE}\s*=\s*(\S+)\s*$")
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
-        if line.split("=")[0].strip() != FIGURE:
+        words = line.split("=")
+        if words[0].strip() != FIGURE:
             continue
-        match = ngspice.NAMED.match(line.strip())
+        match = pattern.match(line)
         try:
-            figures[f"line {number}"] = float(match.group(2)) if match else math.nan
+            figures[f"line {number}"] = float(match.group(1)) if match else math.nan
         except ValueError:
             figures[f"line {number}"] = math.nan
     if not figures:
