@@ -32,7 +32,7 @@ Sign-off is `signoff run signoff/dldo.toml` (also `make signoff`), run from the 
 
 ## Comparator noise
 
-The bench `benches/vtc_noise.sp` runs a .noise analysis of one krail_vtc_comparator held at its trip point (LEVEL at 0.8 V, CK low, RAMP where the second stage sits at half of VIN), biased from an ideal 1 uA IBIAS through the same bias devices as in krail_vtc. It integrates the noise at the second stage from 1 kHz to 10 GHz, refers it to RAMP by the gain at 1 kHz and prints it as `vn_in`. The two comparators of the VTC are taken as independent, although they share their bias, so `sigma_period`, which is sqrt(2) times `vn_in`, is the spread of the difference of their inputs, and the row comparator_noise holds it under 1 mV. On the schematic (`signoff sim signoff/dldo.toml vtc_noise --schematic`) it is 0.16 mV at tt and 0.22 mV at ss_hot, the largest of the four corners, and on the extracted comparator 0.15 and 0.20 mV. `tests/test_vtc_noise.py` compares the figure at tt with the shot noise of the first stage and with a transient that injects white noise at RAMP.
+The bench `benches/vtc_noise.sp` runs a .noise analysis of one krail_vtc_comparator held at its trip point (LEVEL at 0.8 V, CK low, RAMP where the second stage sits at half of VIN), biased from an ideal 1 uA IBIAS through the same bias devices as in krail_vtc. It integrates the noise at the second stage from 1 kHz to 10 GHz, refers it to RAMP by the gain at 1 kHz and prints it as `vn_in`. The two comparators of the VTC are taken as independent, although they share their bias, so `sigma_period`, which is sqrt(2) times `vn_in`, is the spread of the difference of their inputs, and the row comparator_noise holds it under 1 mV. On the schematic (`signoff sim signoff/dldo.toml vtc_noise --schematic`) it is 0.16 mV at tt and 0.22 mV at ss_hot, the largest of the four corners, and on the extracted comparator, in the sign-off run of the CI script, 0.15 and 0.20 mV. `tests/test_vtc_noise.py` compares the figure at tt with the shot noise of the first stage and with a transient that injects white noise at RAMP.
 
 A trnoise source does not repeat under signoff's fixed seed, while trrandom does: two runs of `tests/cases/trnoise/repeat.sp` print different rms values for trnoise and the same for trrandom, and `tests/test_trnoise_repeat.py` repeats that check. The long benches therefore inject comparator noise with trrandom, one Gaussian value per clock period of 100 ns with the sigma of comparator_noise, written `trrandom(2 100n 0 {sigma} 0)` (type 2 is Gaussian; then the step, the delay, the sigma and the mean). `krail.noise.from_file` reads that sigma from signoff's `values.csv` or from the bench's printed output.
 
