@@ -130,7 +130,8 @@ def run(spec, library_of, width_um, folder, jobs, slow_current):
     """Device curves and loop figures of every study corner."""
     corners = study_corners(spec)
     target = slow_current
-    gates = ngspice.run([gate_deck(spec, library_of(c["process"]), c, width_um) for c in corners], folder, jobs)
+    gates = ngspice.run([gate_deck(spec, library_of(c["process"]), c, width_um) for c in corners], folder, jobs,
+                        label="replica gate")
     vgl = {}
     for corner, result in zip(corners, gates):
         vgl[corner["name"]] = replica_gate([r["v"] for r in result.rows], [r["id"] for r in result.rows], target)
@@ -139,7 +140,7 @@ def run(spec, library_of, width_um, folder, jobs, slow_current):
     for corner in corners:
         decks.append(drain_deck(spec, library_of(corner["process"]), corner, width_um, 0.0))
         decks.append(drain_deck(spec, library_of(corner["process"]), corner, width_um, vgl[corner["name"]]))
-    results = ngspice.run(decks, folder, jobs)
+    results = ngspice.run(decks, folder, jobs, label="loop drains")
     runs = sum(not result.cached for result in gates + results)
     cached = len(gates) + len(results) - runs
 
@@ -215,7 +216,7 @@ def markdown(loop):
         "",
         f"The VGL replica holds an on LSB at {loop['i_target_a'] * 1e6:.2f} uA with its drain at the nominal output, "
         f"the lowest LSB current of the slow corners at the lowest VIN. V_res is {loop['v_res_v'] * 1e3:.1f} mV "
-        f"(T_res {loop['t_res_s'] * 1e12:.0f} ps on a ramp of {loop['ramp_slope_v_s'] * 1e-9:.1f} mV/ns), "
+        f"(T_res {loop['t_res_s'] * 1e12:.0f} ps on a ramp of {loop['ramp_slope_v_s'] * 1e-6:.1f} mV/ns), "
         f"V_tauD {loop['v_taud_v'] * 1e3:.1f} mV (tau_D {loop['tau_d_s'] * 1e12:.0f} ps) and N_max {loop['n_max']} "
         f"turns of a {loop['ring_period_s'] * 1e9:g} ns ring. Boost multiplies measured counts by "
         f"{loop['k_boost']} and overrange counts by {loop['k_overrange']}, by {loop['boost_by']}.",

@@ -5,8 +5,9 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -146,7 +147,39 @@ def simulate(deck, folder, binary, start, timeout):
     return Result(deck, folder, rows, False, seconds)
 
 
-def run(decks, root, jobs=0, timeout=TIMEOUT):
+class Progress:
+    """runs done against runs to do: a counter on a terminal, one line per group elsewhere"""
+
+    def __init__(self, label, total, cached, stream=None):
+        self.label = label
+        self.total = total
+        self.done = cached
+        self.cached = cached
+        self.stream = stream or sys.stderr
+        self.terminal = self.stream.isatty()
+        self.began = time.monotonic()
+        if self.terminal and total:
+            self.show()
+
+    def show(self):
+        self.stream.write(f"\rkrail: {self.label}: {self.done}/{self.total} runs")
+        self.stream.flush()
+
+    def step(self):
+        self.done += 1
+        if self.terminal:
+            self.show()
+
+    def close(self, failed=0):
+        seconds = time.monotonic() - self.began
+        tail = f", {failed} failed" if failed else ""
+        line = (f"krail: {self.label}: {self.done}/{self.total} runs, {self.cached} cached{tail}, "
+                f"{seconds:.1f} s")
+        self.stream.write(("\r" if self.terminal else "") + line + "\n")
+        self.stream.flush()
+
+
+def run(decks, root, jobs=0, timeout=TIMEOUT, label="ngspice", stream=None):
     """results of the decks in their order, each run once in its own folder under root unless cached"""
     for deck in decks:
         if not THREADS.search(deck.text):
@@ -169,17 +202,21 @@ def run(decks, root, jobs=0, timeout=TIMEOUT):
         else:
             pending[folder] = deck
 
+    progress = Progress(label, len(results) + len(pending), len(results), stream)
     failures = []
     if pending:
         with ThreadPoolExecutor(max_workers=min(jobs or free_cores(), len(pending))) as pool:
-            futures = {folder: pool.submit(simulate, deck, folder, binary, start, timeout)
+            futures = {pool.submit(simulate, deck, folder, binary, start, timeout): folder
                        for folder, deck in pending.items()}
-            for folder, future in futures.items():
+            for future in as_completed(futures):
                 try:
-                    results[folder] = future.result()
+                    results[futures[future]] = future.result()
+                    progress.step()
                 except KrailError as error:
-                    failures.append(str(error))
+                    failures.append((list(pending).index(futures[future]), str(error)))
+    progress.close(len(failures))
     if failures:
+        failures = [text for _, text in sorted(failures)]
         more = f" (and {len(failures) - 1} more failed runs)" if len(failures) > 1 else ""
         raise KrailError(failures[0] + more)
     return [results[folder] for folder in folders]

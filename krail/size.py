@@ -151,7 +151,8 @@ class Sweeps:
                   for temp in temperatures(self.spec) for m in multiples]
         wanted = [item for item in dict.fromkeys(wanted) if item not in self.done]
         decks = [deck(self.spec, *item) for item in wanted]
-        for item, result in zip(wanted, ngspice.run(decks, self.folder, self.jobs)):
+        results = ngspice.run(decks, self.folder, self.jobs, label=f"device sweep at {width_nm / 1000:g} um")
+        for item, result in zip(wanted, results):
             for point in points(self.spec, *item, result):
                 self.table[item[0], item[1], point["vin"], point["vd"], item[2]] = point
             self.done.add(item)

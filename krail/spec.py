@@ -10,6 +10,7 @@ KIT = "ihp-sg13g2"
 LIBRARY = "cornerMOSlv"
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICE = "sg13_lv_pmos"
+BITS = (4, 12)
 EXTRACTIONS = ("wcs", "bcs")
 STATISTICS = ("3sigma",)
 
@@ -200,11 +201,15 @@ def read(raw):
 
     # pass array
     array = table(raw["pass"], "pass", ("bits", "length", "unit_lsb", "width_grid"))
-    fields["bits"] = integer(array["bits"], "pass.bits", 4, 12)
+    fields["bits"] = integer(array["bits"], "pass.bits", *BITS)
     fields["length"] = quantity(array["length"], "pass.length", "m", "0.13 um", "10 um")
     fields["unit_lsb"] = integer(array["unit_lsb"], "pass.unit_lsb", 1, 64)
     if fields["unit_lsb"] & (fields["unit_lsb"] - 1):
         fail("pass.unit_lsb", f"{fields['unit_lsb']} is not a power of two")
+    fine = fields["unit_lsb"].bit_length() - 1
+    if fields["bits"] < fine + 2:
+        fail("pass.bits", f"{fields['bits']} bits leave fewer than two unit bits above the {fine} fine bits "
+                          f"of unit_lsb = {fields['unit_lsb']}")
     fields["width_grid"] = quantity(array["width_grid"], "pass.width_grid", "m", "5 nm", "1 um")
     steps = fields["width_grid"] / 5e-9
     if abs(steps - round(steps)) > 1e-6:

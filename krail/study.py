@@ -1,5 +1,10 @@
+import importlib.util
 import json
 import math
+import os
+import shutil
+import sys
+import tempfile
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -114,13 +119,50 @@ def efficiency(load, quiescent):
     return 100.0 * load / (load + quiescent)
 
 
+def needs(plots):
+    """fail before any run when a module that the study imports later is missing"""
+    wanted = ["numpy"] + (["matplotlib", "matplotlib.pyplot"] if plots else [])
+    missing = []
+    for name in wanted:
+        try:
+            found = importlib.util.find_spec(name)
+        except (ImportError, ValueError):
+            found = None
+        if found is None and name.split(".")[0] not in missing:
+            missing.append(name.split(".")[0])
+    if missing:
+        raise KrailError(f"the loop study needs {', '.join(missing)}; install the plot extra with "
+                         f"pip install \".[plot]\" in the project's virtual environment and run it again")
+
+
+def publish(out_dir, draw):
+    """draw(folder) writes every output into a fresh folder; only a whole set replaces the old one"""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=f".{out_dir.name}-", dir=out_dir.parent))
+    try:
+        draw(staging)
+        written = sorted(path for path in staging.iterdir() if path.is_file())
+        if not written:
+            raise KrailError(f"the loop study wrote nothing into {staging}")
+        for path in written:
+            os.replace(path, out_dir / path.name)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return [out_dir / path.name for path in written]
+
+
+def say(started, text):
+    print(f"krail study: {text} ({time.monotonic() - started:.0f} s)", file=sys.stderr, flush=True)
+
+
 def run(size_path, out_dir, quick=False, plots=True):
     started = time.monotonic()
+    needs(plots)
     size = model.load_size(size_path)
     loop, corners = model.from_size(size)
     chosen = model.chosen(size)
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
     names = list(corners)
     window = 100 if quick else 400
     cycles = 160 if quick else 260
@@ -139,6 +181,7 @@ def run(size_path, out_dir, quick=False, plots=True):
             results["ripple"][f"{measure}|{name}"] = {"vpp_max_v": float(value), "at_a": float(load),
                                                       "error_max_v": float(np.abs(error).max()),
                                                       "vpp_v": vpp.tolist(), "error_v": error.tolist()}
+    say(started, "ripple done")
 
     # the lightest load, with and without the proportional term
     results["light"] = {}
@@ -150,6 +193,7 @@ def run(size_path, out_dir, quick=False, plots=True):
             part = slice(100, 100 + window)
             results["light"][f"{label}|{name}"] = {"vmin_v": float(record.low[0, part].min()),
                                                    "vmax_v": float(record.high[0, part].max())}
+    say(started, "light load done")
 
     # settling after the 0.1 to 10 mA step over ten phases, with and without boost
     results["settle"] = {}
@@ -160,6 +204,7 @@ def run(size_path, out_dir, quick=False, plots=True):
             seconds, _ = settle_time(record, times, loop)
             results["settle"][f"{name}|{boost}"] = {"settle_max_s": float(seconds.max()),
                                                     "undershoot_max_v": float(undershoot(record, loop).max())}
+    say(started, "settling done")
 
     # release, and start-up from code 0 at 0 V with the plan's rule and with the low detector
     results["recovery"] = {}
@@ -175,6 +220,7 @@ def run(size_path, out_dir, quick=False, plots=True):
             entry["startup_" + ("detector" if detect else "plan")] = {"final_v": float(final[0]),
                                                                       "settle_s": float(seconds[0])}
         results["recovery"][name] = entry
+    say(started, "recovery and start-up done")
 
     # boost at ff_cold after steps, with the plan's hold-off and with the hold-off on large errors only
     results["stability"] = {}
@@ -195,6 +241,7 @@ def run(size_path, out_dir, quick=False, plots=True):
         final = record.mean[:, -20:].mean(axis=1)
         results["stability"][f"disturbance at {load * 1e3:g} mA"] = {
             "tail_vpp_max_v": float(tail.max()), "error_max_v": float(np.abs(final - loop.vref).max())}
+    say(started, "boost stability done")
 
     # a step that arrives with the output above or below the reference
     results["holdoff"] = {}
@@ -206,6 +253,7 @@ def run(size_path, out_dir, quick=False, plots=True):
                 record, times = step_runs(loop, corners[name], options, light, 10e-3, cycles, loop.vref + offset)
                 seconds.append(float(settle_time(record, times, loop)[0].max()))
             results["holdoff"][f"{name}|{holdoff}"] = {"above_s": seconds[0], "below_s": seconds[1]}
+    say(started, "hold-off done")
 
     # fitted against predicted UGF at 5 mA
     results["ugf"] = {}
@@ -233,12 +281,17 @@ def run(size_path, out_dir, quick=False, plots=True):
             row[f"{kind}_fitted_hz"] = fitted / (2 * math.pi)
             row[f"{kind}_difference"] = row[f"{kind}_fitted_hz"] / predicted["ugf_hz"] - 1
         results["ugf"][name] = row
+    say(started, "UGF fit done")
 
-    results["seconds"] = time.monotonic() - started
-    (out_dir / "results.json").write_text(json.dumps(results, indent=1) + "\n")
-    (out_dir / "tables.rst").write_text(tables(results, loop))
-    if plots:
-        figures(size, loop, corners, chosen, out_dir, cycles)
+    def draw(folder):
+        if plots:
+            figures(size, loop, corners, chosen, folder, cycles)
+            say(started, "plots drawn")
+        results["seconds"] = time.monotonic() - started
+        (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+        (folder / "tables.rst").write_text(tables(results, loop))
+
+    publish(out_dir, draw)
     return results
 
 

@@ -23,10 +23,22 @@ def split(unit):
     return None
 
 
+def hint(value, unit):
+    """forms of the value that parse() takes for a key of this unit"""
+    number = value if isinstance(value, (int, float)) and not isinstance(value, bool) else 1
+    if unit is None:
+        return f"'{number} V' (any unit of the figure) or '{number}' (a plain number)"
+    if unit in ("", "%"):
+        return f"'{number}{' %' if unit else ''}'"
+    prefix = "u" if unit == "m" else ""
+    return f"'{number} {prefix}{unit}'"
+
+
 def parse(text, key, unit=None):
     """return (value, base unit) of a quantity such as '25 mV'; unit, when given, is the base unit the key needs"""
     if not isinstance(text, str):
-        raise UnitError(f"{key}: expected a quoted quantity such as '1.0 V' or '1', got {text!r}")
+        raise UnitError(f"{key}: expected a quoted quantity, got {text!r}; "
+                        f"quote it with its unit, as in {hint(text, unit)}")
 
     match = QUANTITY.fullmatch(text)
     if not match:

@@ -378,7 +378,7 @@ def size(spec, corners, library_of, folder, jobs, t_res, tau_d):
     hot = next(c for c in corners if c["name"] == "ss_hot")
     trims = [ramp_deck(spec, library_of(hot), hot, netlist, code, ngspice.TAG)
              for code in range(2**TRIM_BITS)]
-    results = ngspice.run(decks + trims, folder, jobs)
+    results = ngspice.run(decks + trims, folder, jobs, label="VTC ramps")
 
     half = 0.5 / spec.fck
     figures = []
@@ -447,7 +447,7 @@ def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, t
              for corner, vin in gains]
     decks += [bench_deck(trim_text, library_of(corner), corner, spec.vin_min, netlist, "vtc trim", TRIM_FIELDS)
               for corner in corners]
-    results = ngspice.run(decks, folder, jobs, timeout=BENCH_TIMEOUT)
+    results = ngspice.run(decks, folder, jobs, timeout=BENCH_TIMEOUT, label="VTC end to end")
 
     gain_rows = []
     for (corner, vin), result in zip(gains, results):
@@ -734,6 +734,6 @@ def crossings(netlist_path, folder, jobs=0):
     trim_text = (ROOT / TRIM_DECK).read_text()
     decks = [bench_deck(gain_text, library(c), c, c["vin"], netlist, "vtc gain", GAIN_FIELDS) for c in CROSSINGS]
     decks += [bench_deck(trim_text, library(c), c, c["vin"], netlist, "vtc trim", TRIM_FIELDS) for c in CROSSINGS]
-    results = ngspice.run(decks, folder, jobs, timeout=BENCH_TIMEOUT)
+    results = ngspice.run(decks, folder, jobs, timeout=BENCH_TIMEOUT, label="VTC crossings")
     return [{**corner, **gain_figures(gain.rows[0]), "trim": trim_figures(trim.rows[0])}
             for corner, gain, trim in zip(CROSSINGS, results, results[len(CROSSINGS):])]

@@ -184,3 +184,62 @@ def test_ripple_worst_load():
     assert picks[0] == picks[1]
     assert picks[0][0][0] == 1e-3
     assert picks[0][1][0] == 8e-3
+
+
+# study outputs
+
+def seeded(folder):
+    folder.mkdir()
+    for name in ("results.json", "tables.rst", "ripple.png"):
+        (folder / name).write_text(f"old {name}\n")
+    return {path.name: path.read_text() for path in folder.iterdir()}
+
+
+def test_missing_plot_module_fails_before_any_run(tmp_path, monkeypatch):
+    real = study.importlib.util.find_spec
+    monkeypatch.setattr(study.importlib.util, "find_spec",
+                        lambda name, *rest: None if name.startswith("matplotlib") else real(name, *rest))
+
+    def started(*args):
+        raise AssertionError("the study read size.json before it checked its modules")
+
+    monkeypatch.setattr(model, "load_size", started)
+    old = seeded(tmp_path / "loop")
+    with pytest.raises(KrailError, match=r"needs matplotlib; install the plot extra with pip install \"\.\[plot\]\""):
+        study.run(CASES / "size.json", tmp_path / "loop")
+    assert {path.name: path.read_text() for path in (tmp_path / "loop").iterdir()} == old
+    study.needs(plots=False)
+
+
+def test_outputs_stay_when_drawing_fails(tmp_path):
+    old = seeded(tmp_path / "loop")
+
+    def draw(folder):
+        (folder / "results.json").write_text("new\n")
+        (folder / "tables.rst").write_text("new\n")
+        raise KrailError("plot failed")
+
+    with pytest.raises(KrailError, match="plot failed"):
+        study.publish(tmp_path / "loop", draw)
+    assert {path.name: path.read_text() for path in (tmp_path / "loop").iterdir()} == old
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["loop"]
+
+
+def test_outputs_replace_the_old_ones_together(tmp_path):
+    seeded(tmp_path / "loop")
+
+    def draw(folder):
+        for name in ("results.json", "tables.rst", "ripple.png", "light.png"):
+            (folder / name).write_text(f"new {name}\n")
+
+    written = study.publish(tmp_path / "loop", draw)
+    assert sorted(path.name for path in written) == ["light.png", "results.json", "ripple.png", "tables.rst"]
+    assert all(path.read_text() == f"new {path.name}\n" for path in (tmp_path / "loop").iterdir())
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["loop"]
+
+
+def test_a_study_that_writes_nothing_fails(tmp_path):
+    old = seeded(tmp_path / "loop")
+    with pytest.raises(KrailError, match="wrote nothing"):
+        study.publish(tmp_path / "loop", lambda folder: None)
+    assert {path.name: path.read_text() for path in (tmp_path / "loop").iterdir()} == old

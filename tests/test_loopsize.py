@@ -88,3 +88,31 @@ print i(vd)
     assert run.returncode == 0, run.stdout + run.stderr
     current = float(re.search(r"^i\(vd\)\s*=\s*(\S+)", run.stdout, re.M).group(1))
     assert current == pytest.approx(SIZE["loop"]["i_target_a"], rel=0.02)
+
+
+RAMP = re.compile(r"ramp of ([-\d.]+) mV/ns")
+
+
+def ramp_in_markdown(text):
+    found = RAMP.findall(text)
+    if len(found) != 1:
+        raise AssertionError(f"expected one ramp figure in size.md, found {len(found)}")
+    return float(found[0])
+
+
+def test_ramp_in_size_md_reads_back_as_size_json():
+    assert SIZE["loop"]["ramp_slope_v_s"] == 24e6
+    assert ramp_in_markdown(loopsize.markdown(SIZE["loop"])) == 24.0
+    slower = dict(SIZE["loop"], ramp_slope_v_s=2.35e6)
+    assert ramp_in_markdown(loopsize.markdown(slower)) == 2.4
+
+
+def test_ramp_reader_refuses_a_missing_figure():
+    with pytest.raises(AssertionError, match="found 0"):
+        ramp_in_markdown("T_res 267 ps on a ramp of 24 V/us")
+
+
+def test_ramp_in_the_built_size_md(built):
+    size = json.loads((built / "size.json").read_text())
+    text = (built / "size.md").read_text()
+    assert ramp_in_markdown(text) == pytest.approx(size["loop"]["ramp_slope_v_s"] * 1e-6, abs=0.05)

@@ -1,3 +1,4 @@
+import io
 import subprocess
 from pathlib import Path
 
@@ -121,3 +122,42 @@ def test_named_figures_are_read_and_checked(tmp_path):
         ngspice.parse("gain = nan\nbalance = 0.8\n", "", named(), tmp_path)
     with pytest.raises(KrailError, match="twice"):
         ngspice.parse("gain = 1\ngain = 2\nbalance = 0.8\n", "", named(), tmp_path)
+
+
+class Screen(io.StringIO):
+    def __init__(self, terminal):
+        super().__init__()
+        self.terminal = terminal
+
+    def isatty(self):
+        return self.terminal
+
+
+def test_progress_counts_on_a_terminal(tmp_path):
+    screen = Screen(True)
+    decks = [divider(1.0), divider(2.0), divider(3.0)]
+    ngspice.run(decks[:1], tmp_path, jobs=1, stream=Screen(False))
+    ngspice.run(decks, tmp_path, jobs=1, label="dividers", stream=screen)
+    shown = screen.getvalue()
+    assert shown.startswith("\rkrail: dividers: 1/3 runs")
+    assert "\rkrail: dividers: 2/3 runs" in shown and "\rkrail: dividers: 3/3 runs" in shown
+    assert shown.endswith("\n") and shown.count("\n") == 1
+    assert "3/3 runs, 1 cached" in shown.splitlines()[-1]
+
+
+def test_progress_is_one_line_per_group_off_a_terminal(tmp_path):
+    log = Screen(False)
+    ngspice.run([divider(1.0), divider(2.0)], tmp_path, jobs=2, label="first", stream=log)
+    ngspice.run([divider(1.0), divider(2.0)], tmp_path, jobs=2, label="second", stream=log)
+    lines = log.getvalue().splitlines()
+    assert len(lines) == 2 and "\r" not in log.getvalue()
+    assert lines[0].startswith("krail: first: 2/2 runs, 0 cached")
+    assert lines[1].startswith("krail: second: 2/2 runs, 2 cached")
+
+
+def test_progress_names_failed_runs(tmp_path):
+    log = Screen(False)
+    bad = ngspice.Deck("bad", DIVIDER.format(volts="nonsense"), ("v", "i"), 1)
+    with pytest.raises(KrailError):
+        ngspice.run([divider(1.0), bad], tmp_path, jobs=1, label="mixed", stream=log)
+    assert log.getvalue().startswith("krail: mixed: 1/2 runs, 0 cached, 1 failed")

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from krail import netlist
+from krail import netlist, spec
 from krail.errors import KrailError
 from krail.tile import passarray
 from krail.tile.layers import LAYERS
@@ -117,7 +117,26 @@ def test_size_json_missing_or_garbled(tmp_path):
         passarray.read_size(tmp_path / "size.json")
 
 
-def test_bits_disagree(tmp_path):
+@pytest.mark.parametrize("bits, found", [
+    (8, "--bits 8 disagrees with the 9-bit array in .* accepts 4 to 12 bits"),
+    (4, "--bits 4 disagrees"),
+    (12, "--bits 12 disagrees"),
+    (3, "--bits 3 is outside the 4 to 12 bits that the specification reader accepts"),
+    (13, "--bits 13 is outside the 4 to 12"),
+    (0, "--bits 0 is outside"),
+    (99, "--bits 99 is outside"),
+    (-3, "--bits -3 is outside"),
+])
+def test_bits_disagree_names_the_range_and_the_way_to_size(tmp_path, bits, found):
     (tmp_path / "size.json").write_text('{"pass": {"lsb_width_um": 0.44, "bits": 9, "unit_lsb": 8}}')
-    with pytest.raises(KrailError, match="disagrees"):
-        passarray.build(tmp_path / "size.json", tmp_path, bits=8)
+    with pytest.raises(KrailError, match=found) as error:
+        passarray.build(tmp_path / "size.json", tmp_path, bits=bits)
+    assert "sized from the specification, with pass.bits set and krail size dldo run" in str(error.value)
+    assert not (tmp_path / "gds").exists()
+
+
+def test_bits_range_is_the_readers():
+    assert spec.BITS == (4, 12)
+    for bits in (3, 13):
+        with pytest.raises(KrailError, match="pass.bits"):
+            spec.integer(bits, "pass.bits", *spec.BITS)

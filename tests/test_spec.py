@@ -123,6 +123,32 @@ def test_bad_quantity(text, unit, fragment):
     assert "supply.vin_min" in str(caught.value)
 
 
+SUGGESTED = re.compile(r"as in (.*)$")
+
+
+def suggestions(message):
+    found = SUGGESTED.search(message)
+    assert found, message
+    return re.findall(r"'([^']*)'", found.group(1))
+
+
+@pytest.mark.parametrize("unit", ["V", "A", "F", "ohm", "Hz", "s", "m", "C", "%", "um2", "", None])
+@pytest.mark.parametrize("value", [0.8, 1, 25, 1e-05, True, [1]])
+def test_hint_names_only_forms_that_parse(unit, value):
+    with pytest.raises(units.UnitError, match="quoted quantity") as caught:
+        units.parse(value, "output.vout", unit)
+    forms = suggestions(str(caught.value))
+    assert forms
+    for form in forms:
+        units.parse(form, "output.vout", unit)
+
+
+def test_bare_output_voltage_is_refused_with_a_form_that_loads(tmp_path):
+    message = refused(derive(tmp_path, 'vout = "0.8 V"', "vout = 0.8"), "output.vout", "'0.8 V'")
+    form, = suggestions(message)
+    assert spec.load(derive(tmp_path, 'vout = "0.8 V"', f'vout = "{form}"')).vout == 0.8
+
+
 # bad files
 
 def test_missing_file(tmp_path):
@@ -203,7 +229,6 @@ def test_bad_input(tmp_path, old, new, fragments):
     ('tmax = "125 C"', '"175 C"', '"175.1 C"', ["temperature.tmax", "175 C"]),
     ('tnominal = "27 C"', '"124 C"', '"125 C"', ["temperature.tmax", "temperature.tnominal"]),
     ('bits = 9', "12", "13", ["pass.bits", "12"]),
-    ('bits = 9', "4", "3", ["pass.bits", "4"]),
     ('length = "0.13 um"', '"10 um"', '"10.1 um"', ["pass.length", "10 um"]),
     ('length = "0.13 um"', '"130 nm"', '"0.12 um"', ["pass.length", "0.13 um"]),
     ('unit_lsb = 8', "64", "128", ["pass.unit_lsb", "64"]),
@@ -217,6 +242,23 @@ def test_range(tmp_path, old, inside, outside, fragments):
     key = old.split(" = ")[0]
     spec.load(derive(tmp_path, old, f"{key} = {inside}"))
     refused(derive(tmp_path, old, f"{key} = {outside}"), *fragments)
+
+
+def with_bits(tmp_path, bits, unit_lsb):
+    text = DEFAULT.read_text()
+    assert text.count("bits = 9") == 1 and text.count("unit_lsb = 8") == 1
+    path = tmp_path / "derived.toml"
+    path.write_text(text.replace("unit_lsb = 8", f"unit_lsb = {unit_lsb}").replace("bits = 9", f"bits = {bits}"))
+    return path
+
+
+def test_fewest_bits_with_fine_fingers_below_them(tmp_path):
+    assert spec.load(with_bits(tmp_path, 4, 4)).bits == 4
+    refused(with_bits(tmp_path, 3, 4), "pass.bits", "outside 4 to 12")
+    assert spec.load(with_bits(tmp_path, 5, 8)).bits == 5
+    refused(with_bits(tmp_path, 4, 8), "pass.bits", "fewer than two unit bits above the 3 fine bits")
+    assert spec.load(with_bits(tmp_path, 8, 64)).bits == 8
+    refused(with_bits(tmp_path, 7, 64), "pass.bits", "6 fine bits")
 
 
 # the specification against the locked sign-off limits

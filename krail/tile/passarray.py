@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from krail import sizejson
+from krail.spec import BITS
 from krail.errors import KrailError
 from krail.tile.layers import CUT, RULES, SHEET, Canvas, fit, nm, snap
 
@@ -452,7 +453,14 @@ def build(size_json, build_dir, bits=None):
     size = read_size(size_json)
     passes = size["pass"]
     if bits is not None and bits != passes["bits"]:
-        raise KrailError(f"--bits {bits} disagrees with {passes['bits']} bits in {size_json}")
+        low, high = BITS
+        if not low <= bits <= high:
+            found = f"--bits {bits} is outside the {low} to {high} bits that the specification reader accepts"
+        else:
+            found = (f"--bits {bits} disagrees with the {passes['bits']}-bit array in {size_json} "
+                     f"(the specification reader accepts {low} to {high} bits)")
+        raise KrailError(f"{found}; an array of another width is sized from the specification, "
+                         f"with pass.bits set and krail size dldo run, before it is tiled")
     floor = plan(passes["lsb_width_um"], passes["bits"], passes["unit_lsb"])
     driver = size.get("driver", {})
     tiler, top, geometry = build_layout(

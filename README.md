@@ -4,7 +4,7 @@ krail-sizer turns a regulator specification into a sized, tiled and signed-off d
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first makes a Python 3.11 virtual environment in `.venv`, installs the package with its test dependencies, sizes the regulator and draws the pass array and the voltage-to-time converter (VTC), using `specs/aon_0v8.toml` (also embedded in the package as the default specification):
+Two commands do all the set-up on a fresh machine. The first makes a Python 3.11 virtual environment in `.venv`, installs the package into it with its test dependencies, sizes the regulator and draws the pass array and the voltage-to-time converter (VTC), using `specs/aon_0v8.toml` (also embedded in the package as the default specification):
 
     make build
 
@@ -12,23 +12,38 @@ The second passes the tests:
 
     make test
 
-The steps can also be run one at a time:
+The command `krail` lies in the virtual environment, so the environment is activated once in each shell before the commands below are typed (in bash or zsh):
 
-    .venv/bin/krail size dldo --spec specs/aon_0v8.toml
-    .venv/bin/krail tile passarray --bits 9 --from build/size.json
-    .venv/bin/krail tile vtc --from build/size.json
+    . .venv/bin/activate
 
-`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7) and the VTC's end-to-end figures. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner; a cold sizing takes about seven minutes on two cores, and every run is cached under `build/runs` by the hash of its deck. `benches/vtc_trim.sp` is written by `krail.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it. `krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. `krail tile vtc --from build/size.json` does the same for krail_vtc and its comparator, krail_vtc_comparator, whose floorplans lie in `krail/tile/vtc.py`. Nothing under `build/` is committed.
+The steps of `make build` can then be run one at a time:
 
-The loop study runs the behavioural model of the loop on `build/size.json` and writes its tables and plots to `doc/loop` (about five minutes, not part of CI; it needs `pip install ".[plot]"` for the plots):
+    krail size dldo --spec specs/aon_0v8.toml
+    krail tile passarray --bits 9 --from build/size.json
+    krail tile vtc --from build/size.json
 
-    .venv/bin/python -m krail study loop
+`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7) and the VTC's end-to-end figures. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner. A cold sizing takes about seven minutes on two cores, and every run is cached under `build/runs` by the hash of its deck. On a terminal the sizing shows the runs done against the runs to do in each group of runs; elsewhere (in CI) it prints one line per group. `benches/vtc_trim.sp` is written by `krail.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it.
+
+`krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. Its `--bits` must equal the width sized in `size.json`. An array of another width (the specification reader accepts 4 to 12 bits) is sized first, by setting `pass.bits` in a copy of the specification and running `krail size dldo` on that copy. `krail tile vtc` does the same for krail_vtc and its comparator, krail_vtc_comparator, whose floorplans lie in `krail/tile/vtc.py`. Nothing under `build/` is committed.
+
+Values in a specification are quoted quantities with their units (`vout = "0.8 V"`, `length = "0.13 um"`), and counts are bare integers (`bits = 9`).
+
+The loop study runs the behavioural model of the loop on `build/size.json` and writes its tables and plots to `doc/loop`. It needs the plot extra, and it takes about five minutes (not part of CI):
+
+    pip install ".[plot]"
+    krail study loop
+
+The study checks for every module that it needs before it starts, and replaces the files in `doc/loop` only when the whole study has finished, so the tables and the plots always come from one run.
 
 ## Tools the project needs
 
 The machine must provide ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages (numpy, klayout, pytest) come from PyPI through `make build`.
 
-Sign-off is `signoff run signoff/dldo.toml` (also `make signoff`), run from the repository root. After it, `make proof` compares the LSB current that sign-off measured on the extracted array with the sizing's prediction, and `make check-guard` runs the project's guard-ring rule check on the built array. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
+Sign-off is run from the repository root:
+
+    signoff run signoff/dldo.toml
+
+`make signoff` builds first and then runs the same command. After it, `make proof` compares the LSB current that sign-off measured on the extracted array with the sizing's prediction, and `make check-guard` runs the project's guard-ring rule check on the built array. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
 
 ## Comparator noise
 
