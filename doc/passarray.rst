@@ -158,12 +158,20 @@ under ``tests/faults`` that the copy's ``make build`` turns into a layout.
      - leaves the tie ring out
      - the guard-ring check
 
-The guard-ring check (``make check-guard``) reads the built GDS with KLayout.
-It fails, naming the cell and the gap, unless the pass units and dummies lie
-inside one closed ring of n-well tie (Activ outside pSD and inside NWell), no
-farther than the 0.60 um that the tiler promises from the boundary of the
-slots, at least 0.36 um wide on every side, and joined through contacts, vias
-and metal to a VIN label.
+The guard-ring check (``make check-guard``) reads the built GDS with KLayout,
+as tiled or flattened. It finds the pass units and dummies by their gates
+(GatPoly over Activ in pSD, on a poly that gates no NMOS, which leaves the
+drivers out) and places the boundary of the slots from where the tiler puts a
+gate in its slot: 0.485 um in from the left of the slot and 0.45 um up from its
+bottom, at the slot pitch across and the row pitch of the gates up. It fails,
+naming the cell and the place, unless one closed ring of n-well tie (Activ
+outside pSD and inside NWell) encloses the slots with its inner edge nowhere
+farther than the 0.60 um that the tiler promises from their boundary, at least
+0.36 um wide at every point, corners included, and joined to a VIN label
+through contacts, vias and metal, every join sharing area and the label lying
+inside the metal. An open ring is named by its widest opening. A layout in
+which it cannot place the slots (no pass devices, one row of them, devices off
+the slot pitch) fails as well.
 
 Sign-off
 --------

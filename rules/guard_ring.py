@@ -9,9 +9,8 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from krail.tile.layers import LAYERS, PIN_DATATYPE  # noqa: E402
-from krail.tile.passarray import PREFIX, RING_GAP, RING_WIDTH  # noqa: E402
+from krail.tile.passarray import ACT_Y0, GATE_X0, PITCH_X, RING_GAP, RING_WIDTH  # noqa: E402
 
-PASS_CELLS = ("unit", "dummy", "fine")
 TEXT_DATATYPES = (PIN_DATATYPE, 25)
 STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
@@ -24,6 +23,10 @@ class RingError(Exception):
 
 def um(value, dbu):
     return f"{value * dbu:.3f}"
+
+
+def at(box, dbu):
+    return f"({um(box.left, dbu)}, {um(box.bottom, dbu)}) to ({um(box.right, dbu)}, {um(box.top, dbu)})"
 
 
 def load(path, cell_name):
@@ -46,17 +49,103 @@ def flat(layout, cell, name, datatype=None):
     index = layout.find_layer(number, default if datatype is None else datatype)
     if index is None:
         return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+    # shapes that meet only at a corner stay apart
+    return db.Region(cell.begin_shapes_rec(index)).merged(True, 0)
 
 
-def pass_devices(layout, cell):
-    """Boundaries of the placed pass units, fingers and dummies."""
-    boxes = db.Region()
-    for inst in cell.each_inst():
-        name = layout.cell(inst.cell_index).name
-        if name.startswith(PREFIX) and name[len(PREFIX):].startswith(PASS_CELLS):
-            boxes.insert(inst.bbox())
-    return boxes
+def on_grid(values, pitch, slack):
+    return all(min(offset, pitch - offset) <= slack for offset in ((v - values[0]) % pitch for v in values))
+
+
+def slot_field(layout, cell):
+    """Boundary of the slots, from the gates of the pass devices and where the tiler puts a gate in its slot."""
+    dbu = layout.dbu
+    slack = round(SLACK / dbu)
+    poly = flat(layout, cell, "GatPoly")
+    channel = poly & flat(layout, cell, "Activ")
+    pmos = channel & flat(layout, cell, "pSD")
+
+    # a driver is an inverter whose poly also gates an nmos, a pass device gates a pmos alone
+    gates = pmos.not_overlapping(poly.overlapping(channel - pmos))
+    if gates.is_empty():
+        raise RingError(f"{cell.name}: no pass devices to enclose (no pmos gate of GatPoly over Activ in pSD)")
+
+    boxes = [gate.bbox() for gate in gates.each()]
+    lefts = sorted({box.left for box in boxes})
+    bottoms = sorted({box.bottom for box in boxes})
+    pitch_x = round(PITCH_X / dbu)
+    if not on_grid(lefts, pitch_x, slack):
+        raise RingError(f"{cell.name}: the pass devices are off the {PITCH_X:.2f} um slot pitch, "
+                        f"so the slot boundary is unknown")
+    if len(bottoms) < 2:
+        raise RingError(f"{cell.name}: the pass devices fill one row, so the slot height is unknown")
+    pitch_y = min(high - low for low, high in zip(bottoms, bottoms[1:]) if high - low > slack)
+    if not on_grid(bottoms, pitch_y, slack):
+        raise RingError(f"{cell.name}: the rows of pass devices are not evenly pitched, "
+                        f"so the slot boundary is unknown")
+    gate_x0, act_y0 = round(GATE_X0 / dbu), round(ACT_Y0 / dbu)
+    return db.Box(lefts[0] - gate_x0, bottoms[0] - act_y0,
+                  lefts[-1] - gate_x0 + pitch_x, bottoms[-1] - act_y0 + pitch_y)
+
+
+def farthest(box, field):
+    """How far a box reaches out of the field, and on which side."""
+    reaches = {
+        "left": field.left - box.left,
+        "right": box.right - field.right,
+        "bottom": field.bottom - box.bottom,
+        "top": box.top - field.top,
+    }
+    side = max(reaches, key=reaches.get)
+    return reaches[side], side
+
+
+def enclosing_ring(tie, field):
+    """The innermost tie polygon with a hole around the whole field, and that hole."""
+    found = []
+    for polygon in tie.each():
+        for k in range(polygon.holes()):
+            hole = db.Region(db.Polygon(list(polygon.each_point_hole(k))))
+            if (db.Region(field) - hole).is_empty():
+                found.append((hole.area(), polygon, hole))
+    if not found:
+        return None, None
+    _, polygon, hole = min(found, key=lambda item: item[0])
+    return db.Region(polygon), hole
+
+
+def openings(tie, field, reach, slack):
+    """Stretches of each side that no tie crosses between the slots and reach beyond them, widest first."""
+    zone = field.enlarged(reach, reach)
+    strips = {
+        "left": db.Box(zone.left, zone.bottom, field.left, zone.top),
+        "right": db.Box(field.right, zone.bottom, zone.right, zone.top),
+        "bottom": db.Box(zone.left, zone.bottom, zone.right, field.bottom),
+        "top": db.Box(zone.left, field.top, zone.right, zone.top),
+    }
+    found = []
+    for side, strip in strips.items():
+        upright = side in ("left", "right")
+        spans = sorted((box.bottom, box.top) if upright else (box.left, box.right)
+                       for box in (polygon.bbox() for polygon in (tie & db.Region(strip)).each()))
+        start, end = (strip.bottom, strip.top) if upright else (strip.left, strip.right)
+        reached = start
+        for low, high in spans + [(end, end)]:
+            if low - reached > slack:
+                found.append((low - reached, side, reached, low))
+            reached = max(reached, high)
+    return sorted(found, key=lambda item: -item[0])
+
+
+def band_across(side, low, high, field, gap, width):
+    """The stretch low to high of the promised ring band on one side."""
+    inner, outer = field.enlarged(gap, gap), field.enlarged(gap + width, gap + width)
+    return {
+        "left": db.Box(outer.left, low, inner.left, high),
+        "right": db.Box(inner.right, low, outer.right, high),
+        "bottom": db.Box(low, outer.bottom, high, inner.bottom),
+        "top": db.Box(low, inner.top, high, outer.top),
+    }[side]
 
 
 def vin_labels(layout, cell):
@@ -79,85 +168,87 @@ def vin_labels(layout, cell):
 
 
 def net_of(layout, cell, seed):
-    """Metal, cut and tie shapes joined to the seed region, by repeated overlap through the stack."""
+    """Metal, cut and tie shapes joined to the seed region through the stack, each join by shared area."""
     layers = [seed] + [flat(layout, cell, name) for name in STACK]
     net = [seed] + [db.Region() for _ in STACK]
-    changed = True
-    while changed:
-        changed = False
-        for i in range(len(layers) - 1):
-            for a, b in ((i, i + 1), (i + 1, i)):
-                grown = layers[b].interacting(net[a]) if not net[a].is_empty() else db.Region()
-                if (grown - net[b]).is_empty():
-                    continue
-                net[b] = (net[b] + grown).merged()
-                changed = True
+    grew = {0}
+    while grew:
+        a = grew.pop()
+        for b in (a - 1, a + 1):
+            if not 0 <= b < len(layers):
+                continue
+            joined = layers[b].overlapping(net[a])
+            if (joined - net[b]).is_empty():
+                continue
+            net[b] = (net[b] + joined).merged()
+            grew.add(b)
     return dict(zip(["tie"] + STACK, net))
 
 
 def check(path, cell_name="krail_passarray", gap=RING_GAP, width=RING_WIDTH):
     layout, cell = load(path, cell_name)
     dbu = layout.dbu
-    devices = pass_devices(layout, cell)
-    if devices.is_empty():
-        raise RingError(f"{cell_name}: no pass units or dummies to enclose")
-    field = devices.bbox()
+    slack = round(SLACK / dbu)
+    field = slot_field(layout, cell)
+    reach = round((gap + width) / dbu) + slack
 
     # n-well ties: Activ out of pSD and inside NWell
     well = flat(layout, cell, "NWell")
-    tie = (flat(layout, cell, "Activ") - flat(layout, cell, "pSD")) & well
-    ring = None
-    for polygon in tie.each():
-        for hole in range(polygon.holes()):
-            inner = db.Polygon(list(polygon.each_point_hole(hole))).bbox()
-            if inner.contains(field.p1) and inner.contains(field.p2):
-                ring = polygon
-                break
-        if ring:
-            break
+    tie = ((flat(layout, cell, "Activ") - flat(layout, cell, "pSD")) & well).merged(True, 0)
+    ring, hole = enclosing_ring(tie, field)
 
     if ring is None:
-        band = db.Region(field.enlarged(round((gap + width) / dbu))) - db.Region(field.enlarged(round(gap / dbu)))
-        missing = (band - tie).merged()
-        if missing.is_empty():
-            raise RingError(f"{cell_name}: no closed n-well tie ring around the pass devices")
-        worst = max(missing.each(), key=lambda p: p.area()).bbox()
-        raise RingError(
-            f"{cell_name}: the n-well tie ring is open, gap of {um(max(worst.width(), worst.height()), dbu)} um "
-            f"at ({um(worst.left, dbu)}, {um(worst.bottom, dbu)}) to ({um(worst.right, dbu)}, {um(worst.top, dbu)})"
-        )
+        if tie.overlapping(db.Region(field.enlarged(reach, reach))).is_empty():
+            raise RingError(f"{cell_name}: no n-well tie ring around the slots at {at(field, dbu)}")
+        into = tie.overlapping(db.Region(field)) & db.Region(field)
+        if not into.is_empty():
+            raise RingError(f"{cell_name}: the n-well tie ring runs into the slots at {at(into.bbox(), dbu)}")
+        gaps = openings(tie, field, reach, slack)
+        if not gaps:
+            raise RingError(f"{cell_name}: the n-well tie around the slots covers every side but does not join "
+                            f"into one closed ring, its pieces meet only at corners or pass by each other")
+        size, side, low, high = gaps[0]
+        more = f", and {len(gaps) - 1} more" if len(gaps) > 1 else ""
+        opening = band_across(side, low, high, field, round(gap / dbu), round(width / dbu))
+        raise RingError(f"{cell_name}: the n-well tie ring is open, gap of {um(size, dbu)} um "
+                        f"on the {side} at {at(opening, dbu)}{more}")
 
-    outer = ring.bbox()
-    inner = None
-    for hole in range(ring.holes()):
-        box = db.Polygon(list(ring.each_point_hole(hole))).bbox()
-        if box.contains(field.p1) and box.contains(field.p2):
-            inner = box
-    sides = {
-        "left": (field.left - inner.left, inner.left - outer.left),
-        "right": (inner.right - field.right, outer.right - inner.right),
-        "bottom": (field.bottom - inner.bottom, inner.bottom - outer.bottom),
-        "top": (inner.top - field.top, outer.top - inner.top),
-    }
-    for side, (spacing, thickness) in sides.items():
-        if spacing * dbu > gap + SLACK:
-            raise RingError(f"{cell_name}: the ring lies {um(spacing, dbu)} um from the pass devices on the {side}, "
-                            f"gap wider than the {gap:.3f} um promised")
-        if thickness * dbu < width - SLACK:
-            raise RingError(f"{cell_name}: the ring is {um(thickness, dbu)} um wide on the {side}, "
-                            f"narrower than the {width:.3f} um promised")
+    # gap from the slots along the whole inner edge
+    allowed = db.Region(field.enlarged(round(gap / dbu) + slack, round(gap / dbu) + slack))
+    beyond = hole - allowed
+    if not beyond.is_empty():
+        spacing, side, box = max((farthest(polygon.bbox(), field) + (polygon.bbox(),) for polygon in beyond.each()),
+                                 key=lambda item: item[0])
+        raise RingError(f"{cell_name}: the ring lies {um(spacing, dbu)} um from the slots on the {side}, "
+                        f"at {at(box, dbu)}, gap wider than the {gap:.3f} um promised")
+
+    # width at every point of the ring, within the band next to the slots
+    least = round((width - SLACK) / dbu)
+    band = ring & db.Region(field.enlarged(reach, reach))
+    narrow = list(band.width_check(least).each())
+    if narrow:
+        # name the stretch by the facing edges where they overlap, a neck at a corner by its closest points
+        named = list(band.width_check(least, False, db.Metrics.Projection).each()) or narrow
+        narrowest = min(named, key=lambda pair: pair.distance())
+        box = narrowest.bbox()
+        raise RingError(f"{cell_name}: the ring is {um(narrowest.distance(), dbu)} um wide on the "
+                        f"{farthest(box, field)[1]} at {at(box, dbu)}, narrower than the {width:.3f} um promised")
 
     # tied to VIN
-    net = net_of(layout, cell, db.Region(ring))
+    net = net_of(layout, cell, ring)
     labels = vin_labels(layout, cell)
     if not labels:
         raise RingError(f"{cell_name}: no VIN label on any metal")
-    tied = any(net[name].interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).count()
+    tied = any(not db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)).inside(net[name]).is_empty()
                for name, points in labels.items() for p in points)
     if not tied:
         raise RingError(f"{cell_name}: the n-well tie ring is not connected to VIN")
-    gaps = ", ".join(f"{side} {um(spacing, dbu)}" for side, (spacing, _) in sides.items())
-    return f"{cell_name}: closed n-well tie ring at VIN, gaps {gaps} um"
+
+    inner = hole.bbox()
+    spacings = {"left": field.left - inner.left, "right": inner.right - field.right,
+                "bottom": field.bottom - inner.bottom, "top": inner.top - field.top}
+    gaps = ", ".join(f"{side} {um(spacing, dbu)}" for side, spacing in spacings.items())
+    return f"{cell_name}: closed n-well tie ring at VIN, gaps {gaps} um from the slots"
 
 
 def main(argv=None):
