@@ -105,7 +105,7 @@ models, the temperature and the netlist in front of them:
   switches at a time. Each code settles for one period and is then measured
   with VOUT 60 and 20 mV below and 20 mV above Eq. (1). The balance point is
   the zero of the lag between the two points around it. The deck is written by
-  ``krail.vtc.trim_deck`` from the sizes, and a test holds the committed deck
+  ``krail.cells.vtc.trim_deck`` from the sizes, and a test holds the committed deck
   equal to it.
 
 The gain deck runs at every signed-off corner at VIN 1.0 and 1.32 V, and the

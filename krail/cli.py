@@ -21,15 +21,15 @@ def cmd_size(args):
 
 
 def cmd_tile(args):
-    from krail import vtc
-    from krail.tile import passarray
+    from krail import cells
 
+    module = cells.tiler(args.block)
     if args.block == "passarray":
-        passarray.build(Path(args.size_json), Path(args.build), bits=args.bits)
-    elif args.block == "vtc":
-        vtc.build(Path(args.size_json), Path(args.build))
+        module.build(Path(args.size_json), Path(args.build), bits=args.bits)
+    elif args.bits is not None:
+        raise KrailError(f"--bits applies to the pass array, not to {args.block}")
     else:
-        raise KrailError(f"unknown block '{args.block}', krail tiles passarray and vtc")
+        module.build(Path(args.size_json), Path(args.build))
 
 
 def cmd_proof(args):
@@ -44,7 +44,7 @@ def cmd_study(args):
     from krail import study
 
     if args.name == "vtc":
-        from krail import vtc
+        from krail.cells import vtc
 
         rows = vtc.crossings(args.netlist, Path(args.build) / "runs" / "crossings")
         print("| Crossing | Process | Temp (C) | VIN (V) | Time gain (ps/mV) | Step ratio | PHI_REF (ns) "
@@ -70,7 +70,9 @@ def cmd_build(args):
     cmd_size(args)
     args.size_json = str(Path(args.build) / "size.json")
     args.bits = None
-    for block in ("passarray", "vtc"):
+    from krail import cells
+
+    for block in cells.CELLS:
         args.block = block
         cmd_tile(args)
     print(f"krail build: {time.monotonic() - start:.1f} s")

@@ -1,82 +1,19 @@
 import json
 import math
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
-from krail import kit, loopsize, ngspice, vtc
+from krail import kit, loopsize, ngspice
+from krail.cells import vtc
+from krail.cells.passarray import DRIVER, UPPER_PROCESS, Array, bounds, pick, worst
+from krail.conditions import describe, drains, slow_processes, supplies, temperatures, volts
 from krail.errors import KrailError
 
 GENERATED_BY = "krail size dldo"
 START_NM = 1000
 ITERATIONS = 4
-UPPER_PROCESS = "ss"
 FIELDS = ("vin", "vd", "v_source", "v_drain", "ids", "gm", "gds")
 SETTLED = 1e-6
-PICK_RULE = "centre of the window rounded up to the width grid"
-
-
-@dataclass(frozen=True)
-class Array:
-    bits: int
-    unit_lsb: int
-    fine: tuple
-    units: dict
-
-    @classmethod
-    def of(cls, spec):
-        fine_bits = spec.unit_lsb.bit_length() - 1
-        if spec.unit_lsb != 1 << fine_bits or spec.bits <= fine_bits:
-            raise KrailError(f"a pass array of {spec.bits} bits cannot use units of {spec.unit_lsb} LSB")
-        fine = tuple(1 << bit for bit in range(fine_bits))
-        units = {bit: 1 << (bit - fine_bits) for bit in range(fine_bits, spec.bits)}
-        return cls(spec.bits, spec.unit_lsb, fine, units)
-
-    def halved(self):
-        msb = self.bits - 1
-        return Array(self.bits, self.unit_lsb, self.fine, {**self.units, msb: self.units[msb] // 2})
-
-    @property
-    def multiples(self):
-        return self.fine + (self.unit_lsb,)
-
-    @property
-    def lsb(self):
-        return sum(self.fine) + self.unit_lsb * sum(self.units.values())
-
-    def full_scale(self, device):
-        """array current from device(m), the current of one finger m LSB wide"""
-        return sum(device(m) for m in self.fine) + sum(self.units.values()) * device(self.unit_lsb)
-
-
-# conditions
-
-def temperatures(spec):
-    return (spec.tmin, spec.tnominal, spec.tmax)
-
-
-def supplies(spec):
-    return tuple(volts(v) for v in (spec.vin_min, spec.vin_nominal, spec.vin_max))
-
-
-def drains(spec):
-    return tuple(volts(v) for v in (spec.vout - spec.tolerance, spec.vout, spec.vout + spec.tolerance))
-
-
-def volts(value):
-    return round(value, 6)
-
-
-def slow_processes(spec):
-    # the second letter of a cornerMOSlv section is the pmos
-    slow = [process for process in spec.process_corners if process[1] == "s"]
-    if not slow:
-        raise KrailError(f"no process corner with a slow PMOS among {' '.join(spec.process_corners)}")
-    return slow
-
-
-def describe(case):
-    return f"{case['process']}, {case['temp']:g} C, VIN {case['vin']:g} V, drain {case['vd']:.4g} V"
 
 
 # decks
@@ -163,76 +100,6 @@ class Sweeps:
         return self.table[process, temp, volts(vin), volts(vd), width_nm]["id_a"]
 
 
-# window
-
-def worst(cases, figure):
-    """the case with the lowest figure"""
-    if not cases:
-        raise KrailError(f"no cases to take the lowest {figure} from")
-    return min(cases, key=lambda case: case[figure])
-
-
-def bounds(spec, array, width_nm, current, drop):
-    """LSB width window from currents swept at width_nm; current(process, temp, vin, vd, width_nm) in A"""
-    vin = volts(spec.vin_min)
-    low_vd, mid_vd = drains(spec)[:2]
-    if not 0 <= drop < mid_vd - low_vd:
-        raise KrailError(f"wiring drop of {drop * 1e3:.2f} mV is outside 0 to {(mid_vd - low_vd) * 1e3:.1f} mV")
-    share = drop / (mid_vd - low_vd)
-
-    # full array at the slow corners after the wiring drop
-    lows = []
-    for process in slow_processes(spec):
-        for temp in temperatures(spec):
-            def device(m):
-                low = current(process, temp, vin, low_vd, width_nm * m)
-                mid = current(process, temp, vin, mid_vd, width_nm * m)
-                return low + (mid - low) * share
-            lows.append(case("full", array, process, temp, vin, low_vd + drop, array.full_scale(device),
-                             width_nm, spec.iload_max))
-    low = worst(lows, "current_a")
-
-    # halved msb at the most current it could carry
-    if UPPER_PROCESS not in spec.process_corners:
-        raise KrailError(f"process corner {UPPER_PROCESS} is needed for the upper bound of the LSB width")
-    halved = array.halved()
-    full = halved.full_scale(lambda m: current(UPPER_PROCESS, spec.tmin, vin, low_vd, width_nm * m))
-    high = case("halved_msb", halved, UPPER_PROCESS, spec.tmin, vin, low_vd, full, width_nm, spec.iload_max)
-
-    return {"low_um": low["bound_um"], "high_um": high["bound_um"], "low_case": low, "high_case": high,
-            "pick_rule": PICK_RULE}
-
-
-def case(name, array, process, temp, vin, vd, current, width_nm, iload):
-    return {"array": name, "lsb": array.lsb, "process": process, "temp": temp, "vin": vin, "vd": volts(vd),
-            "width_um": width_nm / 1000, "current_a": current, "iload_a": iload,
-            "bound_um": width_nm / 1000 * iload / current}
-
-
-def check_width(width_um, window):
-    low, high = window["low_case"], window["high_case"]
-    if width_um < window["low_um"]:
-        raise KrailError(f"W = {width_um:.3f} um is below the lower bound {window['low_um']:.3f} um: the full array "
-                         f"({low['lsb']} LSB) carries less than {low['iload_a'] * 1e3:g} mA at {describe(low)}")
-    if width_um > window["high_um"]:
-        raise KrailError(f"W = {width_um:.3f} um is above the upper bound {window['high_um']:.3f} um: the array with "
-                         f"halved MSB ({high['lsb']} LSB) carries {high['iload_a'] * 1e3:g} mA at {describe(high)}")
-
-
-def pick(window, grid_nm):
-    low, high = window["low_case"], window["high_case"]
-    if window["low_um"] > window["high_um"]:
-        raise KrailError(f"no LSB width fits: the lower bound {window['low_um']:.3f} um (full array at "
-                         f"{describe(low)}) is above the upper bound {window['high_um']:.3f} um (halved MSB at "
-                         f"{describe(high)})")
-
-    # rounded up: the dropout side later loses current to extraction and mismatch that the sweep does not see
-    centre_nm = (window["low_um"] + window["high_um"]) / 2 * 1000
-    width_nm = math.ceil(centre_nm / grid_nm - 1e-9) * grid_nm
-    check_width(width_nm / 1000, window)
-    return width_nm
-
-
 def wiring(spec, width_nm):
     # imported here so that the sizing does not pull in klayout until it needs the tiler's estimate
     from krail.tile import passarray
@@ -269,10 +136,6 @@ def corner_figures(spec, array, width_nm, current, table):
 
 
 # run
-
-# gate driver of each bit, an inverter from VIN to VGL; its nmos discharges the msb gates in a few ns
-DRIVER = {"nmos_width_um": 1.0, "pmos_width_um": 2.0, "length_um": 0.13}
-
 
 def run(spec, build_dir, jobs=0):
     start = time.monotonic()

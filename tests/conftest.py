@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """One cold sizing and tiling of the default specification, shared by the tests that simulate it."""
-    from krail import size, spec, vtc
+    from krail import size, spec
+    from krail.cells import vtc
     from krail.tile import passarray
 
     build = tmp_path_factory.mktemp("build")

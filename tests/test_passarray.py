@@ -4,7 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from krail import netlist, spec
+from krail import spec
+from krail.cells import passarray as netlist
 from krail.errors import KrailError
 from krail.tile import passarray
 from krail.tile.layers import LAYERS

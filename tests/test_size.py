@@ -4,6 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from krail import ngspice, size
+from krail.cells import passarray
 from krail.errors import KrailError
 
 
@@ -23,14 +24,14 @@ def linear(per_um):
 
 def window_of(per_um, drop=0.0):
     spec = stand_in()
-    return size.bounds(spec, size.Array.of(spec), 440, linear(per_um), drop)
+    return passarray.bounds(spec, passarray.Array.of(spec), 440, linear(per_um), drop)
 
 
 FLAT = {(process, temp): 60.0 for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40.0, 27.0, 125.0)}
 
 
 def test_array_counts():
-    array = size.Array.of(stand_in())
+    array = passarray.Array.of(stand_in())
     assert array.fine == (1, 2, 4)
     assert array.units == {3: 1, 4: 2, 5: 4, 6: 8, 7: 16, 8: 32}
     assert (array.lsb, array.halved().lsb) == (511, 383)
@@ -43,29 +44,29 @@ def test_check_width():
     assert high == pytest.approx(10e-3 / (383 * 54.9e-6))
 
     with pytest.raises(KrailError, match="below the lower bound") as error:
-        size.check_width(low - 0.001, window)
+        passarray.check_width(low - 0.001, window)
     assert "ss, 125 C" in str(error.value)
     with pytest.raises(KrailError, match="above the upper bound") as error:
-        size.check_width(high + 0.001, window)
+        passarray.check_width(high + 0.001, window)
     assert "ss, -40 C" in str(error.value)
     for width in (low, low + 0.001, (low + high) / 2, high - 0.001, high):
-        size.check_width(width, window)
+        passarray.check_width(width, window)
 
 
 def test_pick_rounds_up():
     window = {"low_um": 0.38, "high_um": 0.47, "low_case": {}, "high_case": {}}
-    assert size.pick(window, 20) == 440
+    assert passarray.pick(window, 20) == 440
     window = {"low_um": 0.381, "high_um": 0.459, "low_case": {}, "high_case": {}}
-    assert size.pick(window, 20) == 420
+    assert passarray.pick(window, 20) == 420
 
 
 def test_worst_corner_in_both_orders():
     corners = [{"process": "ss", "temp": 125.0, "full_scale_low_a": 11.6e-3},
                {"process": "fs", "temp": 125.0, "full_scale_low_a": 13.1e-3},
                {"process": "ss", "temp": -40.0, "full_scale_low_a": 12.3e-3}]
-    assert size.worst(corners, "full_scale_low_a")["temp"] == 125.0
-    assert size.worst(corners[::-1], "full_scale_low_a")["process"] == "ss"
-    assert size.worst(corners[::-1], "full_scale_low_a")["temp"] == 125.0
+    assert passarray.worst(corners, "full_scale_low_a")["temp"] == 125.0
+    assert passarray.worst(corners[::-1], "full_scale_low_a")["process"] == "ss"
+    assert passarray.worst(corners[::-1], "full_scale_low_a")["temp"] == 125.0
 
 
 def test_lower_bound_takes_the_slowest_pmos():
@@ -77,7 +78,7 @@ def test_lower_bound_takes_the_slowest_pmos():
 def test_empty_window_gives_both_bounds():
     window = window_of({**FLAT, ("ss", 125.0): 40.0, ("ss", -40.0): 70.0})
     with pytest.raises(KrailError, match="no LSB width fits") as error:
-        size.pick(window, 20)
+        passarray.pick(window, 20)
     message = str(error.value)
     assert f"{window['low_um']:.3f} um" in message and f"{window['high_um']:.3f} um" in message
     assert "ss, 125 C" in message and "ss, -40 C" in message

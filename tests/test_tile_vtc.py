@@ -3,7 +3,7 @@ import json
 import klayout.db as db
 import pytest
 
-from krail import vtc
+from krail.cells import vtc
 from krail.errors import KrailError
 from krail.tile import analog
 from krail.tile import vtc as tile

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from krail import vtc
+from krail.cells import vtc
 from krail.errors import KrailError
 
 ROOT = Path(__file__).resolve().parents[1]

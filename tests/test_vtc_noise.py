@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from krail import kit, vtc
+from krail import kit
+from krail.cells import vtc
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "vtc_noise.sp"

@@ -10,7 +10,7 @@ import klayout.db as db
 
 from krail.errors import KrailError
 from krail.tile.layers import Canvas, fit, nm, snap
-from krail.vtc import Instance, Mim, Mos
+from krail.cells.parts import Instance, Mim, Mos
 
 PREFIX = "krail_an_"
 

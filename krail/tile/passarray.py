@@ -475,7 +475,7 @@ def build(size_json, build_dir, bits=None):
         options.add_cell(canvas.cell.cell_index())
         tiler.layout.write(str(gds / f"{canvas.name}.gds"), options)
 
-    from krail import netlist
+    from krail.cells import passarray as netlist
 
     netlist.write_passarray(size, Path(build_dir) / "netlist" / "krail_passarray.spice")
     lef.write(tiler.layout, top.cell, Path(build_dir) / "lef" / "krail_passarray.lef")

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from krail import vtc
+from krail.cells import vtc
 from krail.errors import KrailError
 from krail.tile import analog, lef
 from krail.tile.analog import Matched, Over, Row

@@ -22,7 +22,7 @@ The steps of `make build` can then be run one at a time:
     krail tile passarray --bits 9 --from build/size.json
     krail tile vtc --from build/size.json
 
-`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7) and the VTC's end-to-end figures. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner. A cold sizing took 334 s on two cores in the CI run on a clean clone that landed the repairs after the first use of the tool (296 s of it in the VTC's end-to-end benches), and every run is cached under `build/runs` by the hash of its deck. On a terminal the sizing shows the runs done against the runs to do in each group of runs; elsewhere (in CI) it prints one line per group. `benches/vtc_trim.sp` is written by `krail.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it.
+`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7) and the VTC's end-to-end figures. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner. A cold sizing took 334 s on two cores in the CI run on a clean clone that landed the repairs after the first use of the tool (296 s of it in the VTC's end-to-end benches), and every run is cached under `build/runs` by the hash of its deck. On a terminal the sizing shows the runs done against the runs to do in each group of runs; elsewhere (in CI) it prints one line per group. `benches/vtc_trim.sp` is written by `krail.cells.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it.
 
 `krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. Its `--bits` must equal the width sized in `size.json`. An array of another width (the specification reader accepts 4 to 12 bits) is sized first, by setting `pass.bits` in a copy of the specification and running `krail size dldo` on that copy. `krail tile vtc` does the same for krail_vtc and its comparator, krail_vtc_comparator, whose floorplans lie in `krail/tile/vtc.py`. Nothing under `build/` is committed.
 
