@@ -8,7 +8,7 @@ from krail import spec
 from krail.cells import passarray as netlist
 from krail.errors import KrailError
 from krail.tile import passarray
-from krail.tile.layers import LAYERS
+from krail.tile.layers import LAYERS, PIN_DATATYPE, nm
 
 LSB = 0.44
 
@@ -40,10 +40,36 @@ def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
 
 
+def pins(layout, cell, name):
+    index = layout.layer(LAYERS[name][0], PIN_DATATYPE)
+    texts = [shape.text for shape in cell.shapes(index).each() if shape.is_text()]
+    boxes = [shape.box for shape in cell.shapes(index).each() if shape.is_box()]
+    return {text.string: next(box for box in boxes if box.contains(text.trans.disp.to_p())) for text in texts}
+
+
+def spot(x, y):
+    return db.Region(db.Box(nm(x) - 1, nm(y) - 1, nm(x) + 1, nm(y) + 1))
+
+
+def joined(shapes, start, end):
+    """whether one merged polygon of shapes holds both points, each x, y in um"""
+    piece = shapes.merged().interacting(spot(*start))
+    return piece.count() == 1 and piece.interacting(spot(*end)).count() == 1
+
+
 def test_units_per_bit(floor):
     assert floor.units_per_bit() == {3: 1, 4: 2, 5: 4, 6: 8, 7: 16, 8: 32}
     fine = {s.bit: s.width for s in floor.slots.values() if s.kind == "fine"}
     assert fine == {0: LSB, 1: 2 * LSB, 2: 4 * LSB}
+
+
+def test_dither_slot_mirrors_bit_0(floor):
+    centre = floor.columns // 2
+    dither = [slot for slot in floor.slots.values() if slot.kind == "dither"]
+    assert [(slot.row, slot.column, slot.width) for slot in dither] == [(2, centre, LSB)]
+    assert floor.slots[(0, centre)].kind == "fine" and floor.slots[(0, centre)].bit == 0
+    assert dither[0].bit == floor.bits and floor.tracks[2][-1] == floor.bits
+    assert floor.drivers == floor.bits + 1
 
 
 def test_every_centroid_near_the_centre(floor):
@@ -101,6 +127,60 @@ def test_netlist_and_layout_agree_on_devices(drawn, floor):
     assert gates - dummies == len(devices)
 
 
+def test_dither_drawn_once_beside_the_fine_fingers(drawn, floor):
+    layout, top, geometry = drawn
+    centre = floor.columns // 2
+    placed = [inst for inst in top.each_inst() if layout.cell(inst.cell_index).name == "krail_pa_dither"]
+    assert len(placed) == 1
+    x, y = geometry.slot_origin(2, centre)
+    assert placed[0].trans.disp == db.Vector(nm(x), nm(y))
+    below = next(inst for inst in top.each_inst() if layout.cell(inst.cell_index).name == "krail_pa_fine0")
+    assert below.trans.disp == db.Vector(*map(nm, geometry.slot_origin(0, centre)))
+    assert region(layout, layout.cell("krail_pa_dither"), "Activ").bbox().height() == nm(LSB)
+
+    # its gate track runs from the tenth driver's line to the gate stub
+    track = y + passarray.track_y(floor, floor.tracks[2].index(floor.bits)) + passarray.TRACK_WIDTH / 2
+    bus = geometry.bus_x(floor.bits)
+    assert joined(region(layout, top, "Metal2"), (bus, track), (x + passarray.GATE_X, track))
+    assert joined(region(layout, top, "Metal3"), (bus, passarray.DRIVER_HEIGHT), (bus, track))
+    drivers = [inst for inst in top.each_inst() if layout.cell(inst.cell_index).name == "krail_pa_driver"]
+    assert len(drivers) == floor.bits + 1
+
+
+def test_dither_pin_beside_the_bit_pins(drawn):
+    layout, top, _ = drawn
+    found = pins(layout, top, "Metal2")
+    assert sorted(found) == sorted([f"D[{bit}]" for bit in range(9)] + ["D_DITHER"])
+    last, dither = found["D[8]"], found["D_DITHER"]
+    assert (dither.bottom, dither.top, dither.width()) == (0, last.top, last.width())
+    assert dither.left - last.left == nm(passarray.DRIVER_WIDTH)
+
+
+def test_netlist_dither_unit_and_port_order(floor):
+    lines = netlist.passarray_lines(size_of(floor))
+    assert lines[0] == (".subckt krail_passarray VIN VOUT VSS VGL D[8] D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] "
+                        "D_DITHER")
+    dither = [line for line in lines if line.split()[0] in ("xdnd", "xdpd", "xpd")]
+    assert dither == [
+        "xdnd gd D_DITHER VGL VSS sg13_lv_nmos w=1u l=0.13u ng=1",
+        "xdpd gd D_DITHER VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1",
+        "xpd VOUT gd VIN VIN sg13_lv_pmos w=0.44u l=0.13u ng=1",
+    ]
+    assert sum(" gd " in line for line in lines) == 3
+
+
+def test_netlist_weights_are_the_bits_and_one_dither_lsb(floor):
+    widths = {}
+    for line in netlist.passarray_lines(size_of(floor)):
+        if line.startswith("xp"):
+            name, _, gate = line.split()[:3]
+            width = float(line.split("w=")[1].split("u")[0])
+            widths[gate] = widths.get(gate, 0.0) + width
+    assert widths.pop("gd") == pytest.approx(LSB)
+    assert {gate: round(width / LSB) for gate, width in widths.items()} == {f"g{bit}": 2**bit for bit in range(9)}
+    assert sum(widths.values()) == pytest.approx(511 * LSB)
+
+
 def test_netlist_refuses_missing_units(floor):
     size = size_of(floor)
     del size["pass"]["units_per_bit"]["8"]
@@ -108,6 +188,16 @@ def test_netlist_refuses_missing_units(floor):
         netlist.passarray_lines(size)
     with pytest.raises(KrailError, match="lacks"):
         netlist.passarray_lines({"pass": {}})
+
+
+def test_size_json_without_the_lsb_width_fails(floor, tmp_path):
+    size = size_of(floor)
+    del size["pass"]["lsb_width_um"]
+    with pytest.raises(KrailError, match="lacks what the netlister needs .*lsb_width_um"):
+        netlist.passarray_lines(size)
+    (tmp_path / "size.json").write_text('{"pass": {"bits": 9, "unit_lsb": 8}}')
+    with pytest.raises(KrailError, match="lsb_width_um"):
+        passarray.build(tmp_path / "size.json", tmp_path)
 
 
 def test_size_json_missing_or_garbled(tmp_path):

@@ -10,19 +10,26 @@ PICK_RULE = "centre of the window rounded up to the width grid"
 
 # gate driver of each bit, an inverter from VIN to VGL; its nmos discharges the msb gates in a few ns
 DRIVER = {"nmos_width_um": 1.0, "pmos_width_um": 2.0, "length_um": 0.13}
+DITHER_PORT = "D_DITHER"
 
 
 def bit_ports(bits):
     return [f"D[{bit}]" for bit in range(bits - 1, -1, -1)]
 
 
+def driver_lines(name, gate, port, nmos, pmos, length):
+    return [f"xdn{name} {gate} {port} VGL VSS sg13_lv_nmos w={nmos:g}u l={length:g}u ng=1",
+            f"xdp{name} {gate} {port} VIN VIN sg13_lv_pmos w={pmos:g}u l={length:g}u ng=1"]
+
+
 def passarray_lines(size):
-    """krail_passarray from the sizes alone: drivers, fine fingers and units, no dummies."""
+    """krail_passarray from the sizes alone: drivers, fine fingers, units and the dither finger, no dummies."""
     try:
         passes = size["pass"]
         driver = size["driver"]
         bits = int(passes["bits"])
         length = float(passes["length_um"])
+        lsb = float(passes["lsb_width_um"])
         fine = [float(w) for w in passes["fine_widths_um"]]
         unit = float(passes["unit_width_um"])
         units = {int(bit): int(count) for bit, count in passes["units_per_bit"].items()}
@@ -32,18 +39,22 @@ def passarray_lines(size):
     if sorted(units) != list(range(len(fine), bits)):
         raise KrailError(f"size.json gives units for bits {sorted(units)}, expected {len(fine)} to {bits - 1}")
 
-    ports = ["VIN", "VOUT", "VSS", "VGL"] + bit_ports(bits)
+    ports = ["VIN", "VOUT", "VSS", "VGL"] + bit_ports(bits) + [DITHER_PORT]
     lines = [f".subckt krail_passarray {' '.join(ports)}"]
     for bit in range(bits):
         gate = f"g{bit}"
         lines.append(f"* bit {bit}")
-        lines.append(f"xdn{bit} {gate} D[{bit}] VGL VSS sg13_lv_nmos w={nmos:g}u l={length:g}u ng=1")
-        lines.append(f"xdp{bit} {gate} D[{bit}] VIN VIN sg13_lv_pmos w={pmos:g}u l={length:g}u ng=1")
+        lines += driver_lines(bit, gate, f"D[{bit}]", nmos, pmos, length)
         if bit < len(fine):
             lines.append(f"xp{bit} VOUT {gate} VIN VIN sg13_lv_pmos w={fine[bit]:g}u l={length:g}u ng=1")
             continue
         for k in range(units[bit]):
             lines.append(f"xp{bit}_{k} VOUT {gate} VIN VIN sg13_lv_pmos w={unit:g}u l={length:g}u ng=1")
+
+    # one lsb more, outside the binary weights
+    lines.append("* dither")
+    lines += driver_lines("d", "gd", DITHER_PORT, nmos, pmos, length)
+    lines.append(f"xpd VOUT gd VIN VIN sg13_lv_pmos w={lsb:g}u l={length:g}u ng=1")
     lines.append(".ends krail_passarray")
     return lines
 

@@ -43,7 +43,7 @@ DRIVER_X0 = 0.50
 class Slot:
     row: int
     column: int
-    kind: str  # unit, fine, dummy
+    kind: str  # unit, fine, dither, dummy
     bit: int = -1
     width: float = 0.0
 
@@ -61,6 +61,11 @@ class Floorplan:
     @property
     def unit_width(self):
         return round(self.lsb * self.unit_lsb, 4)
+
+    @property
+    def drivers(self):
+        """one driver a bit, and the dither's after the msb's"""
+        return self.bits + 1
 
     def units_per_bit(self):
         counts = {}
@@ -89,12 +94,12 @@ def plan(lsb, bits=9, unit_lsb=8):
     def put(row, column, kind, bit=-1, width=0.0):
         floor.slots[(row, column)] = Slot(row, column, kind, bit, width)
 
-    # centre: one unit of the lowest unit bit, the fine fingers beside and above it
+    # centre: one unit of the lowest unit bit, the fine fingers beside and below it, the dither above
     put(1, centre, "unit", low, lsb * unit_lsb)
     fine = [(1, centre - 1), (1, centre + 1), (0, centre)]
     for bit, (row, column) in zip(range(low - 1, -1, -1), fine):
         put(row, column, "fine", bit, round(lsb * 2**bit, 4))
-    put(2, centre, "dummy")
+    put(2, centre, "dither", bits, lsb)
 
     def mirror(row, column):
         return ROWS - 1 - row, columns - 1 - column
@@ -302,7 +307,7 @@ class Geometry:
     def __init__(self, floor):
         self.floor = floor
         py = floor.pitch_y
-        self.bus_width = DRIVER_X0 + floor.bits * DRIVER_WIDTH
+        self.bus_width = DRIVER_X0 + floor.drivers * DRIVER_WIDTH
         self.ring_x0 = self.bus_width + 1.0
         self.ring_y0 = DRIVER_HEIGHT + 1.4
         self.x_slots = self.ring_x0 + RING_WIDTH + RING_GAP
@@ -325,8 +330,8 @@ class Geometry:
     def slot_origin(self, row, column):
         return self.x_slots + (column + 1) * PITCH_X, self.y_slots + (row + 1) * self.floor.pitch_y
 
-    def bus_x(self, bit):
-        return DRIVER_X0 + bit * DRIVER_WIDTH + 0.30 + 0.66
+    def bus_x(self, line):
+        return DRIVER_X0 + line * DRIVER_WIDTH + 0.30 + 0.66
 
     def stripes(self):
         """Metal3 columns of each net as (net, x, [y intervals])."""
@@ -348,6 +353,7 @@ def build_layout(floor, driver_nmos=DRIVER_NMOS, driver_pmos=DRIVER_PMOS):
     dummy = t.device("dummy", floor.unit_width, dummy=True)
     low = fine_bits(floor.unit_lsb)
     fines = {bit: t.device(f"fine{bit}", round(floor.lsb * 2**bit, 4)) for bit in range(low)}
+    dither = t.device("dither", floor.lsb)
     driver = t.driver()
     ring = t.ring(g.ring_x1 - g.ring_x0 - 2 * RING_WIDTH, g.ring_y1 - g.ring_y0 - 2 * RING_WIDTH)
     top = Canvas(t.layout, "krail_passarray")
@@ -360,7 +366,7 @@ def build_layout(floor, driver_nmos=DRIVER_NMOS, driver_pmos=DRIVER_PMOS):
         if slot.kind == "dummy":
             top.place(dummy, x, y)
             continue
-        top.place(unit if slot.kind == "unit" else fines[slot.bit], x, y)
+        top.place({"unit": unit, "dither": dither}.get(slot.kind) or fines[slot.bit], x, y)
         track = y + track_y(floor, floor.tracks[row].index(slot.bit))
         t.gate_stub(top, x, y + ACT_Y0 + slot.width, track)
         key = (row, slot.bit)
@@ -378,10 +384,10 @@ def build_layout(floor, driver_nmos=DRIVER_NMOS, driver_pmos=DRIVER_PMOS):
         line_top[bit] = max(line_top.get(bit, 0.0), centre + 0.145)
 
     # drivers and bit lines
-    for bit in range(floor.bits):
-        top.place(driver, DRIVER_X0 + bit * DRIVER_WIDTH, 0.0)
-        bus = g.bus_x(bit)
-        top.box("Metal3", bus - half, DRIVER_HEIGHT - 0.5, bus + half, line_top[bit])
+    for line in range(floor.drivers):
+        top.place(driver, DRIVER_X0 + line * DRIVER_WIDTH, 0.0)
+        bus = g.bus_x(line)
+        top.box("Metal3", bus - half, DRIVER_HEIGHT - 0.5, bus + half, line_top[line])
     top.box("NWell", DRIVER_X0 - 0.30, 1.40 + driver_nmos + 0.50, g.bus_width + 0.30, DRIVER_HEIGHT - 0.04)
     top.box("pSD", DRIVER_X0 - 0.10, 0.02, g.bus_width + 0.10, 0.74)
 
@@ -439,9 +445,10 @@ def build_layout(floor, driver_nmos=DRIVER_NMOS, driver_pmos=DRIVER_PMOS):
     # pins of the driver row
     top.pin("Metal1", "VSS", DRIVER_X0, 0.18, DRIVER_X0 + 1.0, 0.58)
     top.pin("Metal1", "VGL", DRIVER_X0, 0.80, DRIVER_X0 + 1.0, 1.10)
-    for bit in range(floor.bits):
-        x = DRIVER_X0 + bit * DRIVER_WIDTH + t.driver_input_x
-        top.pin("Metal2", f"D[{bit}]", x - 0.10, 0.0, x + 0.10, 0.40)
+    for line in range(floor.drivers):
+        x = DRIVER_X0 + line * DRIVER_WIDTH + t.driver_input_x
+        name = f"D[{line}]" if line < floor.bits else "D_DITHER"
+        top.pin("Metal2", name, x - 0.10, 0.0, x + 0.10, 0.40)
 
     top.box("prBoundary", 0.0, 0.0, g.width, g.height)
     return t, top, g
