@@ -84,11 +84,12 @@ def run_bench(folder, netlist, vdd, process="tt", temp=27):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
 
 
-def fake_array(path, weights):
-    """krail_passarray as ideal currents: weights[n] microamps for bit n with its input high."""
-    lines = [".subckt krail_passarray vin vout vss vgl d8 d7 d6 d5 d4 d3 d2 d1 d0"]
+def fake_array(path, weights, dither=1.0):
+    """krail_passarray as ideal currents: weights[n] microamps for bit n with its input high, dither for D_DITHER."""
+    lines = [".subckt krail_passarray vin vout vss vgl d8 d7 d6 d5 d4 d3 d2 d1 d0 dd"]
     for bit, weight in enumerate(weights):
         lines.append(f"b{bit} vin vout i = {weight}e-6 * v(d{bit}) / 1.2")
+    lines.append(f"bd vin vout i = {dither}e-6 * v(dd) / 1.2")
     lines.append("r0 vin vss 1e9")
     lines.append(".ends krail_passarray")
     path.write_text("\n".join(lines) + "\n")
@@ -119,6 +120,21 @@ def test_bench_worst_dnl_in_both_orders(tmp_path):
     assert second["dnl_min"] == pytest.approx(-0.5 - 0.8, abs=1e-6)
     assert second["dnl_max"] == pytest.approx(0.8, abs=1e-6)
     assert second["ratio_b2"] == pytest.approx(4.8, abs=1e-6)
+
+
+def test_bench_dither_against_bit_0(tmp_path):
+    weights = [1.02] + [2.0**bit for bit in range(1, 9)]
+    plain = run_bench(tmp_path / "plain", fake_array(tmp_path / "plain.sp", weights), 1.2)
+    weak = run_bench(tmp_path / "weak", fake_array(tmp_path / "weak.sp", weights, dither=0.918), 1.2)
+    assert plain["i_dither"] == pytest.approx(1e-6, rel=1e-6)
+    assert plain["ratio_dither"] == pytest.approx(1 / 1.02, rel=1e-6)
+    assert weak["ratio_dither"] == pytest.approx(0.9, rel=1e-6)
+
+    # the dither stays off in every other code
+    assert weak["i_lsb"] == plain["i_lsb"] == pytest.approx(1.02e-6, rel=1e-6)
+    assert weak["i_full"] == plain["i_full"] == pytest.approx(511.02e-6, rel=1e-6)
+    assert all(weak[f"ratio_b{bit}"] == plain[f"ratio_b{bit}"] for bit in range(1, 9))
+    assert weak["dnl_min"] == plain["dnl_min"]
 
 
 def test_lsb_at_tt_against_the_operating_point(built, tmp_path):
