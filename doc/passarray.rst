@@ -2,10 +2,13 @@ Pass array
 ==========
 
 krail_passarray is the binary-weighted PMOS pass array of the regulator with
-its nine gate drivers. Each bit is a set of sg13_lv_pmos devices between VIN
-and VOUT whose gates are driven by an inverter that switches between VIN (off)
-and VGL (on). A bit is on when its input ``D[n]`` is high. The VGL replica is
-not built yet, so every bench ties VGL to VSS.
+its dither unit and their ten gate drivers. Each bit is a set of sg13_lv_pmos
+devices between VIN and VOUT whose gates are driven by an inverter that
+switches between VIN (off) and VGL (on). A bit is on when its input ``D[n]`` is
+high. The dither unit is one more finger of one LSB with a driver of its own,
+switched by ``D_DITHER``, which the fractional bit of the counter will drive.
+It lies outside the 511 LSB of the nine bits. The VGL replica is not built
+yet, so every bench ties VGL to VSS.
 
 Ports
 -----
@@ -37,6 +40,13 @@ Ports
      - input
      - Metal2
      - bit inputs, high turns the bit on
+   * - D_DITHER
+     - input
+     - Metal2
+     - dither input, high turns the dither unit on
+
+The subcircuit's ports are in the order ``VIN VOUT VSS VGL D[8] D[7] D[6]
+D[5] D[4] D[3] D[2] D[1] D[0] D_DITHER``.
 
 Sizing
 ------
@@ -53,8 +63,11 @@ In the CI run recorded in the CI budget the window was 0.386 to 0.476 um and
 the pick was W = 0.44 um.
 
 Bits 0 to 2 are single fingers of W, 2 W and 4 W. Bits 3 to 8 are built from
-1 to 32 units of 8 W (3.52 um), one finger each. Every device has L = 0.13 um.
-The driver of each bit is an NMOS of 1 um and a PMOS of 2 um.
+1 to 32 units of 8 W (3.52 um), one finger each. The dither unit is a single
+finger of W, taken from ``pass.lsb_width_um`` of size.json. Every device has
+L = 0.13 um. The driver of each bit and of the dither unit is an NMOS of 1 um
+and a PMOS of 2 um. The sizing counts the nine bits alone, so the full array
+is 511 LSB and the dither unit adds one LSB above it.
 
 Layout
 ------
@@ -62,25 +75,27 @@ Layout
 The devices sit in slots of 1.10 um by 7.90 um, three rows of 23 columns,
 with a ring of dummy units (gate, source and drain at VIN) around them and an
 n-well tie ring at VIN around all. The centre slot holds the one unit of
-bit 3, the fine fingers of bits 1 and 2 sit beside it and the finger of bit 0
-below it. The other slots are filled in point-symmetric pairs about the centre,
-with bits 4 to 8 interleaved, so the centroid of each bit lies within one slot
-pitch of the centre of the array. The slot mirrored from bit 0 and the one
-pair left over hold dummies.
+bit 3, the fine fingers of bits 1 and 2 sit beside it, the finger of bit 0
+below it and the dither finger above it, in the slot mirrored from bit 0. The
+other slots are filled in point-symmetric pairs about the centre, with bits 4
+to 8 interleaved, so the centroid of each bit lies within one slot pitch of
+the centre of the array. The one pair left over holds dummies.
 
 Each device has its gate contact above the channel. A short Metal1 stub takes
 the gate to a Metal2 track of its bit in the channel above the row, and the
 tracks run left to one Metal3 line per bit, which drops to the bit's driver in
-the row below. Sources and drains rise through Metal2 to Metal3 columns that
+the row below. The dither unit has its own track in the top row and the tenth
+driver, right of the driver of bit 8, with its ``D_DITHER`` pin on Metal2 at
+the bottom edge beside the ``D[n]`` pins. Sources and drains rise through Metal2 to Metal3 columns that
 run the full height of the array (VIN on the left of each slot, VOUT on the
 right). Straps on Metal4, Metal5 and TopMetal1 alternate between VIN and VOUT
 across the array and join TopMetal1 spines, VIN on the left and VOUT on the
 right. TopMetal2 covers both spines and carries the pins.
 
 The tiler estimates the series resistance of the VIN and VOUT wiring from the
-same geometry, with the high-resistance values of the kit's extraction deck.
-The estimate is 0.64 ohm, or 6.4 mV at 10 mA, which the sizing adds to the
-dropout case. The wiring test of the test suite simulates the array with every
+same geometry, dither unit and tenth driver included, with the
+high-resistance values of the kit's extraction deck. The estimate is 0.64 ohm,
+or 6.4 mV at 10 mA, which the sizing adds to the dropout case. The wiring test of the test suite simulates the array with every
 bit on at ss, 125 C, VIN = 1.0 V and VOUT = 0.775 V from the schematic and
 from Magic's extracted netlist, converts the lost current into an effective
 resistance and holds the estimate within 25 % of it. A run of that comparison
@@ -92,18 +107,23 @@ and the Via1 and Via2 stacks of each device are each about 20 ohm per cut.
 LSB bench
 ---------
 
-The lsb bench drives ``D[8:0]`` of the extracted array with VGL at VSS and
-VOUT held at 0.8 V, in one DC sweep of 19 codes: code 0, each bit alone and,
-for each bit, the code of all bits below it. It prints the LSB current, the
+The lsb bench drives ``D[8:0]`` and ``D_DITHER`` of the extracted array with
+VGL at VSS and VOUT held at 0.8 V, in one DC sweep of 20 steps: code 0, each
+bit alone, for each bit the code of all bits below it, and the dither unit
+alone. ``D_DITHER`` is held low in every other step. It prints the LSB current, the
 ratio of each bit to the LSB and the differential nonlinearity of every carry
 from code 2^n - 1 to 2^n. Those carries are the worst steps of a binary
 array, and measuring both codes of each carry directly keeps the wiring drop
 of the large currents on both sides of the step. The array is monotonic when
 the lowest of them stays above -1 LSB.
 
-Two rows of the project's own hold the bench at every signed-off corner. The
+The bench also prints the current of the dither unit alone less code 0
+(``i_dither``) and its ratio to the current of bit 0 (``ratio_dither``).
+
+Three rows of the project's own hold the bench at every signed-off corner. The
 row lsb_drive holds the LSB current at 21 uA or more, the current that the
-VGL replica will set, and lsb_monotonic holds the carries. ``krail proof lsb``
+VGL replica will set, lsb_monotonic holds the carries and lsb_dither holds
+the dither unit within 0.9 to 1.1 of bit 0. ``krail proof lsb``
 reads the LSB currents of lsb_drive from signoff's values.csv and compares
 them with the LSB current that size.json predicts for each corner. The proof
 holds when every error is within 10 %. One run of that comparison after
@@ -134,7 +154,9 @@ holds when every error is within 10 %. One run of that comparison after
      - -0.59
 
 At tt the worst carry of the extracted array was -0.28 LSB (bit 7), in a run
-of the deck on the netlist of ``signoff extract``.
+of the deck on the netlist of ``signoff extract``. In the runs of ``signoff sim
+signoff/dldo.toml lsb`` on the extracted array that added the dither unit,
+ratio_dither was 1.0001 at tt, ss_cold, ss_hot and ff_cold.
 
 Planted faults and the guard-ring check
 ---------------------------------------
@@ -177,6 +199,7 @@ Sign-off
 --------
 
 krail_passarray passes drc, lvs, pex and lef in ``signoff run
-signoff/dldo.toml``. LVS matches 84 devices (18 driver devices, 63 units and
-3 fingers) and 13 ports, after signoff drops the shorted dummies. The cell
-measures 50.86 um by 49.42 um (2526 um2).
+signoff/dldo.toml``. In the run with the dither unit, LVS matched 87 devices
+(20 driver devices, 63 units, 3 fingers and the dither finger) and 14 ports,
+after signoff drops the shorted dummies, and the cell measured 52.56 um by
+49.42 um (2610 um2).
