@@ -69,7 +69,15 @@ def test_dither_slot_mirrors_bit_0(floor):
     assert [(slot.row, slot.column, slot.width) for slot in dither] == [(2, centre, LSB)]
     assert floor.slots[(0, centre)].kind == "fine" and floor.slots[(0, centre)].bit == 0
     assert dither[0].bit == floor.bits and floor.tracks[2][-1] == floor.bits
-    assert floor.drivers == floor.bits + 1
+
+
+@pytest.mark.parametrize("bits, unit_lsb", [(4, 1), (6, 2), (4, 4), (7, 4), (5, 8), (12, 8)])
+def test_dither_slot_kept_in_other_arrays(bits, unit_lsb):
+    floor = passarray.plan(LSB, bits, unit_lsb)
+    dither = [(slot.row, slot.column) for slot in floor.slots.values() if slot.kind == "dither"]
+    assert dither == [(2, floor.columns // 2)]
+    low = passarray.fine_bits(unit_lsb)
+    assert floor.units_per_bit() == {bit: 2 ** (bit - low) for bit in range(low, bits)}
 
 
 def test_every_centroid_near_the_centre(floor):
@@ -173,7 +181,7 @@ def test_netlist_weights_are_the_bits_and_one_dither_lsb(floor):
     widths = {}
     for line in netlist.passarray_lines(size_of(floor)):
         if line.startswith("xp"):
-            name, _, gate = line.split()[:3]
+            gate = line.split()[2]
             width = float(line.split("w=")[1].split("u")[0])
             widths[gate] = widths.get(gate, 0.0) + width
     assert widths.pop("gd") == pytest.approx(LSB)

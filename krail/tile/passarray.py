@@ -108,7 +108,7 @@ def plan(lsb, bits=9, unit_lsb=8):
     for row in range(ROWS):
         for column in range(columns):
             other = mirror(row, column)
-            if (row, column) in floor.slots or (row, column) > other:
+            if (row, column) in floor.slots or other in floor.slots or (row, column) > other:
                 continue
             distance = math.hypot((column - centre) * PITCH_X, (row - 1) * 7.0)
             pairs.append((distance, column, row, (row, column), other))
