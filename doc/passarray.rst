@@ -86,23 +86,27 @@ the gate to a Metal2 track of its bit in the channel above the row, and the
 tracks run left to one Metal3 line per bit, which drops to the bit's driver in
 the row below. The dither unit has its own track in the top row and the tenth
 driver, right of the driver of bit 8, with its ``D_DITHER`` pin on Metal2 at
-the bottom edge beside the ``D[n]`` pins. Sources and drains rise through Metal2 to Metal3 columns that
-run the full height of the array (VIN on the left of each slot, VOUT on the
-right). Straps on Metal4, Metal5 and TopMetal1 alternate between VIN and VOUT
-across the array and join TopMetal1 spines, VIN on the left and VOUT on the
-right. TopMetal2 covers both spines and carries the pins.
+the bottom edge beside the ``D[n]`` pins. Sources and drains rise through
+Metal2 to Metal3 columns that run the full height of the array (VIN on the
+left of each slot, VOUT on the right). Straps on Metal4, Metal5 and TopMetal1
+alternate between VIN and VOUT across the array and join TopMetal1 spines, VIN
+on the left and VOUT on the right. TopMetal2 covers both spines and carries
+the pins.
 
 The tiler estimates the series resistance of the VIN and VOUT wiring from the
-same geometry, dither unit and tenth driver included, with the
-high-resistance values of the kit's extraction deck. The estimate is 0.64 ohm,
-or 6.4 mV at 10 mA, which the sizing adds to the dropout case. The wiring test of the test suite simulates the array with every
-bit on at ss, 125 C, VIN = 1.0 V and VOUT = 0.775 V from the schematic and
-from Magic's extracted netlist, converts the lost current into an effective
-resistance and holds the estimate within 25 % of it. A run of that comparison
-gave 11.63 mA from the schematic, 11.35 mA after extraction and an effective
-resistance of 0.72 ohm. The drop is larger than the 5 mV that the plan
-expected, because the single column of Via3 and Via4 at each strap crossing
-and the Via1 and Via2 stacks of each device are each about 20 ohm per cut.
+same geometry, dither unit and tenth driver included, with the high-resistance
+values of the kit's extraction deck. The estimate is 0.64 ohm, or 6.4 mV at
+10 mA, which the sizing adds to the dropout case. The wiring test of the test
+suite simulates the array with every bit on and the dither unit off at ss,
+125 C, VIN = 1.0 V and VOUT = 0.775 V from the schematic and from Magic's
+extracted netlist, converts the lost current into an effective resistance and
+holds the estimate within 25 % of it. A run of that comparison on the array
+with the dither unit gave 11.63 mA from the schematic, 11.35 mA after
+extraction and an effective resistance of 0.72 ohm, as the run before it did,
+against an estimate of 0.639 ohm. The drop is larger than
+the 5 mV that the plan expected, because the single column of Via3 and Via4 at
+each strap crossing and the Via1 and Via2 stacks of each device are each about
+20 ohm per cut.
 
 LSB bench
 ---------
@@ -110,12 +114,12 @@ LSB bench
 The lsb bench drives ``D[8:0]`` and ``D_DITHER`` of the extracted array with
 VGL at VSS and VOUT held at 0.8 V, in one DC sweep of 20 steps: code 0, each
 bit alone, for each bit the code of all bits below it, and the dither unit
-alone. ``D_DITHER`` is held low in every other step. It prints the LSB current, the
-ratio of each bit to the LSB and the differential nonlinearity of every carry
-from code 2^n - 1 to 2^n. Those carries are the worst steps of a binary
-array, and measuring both codes of each carry directly keeps the wiring drop
-of the large currents on both sides of the step. The array is monotonic when
-the lowest of them stays above -1 LSB.
+alone. ``D_DITHER`` is held low in every other step. It prints the LSB
+current, the ratio of each bit to the LSB and the differential nonlinearity of
+every carry from code 2^n - 1 to 2^n. Those carries are the worst steps of a
+binary array, and measuring both codes of each carry directly keeps the wiring
+drop of the large currents on both sides of the step. The array is monotonic
+when the lowest of them stays above -1 LSB.
 
 The bench also prints the current of the dither unit alone less code 0
 (``i_dither``) and its ratio to the current of bit 0 (``ratio_dither``).
