@@ -17,6 +17,7 @@ $(VENV)/.installed: pyproject.toml
 build: $(VENV)/.installed
 	$(KRAIL) size dldo --spec $(SPEC)
 	$(KRAIL) tile passarray --bits 9 --from build/size.json
+	$(KRAIL) tile vgl --from build/size.json
 	$(KRAIL) tile vtc --from build/size.json
 
 test: $(VENV)/.installed

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from krail import kit, loopsize, ngspice
-from krail.cells import vtc
+from krail.cells import vgl, vtc
 from krail.cells.passarray import DRIVER, UPPER_PROCESS, Array, bounds, pick, worst
 from krail.conditions import describe, drains, slow_processes, supplies, temperatures, volts
 from krail.errors import KrailError
@@ -188,6 +188,7 @@ def run(spec, build_dir, jobs=0):
     result = report(spec, array, width_nm, window, ohms, sweeps, corners, seconds)
     result["loop"] = loop
     result["vtc"] = ramps
+    result["vgl"] = {"sizes": dict(vgl.SIZES)}
 
     build_dir.mkdir(parents=True, exist_ok=True)
     (build_dir / "size.json").write_text(json.dumps(result, indent=1) + "\n")
