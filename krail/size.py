@@ -184,18 +184,25 @@ def run(spec, build_dir, jobs=0):
     ramps = vtc.size(spec, signed, vtc_library, build_dir / "runs" / "size", jobs, loop["t_res_s"], loop["tau_d_s"])
     sweeps.runs += ramps.pop("runs")
     sweeps.cached += ramps.pop("cached")
+    grid = [{key: corner[key] for key in ("process", "temp", "vin", "signoff")} for corner in corners]
+    replica = vgl.size(spec, grid, array, width_nm / 1000, spec.iload_max * ohms, DRIVER, loop["v_res_v"],
+                       build_dir / "runs" / "size", jobs)
+    sweeps.runs += replica.pop("runs")
+    sweeps.cached += replica.pop("cached")
     seconds = time.monotonic() - start
     result = report(spec, array, width_nm, window, ohms, sweeps, corners, seconds)
     result["loop"] = loop
     result["vtc"] = ramps
-    result["vgl"] = {"sizes": dict(vgl.SIZES)}
+    result["vgl"] = replica
 
     build_dir.mkdir(parents=True, exist_ok=True)
     (build_dir / "size.json").write_text(json.dumps(result, indent=1) + "\n")
     (build_dir / "size.md").write_text(markdown(result) + loopsize.markdown(result["loop"]) + "\n"
-                                       + vtc.markdown(result["vtc"]))
+                                       + vtc.markdown(result["vtc"]) + "\n" + vgl.markdown(result["vgl"]))
     for miss in ramps["end_to_end_misses"] + ramps["eq1_misses"] + ramps["supply_misses"]:
         print(f"krail size: VTC miss: {miss}")
+    for miss in replica["misses"]:
+        print(f"krail size: VGL replica miss: {miss}")
     for row in ramps["trim_end_to_end"]:
         if row["miss"]:
             print(f"krail size: VTC trim miss at {row['name']}: {row['miss']}")

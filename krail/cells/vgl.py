@@ -1,7 +1,9 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 from krail.cells.parts import Subckt, nmos, pmos
+from krail.conditions import slow_processes
 from krail.errors import KrailError
 
 # first sizes; the sizing sets sink_units and cap_units from simulated runs of the cell
@@ -83,3 +85,504 @@ def read_sizes(size_json):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
             raise KrailError(f"{path}: vgl.sizes.{key} is {value!r}")
     return sizes
+
+
+# sizing
+
+IBIAS = 1e-6
+K_BOOST = 4                   # boost steps the counter by four counts
+VRES_SPREAD = 0.20            # V_res may fall this far below its chosen value
+RAIL = 0.020                  # VGL above VSS where the replica cannot carry I_target
+REGULATING = 0.010            # replica drain this close to VREF: the amplifier holds VGL
+DIP_LIMIT = 1e-3              # output dip on C_L when the MSB switches
+SETTLE_BAND = 0.5e-3          # VGL back within this of its level
+PHASE_MARGIN = 45.0
+SINK_RANGE = (12, 40)
+CAP_CHOICES = (40, 55, 70, 85, 100)
+NEAR_BEST = 0.10
+MSB_UNITS = 32
+PROBE_DRAINS = tuple(round(0.7 + 0.025 * k, 6) for k in range(9))
+OP_FIELDS = ("vgl", "x", "i_target", "gm_rep", "gds_rep", "gm_sink", "i_sink", "i_supply")
+LOOP_FIELDS = ("ugf", "pm", "dc_db")
+DIP_FIELDS = ("dip_q", "charge", "vgl_level", "vgl_peak", "settle", "vgl_step", "cgg")
+
+
+def loop_text(sizes):
+    """krail_vgl with the replica's gate on a port of its own, for the loop gain."""
+    cell = vgl(sizes)
+    parts = tuple(replace(part, g="G") if part.name == "xrep" else part for part in cell.parts)
+    return "\n".join(Subckt(NAME + "_open", PORTS + ("G",), parts).lines())
+
+
+def coefficients():
+    """Mismatch coefficients of the kit: sigma of VT in V um and of the current factor in um, by device."""
+    from krail import kit
+
+    path = kit.model_file("sg13g2_moslv_mismatch.lib")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 4 and words[0] == ".param" and words[2] == "=":
+            try:
+                found[words[1]] = float(words[3])
+            except ValueError:
+                raise KrailError(f"{path}: unparsed mismatch line {line.strip()!r}") from None
+    wanted = {(kind, part): f"sg13g2_lv_{kind}_{part}_mm" for kind in ("nmos", "pmos") for part in ("delvto", "factuo")}
+    missing = [name for name in wanted.values() if name not in found]
+    if missing:
+        raise KrailError(f"{path} lacks {', '.join(missing)}")
+    return {key: found[name] for key, name in wanted.items()}
+
+
+def sigma(sizes, op, mismatch):
+    """Relative sigma of the current that the on units copy: the replica device and the I_target mirror."""
+    z = sizes
+    replica = z["replica_w"] * z["replica_l"]
+    unit = z["bias_w"] * z["bias_l"]
+    rep = math.hypot(op["gm_rep"] / op["i_target"] * mismatch["pmos", "delvto"],
+                     mismatch["pmos", "factuo"]) / math.sqrt(replica)
+    # the diode is one unit and the sink many, so the diode sets most of the mirror's error
+    spread = 1.0 / unit + 1.0 / (unit * z["sink_units"])
+    sink = math.hypot(op["gm_sink"] / op["i_sink"] * mismatch["nmos", "delvto"],
+                      mismatch["nmos", "factuo"]) * math.sqrt(spread)
+    return math.hypot(rep, sink)
+
+
+def floor_current(row, full_scale, sigmas=3.0):
+    """Full scale at minus the given sigmas of the replica: the on units follow the replica's error where
+    the amplifier holds VGL, and keep their full drive where VGL rests on VSS."""
+    follow = (1.0 - sigmas * row["sigma"]) * row["i_target"] / row["i_unit_vref"]
+    return full_scale * min(1.0, follow)
+
+
+def check_full_scale(rows, needed):
+    """The corner of the lowest full scale at minus 3 sigma; fails if it carries less than needed."""
+    if not rows:
+        raise KrailError("no corners to check the replica's full scale at")
+    low = min(rows, key=lambda row: row["full_scale_floor_a"])
+    if low["full_scale_floor_a"] < needed:
+        raise KrailError(f"511 units driven from VGL carry {low['full_scale_floor_a'] * 1e3:.3f} mA at minus 3 sigma "
+                         f"of the replica at {describe(low)}, below the {needed * 1e3:.3f} mA of the full load and "
+                         f"the wiring loss")
+    return low
+
+
+def check_rail(rows, slow, vin, rail=RAIL):
+    """The highest VGL of the signed-off slow corners at the lowest VIN; fails above the rail."""
+    held = [row for row in rows if row["signoff"] and row["process"] in slow and row["vin"] == vin]
+    if not held:
+        raise KrailError(f"no signed-off slow corner at VIN {vin:g} V to check VGL's rail at")
+    high = max(held, key=lambda row: row["vgl"])
+    if high["vgl"] > rail:
+        raise KrailError(f"VGL rests {high['vgl'] * 1e3:.1f} mV above VSS at {describe(high)}, over "
+                         f"{rail * 1e3:g} mV")
+    return high
+
+
+def boost_gain(i_target, period, cload, v_res, k_boost=K_BOOST):
+    """K_bst G of one count (half an LSB of I_target) in boost."""
+    if v_res <= 0 or cload <= 0:
+        raise KrailError(f"V_res of {v_res!r} V or C_L of {cload!r} F")
+    return k_boost * (i_target / 2) * period / (cload * v_res)
+
+
+def check_boost(i_target, period, cload, v_res, k_boost=K_BOOST):
+    gain = boost_gain(i_target, period, cload, v_res, k_boost)
+    if gain >= 1.0:
+        raise KrailError(f"K_bst G = {gain:.3f} with I_target {i_target * 1e6:.2f} uA at V_res "
+                         f"{v_res * 1e3:.2f} mV, not below 1")
+    return gain
+
+
+def check_decoupling(dip, settle, period, limit=DIP_LIMIT):
+    if dip > limit:
+        raise KrailError(f"the MSB dips the output by {dip * 1e3:.3f} mV on C_L, over {limit * 1e3:g} mV")
+    if settle > period:
+        raise KrailError(f"VGL settles {settle * 1e9:.1f} ns after the MSB switches, longer than the "
+                         f"{period * 1e9:g} ns period")
+    return dip
+
+
+def hand_kick(charge, cap_units, cgg):
+    """VGL's step when the MSB's gates dump their charge onto the decoupling."""
+    return charge / (cap_units * cgg)
+
+
+def describe(row):
+    return f"{row['process']}, {row['temp']:g} C, VIN {row['vin']:g} V"
+
+
+def library_line(spec, process):
+    from krail import kit
+
+    return f".lib {kit.model_file(spec.library + '.lib')} mos_{process}"
+
+
+def op_deck(spec, corner, sizes, widths, drop):
+    from krail import ngspice
+
+    vin = corner["vin"]
+    drains = PROBE_DRAINS + (round(spec.vout - spec.tolerance + drop, 6),)
+    probes, prints = [], []
+    for m, width in widths.items():
+        for k, drain in enumerate(drains):
+            probes.append(f"vd{m}_{k} d{m}_{k} 0 {drain:.6g}")
+            probes.append(f"xp{m}_{k} d{m}_{k} vgl vprobe vprobe sg13_lv_pmos w={width:g}u l={sizes['replica_l']:g}u ng=1")
+            prints.append(f'echo "i{m}_{k} = $&i(vd{m}_{k})"')
+    device = "@n.xv.{}.nsg13_lv_{}[{}]"
+    text = f"""* krail size dldo: krail_vgl at {corner['process']}, {corner['temp']:g} C, VIN {vin:g} V
+{library_line(spec, corner['process'])}
+.temp {corner['temp']:g}
+{netlist_text(sizes)}
+vin vin 0 {vin:.6g}
+vref vref 0 {spec.vout:.6g}
+ib vin ibias {IBIAS:g}
+xv vin 0 vref ibias vgl {NAME}
+* the probes draw from a supply of their own, so that vin carries the cell's current alone
+vp vprobe 0 {vin:.6g}
+{chr(10).join(probes)}
+.control
+set num_threads=1
+op
+echo "vgl = $&v(vgl)"
+echo "x = $&v(xv.x)"
+echo "i_target = $&{device.format('xrep', 'pmos', 'ids')}"
+echo "gm_rep = $&{device.format('xrep', 'pmos', 'gm')}"
+echo "gds_rep = $&{device.format('xrep', 'pmos', 'gds')}"
+echo "gm_sink = $&{device.format('xsink0', 'nmos', 'gm')}"
+echo "i_sink = $&{device.format('xsink0', 'nmos', 'ids')}"
+let supply = -i(vin)
+echo "i_supply = $&supply"
+{chr(10).join(prints)}
+quit
+.endc
+.end
+"""
+    fields = OP_FIELDS + tuple(f"i{m}_{k}" for m in widths for k in range(len(drains)))
+    return ngspice.Deck(f"vgl {describe(corner)}", text, fields, 1, named=True), drains
+
+
+def loop_deck(spec, corner, sizes):
+    from krail import ngspice
+
+    text = f"""* krail size dldo: loop gain of krail_vgl at {corner['process']}, {corner['temp']:g} C, VIN {corner['vin']:g} V
+{library_line(spec, corner['process'])}
+.temp {corner['temp']:g}
+{loop_text(sizes)}
+vin vin 0 {corner['vin']:.6g}
+vref vref 0 {spec.vout:.6g}
+ib vin ibias {IBIAS:g}
+xv vin 0 vref ibias vgl g {NAME}_open
+lbreak vgl g 1e9
+cinject g inject 1
+vinject inject 0 dc 0 ac 1
+.control
+set num_threads=1
+ac dec 20 1k 1g
+let gain = -v(vgl) / v(g)
+let magnitude = db(gain)
+let phase = 180 * cph(gain) / pi
+meas ac dc_db find magnitude at=1k
+* a loop held at the rail has no gain to cross unity with
+if dc_db > 0
+  meas ac ugf when magnitude=0 fall=1
+  meas ac crossing find phase when magnitude=0 fall=1
+  let pm = 180 + crossing
+else
+  let ugf = 0
+  let pm = 180
+end
+echo "ugf = $&ugf"
+echo "pm = $&pm"
+echo "dc_db = $&dc_db"
+quit
+.endc
+.end
+"""
+    return ngspice.Deck(f"vgl loop {describe(corner)}", text, LOOP_FIELDS, 1, named=True)
+
+
+def dip_deck(spec, corner, sizes, unit_width, driver):
+    """The MSB's units and driver switched on from krail_vgl, beside a copy fed from VGL held before the
+    edge; the charge that the copy gains is the output's dip on C_L."""
+    from krail import ngspice
+
+    vin = corner["vin"]
+    length = sizes["replica_l"]
+    edge, stop = 200e-9, 700e-9
+
+    def msb(tag, rail):
+        lines = [f"xdn{tag} g{tag} on {rail} 0 sg13_lv_nmos w={driver['nmos_width_um']:g}u l={length:g}u ng=1",
+                 f"xdp{tag} g{tag} on vin vin sg13_lv_pmos w={driver['pmos_width_um']:g}u l={length:g}u ng=1"]
+        lines += [f"xu{tag}{k} out{tag} g{tag} vin vin sg13_lv_pmos w={unit_width:g}u l={length:g}u ng=1"
+                  for k in range(MSB_UNITS)]
+        return "\n".join(lines)
+
+    text = f"""* krail size dldo: MSB switched on VGL of krail_vgl at {corner['process']}, {corner['temp']:g} C, VIN {vin:g} V
+{library_line(spec, corner['process'])}
+.temp {corner['temp']:g}
+{netlist_text(sizes)}
+vin vin 0 {vin:.6g}
+vref vref 0 {spec.vout:.6g}
+ib vin ibias {IBIAS:g}
+xv vin 0 vref ibias vgl {NAME}
+von on 0 pwl(0 0 {edge:.6g} 0 {edge + 100e-12:.6g} {vin:.6g})
+vouta outa 0 {spec.vout:.6g}
+voutb outb 0 {spec.vout:.6g}
+* the held copy: VGL sampled before the edge
+vsample sample 0 pwl(0 1 {edge - 10e-9:.6g} 1 {edge - 9e-9:.6g} 0)
+shold vgl held sample 0 hold
+.model hold sw vt=0.5 vh=0 ron=1k roff=1e15
+chold held 0 1p
+ehold heldb 0 held 0 1
+vcharge heldb railb 0
+{msb('a', 'vgl')}
+{msb('b', 'railb')}
+.control
+set num_threads=1
+op
+echo "cgg = $&@n.xv.xcap0.nsg13_lv_pmos[cgg]"
+tran 0.1n {stop:.6g}
+let lost = i(voutb) - i(vouta)
+let charge = integ(lost)
+meas tran dip_q max charge from={edge:.6g} to={stop:.6g}
+echo "dip_q = $&dip_q"
+let drawn = integ(i(vcharge))
+meas tran moved find drawn at={stop:.6g}
+let gate_charge = abs(moved)
+echo "charge = $&gate_charge"
+meas tran vgl_level find v(vgl) at={edge - 5e-9:.6g}
+meas tran vgl_peak max v(vgl) from={edge:.6g} to={stop:.6g}
+echo "vgl_level = $&vgl_level"
+echo "vgl_peak = $&vgl_peak"
+let step = vgl_peak - vgl_level
+echo "vgl_step = $&step"
+let away = abs(v(vgl) - vgl_level) - {SETTLE_BAND:g}
+let outside = vecmax(away)
+if outside > 0
+  meas tran settled when away=0 fall=last
+  let settle = settled - {edge:.6g}
+else
+  let settle = 0
+end
+echo "settle = $&settle"
+quit
+.endc
+.end
+"""
+    return ngspice.Deck(f"vgl dip {describe(corner)}", text, DIP_FIELDS, 1, named=True)
+
+
+def corner_row(corner, op, drains, sizes, mismatch, array, vref):
+    last = len(drains) - 1
+    at_vref = drains.index(round(vref, 6))
+    row = {key: corner[key] for key in ("process", "temp", "vin", "signoff")}
+    row.update({key: op[key] for key in OP_FIELDS})
+    row["sigma"] = sigma(sizes, op, mismatch)
+    row["i_unit_vref"] = op[f"i1_{at_vref}"]
+    row["lsb_curve"] = [[drain, op[f"i1_{k}"]] for k, drain in enumerate(drains[:-1])]
+    row["full_scale_a"] = array.full_scale(lambda m: op[f"i{m}_{last}"])
+    row["full_scale_floor_a"] = floor_current(row, row["full_scale_a"])
+    row["regulating"] = abs(op["x"] - vref) < REGULATING
+    row["amplifier_a"] = op["i_supply"] - op["i_target"] - IBIAS
+    return row
+
+
+def size(spec, grid, array, lsb_width, drop, driver, v_res, folder, jobs):
+    """Sink and decoupling of krail_vgl from runs at every corner of the grid; misses are returned, not raised."""
+    from krail import ngspice
+
+    mismatch = coefficients()
+    period = 1.0 / spec.fck
+    widths = {m: round(lsb_width * m, 6) for m in array.multiples}
+    counts = {"runs": 0, "cached": 0}
+
+    def tally(results):
+        for result in results:
+            counts["cached" if result.cached else "runs"] += 1
+
+    def corners_at(sizes):
+        decks, drains = zip(*(op_deck(spec, corner, sizes, widths, drop) for corner in grid))
+        results = ngspice.run(list(decks), folder, jobs, label=f"replica with {sizes['sink_units']} sink units")
+        tally(results)
+        return [corner_row(corner, result.rows[0], list(drains[0]), sizes, mismatch, array, spec.vout)
+                for corner, result in zip(grid, results)]
+
+    slow = slow_processes(spec)
+
+    def passes(rows):
+        try:
+            check_full_scale(rows, spec.iload_max)
+            check_rail(rows, slow, spec.vin_min)
+        except KrailError:
+            return False
+        return True
+
+    # the least sink that carries the full load at minus 3 sigma everywhere
+    sizes = dict(SIZES)
+    tried = {}
+    low, high = SINK_RANGE
+
+    def evaluate(count):
+        if count not in tried:
+            tried[count] = corners_at({**sizes, "sink_units": count})
+        return passes(tried[count])
+
+    count = sizes["sink_units"]
+    if evaluate(count):
+        while count > low and evaluate(count - 1):
+            count -= 1
+    else:
+        while count < high:
+            count += 1
+            if evaluate(count):
+                break
+    sizes["sink_units"] = count
+    rows = tried[count]
+    misses = []
+    try:
+        worst = check_full_scale(rows, spec.iload_max)
+    except KrailError as error:
+        worst = min(rows, key=lambda row: row["full_scale_floor_a"])
+        misses.append(f"full scale: {error}")
+
+    # boost at the lowest V_res, with the largest I_target that the amplifier holds
+    held = [row for row in rows if row["regulating"]] or rows
+    strongest = max(held, key=lambda row: row["i_target"])
+    v_res_low = v_res * (1.0 - VRES_SPREAD)
+    gain = boost_gain(strongest["i_target"], period, spec.cload, v_res_low)
+    try:
+        check_boost(strongest["i_target"], period, spec.cload, v_res_low)
+    except KrailError as error:
+        misses.append(f"boost: {error}")
+
+    # VGL at VSS where the replica cannot carry I_target
+    try:
+        railed = check_rail(rows, slow, spec.vin_min)
+    except KrailError as error:
+        railed = max((row for row in rows if row["signoff"] and row["process"] in slow), key=lambda row: row["vgl"])
+        misses.append(f"rail: {error}")
+
+    # decoupling: the least that holds the MSB's dip at every signed-off corner and keeps the loop stable
+    signed = [corner for corner in grid if corner["signoff"]]
+    decks = [dip_deck(spec, corner, {**sizes, "cap_units": caps}, widths[array.unit_lsb], driver)
+             for caps in CAP_CHOICES for corner in signed]
+    decks += [loop_deck(spec, corner, {**sizes, "cap_units": caps}) for caps in CAP_CHOICES for corner in grid]
+    results = ngspice.run(decks, folder, jobs, label="VGL kick of the MSB and loop gain")
+    tally(results)
+    dips, loops_of = results[:len(CAP_CHOICES) * len(signed)], results[len(CAP_CHOICES) * len(signed):]
+    candidates = []
+    for index, caps in enumerate(CAP_CHOICES):
+        figures = [dict(result.rows[0], signoff=corner["signoff"])
+                   for corner, result in zip(signed, dips[index * len(signed):(index + 1) * len(signed)])]
+        loops = [dict({key: corner[key] for key in ("process", "temp", "vin", "signoff")}, **result.rows[0])
+                 for corner, result in zip(grid, loops_of[index * len(grid):(index + 1) * len(grid)])]
+        worst_dip = max(figures, key=lambda figure: figure["dip_q"])
+        slowest = max(figures, key=lambda figure: figure["settle"])
+        least = min(loops, key=lambda row: row["pm"])
+        try:
+            for figure in sorted(figures, key=lambda figure: -figure["dip_q"]):
+                check_decoupling(figure["dip_q"] / spec.cload, figure["settle"], period)
+            verdict = None
+        except KrailError as error:
+            verdict = str(error)
+        candidates.append({"cap_units": caps, "corners": figures, "dip_v": worst_dip["dip_q"] / spec.cload,
+                           "dip_at": worst_dip["signoff"], "settle_s": slowest["settle"],
+                           "settle_at": slowest["signoff"], "pm": least["pm"], "pm_at": describe(least),
+                           "loops": loops, "least": least, "miss": verdict})
+    stable = [c for c in candidates if c["pm"] >= PHASE_MARGIN]
+    chosen = next((c for c in stable if c["miss"] is None), None)
+    if chosen is None and stable:
+        # more decoupling buys little once the amplifier's recovery sets the dip, so the least count near the best
+        best = min(c["dip_v"] for c in stable)
+        chosen = next(c for c in stable if c["dip_v"] <= best * (1 + NEAR_BEST))
+        misses.append(f"decoupling: {chosen['miss']} with {chosen['cap_units']} units, the least stable count of "
+                      f"{', '.join(str(c) for c in CAP_CHOICES)} within {NEAR_BEST:.0%} of the least dip")
+    elif chosen is None:
+        chosen = max(candidates, key=lambda c: c["pm"])
+        misses.append(f"decoupling: {chosen['miss']} with {chosen['cap_units']} units")
+    sizes["cap_units"] = chosen["cap_units"]
+    loops, least = chosen.pop("loops"), chosen.pop("least")
+    for candidate in candidates:
+        candidate.pop("loops", None)
+        candidate.pop("least", None)
+    if least["pm"] < PHASE_MARGIN:
+        misses.append(f"stability: phase margin {least['pm']:.1f} degrees at {describe(least)}, "
+                      f"below {PHASE_MARGIN:g}")
+
+    supply = max((row for row in rows if row["signoff"]), key=lambda row: row["i_supply"])
+    return {
+        "sizes": sizes, "corners": rows, "worst_full_scale": worst, "needed_a": spec.iload_max,
+        "wiring_drop_v": drop, "k_boost": K_BOOST, "v_res_low_v": v_res_low, "boost_gain": gain,
+        "boost_at": describe(strongest), "i_target_a": strongest["i_target"], "rail": railed,
+        "decoupling": {"candidates": candidates, "chosen": chosen["cap_units"], "limit_v": DIP_LIMIT,
+                       "settle_band_v": SETTLE_BAND},
+        "loop": loops, "least_phase_margin": least, "supply": supply, "misses": misses,
+        "runs": counts["runs"], "cached": counts["cached"],
+    }
+
+
+def markdown(result):
+    sizes = result["sizes"]
+    worst = result["worst_full_scale"]
+    chosen = result["decoupling"]["chosen"]
+    least = result["least_phase_margin"]
+    supply = result["supply"]
+    lines = [
+        "## VGL replica",
+        "",
+        f"krail_vgl holds one LSB (W = {sizes['replica_w']:g} um) at I_target with its drain at VREF. The sink is "
+        f"{sizes['sink_units']} bias units of IBIAS, the least count with which 511 units driven from VGL carry "
+        f"{result['needed_a'] * 1e3:g} mA at the lower output limit plus the wiring drop of "
+        f"{result['wiring_drop_v'] * 1e3:.1f} mV, at minus 3 sigma of the replica's mismatch, at every corner. The "
+        f"lowest is {worst['full_scale_floor_a'] * 1e3:.2f} mA at {describe(worst)}. Sigma is that of the replica "
+        f"device and the I_target mirror, from the kit's mismatch coefficients at each operating point.",
+        "",
+        f"K_bst G = {result['boost_gain']:.3f} with K_bst = {result['k_boost']}, one count of half an LSB, the largest "
+        f"held I_target ({result['i_target_a'] * 1e6:.2f} uA at {result['boost_at']}) and the lowest V_res of the "
+        f"spread ({result['v_res_low_v'] * 1e3:.2f} mV).",
+        "",
+        "| Process | Temp (C) | VIN (V) | Sign-off | VGL (mV) | Drain (mV) | I_target (uA) | Sigma (%) "
+        "| Full scale (mA) | At minus 3 sigma (mA) | Supply (uA) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in result["corners"]:
+        lines.append(f"| {row['process']} | {row['temp']:g} | {row['vin']:g} | {row['signoff'] or ''} "
+                     f"| {row['vgl'] * 1e3:.1f} | {row['x'] * 1e3:.1f} | {row['i_target'] * 1e6:.2f} "
+                     f"| {row['sigma'] * 100:.2f} | {row['full_scale_a'] * 1e3:.2f} "
+                     f"| {row['full_scale_floor_a'] * 1e3:.2f} | {row['i_supply'] * 1e6:.1f} |")
+    lines += [
+        "",
+        "### Decoupling",
+        "",
+        f"The MSB ({MSB_UNITS} units) is switched on from VGL beside a copy fed from VGL held before the edge. The "
+        f"charge that the copy gains, over C_L, is the output's dip, and VGL must come back within "
+        f"{SETTLE_BAND * 1e3:g} mV inside one clock period. The decoupling is {chosen} units of "
+        f"{sizes['cap_w']:g} x {sizes['cap_l']:g} um.",
+        "",
+        "| Units | Worst dip (mV) | At | Slowest settling (ns) | At | Least phase margin (deg) | At | Verdict |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for candidate in result["decoupling"]["candidates"]:
+        lines.append(f"| {candidate['cap_units']} | {candidate['dip_v'] * 1e3:.2f} | {candidate['dip_at']} "
+                     f"| {candidate['settle_s'] * 1e9:.1f} | {candidate['settle_at']} | {candidate['pm']:.1f} "
+                     f"| {candidate['pm_at']} | {candidate['miss'] or 'met'} |")
+    lines += [
+        "",
+        "### Loop and supply",
+        "",
+        f"The least phase margin of the replica's loop is {least['pm']:.1f} degrees at {describe(least)} "
+        f"(unity gain at {least['ugf'] / 1e6:.1f} MHz). The cell draws at most {supply['i_supply'] * 1e6:.1f} uA "
+        f"from VIN at a signed-off corner ({describe(supply)}), of which I_target is "
+        f"{supply['i_target'] * 1e6:.1f} uA, IBIAS {IBIAS * 1e6:g} uA and the amplifier "
+        f"{supply['amplifier_a'] * 1e6:.1f} uA.",
+        "",
+        "| Budget | Plan (uA) | Sized (uA) |",
+        "|---|---|---|",
+        f"| replica | 24 | {supply['i_target'] * 1e6:.1f} |",
+        f"| its amplifier | 5 | {supply['amplifier_a'] * 1e6:.1f} |",
+        "",
+    ]
+    if result["misses"]:
+        lines += ["Misses:", ""] + [f"- {miss}" for miss in result["misses"]] + [""]
+    return "\n".join(lines)
