@@ -1,0 +1,147 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from krail.cells import vgl
+from krail.errors import KrailError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def row(process, temp, vin, floor, signoff=None, vgl_v=0.3):
+    return {"process": process, "temp": temp, "vin": vin, "signoff": signoff, "full_scale_floor_a": floor,
+            "vgl": vgl_v}
+
+
+def test_full_scale_just_under_the_load_is_refused():
+    rows = [row("tt", 27.0, 1.2, 10.4e-3), row("sf", 125.0, 1.32, 10.0e-3 + 1e-9)]
+    assert vgl.check_full_scale(rows, 10e-3)["process"] == "sf"
+    rows[1]["full_scale_floor_a"] = 10e-3 - 1e-9
+    with pytest.raises(KrailError, match="sf, 125 C, VIN 1.32 V"):
+        vgl.check_full_scale(rows, 10e-3)
+    with pytest.raises(KrailError, match="no corners"):
+        vgl.check_full_scale([], 10e-3)
+
+
+def test_worst_full_scale_in_both_orders():
+    rows = [row("ff", -40.0, 1.32, 11.0e-3), row("ss", 125.0, 1.0, 10.2e-3), row("tt", 27.0, 1.2, 10.6e-3)]
+    assert vgl.check_full_scale(rows, 10e-3)["process"] == "ss"
+    assert vgl.check_full_scale(rows[::-1], 10e-3)["process"] == "ss"
+
+
+def test_floor_follows_the_replica_only_where_it_regulates():
+    held = {"sigma": 0.05, "i_target": 24e-6, "i_unit_vref": 24e-6}
+    assert vgl.floor_current(held, 12e-3) == pytest.approx(12e-3 * 0.85)
+    # VGL on VSS: the units carry their full drive, which a replica 3 sigma strong does not reach
+    railed = {"sigma": 0.05, "i_target": 24e-6, "i_unit_vref": 20e-6}
+    assert vgl.floor_current(railed, 11e-3) == pytest.approx(11e-3)
+
+
+def test_rail_just_over_20_mV_is_refused_and_the_highest_is_taken_in_both_orders():
+    rows = [row("ss", -40.0, 1.0, 11e-3, "ss_cold", 0.006), row("ss", 125.0, 1.0, 11e-3, "ss_hot", 0.0199),
+            row("tt", 27.0, 1.2, 11e-3, "tt", 0.35), row("ss", 27.0, 1.0, 11e-3, None, 0.05)]
+    assert vgl.check_rail(rows, ["ss", "fs"], 1.0)["signoff"] == "ss_hot"
+    assert vgl.check_rail(rows[::-1], ["ss", "fs"], 1.0)["signoff"] == "ss_hot"
+    rows[1]["vgl"] = 0.0201
+    with pytest.raises(KrailError, match="20.1 mV above VSS at ss, 125 C"):
+        vgl.check_rail(rows, ["ss", "fs"], 1.0)
+    with pytest.raises(KrailError, match="no signed-off slow corner"):
+        vgl.check_rail(rows, ["ss"], 1.32)
+
+
+def test_boost_gain_against_the_hand_calculation():
+    # 4 times 12 uA times 100 ns on 1 nF is 4.8 mV, against 5.12 mV
+    assert vgl.boost_gain(24e-6, 100e-9, 1e-9, 5.12e-3) == pytest.approx(4.8e-3 / 5.12e-3)
+    assert vgl.check_boost(25.5e-6, 100e-9, 1e-9, 5.12e-3) < 1
+    with pytest.raises(KrailError, match="not below 1"):
+        vgl.check_boost(25.7e-6, 100e-9, 1e-9, 5.12e-3)
+    with pytest.raises(KrailError):
+        vgl.boost_gain(24e-6, 100e-9, 1e-9, 0.0)
+
+
+def test_decoupling_just_over_1_mV_or_one_period_is_refused():
+    assert vgl.check_decoupling(0.999e-3, 90e-9, 100e-9) == pytest.approx(0.999e-3)
+    with pytest.raises(KrailError, match="1.001 mV"):
+        vgl.check_decoupling(1.001e-3, 90e-9, 100e-9)
+    with pytest.raises(KrailError, match="101.0 ns"):
+        vgl.check_decoupling(0.5e-3, 101e-9, 100e-9)
+
+
+def size_file(tmp_path, sizes):
+    path = tmp_path / "size.json"
+    path.write_text(json.dumps({"vgl": {"sizes": sizes}}))
+    return path
+
+
+def test_missing_or_garbled_size_json_fails(tmp_path):
+    with pytest.raises(KrailError):
+        vgl.read_sizes(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"vgl": {"sizes": ')
+    with pytest.raises(KrailError):
+        vgl.read_sizes(garbled)
+    sizes = dict(vgl.SIZES)
+    assert vgl.read_sizes(size_file(tmp_path, sizes)) == sizes
+    del sizes["cap_units"]
+    with pytest.raises(KrailError, match="cap_units"):
+        vgl.read_sizes(size_file(tmp_path, sizes))
+    with pytest.raises(KrailError, match="sink_units"):
+        vgl.read_sizes(size_file(tmp_path, {**vgl.SIZES, "sink_units": 20.5}))
+    with pytest.raises(KrailError, match="pair_w"):
+        vgl.read_sizes(size_file(tmp_path, {**vgl.SIZES, "pair_w": -1.0}))
+    with pytest.raises(KrailError):
+        vgl.read_sizes(size_file(tmp_path, {**vgl.SIZES, "pair_w": "wide"}))
+
+
+def test_mismatch_coefficients_missing_or_garbled_fail(tmp_path, monkeypatch):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KrailError, match="not found"):
+        vgl.coefficients()
+    (models / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n")
+    with pytest.raises(KrailError, match="lacks"):
+        vgl.coefficients()
+    (models / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm = wide\n")
+    with pytest.raises(KrailError, match="unparsed"):
+        vgl.coefficients()
+
+
+def test_sigma_against_pelgrom_by_hand():
+    coefficients = {("pmos", "delvto"): 2.2e-3, ("pmos", "factuo"): 0.0033,
+                    ("nmos", "delvto"): 3.9e-3, ("nmos", "factuo"): 0.005}
+    op = {"gm_rep": 100e-6, "i_target": 25e-6, "gm_sink": 15e-6, "i_sink": 1e-6}
+    # replica 0.44 x 0.13 um: 4 /V times 9.2 mV is 3.7 %, with 1.4 % of current factor;
+    # diode and sink of 8 um2: 15 /V times 1.38 mV is 2.1 %, with 0.18 %
+    replica = ((4 * 2.2e-3) ** 2 + 0.0033**2) / (0.44 * 0.13)
+    sink = ((15 * 3.9e-3) ** 2 + 0.005**2) * (1 / 8 + 1 / (8 * 21))
+    assert vgl.sigma(vgl.SIZES, op, coefficients) == pytest.approx((replica + sink) ** 0.5, rel=1e-6)
+    assert 0.04 < vgl.sigma(vgl.SIZES, op, coefficients) < 0.05
+
+
+def test_netlist_holds_the_sized_counts_and_the_loop_break():
+    sizes = {**vgl.SIZES, "sink_units": 19, "cap_units": 40}
+    text = vgl.netlist_text(sizes)
+    assert text.count(" IBIAS VSS VSS sg13_lv_nmos") == 1 + 19 + sizes["tail_units"]
+    assert sum(line.startswith("xcap") for line in text.splitlines()) == 40
+    assert "xrep x VGL VIN VIN sg13_lv_pmos w=0.44u l=0.13u" in text
+    opened = vgl.loop_text(sizes)
+    assert ".subckt krail_vgl_open VIN VSS VREF IBIAS VGL G" in opened
+    assert "xrep x G VIN VIN" in opened and "xrep x VGL" not in opened
+
+
+def test_sized_replica_and_the_kick_against_q_over_c(built):
+    result = json.loads((built / "size.json").read_text())["vgl"]
+    assert result["misses"] is not None
+    assert vgl.SINK_RANGE[0] <= result["sizes"]["sink_units"] <= vgl.SINK_RANGE[1]
+    assert result["sizes"]["cap_units"] in vgl.CAP_CHOICES
+    chosen = next(c for c in result["decoupling"]["candidates"] if c["cap_units"] == result["sizes"]["cap_units"])
+    ff = next(figure for figure in chosen["corners"] if figure["signoff"] == "ff_cold")
+
+    # the MSB's 32 units of 3.52 um at L 0.13 um hold about 90 fC between VIN and VGL, and the kick is
+    # that charge on the decoupling, less what the amplifier takes back within the edge
+    assert 50e-15 < ff["charge"] < 200e-15
+    hand = vgl.hand_kick(ff["charge"], result["sizes"]["cap_units"], ff["cgg"])
+    assert ff["vgl_step"] == pytest.approx(hand, rel=0.25)
+    assert ff["vgl_step"] < hand
