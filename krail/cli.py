@@ -58,8 +58,20 @@ def cmd_study(args):
                   f"| {row['trim']['lowest_v']:.3f} to {row['trim']['highest_v']:.3f} "
                   f"| {row['trim']['min_step_v'] * 1e3:.1f} | {row['trim']['miss'] or 'met'} |")
         return
+    if args.name == "vgl":
+        from krail.cells import vgl
+
+        rows = vgl.crossings(args.netlists, Path(args.build) / "runs" / "crossings")
+        print("| Crossing | Process | Temp (C) | VIN (V) | Array current (mA) | VGL (mV) | Replica drain (mV) "
+              "| Supply (uA) |")
+        print("|---|---|---|---|---|---|---|---|")
+        for row in rows:
+            print(f"| {row['name']} | {row['process']} | {row['temp']:g} | {row['vin']:g} "
+                  f"| {row['i_array'] * 1e3:.2f} | {row['vgl'] * 1e3:.1f} | {row['drain'] * 1e3:.1f} "
+                  f"| {row['supply'] * 1e6:.1f} |")
+        return
     if args.name != "loop":
-        raise KrailError(f"unknown study '{args.name}', krail studies loop and vtc")
+        raise KrailError(f"unknown study '{args.name}', krail studies loop, vtc and vgl")
     results = study.run(args.size_json, args.out, quick=args.quick)
     print(f"krail study: loop study in {results['seconds']:.0f} s, tables and plots in {args.out}")
 
@@ -109,6 +121,9 @@ def parser():
     studied.add_argument("--quick", action="store_true", help="short windows, for a first look")
     studied.add_argument("--netlist", default="build/signoff/dldo/netlists/krail_vtc.spice",
                          help="netlist of krail_vtc for the vtc study (default: the extracted one)")
+    studied.add_argument("--netlists", default="build/signoff/dldo/netlists",
+                         help="folder of the netlists of krail_vgl and krail_passarray for the vgl study "
+                              "(default: the extracted ones)")
     studied.add_argument("--build", default="build")
     studied.set_defaults(run=cmd_study)
 

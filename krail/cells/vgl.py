@@ -586,3 +586,34 @@ def markdown(result):
     if result["misses"]:
         lines += ["Misses:", ""] + [f"- {miss}" for miss in result["misses"]] + [""]
     return "\n".join(lines)
+
+
+# crossings outside sign-off
+
+CROSSINGS = (
+    {"name": "ff_hot_low", "process": "ff", "temp": 125.0, "vin": 1.0},
+    {"name": "ss_cold_high", "process": "ss", "temp": -40.0, "vin": 1.32},
+)
+BENCH = "benches/vgl.sp"
+BENCH_FIELDS = ("i_array", "vgl", "drain", "supply")
+
+
+def crossings(netlists, folder, jobs=0):
+    """benches/vgl.sp once at each crossing, on netlists of krail_vgl and krail_passarray (the extracted ones)."""
+    from krail import kit, ngspice
+    from krail.cells.vtc import ROOT, bench_deck
+
+    texts = []
+    for cell, path in ((NAME, Path(netlists) / f"{NAME}.spice"),
+                       ("krail_passarray", Path(netlists) / "krail_passarray.spice")):
+        if not path.is_file():
+            raise KrailError(f"{path}: no netlist of {cell}, run signoff first or give --netlists")
+        text = path.read_text()
+        if f".subckt {cell} " not in text.lower().replace("\t", " "):
+            raise KrailError(f"{path}: holds no subcircuit {cell}")
+        texts.append(text)
+    bench = (ROOT / BENCH).read_text()
+    decks = [bench_deck(bench, f".lib {kit.model_file('cornerMOSlv.lib')} mos_{corner['process']}", corner,
+                        corner["vin"], "\n".join(texts), "vgl", BENCH_FIELDS) for corner in CROSSINGS]
+    results = ngspice.run(decks, folder, jobs, label="replica crossings")
+    return [{**corner, **result.rows[0]} for corner, result in zip(CROSSINGS, results)]
