@@ -380,6 +380,11 @@ def centroid(groups, rows):
     if alone is not None and middle:
         grid[middle.pop()] = alone
         alone = None
+    # with no middle slot the lone device takes the pair nearest the centre, a dummy its mirror; after the
+    # couples it would sit at the edge, away from the centroid of the devices it is matched to
+    if alone is not None:
+        slot = pairs.pop(0)
+        grid[slot], grid[mirror(slot)] = alone, None
     left = [len(couples) for couples in units]
     for slot in pairs:
         open_groups = [k for k in range(len(units)) if left[k]]
@@ -387,8 +392,6 @@ def centroid(groups, rows):
             k = max(open_groups, key=lambda k: (left[k] / len(units[k]), -k))
             first, second = units[k][len(units[k]) - left[k]]
             left[k] -= 1
-        elif alone is not None:
-            first, second, alone = alone, None, None
         else:
             first = second = None
         grid[slot] = first
