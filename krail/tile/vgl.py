@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -7,17 +8,26 @@ from krail.tile import analog, lef
 from krail.tile.analog import Matched, Row
 
 DIRECTION = {"VREF": "INPUT", "IBIAS": "INPUT", "VGL": "OUTPUT"}
+BIAS_ROWS = 3
+CAPS_PER_ROW = 10
 
 
-def floorplan():
+def floorplan(sizes):
     """Rows bottom up, by device name; an edit here follows a change of the netlist."""
-    return [
-        Matched(("xbias", "xsink*", "xtail*"), rows=2),
-        Row(("dummy:xinr", "xinr", "xinx", "dummy:xinx", "xnd", "xdown*")),
-        Row(("dummy:xrep", "dummy:xrep", "xrep", "dummy:xrep", "dummy:xrep")),
-        Row(("xldr", "xcrr", "xcrx", "xldx", "xturn", "xup*")),
-        Matched(("xcap*",), rows=7),
-    ]
+    amplifier = Row(
+        ("dummy:xinr", "xinr", "xinx", "dummy:xinx", "xnd", "xdown*")
+        + ("dummy:xrep", "dummy:xrep", "xrep", "dummy:xrep", "dummy:xrep")
+        + ("xldr", "xcrr", "xcrx", "xldx", "xturn", "xup*")
+    )
+    bias = Matched(("xbias", "xsink*", "xtail*"), rows=BIAS_ROWS)
+
+    # the decoupling matches nothing, so it takes plain rows without dummies, filled evenly
+    count = sizes["cap_units"]
+    rows = math.ceil(count / CAPS_PER_ROW)
+    per_row = math.ceil(count / rows)
+    caps = [Row(tuple(f"xcap{k}" for k in range(first, min(count, first + per_row))))
+            for first in range(0, count, per_row)]
+    return [amplifier, bias] + caps
 
 
 def draw(sizes, plan=None):
@@ -25,7 +35,7 @@ def draw(sizes, plan=None):
     layout.dbu = 0.001
     parts = analog.Parts(layout)
     cell = vgl.vgl(sizes)
-    block = analog.draw(layout, parts, cell, plan or floorplan(), {}, pins=True)
+    block = analog.draw(layout, parts, cell, plan or floorplan(sizes), {}, pins=True)
     block.canvas.box("prBoundary", 0.0, 0.0, block.width, block.height)
     return layout, block
 
