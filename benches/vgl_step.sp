@@ -1,35 +1,33 @@
-vgl_step bench: VGL of krail_vgl after a 5 mV step of VREF
+vgl_step bench: VGL of krail_vgl after 100 fC is pushed into it in 10 ns, as the gates of an array bit do
 vin vin 0 {vdd}
 vss vss 0 0
 ibias vin ibias 1u
-vref vref 0 pwl(0 0.8 0.1u 0.8 0.101u 0.805)
+vref vref 0 0.8
 xvgl vin vss vref ibias vgl krail_vgl
+ikick vin vgl pwl(0 0 0.1u 0 0.1001u 10u 0.11u 10u 0.1101u 0)
 
 .control
 set num_threads=1
 tran 0.1n 1.1u
-
-* vgl after the vref step
 meas tran level find v(vgl) at=0.09u
-meas tran final find v(vgl) at=1.05u
-let move = final - level
-let sense = 1
-if move < 0
-  let sense = -1
+meas tran peak max v(vgl) from=0.1u to=1.1u
+let kick = peak - level
+* the kick ends at 0.11 us, and VGL turns back within a few ns of it
+meas tran low min v(vgl) from=0.13u to=1.1u
+let under = level - low
+let overshoot = 0
+if under > 0
+  let overshoot = 100 * under / kick
 end
-let beyond = (v(vgl) - final) * sense
-meas tran over max beyond from=0.1u to=1.05u
-let size = abs(move)
-if size > 0.5m
-  let overshoot = 100 * over / size
-else
-  let overshoot = 0
+let away = abs(v(vgl) - level) - 0.5m
+let outside = vecmax(away)
+let recovery = 0
+if outside > 0
+  meas tran settled when away=0 fall=last
+  let recovery = settled - 0.1u
 end
-if overshoot < 0
-  let overshoot = 0
-end
-echo "vgl_move = $&move"
+echo "vgl_kick = $&kick"
 echo "overshoot_pct = $&overshoot"
-
+echo "vgl_recovery = $&recovery"
 .endc
 .end

@@ -50,6 +50,10 @@ two at a time.
    "lsb", "bench", "benches", 4, 3.0, "CI run under taskset -c 0,1, extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
+   "vgl", "bench", "benches", 44, 2.0, "signoff sim on the extracted cells, one core"
+   "vgl_lsb", "bench", "benches", 2, 2.0, "signoff sim on the extracted cells, one core"
+   "vgl_msb", "bench", "benches", 1, 231, "signoff sim on the extracted cells, one core"
+   "vgl_step", "bench", "benches", 4, 32, "signoff sim on the extracted cells, one core"
    "vtc_gain", "bench", "benches", 8, 21.5, "CI run under taskset -c 0,1, extracted cell"
    "vtc_mc", "bench", "benches", 40, 6.5, "CI run under taskset -c 0,1, extracted cell"
    "vtc_noise", "bench", "benches", 4, 0.4, "CI run under taskset -c 0,1, extracted cell"

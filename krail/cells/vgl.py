@@ -17,7 +17,7 @@ SIZES = {
     "cross_w": 1.0,                         # cross-coupled pmos beside each load
     "down_w": 0.5, "down_l": 0.5,           # nmos mirror of the pull-down
     "out_units": 6,                         # output mirror ratio, up and down
-    "cap_w": 10.0, "cap_l": 2.0,            # pmos decoupling unit, gate on VGL
+    "cap_w": 5.0, "cap_l": 4.0,             # pmos decoupling unit, gate on VGL
     "cap_units": 70,
 }
 PORTS = ("VIN", "VSS", "VREF", "IBIAS", "VGL")
@@ -96,7 +96,7 @@ RAIL = 0.020                  # VGL above VSS where the replica cannot carry I_t
 REGULATING = 0.010            # replica drain this close to VREF: the amplifier holds VGL
 DIP_LIMIT = 1e-3              # output dip on C_L when the MSB switches
 SETTLE_BAND = 0.5e-3          # VGL back within this of its level
-PHASE_MARGIN = 45.0
+PHASE_MARGIN = 60.0
 SINK_RANGE = (12, 40)
 CAP_CHOICES = (40, 55, 70, 85, 100)
 NEAR_BEST = 0.10

@@ -9,7 +9,7 @@ from krail.tile.analog import Matched, Row
 
 DIRECTION = {"VREF": "INPUT", "IBIAS": "INPUT", "VGL": "OUTPUT"}
 BIAS_ROWS = 3
-CAPS_PER_ROW = 10
+CAPS_PER_ROW = 12
 
 
 def floorplan(sizes):
