@@ -20,44 +20,44 @@ Measured run
 
 The stage and check times come from one run of the CI script on a clean clone
 of the repository, with an empty HOME, under ``taskset -c 0,1``, made with the
-VTC benches in place. It ran through the sign-off stage in 957 s of wall time
-and stopped there on a pending row that the lock refused, so the proof stage
-did not run in it; its time is that of the run before. ``krail size dldo``
-took most of the build stage cold (the LSB sweeps, the loop's device curves,
-the VTC's ramps and the twelve end-to-end VTC benches). The bench seconds are
-the mean time of a run of each bench on the extracted cells in the same run,
-two at a time.
+VGL replica's benches in place. It ended in 1459 s of wall time. ``krail size
+dldo`` took most of the build stage cold (the LSB sweeps, the loop's device
+curves, the VTC's ramps, the twelve end-to-end VTC benches and the replica's
+488 runs at the corners of the grid). The bench seconds are the time of a run
+of each bench on the extracted cells in the same run, two at a time, read from
+the times of its run folder; the VTC benches keep the figures of the run
+before, which the replica did not change.
 
 .. csv-table:: Ledger
    :header: "Item", "Kind", "Budget", "Runs", "Seconds", "Source"
 
    "packages", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
-   "install", "stage", "set-up", 1, 10, "CI run under taskset -c 0,1"
-   "build", "stage", "build", 1, 339, "CI run under taskset -c 0,1"
-   "test", "stage", "tests", 1, 23, "CI run under taskset -c 0,1"
+   "install", "stage", "set-up", 1, 11, "CI run under taskset -c 0,1"
+   "build", "stage", "build", 1, 508, "CI run under taskset -c 0,1"
+   "test", "stage", "tests", 1, 26, "CI run under taskset -c 0,1"
    "pending", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
-   "proof", "stage", "tests", 1, 0, "CI run before the VTC benches"
+   "proof", "stage", "tests", 1, 0, "CI run under taskset -c 0,1"
    "signoff lock", "check", "layout", 1, 0.2, "report.json of the same run"
-   "signoff drc", "check", "layout", 1, 9.3, "report.json of the same run"
-   "signoff lvs", "check", "layout", 1, 1.6, "report.json of the same run"
-   "signoff pex", "check", "layout", 1, 5.1, "report.json of the same run"
+   "signoff drc", "check", "layout", 1, 10, "report.json of the same run"
+   "signoff lvs", "check", "layout", 1, 5, "report.json of the same run"
+   "signoff pex", "check", "layout", 1, 8, "report.json of the same run"
    "signoff lef", "check", "layout", 1, 0.4, "report.json of the same run"
-   "signoff spec", "check", "benches", 1, 569.5, "report.json of the same run"
-   "signoff faults", "check", "faults", 1, 15.9, "report.json of the same run"
+   "signoff spec", "check", "benches", 1, 874, "report.json of the same run"
+   "signoff faults", "check", "faults", 1, 39, "report.json of the same run"
    "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
    "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "lsb", "bench", "benches", 4, 3.0, "CI run under taskset -c 0,1, extracted array"
+   "lsb", "bench", "benches", 4, 3.0, "CI run before, extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "vgl", "bench", "benches", 44, 2.0, "signoff sim on the extracted cells, one core"
-   "vgl_lsb", "bench", "benches", 2, 2.0, "signoff sim on the extracted cells, one core"
-   "vgl_msb", "bench", "benches", 1, 231, "signoff sim on the extracted cells, one core"
-   "vgl_step", "bench", "benches", 4, 32, "signoff sim on the extracted cells, one core"
-   "vtc_gain", "bench", "benches", 8, 21.5, "CI run under taskset -c 0,1, extracted cell"
-   "vtc_mc", "bench", "benches", 40, 6.5, "CI run under taskset -c 0,1, extracted cell"
-   "vtc_noise", "bench", "benches", 4, 0.4, "CI run under taskset -c 0,1, extracted cell"
-   "vtc_trim", "bench", "benches", 4, 169, "CI run under taskset -c 0,1, extracted cell"
+   "vgl", "bench", "benches", 44, 4.5, "CI run under taskset -c 0,1, extracted cells"
+   "vgl_lsb", "bench", "benches", 2, 9, "CI run under taskset -c 0,1, extracted cells"
+   "vgl_msb", "bench", "benches", 1, 199, "CI run under taskset -c 0,1, extracted cells"
+   "vgl_step", "bench", "benches", 4, 20, "CI run under taskset -c 0,1, extracted cells"
+   "vtc_gain", "bench", "benches", 8, 21.5, "CI run before, extracted cell"
+   "vtc_mc", "bench", "benches", 40, 6.5, "CI run before, extracted cell"
+   "vtc_noise", "bench", "benches", 4, 0.4, "CI run before, extracted cell"
+   "vtc_trim", "bench", "benches", 4, 169, "CI run before, extracted cell"
 
 .. csv-table:: Allocations
    :header: "Budget", "Minutes", "Covers"

@@ -28,8 +28,11 @@ on the schematic, drawn, and signed off for DRC, LVS, extraction and LEF, with
 benches of the time gain, the edge order of a collapsed output, the trim, the
 mismatch of the balance point and the comparator noise on the extracted
 cells.
-The VGL replica, the controller (PPD, TDC, boost detector, counter), the
-closed-loop benches and the macro do not exist yet.
+The VGL replica krail_vgl is sized, drawn and signed off for DRC, LVS,
+extraction and LEF, with its benches on the extracted cell and array, and the
+array has its dither unit.
+The controller (PPD, TDC, boost detector, counter), the closed-loop benches
+and the macro do not exist yet.
 
 Nearly every covering run below is therefore not built yet. Its status names
 the part that will carry it and the step of the plan's build order (the plan,
@@ -454,3 +457,109 @@ gives them.
      - The vtc_mc bench, row vtc_mismatch, 40 samples at tt.
      - Sign-off run: 3 sigma of 22 mV about a mean of 803.8 mV. Not met;
        vtc_mismatch stays on the pending list.
+
+Findings of the second review
+-----------------------------
+
+The second reading of the review, made after the loop study, found five more
+faults in the plan. The three below concern the VGL replica and are covered
+by its runs. Their failing cases are the review's probes; the status column
+gives the project's own runs, as the document "VGL replica" records them.
+Findings 13 (the count pulses and the code register) and 14 (the bench
+budget) belong to the controller and the closed-loop benches.
+
+.. list-table:: Findings of the second review that the replica covers
+   :header-rows: 1
+   :widths: 14 26 7 23 16 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - The replica's amplifier cannot pull VGL to VSS
+     - A five-transistor OTA with an NMOS pair cannot pull its output below
+       the pair's tail node. In the review's probe VGL stopped 0.09 to 0.23 V
+       above VSS at VIN = 1.0 V, the LSB at 0.775 V carried 16 to 19 uA and
+       the full array 8.1 to 9.6 mA, so vout_heavy and vout_dropout fail at
+       every corner at VIN = 1.0 V.
+     - high
+     - A symmetric OTA whose pull-down is an NMOS common-source stage, with
+       cross-coupled loads beside the diodes so that the tail current is
+       steered fully once the replica's drain falls under VREF.
+     - The vgl bench on the extracted cell and array, every bit on, VOUT at
+       0.775 V, VIN 1.0 V: rows vgl_full_scale and vgl_rail. The sizing's
+       check of VGL at ss_cold and ss_hot.
+     - Met. Sign-off run: VGL 5.1 and 14.1 mV above VSS at ss_cold and ss_hot,
+       and the array carries 11.0 to 12.9 mA at VIN 1.0 V.
+   * - The replica's mismatch takes the full-scale margin
+     - One LSB device as the replica moves all 511 units together by about
+       4 % at one sigma. At 10.67 mA of full scale about 3 of 40 samples fall
+       under 10 mA and their output collapses, so vout_mc_heavy fails.
+     - high
+     - I_target is the least sink with which the full scale at minus 3 sigma
+       of the replica and its mirror carries 10 mA plus the wiring drop at
+       every corner of the grid, with K_bst G under 1 at the lowest V_res.
+     - The sizing at 45 corners; a 40-sample mismatch run at tt of the
+       extracted array and cell at 0.775 V, row vgl_mismatch (10.5 mA at
+       minus 3 sigma).
+     - Met. Sizing: 21 sink units, I_target 23.7 to 25.0 uA, lowest floor
+       10.74 mA, K_bst G 0.975. Sign-off run: 10.63 mA at minus 3 sigma.
+   * - The VGL kick at the MSB carry is outside the model
+     - At ff_cold the code crosses 256 near 5.38 mA, inside the ripple sweep.
+       The MSB's 91 fC on 2.5 pF lift VGL by 36 mV, the 256 on units lose
+       0.87 mA for about 18 ns, and the output dips about 7.8 mV, which with
+       the model's 5.8 mV exceeds the 10 mV row.
+     - high
+     - The decoupling and the amplifier are sized against a run of the MSB
+       switched from the cell, and the dip is measured beside a copy fed from
+       VGL held before the edge.
+     - The sizing's dip runs at the four signed-off corners; the vgl_msb
+       bench at ff_cold on the extracted cells, row vgl_msb_dip (stretch
+       until met); the ripple bench at 5.35 and 5.4 mA with krail_vgl, which
+       is not built yet.
+     - Not met. With 85 units the kick is 5.3 mV and the dip 2.91 mV at
+       ff_cold; the sizing gives 2.4 to 10.6 mV over the signed-off corners.
+       The dip is set by the loop's recovery and not by the decoupling. Held
+       on the pending list.
+
+Cases found on the replica
+--------------------------
+
+The runs of the replica found two more cases. Their figures come from the
+sizing's runs and the vgl_msb bench.
+
+.. list-table:: Cases found on the replica
+   :header-rows: 1
+   :widths: 14 26 7 23 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Covering test or run
+     - Status
+   * - The array's carry loses more charge than VGL's kick
+     - At the 255 to 256 carry the low bits turn off within a fraction of a
+       nanosecond, while the MSB's 32 units turn on through a 1 um driver in
+       about 2 ns. For that time almost no unit is on, and the array loses
+       12 pC at ff_cold on the schematic, 12 mV on 1 nF.
+     - high
+     - The drivers must switch every bit in about the same time, for example
+       with a driver that grows with the bit's gate load.
+     - The vgl_msb bench prints carry_dip on the extracted array.
+     - Sign-off run: 13.1 mV at ff_cold. A schematic probe with the drivers of bits
+       6 to 8 widened 2, 4 and 8 times cut it to 1.3 pC. Held on the pending
+       list.
+   * - The replica's loop is weak where it works in triode
+     - At VIN = 1.0 V the replica's drain-source voltage is 0.2 V, its g_m
+       over g_ds is low, and so is the loop's transconductance. The MSB's
+       dip is 11 to 12 mV at tt and fs with VIN = 1.0 V, and VGL recovers in
+       190 to 360 ns at ss_cold and ss_hot, where it rests on VSS.
+     - medium
+     - The dip must be held under 1 mV at every corner and VIN, or the ripple
+       study must carry VGL's response as measured.
+     - The sizing's dip runs; the loop study again with VGL's response.
+     - Not met. Held on the pending list with the MSB's dip.
+

@@ -50,7 +50,7 @@ def vgl(sizes):
     parts.append(nmos("xnd", "nd", "nd", "VSS", z["down_w"], z["down_l"]))
     parts += [nmos(f"xdown{k}", "VGL", "nd", "VSS", z["down_w"], z["down_l"]) for k in range(z["out_units"])]
 
-    # decoupling, gate on VGL and channel on VIN, so that VGL follows VIN's ripple
+    # decoupling, gate on VGL and channel on VIN, inverted at every level of VGL
     parts += [pmos(f"xcap{k}", "VIN", "VGL", "VIN", z["cap_w"], z["cap_l"]) for k in range(z["cap_units"])]
     return Subckt(NAME, PORTS, tuple(parts))
 

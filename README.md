@@ -4,7 +4,7 @@ krail-sizer turns a regulator specification into a sized, tiled and signed-off d
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first makes a Python 3.11 virtual environment in `.venv`, installs the package into it with its test dependencies, sizes the regulator and draws the pass array and the voltage-to-time converter (VTC), using `specs/aon_0v8.toml` (also embedded in the package as the default specification):
+Two commands do all the set-up on a fresh machine. The first makes a Python 3.11 virtual environment in `.venv`, installs the package into it with its test dependencies, sizes the regulator and draws the pass array, the VGL replica and the voltage-to-time converter (VTC), using `specs/aon_0v8.toml` (also embedded in the package as the default specification):
 
     make build
 
@@ -20,11 +20,12 @@ The steps of `make build` can then be run one at a time:
 
     krail size dldo --spec specs/aon_0v8.toml
     krail tile passarray --bits 9 --from build/size.json
+    krail tile vgl --from build/size.json
     krail tile vtc --from build/size.json
 
-`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7) and the VTC's end-to-end figures. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner. A cold sizing took 334 s on two cores in the CI run on a clean clone that landed the repairs after the first use of the tool (296 s of it in the VTC's end-to-end benches), and every run is cached under `build/runs` by the hash of its deck. On a terminal the sizing shows the runs done against the runs to do in each group of runs; elsewhere (in CI) it prints one line per group. `benches/vtc_trim.sp` is written by `krail.cells.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it.
+`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7), the VTC's end-to-end figures and the VGL replica's sink, decoupling, loop gain and supply. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner. A cold sizing took 334 s on two cores in the CI run on a clean clone that landed the repairs after the first use of the tool (296 s of it in the VTC's end-to-end benches), and every run is cached under `build/runs` by the hash of its deck. On a terminal the sizing shows the runs done against the runs to do in each group of runs; elsewhere (in CI) it prints one line per group. `benches/vtc_trim.sp` is written by `krail.cells.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it.
 
-`krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. Its `--bits` must equal the width sized in `size.json`. An array of another width (the specification reader accepts 4 to 12 bits) is sized first, by setting `pass.bits` in a copy of the specification and running `krail size dldo` on that copy. `krail tile vtc` does the same for krail_vtc and its comparator, krail_vtc_comparator, whose floorplans lie in `krail/tile/vtc.py`. Nothing under `build/` is committed.
+`krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. Its `--bits` must equal the width sized in `size.json`. An array of another width (the specification reader accepts 4 to 12 bits) is sized first, by setting `pass.bits` in a copy of the specification and running `krail size dldo` on that copy. `krail tile vtc` does the same for krail_vtc and its comparator, krail_vtc_comparator, whose floorplans lie in `krail/tile/vtc.py`, and `krail tile vgl` for the VGL replica krail_vgl. Each drawn cell has its sizing and schematic netlist in `krail/cells/NAME.py` and its tiler in `krail/tile/NAME.py`, and `krail.cells.CELLS` lists them in build order. Nothing under `build/` is committed.
 
 Values in a specification are quoted quantities with their units (`vout = "0.8 V"`, `length = "0.13 um"`), and counts are bare integers (`bits = 9`).
 
@@ -33,7 +34,11 @@ The loop study runs the behavioural model of the loop on `build/size.json` and w
     pip install ".[plot]"
     krail study loop
 
-The study checks for every module that it needs before it starts, and replaces the files in `doc/loop` only when the whole study has finished, so the tables and the plots always come from one run.
+`krail study vgl` runs the replica's bench `benches/vgl.sp` at the two crossings that sign-off does not run (ff at 125 C with VIN 1.0 V, ss at -40 C with VIN 1.32 V), on the extracted netlists that the last sign-off run left in `build/signoff/dldo/netlists`, and prints a table. It takes a few seconds.
+
+    krail study vgl
+
+The loop study checks for every module that it needs before it starts, and replaces the files in `doc/loop` only when the whole study has finished, so the tables and the plots always come from one run.
 
 ## Tools the project needs
 
@@ -60,6 +65,6 @@ A trnoise source does not repeat under signoff's fixed seed, while trrandom does
 | benches/ | ngspice decks of the benches |
 | rules/ | the project's own layout rule checks |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| doc/ | the design review table, the array notes and the CI budget |
+| doc/ | the design review table, a document for each drawn cell and the CI budget |
 | tests/ | pytest tests, with inputs written here in tests/cases and the planted faults in tests/faults |
 | .ci/run | the CI script |
