@@ -145,3 +145,28 @@ def test_sized_replica_and_the_kick_against_q_over_c(built):
     hand = vgl.hand_kick(ff["charge"], result["sizes"]["cap_units"], ff["cgg"])
     assert ff["vgl_step"] == pytest.approx(hand, rel=0.25)
     assert ff["vgl_step"] < hand
+
+
+def test_lsb_rows_hold_the_sized_i_target(built):
+    import tomllib
+
+    result = json.loads((built / "size.json").read_text())["vgl"]
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "dldo.toml").read_text())["spec"]}
+    for name, corner in (("vgl_lsb_tt", "tt"), ("vgl_lsb_ff", "ff_cold")):
+        target = next(row["i_target"] for row in result["corners"] if row["signoff"] == corner)
+        assert rows[name]["corners"] == [corner]
+        assert rows[name]["min"] == pytest.approx(0.9 * target, abs=0.1e-6)
+        assert rows[name]["max"] == pytest.approx(1.1 * target, abs=0.1e-6)
+
+
+def test_loop_gain_against_the_kick_recovery(built):
+    """A loop with VGL's capacitor as its dominant pole takes ln(kick / band) / (2 pi f_u) to come back."""
+    import math
+
+    result = json.loads((built / "size.json").read_text())["vgl"]
+    chosen = next(c for c in result["decoupling"]["candidates"] if c["cap_units"] == result["sizes"]["cap_units"])
+    ff = next(figure for figure in chosen["corners"] if figure["signoff"] == "ff_cold")
+    loop = next(row for row in result["loop"] if row["signoff"] == "ff_cold")
+    band = result["decoupling"]["settle_band_v"]
+    hand = math.log(ff["vgl_step"] / band) / (2 * math.pi * loop["ugf"])
+    assert ff["settle"] == pytest.approx(hand, rel=0.5)
