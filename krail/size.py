@@ -198,7 +198,8 @@ def run(spec, build_dir, jobs=0):
     build_dir.mkdir(parents=True, exist_ok=True)
     (build_dir / "size.json").write_text(json.dumps(result, indent=1) + "\n")
     (build_dir / "size.md").write_text(markdown(result) + loopsize.markdown(result["loop"]) + "\n"
-                                       + vtc.markdown(result["vtc"]) + "\n" + vgl.markdown(result["vgl"]))
+                                       + vtc.markdown(result["vtc"]) + "\n" + vgl.markdown(result["vgl"])
+                                       + quiescent(result))
     for miss in ramps["end_to_end_misses"] + ramps["eq1_misses"] + ramps["supply_misses"]:
         print(f"krail size: VTC miss: {miss}")
     for miss in replica["misses"]:
@@ -309,3 +310,34 @@ def markdown(result):
     lines += ["", f"The sizing took {timing['seconds']:.1f} s with {timing['runs']} ngspice runs and "
               f"{timing['cached']} cached runs.", ""]
     return "\n".join(lines)
+
+
+# the plan's quiescent allocations, uA
+QUIESCENT_PLAN = {"VTC (comparators, ramps and bias)": 61, "replica": 24, "its amplifier": 5,
+                  "controller and clock": 25, "gate drive": 8}
+QUIESCENT_LIMIT = 150
+
+
+def quiescent(result):
+    """The plan's quiescent budget with the sized figures of the built cells, worst signed-off corner each."""
+    try:
+        vtc_supply = max(row["supply_a"] for row in result["vtc"]["end_to_end"])
+        supply = result["vgl"]["supply"]
+        supply["i_target"], supply["amplifier_a"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise KrailError(f"the sizing lacks a supply figure for the quiescent budget ({error!r})") from None
+    sized = {"VTC (comparators, ramps and bias)": vtc_supply, "replica": supply["i_target"] + 1e-6,
+             "its amplifier": supply["amplifier_a"]}
+    lines = ["## Quiescent budget", "",
+             "Sized figures are the worst signed-off corner of each cell; the replica counts IBIAS with I_target. "
+             "Parts not built yet carry the plan's allocation.", "",
+             "| Part | Plan (uA) | Sized (uA) |", "|---|---|---|"]
+    total = 0.0
+    for part, plan in QUIESCENT_PLAN.items():
+        value = sized.get(part)
+        total += value * 1e6 if value is not None else plan
+        lines.append(f"| {part} | {plan} | {value * 1e6:.1f} |" if value is not None else f"| {part} | {plan} | not built |")
+    lines += [f"| total | {sum(QUIESCENT_PLAN.values())} | {total:.1f} |", "",
+              f"The limit is {QUIESCENT_LIMIT} uA.", ""]
+    return "\n".join(lines)
+
