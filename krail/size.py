@@ -5,7 +5,7 @@ from pathlib import Path
 
 from krail import kit, loopsize, ngspice
 from krail.cells import vgl, vtc
-from krail.cells.passarray import DRIVER, UPPER_PROCESS, Array, bounds, pick, worst
+from krail.cells.passarray import DRIVER, UPPER_PROCESS, Array, bounds, driver_size, pick, worst
 from krail.conditions import describe, drains, slow_processes, supplies, temperatures, volts
 from krail.errors import KrailError
 
@@ -233,7 +233,7 @@ def report(spec, array, width_nm, window, ohms, sweeps, corners, seconds):
             "units_per_bit": {str(bit): count for bit, count in array.units.items()},
             "lsb_full": array.lsb, "lsb_halved_msb": array.halved().lsb,
             "window": window, "wiring_ohm": ohms, "wiring_drop_v": spec.iload_max * ohms},
-        "driver": dict(DRIVER),
+        "driver": driver_size(array, width_um),
         "sweep": sweep,
         "corners": corners,
         "worst": {"full_scale": worst(corners, "full_scale_low_a"), "halved_msb": window["high_case"]},
@@ -279,11 +279,17 @@ def markdown(result):
     ]
     lines += [f"| {step['swept_um']:g} | {step['low_um']:.3f} | {step['high_um']:.3f} | {step['pick_um']:g} |"
               for step in window["iterations"]]
-    lines += ["", "## Units per bit", "", "| Bit | Device | Width (um) | Units | LSB |", "|---|---|---|---|---|"]
+    drivers = result["driver"]["units_per_bit"]
+    lines += ["", "## Units per bit", "",
+              f"Each bit has a driver unit (NMOS {result['driver']['nmos_width_um']:g} um, PMOS "
+              f"{result['driver']['pmos_width_um']:g} um) for each {result['driver']['gate_per_unit_um']:g} um of "
+              f"pass gate or part of it, and the dither unit has {result['driver']['dither_units']}.", "",
+              "| Bit | Device | Width (um) | Units | LSB | Driver units |", "|---|---|---|---|---|---|"]
     for bit, width in enumerate(array["fine_widths_um"]):
-        lines.append(f"| {bit} | finger | {width:g} | | {1 << bit} |")
+        lines.append(f"| {bit} | finger | {width:g} | | {1 << bit} | {drivers[str(bit)]} |")
     for bit, count in array["units_per_bit"].items():
-        lines.append(f"| {bit} | unit | {array['unit_width_um']:g} | {count} | {count * array['unit_lsb']} |")
+        lines.append(f"| {bit} | unit | {array['unit_width_um']:g} | {count} | {count * array['unit_lsb']} "
+                     f"| {drivers[bit]} |")
 
     worst_case = result["worst"]["full_scale"]
     lines += [

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from krail.cells.passarray import Array, driver_units
 from krail.tile import passarray
 from krail.tile.layers import LAYERS, PIN_DATATYPE, Canvas, nm
 
@@ -24,6 +25,8 @@ PITCH_Y = 2.5
 COLUMNS = 2
 CONTACT_X = 1.7
 FEED_X = 0.4
+DRIVERS = driver_units(Array(9, 8, (1, 2, 4), {bit: 2 ** (bit - 3) for bit in range(3, 9)}), 0.44)
+UNITS = [DRIVERS["units_per_bit"][str(bit)] for bit in range(9)] + [DRIVERS["dither_units"]]
 
 
 def write_ring(path, gap=GAP, width=WIDTH, gaps=None, narrowed=None, recess=None, notch=None, openings=(),
@@ -156,7 +159,7 @@ def test_command_exit_codes(tmp_path, capsys):
 # the array as tiled
 
 def draw_array(path, flatten=False):
-    tiler, top, geometry = passarray.build_layout(passarray.plan(0.44, 9, 8))
+    tiler, top, geometry = passarray.build_layout(passarray.plan(0.44, 9, 8), UNITS)
     if flatten:
         top.cell.flatten(True)
     tiler.layout.write(str(path))
@@ -197,7 +200,7 @@ def test_planted_fault_is_caught(tmp_path):
         shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "guard_ring.patch")], cwd=tmp_path, check=True)
     draw = ("from krail.tile import passarray; "
-            "tiler, _, _ = passarray.build_layout(passarray.plan(0.44, 9, 8)); "
+            f"tiler, _, _ = passarray.build_layout(passarray.plan(0.44, 9, 8), {UNITS}); "
             "tiler.layout.write('krail_passarray.gds')")
     subprocess.run([sys.executable, "-c", draw], cwd=tmp_path, check=True)
     result = subprocess.run([sys.executable, "rules/guard_ring.py", "krail_passarray.gds"], cwd=tmp_path,

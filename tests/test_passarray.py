@@ -1,3 +1,5 @@
+import copy
+import json
 import math
 from pathlib import Path
 
@@ -11,6 +13,9 @@ from krail.tile import passarray
 from krail.tile.layers import LAYERS, PIN_DATATYPE, nm
 
 LSB = 0.44
+ARRAY = netlist.Array(9, 8, (1, 2, 4), {bit: 2 ** (bit - 3) for bit in range(3, 9)})
+DRIVERS = netlist.driver_units(ARRAY, LSB)
+UNITS = [DRIVERS["units_per_bit"][str(bit)] for bit in range(9)] + [DRIVERS["dither_units"]]
 
 
 @pytest.fixture(scope="module")
@@ -20,7 +25,7 @@ def floor():
 
 @pytest.fixture(scope="module")
 def drawn(floor):
-    tiler, top, geometry = passarray.build_layout(floor)
+    tiler, top, geometry = passarray.build_layout(floor, UNITS)
     return tiler.layout, top.cell, geometry
 
 
@@ -32,7 +37,7 @@ def size_of(floor):
             "fine_widths_um": [LSB, 2 * LSB, 4 * LSB],
             "units_per_bit": {str(bit): count for bit, count in counts.items()},
         },
-        "driver": {"nmos_width_um": 1.0, "pmos_width_um": 2.0},
+        "driver": {"nmos_width_um": 1.0, "pmos_width_um": 2.0, **copy.deepcopy(DRIVERS)},
     }
 
 
@@ -152,7 +157,7 @@ def test_dither_drawn_once_beside_the_fine_fingers(drawn, floor):
     assert joined(region(layout, top, "Metal2"), (bus, track), (x + passarray.GATE_X, track))
     assert joined(region(layout, top, "Metal3"), (bus, passarray.DRIVER_HEIGHT), (bus, track))
     drivers = [inst for inst in top.each_inst() if layout.cell(inst.cell_index).name == "krail_pa_driver"]
-    assert len(drivers) == floor.bits + 1
+    assert len(drivers) == sum(UNITS)
 
 
 def test_dither_pin_beside_the_bit_pins(drawn):
@@ -168,10 +173,10 @@ def test_netlist_dither_unit_and_port_order(floor):
     lines = netlist.passarray_lines(size_of(floor))
     assert lines[0] == (".subckt krail_passarray VIN VOUT VSS VGL D[8] D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] "
                         "D_DITHER")
-    dither = [line for line in lines if line.split()[0] in ("xdnd", "xdpd", "xpd")]
+    dither = [line for line in lines if line.split()[0] in ("xdnd_0", "xdpd_0", "xpd")]
     assert dither == [
-        "xdnd gd D_DITHER VGL VSS sg13_lv_nmos w=1u l=0.13u ng=1",
-        "xdpd gd D_DITHER VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1",
+        "xdnd_0 gd D_DITHER VGL VSS sg13_lv_nmos w=1u l=0.13u ng=1",
+        "xdpd_0 gd D_DITHER VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1",
         "xpd VOUT gd VIN VIN sg13_lv_pmos w=0.44u l=0.13u ng=1",
     ]
     assert sum(" gd " in line for line in lines) == 3
@@ -239,3 +244,99 @@ def test_bits_range_is_the_readers():
     for bits in (3, 13):
         with pytest.raises(KrailError, match="pass.bits"):
             spec.integer(bits, "pass.bits", *spec.BITS)
+
+
+# driver units
+
+def test_driver_units_follow_the_gate_load():
+    assert UNITS == [1, 1, 1, 1, 1, 2, 3, 6, 12, 1]
+    for bit, units in enumerate(UNITS[:9]):
+        gate = 2**bit * LSB
+        assert gate / units <= netlist.GATE_PER_DRIVER_UM
+        assert units == 1 or gate / (units - 1) > netlist.GATE_PER_DRIVER_UM
+
+
+def test_netlist_repeats_the_driver_unit(floor):
+    units = {}
+    for line in netlist.passarray_lines(size_of(floor)):
+        fields = line.split()
+        if not fields[0].startswith(("xdn", "xdp")):
+            continue
+        assert "m=" not in line
+        kind = fields[0][:3]
+        device = ("VGL", "VSS", "sg13_lv_nmos", "w=1u") if kind == "xdn" else ("VIN", "VIN", "sg13_lv_pmos", "w=2u")
+        assert tuple(fields[3:7]) == device
+        units.setdefault((fields[1], fields[2]), []).append(kind)
+    expected = {(f"g{bit}", f"D[{bit}]"): UNITS[bit] for bit in range(9)}
+    expected[("gd", "D_DITHER")] = UNITS[9]
+    assert {key: kinds.count("xdn") for key, kinds in units.items()} == expected
+    assert {key: kinds.count("xdp") for key, kinds in units.items()} == expected
+
+
+def net_of(extracted, layer, x, y):
+    net = extracted.probe_net(layer, db.DPoint(x, y))
+    return net.cluster_id if net else None
+
+
+def extract_metals(layout, cell):
+    extracted = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: extracted.make_layer(layout.layer(*LAYERS[name]), name)
+              for name in ("Metal2", "Via2", "Metal3", "Via3", "Metal4")}
+    for name in ("Metal2", "Metal3", "Metal4"):
+        extracted.connect(layers[name])
+    for via, below, above in (("Via2", "Metal2", "Metal3"), ("Via3", "Metal3", "Metal4")):
+        extracted.connect(layers[via], layers[below])
+        extracted.connect(layers[via], layers[above])
+    extracted.extract_netlist()
+    return extracted, layers
+
+
+def test_layout_joins_the_driver_units_of_each_bit(drawn, floor):
+    layout, top, geometry = drawn
+    extracted, layers = extract_metals(layout, top)
+    tiler = passarray.Tiler(floor)
+    tiler.driver()
+    middle = 1.40 + passarray.DRIVER_NMOS + 0.50
+    pin = pins(layout, top, "Metal2")
+    places = [inst.trans.disp.x / 1000 for inst in top.each_inst()
+              if layout.cell(inst.cell_index).name == "krail_pa_driver"]
+    assert len(places) == sum(UNITS)
+
+    outputs, inputs = {}, {}
+    for x in places:
+        out = net_of(extracted, layers["Metal3"], x + tiler.driver_output_x, middle + 0.30)
+        into = net_of(extracted, layers["Metal2"], x + tiler.driver_input_x, middle - 0.30)
+        outputs[out] = outputs.get(out, 0) + 1
+        inputs[into] = inputs.get(into, 0) + 1
+
+    for line in range(floor.drivers):
+        name = f"D[{line}]" if line < floor.bits else "D_DITHER"
+        box = pin[name]
+        into = net_of(extracted, layers["Metal2"], box.center().x / 1000, box.center().y / 1000)
+        out = net_of(extracted, layers["Metal3"], geometry.bus_x(line), passarray.DRIVER_HEIGHT + 0.5)
+        assert inputs.pop(into) == UNITS[line], name
+        assert outputs.pop(out) == UNITS[line], name
+    assert not inputs and not outputs
+
+
+def test_size_json_without_the_driver_units_fails(floor, tmp_path):
+    for key in ("units_per_bit", "dither_units"):
+        size = size_of(floor)
+        del size["driver"][key]
+        with pytest.raises(KrailError, match=f"no driver.{key}"):
+            netlist.passarray_lines(size)
+        (tmp_path / "size.json").write_text(json.dumps(size))
+        with pytest.raises(KrailError, match=f"no driver.{key}"):
+            passarray.build(tmp_path / "size.json", tmp_path)
+        assert not (tmp_path / "gds").exists()
+
+
+def test_size_json_with_driver_units_short_of_a_bit_fails(floor):
+    size = size_of(floor)
+    del size["driver"]["units_per_bit"]["8"]
+    with pytest.raises(KrailError, match="driver units for bits"):
+        netlist.passarray_lines(size)
+    size = size_of(floor)
+    size["driver"]["units_per_bit"]["0"] = 0
+    with pytest.raises(KrailError, match="no driver unit"):
+        netlist.passarray_lines(size)

@@ -8,8 +8,10 @@ from krail.errors import KrailError
 UPPER_PROCESS = "ss"
 PICK_RULE = "centre of the window rounded up to the width grid"
 
-# gate driver of each bit, an inverter from VIN to VGL; its nmos discharges the msb gates in a few ns
+# driver unit, an inverter from VIN to VGL, repeated in each bit by the pass gate width it switches;
+# a unit for each 10 um keeps the row of 29 units under the array's own width
 DRIVER = {"nmos_width_um": 1.0, "pmos_width_um": 2.0, "length_um": 0.13}
+GATE_PER_DRIVER_UM = 10.0
 DITHER_PORT = "D_DITHER"
 
 
@@ -17,9 +19,42 @@ def bit_ports(bits):
     return [f"D[{bit}]" for bit in range(bits - 1, -1, -1)]
 
 
-def driver_lines(name, gate, port, nmos, pmos, length):
-    return [f"xdn{name} {gate} {port} VGL VSS sg13_lv_nmos w={nmos:g}u l={length:g}u ng=1",
-            f"xdp{name} {gate} {port} VIN VIN sg13_lv_pmos w={pmos:g}u l={length:g}u ng=1"]
+def driver_units(array, lsb_width_um):
+    """driver units of each bit and of the dither unit, from the pass gate width that each switches"""
+    widths = {bit: m * lsb_width_um for bit, m in enumerate(array.fine)}
+    widths.update({bit: count * array.unit_lsb * lsb_width_um for bit, count in array.units.items()})
+    units = {str(bit): max(1, math.ceil(width / GATE_PER_DRIVER_UM - 1e-9)) for bit, width in widths.items()}
+    return {"units_per_bit": units, "dither_units": max(1, math.ceil(lsb_width_um / GATE_PER_DRIVER_UM - 1e-9))}
+
+
+def driver_size(array, lsb_width_um):
+    return {**DRIVER, "gate_per_unit_um": GATE_PER_DRIVER_UM, **driver_units(array, lsb_width_um)}
+
+
+def driver_lines(name, gate, port, nmos, pmos, length, count):
+    lines = []
+    for k in range(count):
+        lines += [f"xdn{name}_{k} {gate} {port} VGL VSS sg13_lv_nmos w={nmos:g}u l={length:g}u ng=1",
+                  f"xdp{name}_{k} {gate} {port} VIN VIN sg13_lv_pmos w={pmos:g}u l={length:g}u ng=1"]
+    return lines
+
+
+def driver_counts(size, bits):
+    """driver units of bits 0 up and of the dither unit, from size.json"""
+    driver = size.get("driver")
+    for key in ("units_per_bit", "dither_units"):
+        if not isinstance(driver, dict) or key not in driver:
+            raise KrailError(f"size.json has no driver.{key}, the driver units of each bit; run krail size dldo again")
+    try:
+        counts = {int(bit): int(count) for bit, count in driver["units_per_bit"].items()}
+        dither = int(driver["dither_units"])
+    except (AttributeError, TypeError, ValueError) as error:
+        raise KrailError(f"size.json has driver units that are not counts ({error})") from error
+    if sorted(counts) != list(range(bits)):
+        raise KrailError(f"size.json gives driver units for bits {sorted(counts)}, expected 0 to {bits - 1}")
+    if min(list(counts.values()) + [dither]) < 1:
+        raise KrailError("size.json gives a bit or the dither unit no driver unit")
+    return [counts[bit] for bit in range(bits)], dither
 
 
 def passarray_lines(size):
@@ -38,13 +73,14 @@ def passarray_lines(size):
         raise KrailError(f"size.json lacks what the netlister needs ({error})") from error
     if sorted(units) != list(range(len(fine), bits)):
         raise KrailError(f"size.json gives units for bits {sorted(units)}, expected {len(fine)} to {bits - 1}")
+    counts, dither = driver_counts(size, bits)
 
     ports = ["VIN", "VOUT", "VSS", "VGL"] + bit_ports(bits) + [DITHER_PORT]
     lines = [f".subckt krail_passarray {' '.join(ports)}"]
     for bit in range(bits):
         gate = f"g{bit}"
         lines.append(f"* bit {bit}")
-        lines += driver_lines(bit, gate, f"D[{bit}]", nmos, pmos, length)
+        lines += driver_lines(bit, gate, f"D[{bit}]", nmos, pmos, length, counts[bit])
         if bit < len(fine):
             lines.append(f"xp{bit} VOUT {gate} VIN VIN sg13_lv_pmos w={fine[bit]:g}u l={length:g}u ng=1")
             continue
@@ -53,7 +89,7 @@ def passarray_lines(size):
 
     # one lsb more, outside the binary weights
     lines.append("* dither")
-    lines += driver_lines("d", "gd", DITHER_PORT, nmos, pmos, length)
+    lines += driver_lines("d", "gd", DITHER_PORT, nmos, pmos, length, dither)
     lines.append(f"xpd VOUT gd VIN VIN sg13_lv_pmos w={lsb:g}u l={length:g}u ng=1")
     lines.append(".ends krail_passarray")
     return lines

@@ -38,6 +38,11 @@ STRAP_GAP = 1.64
 SPINE = 3.00
 DRIVER_X0 = 0.50
 
+# joins of a bit's driver units: inputs on metal3 below the outputs, outputs on metal4
+JOIN_WIDTH = 0.26
+JOIN_PITCH = 0.50
+INPUT_JOIN_Y0 = 0.55
+
 
 @dataclass
 class Slot:
@@ -301,12 +306,23 @@ def merge(intervals):
     return merged
 
 
+def driver_row(units):
+    """Line of each driver unit from the left: the first unit of every line under its bit line, then the
+    further units of each line side by side, which run on under the array."""
+    row = list(range(len(units)))
+    for line, count in enumerate(units):
+        row += [line] * (count - 1)
+    return row
+
+
 class Geometry:
     """Where the parts of the top cell sit, in um."""
 
-    def __init__(self, floor):
+    def __init__(self, floor, units=None):
         self.floor = floor
         py = floor.pitch_y
+        self.row = driver_row(units or [1] * floor.drivers)
+        self.row_width = DRIVER_X0 + len(self.row) * DRIVER_WIDTH
         self.bus_width = DRIVER_X0 + floor.drivers * DRIVER_WIDTH
         self.ring_x0 = self.bus_width + 1.0
         self.ring_y0 = DRIVER_HEIGHT + 1.4
@@ -317,7 +333,7 @@ class Geometry:
         self.ring_x1 = self.x_slots + self.slots_width + RING_GAP + RING_WIDTH
         self.ring_y1 = self.y_slots + self.slots_height + RING_GAP + RING_WIDTH
         self.out_spine_x0 = self.ring_x1 + RULES["tm1_space"]
-        self.width = self.out_spine_x0 + SPINE
+        self.width = max(self.out_spine_x0 + SPINE, self.row_width + 0.30)
         self.height = self.ring_y1
         self.straps = []
         y = self.y_slots
@@ -331,7 +347,14 @@ class Geometry:
         return self.x_slots + (column + 1) * PITCH_X, self.y_slots + (row + 1) * self.floor.pitch_y
 
     def bus_x(self, line):
-        return DRIVER_X0 + line * DRIVER_WIDTH + 0.30 + 0.66
+        return self.unit_x(line) + 0.30 + 0.66
+
+    def unit_x(self, index):
+        return DRIVER_X0 + index * DRIVER_WIDTH
+
+    def joined_lines(self):
+        """lines with more than one driver unit, each with its join track"""
+        return sorted({line for line in self.row if self.row.count(line) > 1})
 
     def stripes(self):
         """Metal3 columns of each net as (net, x, [y intervals])."""
@@ -346,9 +369,12 @@ class Geometry:
         return [(net, x, merge(spans)) for (net, x), spans in sorted(columns.items())]
 
 
-def build_layout(floor, driver_nmos=DRIVER_NMOS, driver_pmos=DRIVER_PMOS):
+def build_layout(floor, units, driver_nmos=DRIVER_NMOS, driver_pmos=DRIVER_PMOS):
+    """units: driver units of bits 0 up, then of the dither unit"""
+    if len(units) != floor.drivers or min(units) < 1:
+        raise KrailError(f"driver units {units} for the {floor.drivers} drivers of the array")
     t = Tiler(floor, driver_nmos, driver_pmos)
-    g = Geometry(floor)
+    g = Geometry(floor, units)
     unit = t.device("unit", floor.unit_width)
     dummy = t.device("dummy", floor.unit_width, dummy=True)
     low = fine_bits(floor.unit_lsb)
@@ -384,12 +410,14 @@ def build_layout(floor, driver_nmos=DRIVER_NMOS, driver_pmos=DRIVER_PMOS):
         line_top[bit] = max(line_top.get(bit, 0.0), centre + 0.145)
 
     # drivers and bit lines
+    for index in range(len(g.row)):
+        top.place(driver, g.unit_x(index), 0.0)
     for line in range(floor.drivers):
-        top.place(driver, DRIVER_X0 + line * DRIVER_WIDTH, 0.0)
         bus = g.bus_x(line)
         top.box("Metal3", bus - half, DRIVER_HEIGHT - 0.5, bus + half, line_top[line])
-    top.box("NWell", DRIVER_X0 - 0.30, 1.40 + driver_nmos + 0.50, g.bus_width + 0.30, DRIVER_HEIGHT - 0.04)
-    top.box("pSD", DRIVER_X0 - 0.10, 0.02, g.bus_width + 0.10, 0.74)
+    top.box("NWell", DRIVER_X0 - 0.30, 1.40 + driver_nmos + 0.50, g.row_width + 0.30, DRIVER_HEIGHT - 0.04)
+    top.box("pSD", DRIVER_X0 - 0.10, 0.02, g.row_width + 0.10, 0.74)
+    join_drivers(t, top, g)
 
     # driver supply joins the guard ring
     tie = DRIVER_HEIGHT - 0.64
@@ -454,6 +482,34 @@ def build_layout(floor, driver_nmos=DRIVER_NMOS, driver_pmos=DRIVER_PMOS):
     return t, top, g
 
 
+def join_drivers(tiler, top, g):
+    """Inputs and outputs of the driver units of each line, on tracks of the line across the row."""
+    lines = g.joined_lines()
+    middle = 1.40 + tiler.driver_nmos + 0.50
+    output_y0 = middle + 0.45
+    span = (len(lines) - 1) * JOIN_PITCH + JOIN_WIDTH
+    if INPUT_JOIN_Y0 + span > middle - 0.15 - RULES["mx_space"] or output_y0 + span > DRIVER_HEIGHT - 0.20:
+        raise KrailError(f"the joins of {len(lines)} driver lines with several units do not fit the driver row")
+    places = {line: [] for line in lines}
+    for index, line in enumerate(g.row):
+        if line in places:
+            places[line].append(g.unit_x(index))
+    for k, line in enumerate(lines):
+        xs = places[line]
+        y_in = INPUT_JOIN_Y0 + k * JOIN_PITCH
+        y_out = output_y0 + k * JOIN_PITCH
+        first, last = xs[0], xs[-1]
+        top.box("Metal3", first + tiler.driver_input_x - 0.145, y_in,
+                last + tiler.driver_input_x + 0.145, y_in + JOIN_WIDTH)
+        top.box("Metal4", first + tiler.driver_output_x - 0.145, y_out,
+                last + tiler.driver_output_x + 0.145, y_out + JOIN_WIDTH)
+        for x in xs:
+            via_in = (x + tiler.driver_input_x, y_in + JOIN_WIDTH / 2)
+            via_out = (x + tiler.driver_output_x, y_out + JOIN_WIDTH / 2)
+            top.box("Via2", via_in[0] - 0.095, via_in[1] - 0.095, via_in[0] + 0.095, via_in[1] + 0.095)
+            top.box("Via3", via_out[0] - 0.095, via_out[1] - 0.095, via_out[0] + 0.095, via_out[1] + 0.095)
+
+
 def build(size_json, build_dir, bits=None):
     from krail.tile import lef
 
@@ -468,10 +524,13 @@ def build(size_json, build_dir, bits=None):
                      f"(the specification reader accepts {low} to {high} bits)")
         raise KrailError(f"{found}; an array of another width is sized from the specification, "
                          f"with pass.bits set and krail size dldo run, before it is tiled")
+    from krail.cells import passarray as netlist
+
     floor = plan(passes["lsb_width_um"], passes["bits"], passes["unit_lsb"])
-    driver = size.get("driver", {})
+    counts, dither = netlist.driver_counts(size, passes["bits"])
+    driver = size["driver"]
     tiler, top, geometry = build_layout(
-        floor, driver.get("nmos_width_um", DRIVER_NMOS), driver.get("pmos_width_um", DRIVER_PMOS)
+        floor, counts + [dither], driver.get("nmos_width_um", DRIVER_NMOS), driver.get("pmos_width_um", DRIVER_PMOS)
     )
 
     gds = Path(build_dir) / "gds"
@@ -482,11 +541,10 @@ def build(size_json, build_dir, bits=None):
         options.add_cell(canvas.cell.cell_index())
         tiler.layout.write(str(gds / f"{canvas.name}.gds"), options)
 
-    from krail.cells import passarray as netlist
-
     netlist.write_passarray(size, Path(build_dir) / "netlist" / "krail_passarray.spice")
     lef.write(tiler.layout, top.cell, Path(build_dir) / "lef" / "krail_passarray.lef")
-    print(f"krail tile: krail_passarray {geometry.width:.2f} x {geometry.height:.2f} um, {len(floor.slots)} slots")
+    print(f"krail tile: krail_passarray {geometry.width:.2f} x {geometry.height:.2f} um, {len(floor.slots)} slots, "
+          f"{len(geometry.row)} driver units")
     return tiler, top, geometry
 
 
