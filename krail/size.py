@@ -5,7 +5,7 @@ from pathlib import Path
 
 from krail import kit, loopsize, ngspice
 from krail.cells import vgl, vtc
-from krail.cells.passarray import DRIVER, UPPER_PROCESS, Array, bounds, driver_size, pick, worst
+from krail.cells.passarray import UPPER_PROCESS, Array, bounds, driver_size, pick, worst
 from krail.conditions import describe, drains, slow_processes, supplies, temperatures, volts
 from krail.errors import KrailError
 
@@ -185,7 +185,8 @@ def run(spec, build_dir, jobs=0):
     sweeps.runs += ramps.pop("runs")
     sweeps.cached += ramps.pop("cached")
     grid = [{key: corner[key] for key in ("process", "temp", "vin", "signoff")} for corner in corners]
-    replica = vgl.size(spec, grid, array, width_nm / 1000, spec.iload_max * ohms, DRIVER, loop["v_res_v"],
+    drivers = driver_size(array, width_nm / 1000)
+    replica = vgl.size(spec, grid, array, width_nm / 1000, spec.iload_max * ohms, drivers, loop["v_res_v"],
                        build_dir / "runs" / "size", jobs)
     sweeps.runs += replica.pop("runs")
     sweeps.cached += replica.pop("cached")

@@ -311,9 +311,14 @@ def dip_deck(spec, corner, sizes, unit_width, driver):
     length = sizes["replica_l"]
     edge, stop = 200e-9, 700e-9
 
+    units = driver["units_per_bit"]
+    drives = units[max(units, key=int)]
+
     def msb(tag, rail):
-        lines = [f"xdn{tag} g{tag} on {rail} 0 sg13_lv_nmos w={driver['nmos_width_um']:g}u l={length:g}u ng=1",
-                 f"xdp{tag} g{tag} on vin vin sg13_lv_pmos w={driver['pmos_width_um']:g}u l={length:g}u ng=1"]
+        lines = []
+        for k in range(drives):
+            lines += [f"xdn{tag}{k} g{tag} on {rail} 0 sg13_lv_nmos w={driver['nmos_width_um']:g}u l={length:g}u ng=1",
+                      f"xdp{tag}{k} g{tag} on vin vin sg13_lv_pmos w={driver['pmos_width_um']:g}u l={length:g}u ng=1"]
         lines += [f"xu{tag}{k} out{tag} g{tag} vin vin sg13_lv_pmos w={unit_width:g}u l={length:g}u ng=1"
                   for k in range(MSB_UNITS)]
         return "\n".join(lines)
