@@ -340,3 +340,14 @@ def test_size_json_with_driver_units_short_of_a_bit_fails(floor):
     size["driver"]["units_per_bit"]["0"] = 0
     with pytest.raises(KrailError, match="no driver unit"):
         netlist.passarray_lines(size)
+
+
+def test_carry_bench_drives_every_port_and_prints_its_figures(floor):
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "carry.sp").read_text()
+    ports = netlist.passarray_lines(size_of(floor))[0].split()[2:]
+    instance = next(line.split() for line in deck.splitlines() if line.startswith("xdut"))
+    assert instance[-1] == "krail_passarray" and len(instance) - 2 == len(ports)
+    assert instance[1:5] == ["vin", "vout", "vss", "vgl"] and instance[5:14] == ["high"] + ["low"] * 8
+    assert "xvgl vin vss vref ibias vgl krail_vgl" in deck
+    for figure in ("carry_up_dip", "carry_down_bump", "carry_down_dip", "carry_up_bump"):
+        assert f'echo "{figure} = $&{figure}"' in deck
