@@ -2,13 +2,14 @@ Pass array
 ==========
 
 krail_passarray is the binary-weighted PMOS pass array of the regulator with
-its dither unit and their ten gate drivers. Each bit is a set of sg13_lv_pmos
+its dither unit and their gate drivers. Each bit is a set of sg13_lv_pmos
 devices between VIN and VOUT whose gates are driven by an inverter that
-switches between VIN (off) and VGL (on). A bit is on when its input ``D[n]`` is
-high. The dither unit is one more finger of one LSB with a driver of its own,
-switched by ``D_DITHER``, which the fractional bit of the counter will drive.
-It lies outside the 511 LSB of the nine bits. The VGL replica is not built
-yet, so every bench ties VGL to VSS.
+switches between VIN (off) and VGL (on), built from one or more driver units
+in parallel. A bit is on when its input ``D[n]`` is high. The dither unit is
+one more finger of one LSB with a driver of its own, switched by
+``D_DITHER``, which the fractional bit of the counter will drive. It lies
+outside the 511 LSB of the nine bits. The lsb bench ties VGL to VSS, and the
+carry bench feeds it from krail_vgl.
 
 Ports
 -----
@@ -65,9 +66,51 @@ the pick was W = 0.44 um.
 Bits 0 to 2 are single fingers of W, 2 W and 4 W. Bits 3 to 8 are built from
 1 to 32 units of 8 W (3.52 um), one finger each. The dither unit is a single
 finger of W, taken from ``pass.lsb_width_um`` of size.json. Every device has
-L = 0.13 um. The driver of each bit and of the dither unit is an NMOS of 1 um
-and a PMOS of 2 um. The sizing counts the nine bits alone, so the full array
-is 511 LSB and the dither unit adds one LSB above it.
+L = 0.13 um. The sizing counts the nine bits alone, so the full array is
+511 LSB and the dither unit adds one LSB above it.
+
+Drivers
+-------
+
+A driver unit is an inverter of an NMOS of 1 um, with its source on VGL, and a
+PMOS of 2 um, with its source on VIN, both of L = 0.13 um. Each bit repeats the
+unit once for every 10 um of pass gate that it switches, or part of it
+(``GATE_PER_DRIVER_UM`` in ``krail/cells/passarray.py``), so the gate of
+every bit moves at about the same rate. The sizing writes the counts to
+size.json under ``driver.units_per_bit`` and ``driver.dither_units``, and the
+netlister and the tiler read them from there and refuse a size.json without
+them. The netlist repeats the two devices of a unit as ``xdn{bit}_{k}`` and
+``xdp{bit}_{k}``, without ``m=``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Pass gate (um)
+     - Driver units
+   * - 0 to 4
+     - 0.44 to 7.04
+     - 1
+   * - 5
+     - 14.08
+     - 2
+   * - 6
+     - 28.16
+     - 3
+   * - 7
+     - 56.32
+     - 6
+   * - 8
+     - 112.64
+     - 12
+   * - dither
+     - 0.44
+     - 1
+
+The array has 29 driver units, which fill a row no wider than the cell.
+Fewer units leave the array's own glitch larger, and more widen the
+cell; see Carry below. The replica's sizing drives its copy of the MSB
+with the MSB's driver units as well.
 
 Layout
 ------
@@ -83,18 +126,29 @@ the centre of the array. The one pair left over holds dummies.
 
 Each device has its gate contact above the channel. A short Metal1 stub takes
 the gate to a Metal2 track of its bit in the channel above the row, and the
-tracks run left to one Metal3 line per bit, which drops to the bit's driver in
-the row below. The dither unit has its own track in the top row and the tenth
-driver, right of the driver of bit 8, with its ``D_DITHER`` pin on Metal2 at
-the bottom edge beside the ``D[n]`` pins. Sources and drains rise through
-Metal2 to Metal3 columns that run the full height of the array (VIN on the
-left of each slot, VOUT on the right). Straps on Metal4, Metal5 and TopMetal1
-alternate between VIN and VOUT across the array and join TopMetal1 spines, VIN
-on the left and VOUT on the right. TopMetal2 covers both spines and carries
-the pins.
+tracks run left to one Metal3 line per bit, which drops to the first driver
+unit of the bit in the row below. The dither unit has its own track in the top
+row, and its first driver unit sits right of that of bit 8, with its
+``D_DITHER`` pin on Metal2 at the bottom edge beside the ``D[n]`` pins.
+
+Sources and drains rise through Metal2 to Metal3 columns that run the full
+height of the array (VIN on the left of each slot, VOUT on the right). Straps
+on Metal4, Metal5 and TopMetal1 alternate between VIN and VOUT across the
+array and join TopMetal1 spines, VIN on the left and VOUT on the right.
+TopMetal2 covers both spines and carries the pins.
+
+The driver row holds the first unit of each bit and of the dither unit under
+its Metal3 line, then the further units of bits 5 to 8 side by side, bit by
+bit, running on under the guard ring. The units abut, so the VSS, VGL and VIN
+rails on Metal1 run through the row. The inputs of a bit's units are joined by
+a Metal3 track of the bit low in the row, through Via2 onto each input, and
+their outputs by a Metal4 track of the bit above the NMOS, through Via3 onto
+each output. The tracks of different bits lie at different heights, so each
+may pass over the units of other bits. One ``D[n]`` pin stays on the first
+unit of each bit.
 
 The tiler estimates the series resistance of the VIN and VOUT wiring from the
-same geometry, dither unit and tenth driver included, with the high-resistance
+same geometry, dither unit and its driver included, with the high-resistance
 values of the kit's extraction deck. The estimate is 0.64 ohm, or 6.4 mV at
 10 mA, which the sizing adds to the dropout case. The wiring test of the test
 suite simulates the array with every bit on and the dither unit off at ss,
@@ -160,7 +214,150 @@ holds when every error is within 10 %. One run of that comparison after
 At tt the worst carry of the extracted array was -0.28 LSB (bit 7), in a run
 of the deck on the netlist of ``signoff extract``. In the runs of ``signoff sim
 signoff/dldo.toml lsb`` on the extracted array that added the dither unit,
-ratio_dither was 1.0001 at tt, ss_cold, ss_hot and ff_cold.
+ratio_dither was 1.0001 at tt, ss_cold, ss_hot and ff_cold. The same runs on
+the array with the driver units gave the same LSB currents as the table
+above, ratio_dither of 1.0001 and worst carries of -0.28 (tt), -0.15
+(ss_cold), -0.27 (ss_hot) and -0.30 LSB (ff_cold).
+
+Carry
+-----
+
+At the carry from code 255 to 256 the low bits turn off while the MSB's 32
+units turn on. With one driver unit per bit the low bits were off within a
+fraction of a nanosecond while the MSB's gates took about 2 ns to fall through
+the 1 um NMOS, and for that time almost no unit was on. Both carries lose
+charge against the final current: on the way back, from 256 to 255, the MSB
+turns off through its PMOS before bit 7 has turned on through its NMOS.
+
+The figures below were taken with the array alone, VOUT held at 0.8 V, VGL
+from an ideal source at the level that krail_vgl holds at the corner (0.5427 V
+at ff_cold, 0.3447 V at tt, 0 V at ss_cold and ss_hot), and the code stepped
+with edges of 0.2 ns, in ngspice with a step of 0.02 ns. The charge is the
+largest shortfall of the integrated current against the current of the new
+code within 40 ns of the step. Neither carry gained charge by more than
+0.1 pC with either driver. The extracted array is the netlist of ``signoff
+run signoff/dldo.toml --only drc,lvs,pex,lef``.
+
+.. list-table:: Charge lost at ff_cold (pC), one unit per bit against the driver units above
+   :header-rows: 1
+
+   * - Carry
+     - One unit, schematic
+     - One unit, extracted
+     - Units, schematic
+     - Units, extracted
+   * - 255 to 256
+     - 12.15
+     - 13.32
+     - 1.61
+     - 1.92
+   * - 256 to 255
+     - 4.18
+     - 5.18
+     - 1.51
+     - 1.76
+   * - 127 to 128
+     - 3.22
+     - 4.99
+     - 0.81
+     - 1.20
+   * - 128 to 127
+     - 1.20
+     - 1.90
+     - 0.71
+     - 0.98
+   * - 63 to 64
+     - 0.89
+     - 1.69
+     - 0.41
+     - 0.72
+   * - 64 to 63
+     - 0.38
+     - 0.50
+     - 0.30
+     - 0.39
+
+.. list-table:: Charge lost at the carry 255 to 256 and back at the other corners (pC), up and down
+   :header-rows: 1
+
+   * - Corner
+     - One unit, schematic
+     - One unit, extracted
+     - Units, schematic
+     - Units, extracted
+   * - tt
+     - 8.11, 2.52
+     - 9.10, 3.29
+     - 1.05, 0.97
+     - 1.32, 1.19
+   * - ss_cold
+     - 4.37, 0.61
+     - 5.06, 0.74
+     - 0.39, 0.34
+     - 0.57, 0.47
+   * - ss_hot
+     - 3.73, 0.20
+     - 4.34, 0.24
+     - 0.35, 0.30
+     - 0.47, 0.39
+
+What is left at ff_cold is the crossing itself: with every gate moving at the
+same rate, the turning-on and the turning-off bits pass through their
+thresholds together, and the sum of their currents sags in between. More
+units only shorten the crossing. In the same schematic runs, 1, 2, 4 and 8
+units on bits 5 to 8 (21 units in all) lost 2.09 and 1.95 pC at ff_cold,
+1, 2, 4, 8 and 16 units on bits 4 to 8 (36 units, wider than the cell) 1.37
+and 1.33 pC, and a unit for each 3.52 um unit of the array (66 units) 1.00
+and 0.98 pC.
+
+The bench ``benches/carry.sp`` steps the extracted array from 255 to 256 at
+0.2 us and back at 1.0 us with VGL from krail_vgl (VREF at 0.8 V, IBIAS of
+1 uA from VIN) and VOUT held at 0.8 V. It prints the largest shortfall of the
+integrated current against the current of the new code, over 1 nF, as
+``carry_up_dip`` and ``carry_down_dip``, and the largest excess as
+``carry_up_bump`` and ``carry_down_bump``, all in volts. Here the kick of the
+switched gates' charge into VGL adds to the carry, and at ss_cold and ss_hot,
+where VGL rests on VSS and recovers slowly, it is most of the figure. The runs
+below were made with ``signoff sim`` and a configuration that includes
+``signoff/dldo.toml`` and lists the bench, on the schematic (``--schematic``)
+and on the netlists of the sign-off run above. An extracted run took about
+6.5 minutes.
+
+.. list-table:: carry_up_dip and carry_down_dip (mV)
+   :header-rows: 1
+
+   * - Corner
+     - One unit, schematic
+     - One unit, extracted
+     - Units, schematic
+     - Units, extracted
+   * - ff_cold
+     - 14.77, 7.78
+     - 16.97, 10.21
+     - 5.18, 5.71
+     - 6.88, 7.77
+   * - tt
+     - 11.69, 7.24
+     - 13.75, 9.51
+     - 5.81, 6.49
+     - 7.73, 8.75
+   * - ss_cold
+     - 13.65, 13.05
+     - 16.63, 17.07
+     - 12.98, 14.98
+     - 17.26, 20.51
+   * - ss_hot
+     - 13.91, 13.24
+     - 15.76, 15.38
+     - 13.43, 14.99
+     - 15.83, 18.15
+
+The bumps stayed below 0.05 mV in every run. At ss_cold and ss_hot the units
+deliver the same charge to VGL faster, and the down carry loses 1.7 to
+3.4 mV more than with one unit per bit, while the up carry stays within
+0.7 mV of it. The replica's own sizing sees the same: with
+the MSB's twelve driver units its worst dip at 55 decoupling units rose from
+10.8 to 14.9 mV.
 
 Planted faults and the guard-ring check
 ---------------------------------------
@@ -203,7 +400,8 @@ Sign-off
 --------
 
 krail_passarray passes drc, lvs, pex and lef in ``signoff run
-signoff/dldo.toml``. In the run with the dither unit, LVS matched 87 devices
-(20 driver devices, 63 units, 3 fingers and the dither finger) and 14 ports,
-after signoff drops the shorted dummies, and the cell measured 52.56 um by
-49.42 um (2610 um2).
+signoff/dldo.toml``. In the run with the driver units, LVS matched 125
+devices (58 driver devices of 29 units, 63 units, 3 fingers and the dither
+finger) and 14 ports, after signoff drops the shorted dummies, extraction found
+569.9 fF of wiring (519.2 fF with one driver unit per bit), and the cell
+measured 52.56 um by 49.42 um (2610 um2), as before.
