@@ -505,7 +505,8 @@ budget) belong to the controller and the closed-loop benches.
        extracted array and cell at 0.775 V, row vgl_mismatch (10.5 mA at
        minus 3 sigma).
      - Met. Sizing: 21 sink units, I_target 23.7 to 25.0 uA, lowest floor
-       10.74 mA, K_bst G 0.975. Sign-off run: 10.63 mA at minus 3 sigma.
+       10.74 mA, K_bst G 0.975. Extracted cells: 10.55 mA at minus 3
+       sigma, a small margin.
    * - The VGL kick at the MSB carry is outside the model
      - At ff_cold the code crosses 256 near 5.38 mA, inside the ripple sweep.
        The MSB's 91 fC on 2.5 pF lift VGL by 36 mV, the 256 on units lose
@@ -519,8 +520,9 @@ budget) belong to the controller and the closed-loop benches.
        bench at ff_cold on the extracted cells, row vgl_msb_dip (stretch
        until met); the ripple bench at 5.35 and 5.4 mA with krail_vgl, which
        is not built yet.
-     - Not met. With 85 units the kick is 5.3 mV and the dip 2.91 mV at
-       ff_cold; the sizing gives 2.4 to 10.6 mV over the signed-off corners.
+     - Not met. With 85 units the sizing's kick is 7.6 mV, and the dip is
+       3.96 mV at ff_cold on the extracted cells; the sizing gives 3.4 to
+       14.6 mV over the signed-off corners.
        The dip is set by the loop's recovery and not by the decoupling. Held
        on the pending list.
 
@@ -549,14 +551,17 @@ sizing's runs and the vgl_msb bench.
      - The drivers must switch every bit in about the same time, for example
        with a driver that grows with the bit's gate load.
      - The vgl_msb bench prints carry_dip on the extracted array.
-     - Sign-off run: 13.1 mV at ff_cold. A schematic probe with the drivers of bits
-       6 to 8 widened 2, 4 and 8 times cut it to 1.3 pC. Held on the pending
-       list.
+     - Fixed with driver units, one for each 10 um of pass gate (12 on the
+       MSB): 1.75 mV at ff_cold on the extracted array, against 13.1 mV with
+       one driver per bit. The carry with VGL from krail_vgl is 6.9 and
+       7.8 mV at ff_cold and up to 20.5 mV at ss_cold (benches/carry.sp,
+       outside sign-off). Held on the pending list with the replica.
    * - The replica's loop is weak where it works in triode
      - At VIN = 1.0 V the replica's drain-source voltage is 0.2 V, its g_m
        over g_ds is low, and so is the loop's transconductance. The MSB's
-       dip is 11 to 12 mV at tt and fs with VIN = 1.0 V, and VGL recovers in
-       190 to 360 ns at ss_cold and ss_hot, where it rests on VSS.
+       dip was 11 to 12 mV at tt and fs with VIN = 1.0 V (one driver unit
+       per bit), and VGL recovers in 210 to 370 ns at ss_cold and ss_hot,
+       where it rests on VSS.
      - medium
      - The dip must be held under 1 mV at every corner and VIN, or the ripple
        study must carry VGL's response as measured.

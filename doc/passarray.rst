@@ -321,7 +321,9 @@ where VGL rests on VSS and recovers slowly, it is most of the figure. The runs
 below were made with ``signoff sim`` and a configuration that includes
 ``signoff/dldo.toml`` and lists the bench, on the schematic (``--schematic``)
 and on the netlists of the sign-off run above. An extracted run took about
-6.5 minutes.
+6.5 minutes, so the bench is not part of sign-off; the vgl_msb bench of the
+replica prints the carry of the extracted array with VGL held (carry_dip) at
+ff_cold in every sign-off run.
 
 .. list-table:: carry_up_dip and carry_down_dip (mV)
    :header-rows: 1
@@ -357,7 +359,7 @@ deliver the same charge to VGL faster, and the down carry loses 1.7 to
 3.4 mV more than with one unit per bit, while the up carry stays within
 0.7 mV of it. The replica's own sizing sees the same: with
 the MSB's twelve driver units its worst dip at 55 decoupling units rose from
-10.8 to 14.9 mV.
+10.8 to 14.9 mV, and at the 85 units that it now picks it is 14.6 mV.
 
 Planted faults and the guard-ring check
 ---------------------------------------

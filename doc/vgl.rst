@@ -102,8 +102,10 @@ Decoupling
    extracted loop, whose VGL overshot 32 % at ff_cold with 55 units (52.6
    degrees on the schematic).
 
-The figures below are those of size.json from the sizing of the CI run that
-landed the replica (sink 21 units, decoupling 85 units).
+The figures below are those of size.json from the sizing of the tree that
+landed the replica and the array's driver units (sink 21 units, decoupling
+85 units). The MSB's copy in the dip runs is driven by its twelve driver
+units, as the array drives it.
 
 .. list-table:: Sized replica at the signed-off corners
    :header-rows: 1
@@ -163,40 +165,40 @@ unit would put it over 1. The supply of the cell is I_target, IBIAS and
      - Settling (ns)
      - Least phase margin (deg)
    * - 40
-     - 10.87 (ss_hot)
-     - 3.42
-     - 186 (ss_hot)
+     - 15.77 (ss_cold)
+     - 5.10
+     - 204 (ss_hot)
      - 44.5
    * - 55
-     - 10.80 (ss_hot)
-     - 2.91
-     - 238 (ss_hot)
+     - 14.89 (ss_hot)
+     - 4.20
+     - 265 (ss_hot)
      - 52.6
    * - 70
-     - 10.73 (ss_hot)
-     - 2.62
-     - 284 (ss_hot)
+     - 14.78 (ss_hot)
+     - 3.70
+     - 319 (ss_hot)
      - 57.9
    * - 85
-     - 10.63 (ss_hot)
-     - 2.43
-     - 324 (ss_hot)
+     - 14.62 (ss_hot)
+     - 3.41
+     - 368 (ss_hot)
      - 61.6
    * - 100
-     - 10.48 (ss_hot)
-     - 2.31
-     - 361 (ss_hot)
+     - 14.40 (ss_hot)
+     - 3.21
+     - 413 (ss_hot)
      - 64.2
 
-The MSB's gates move 118 to 147 fC onto VGL. At ff_cold with 85 units the
-kick is 5.3 mV, 8 % under the charge over the decoupling's gate capacitance
-(the hand calculation Q/C), because the amplifier takes some back during the
-edge. The dip is set less by the kick than by how fast the loop takes the
+The MSB's gates and drivers move 166 to 204 fC onto VGL. At ff_cold with 85
+units the kick is 7.6 mV, 3 % under the charge over the decoupling's gate
+capacitance (the hand calculation Q/C), because the amplifier takes some back
+during the edge. The dip is set less by the kick than by how fast the loop takes the
 charge back. It is about g_m Q / G, with g_m the transconductance of the on
 units and G that of the loop, so more decoupling lowers the kick but slows
 the recovery in proportion. At ss_cold and ss_hot VGL rests on VSS, the
-pull-down works in triode and the recovery takes 190 to 360 ns, so the dip
-is about 10 mV there.
+pull-down works in triode and the recovery takes 210 to 370 ns, so the dip
+is 13 to 15 mV there.
 
 Layout
 ------
@@ -251,9 +253,11 @@ through the input pair before the loop acts, and the figure moved from 66 to
 Results
 -------
 
-The figures below come from the sign-off run of the CI script on a clean
-clone that landed the replica (extracted cells, parasitics "rc" on the array
-and the replica).
+The figures below come from ``signoff sim`` of each bench on the extracted
+cells (parasitics "rc" on the array and the replica) of the tree that landed
+the replica and the array's driver units. The rows that the array's drivers
+do not reach gave the same figures in the CI run on a clean clone before the
+drivers changed.
 
 .. list-table:: Sign-off figures
    :header-rows: 1
@@ -293,15 +297,18 @@ and the replica).
      -
      -
      -
-     - 2.91
+     - 3.96
 
-The mismatch row vgl_mismatch gave 10.63 mA at minus 3 sigma over 40
-samples at tt (VIN 1.2 V), against 10.5 mA; the sizing predicted 11.02 mA
-from the kit's coefficients. The kick of 100 fC lifts VGL by 4.6 to 5.4 mV
+The mismatch row vgl_mismatch gave 10.55 mA at minus 3 sigma over 40
+samples at tt (VIN 1.2 V), against 10.5 mA, with a sigma of 0.72 mA; the
+sizing predicted 11.02 mA from the kit's coefficients. The margin is small,
+and the 40-sample sigma itself can read some 18 % off. The kick of 100 fC lifts VGL by 4.6 to 5.4 mV
 and VGL comes back within 0.5 mV in 45 and 54 ns at tt and ff_cold, and in
-173 and 283 ns at ss_cold and ss_hot. At ff_cold the MSB lifts VGL by 7.0 mV
-on the extracted cells, and the carry of the array itself loses 13.1 mV
-(carry_dip). With VGL from the cell, the LSB falls from 25.9 to 22.2 uA at tt
+173 and 283 ns at ss_cold and ss_hot. At ff_cold the MSB's twelve driver units
+lift VGL at the cells' common node by 34 mV for a few nanoseconds on the
+extracted cells, because the charge now arrives faster than the rail's wiring
+spreads it onto the decoupling, and the carry of the array itself, with VGL
+held, loses 1.75 mV (carry_dip; 13.1 mV with one driver unit per bit). With VGL from the cell, the LSB falls from 25.9 to 22.2 uA at tt
 and from 26.0 to 23.8 uA at ff_cold as VOUT goes from 0.7 to 0.9 V.
 
 Crossings
@@ -346,7 +353,9 @@ Open items
   loop's gain is low. The runs above and the probes below show 1 mV out of
   reach for this amplifier within its current.
 - The cell is over the plan's area for the replica.
-- The array's own carry loses far more charge than VGL's kick (carry_dip).
+- The array's own carry lost 13.1 mV at ff_cold with one driver unit per bit;
+  with the driver units it loses 1.75 mV, and the kick into VGL is now the
+  larger part (see the document of the pass array, Carry).
 
 Probes of other amplifiers, run on the schematic while the cell was designed,
 all at 85 units or less:
