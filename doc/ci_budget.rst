@@ -20,10 +20,12 @@ Measured run
 
 The stage and check times come from one run of the CI script on a clean clone
 of the repository, with an empty HOME, under ``taskset -c 0,1``, made with the
-VGL replica's benches in place. It ended in 1459 s of wall time. ``krail size
+VGL replica's benches and the array's driver units in place. It ended in
+1603 s of wall time. ``krail size
 dldo`` took most of the build stage cold (the LSB sweeps, the loop's device
 curves, the VTC's ramps, the twelve end-to-end VTC benches and the replica's
-488 runs at the corners of the grid). The bench seconds are the time of a run
+488 runs at the corners of the grid, its MSB runs now with the array's
+driver units). The bench seconds are the time of a run
 of each bench on the extracted cells in the same run, two at a time, read from
 the times of its run folder; the VTC benches keep the figures of the run
 before, which the replica did not change.
@@ -32,28 +34,28 @@ before, which the replica did not change.
    :header: "Item", "Kind", "Budget", "Runs", "Seconds", "Source"
 
    "packages", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
-   "install", "stage", "set-up", 1, 11, "CI run under taskset -c 0,1"
-   "build", "stage", "build", 1, 508, "CI run under taskset -c 0,1"
-   "test", "stage", "tests", 1, 26, "CI run under taskset -c 0,1"
+   "install", "stage", "set-up", 1, 10, "CI run under taskset -c 0,1"
+   "build", "stage", "build", 1, 539, "CI run under taskset -c 0,1"
+   "test", "stage", "tests", 1, 29, "CI run under taskset -c 0,1"
    "pending", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
    "proof", "stage", "tests", 1, 0, "CI run under taskset -c 0,1"
    "signoff lock", "check", "layout", 1, 0.2, "report.json of the same run"
-   "signoff drc", "check", "layout", 1, 10, "report.json of the same run"
-   "signoff lvs", "check", "layout", 1, 5, "report.json of the same run"
-   "signoff pex", "check", "layout", 1, 8, "report.json of the same run"
-   "signoff lef", "check", "layout", 1, 0.4, "report.json of the same run"
-   "signoff spec", "check", "benches", 1, 874, "report.json of the same run"
-   "signoff faults", "check", "faults", 1, 39, "report.json of the same run"
+   "signoff drc", "check", "layout", 1, 11, "report.json of the same run"
+   "signoff lvs", "check", "layout", 1, 8, "report.json of the same run"
+   "signoff pex", "check", "layout", 1, 9, "report.json of the same run"
+   "signoff lef", "check", "layout", 1, 1, "report.json of the same run"
+   "signoff spec", "check", "benches", 1, 980, "report.json of the same run"
+   "signoff faults", "check", "faults", 1, 45, "report.json of the same run"
    "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
    "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "lsb", "bench", "benches", 4, 3.0, "CI run before, extracted array"
+   "lsb", "bench", "benches", 4, 4, "CI run under taskset -c 0,1, extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "vgl", "bench", "benches", 44, 4.5, "CI run under taskset -c 0,1, extracted cells"
-   "vgl_lsb", "bench", "benches", 2, 9, "CI run under taskset -c 0,1, extracted cells"
-   "vgl_msb", "bench", "benches", 1, 199, "CI run under taskset -c 0,1, extracted cells"
-   "vgl_step", "bench", "benches", 4, 20, "CI run under taskset -c 0,1, extracted cells"
+   "vgl", "bench", "benches", 44, 5, "CI run under taskset -c 0,1, extracted cells"
+   "vgl_lsb", "bench", "benches", 2, 13, "CI run under taskset -c 0,1, extracted cells"
+   "vgl_msb", "bench", "benches", 1, 222, "CI run under taskset -c 0,1, extracted cells"
+   "vgl_step", "bench", "benches", 4, 24, "CI run under taskset -c 0,1, extracted cells"
    "vtc_gain", "bench", "benches", 8, 21.5, "CI run before, extracted cell"
    "vtc_mc", "bench", "benches", 40, 6.5, "CI run before, extracted cell"
    "vtc_noise", "bench", "benches", 4, 0.4, "CI run before, extracted cell"

@@ -253,11 +253,10 @@ through the input pair before the loop acts, and the figure moved from 66 to
 Results
 -------
 
-The figures below come from ``signoff sim`` of each bench on the extracted
-cells (parasitics "rc" on the array and the replica) of the tree that landed
-the replica and the array's driver units. The rows that the array's drivers
-do not reach gave the same figures in the CI run on a clean clone before the
-drivers changed.
+The figures below come from the sign-off run of the CI script on a clean
+clone at the commit that landed the array's driver units (extracted cells,
+parasitics "rc" on the array and the replica); ``signoff sim`` of each bench
+on the same tree gave the same figures.
 
 .. list-table:: Sign-off figures
    :header-rows: 1

@@ -218,6 +218,19 @@ def library_line(spec, process):
     return f".lib {kit.model_file(spec.library + '.lib')} mos_{process}"
 
 
+def deck_head(spec, corner, title, netlist, instance):
+    """Title, models, temperature, netlist, supplies and the cell's instance, common to the sizing's decks."""
+    vin = corner["vin"]
+    return f"""* krail size dldo: {title} at {corner['process']}, {corner['temp']:g} C, VIN {vin:g} V
+{library_line(spec, corner['process'])}
+.temp {corner['temp']:g}
+{netlist}
+vin vin 0 {vin:.6g}
+vref vref 0 {spec.vout:.6g}
+ib vin ibias {IBIAS:g}
+{instance}"""
+
+
 def op_deck(spec, corner, sizes, widths, drop):
     from krail import ngspice
 
@@ -230,14 +243,8 @@ def op_deck(spec, corner, sizes, widths, drop):
             probes.append(f"xp{m}_{k} d{m}_{k} vgl vprobe vprobe sg13_lv_pmos w={width:g}u l={sizes['replica_l']:g}u ng=1")
             prints.append(f'echo "i{m}_{k} = $&i(vd{m}_{k})"')
     device = "@n.xv.{}.nsg13_lv_{}[{}]"
-    text = f"""* krail size dldo: krail_vgl at {corner['process']}, {corner['temp']:g} C, VIN {vin:g} V
-{library_line(spec, corner['process'])}
-.temp {corner['temp']:g}
-{netlist_text(sizes)}
-vin vin 0 {vin:.6g}
-vref vref 0 {spec.vout:.6g}
-ib vin ibias {IBIAS:g}
-xv vin 0 vref ibias vgl {NAME}
+    head = deck_head(spec, corner, NAME, netlist_text(sizes), f"xv vin 0 vref ibias vgl {NAME}")
+    text = f"""{head}
 * the probes draw from a supply of their own, so that vin carries the cell's current alone
 vp vprobe 0 {vin:.6g}
 {chr(10).join(probes)}
@@ -265,14 +272,8 @@ quit
 def loop_deck(spec, corner, sizes):
     from krail import ngspice
 
-    text = f"""* krail size dldo: loop gain of krail_vgl at {corner['process']}, {corner['temp']:g} C, VIN {corner['vin']:g} V
-{library_line(spec, corner['process'])}
-.temp {corner['temp']:g}
-{loop_text(sizes)}
-vin vin 0 {corner['vin']:.6g}
-vref vref 0 {spec.vout:.6g}
-ib vin ibias {IBIAS:g}
-xv vin 0 vref ibias vgl g {NAME}_open
+    head = deck_head(spec, corner, f"loop gain of {NAME}", loop_text(sizes), f"xv vin 0 vref ibias vgl g {NAME}_open")
+    text = f"""{head}
 lbreak vgl g 1e9
 cinject g inject 1
 vinject inject 0 dc 0 ac 1
@@ -323,14 +324,8 @@ def dip_deck(spec, corner, sizes, unit_width, driver):
                   for k in range(MSB_UNITS)]
         return "\n".join(lines)
 
-    text = f"""* krail size dldo: MSB switched on VGL of krail_vgl at {corner['process']}, {corner['temp']:g} C, VIN {vin:g} V
-{library_line(spec, corner['process'])}
-.temp {corner['temp']:g}
-{netlist_text(sizes)}
-vin vin 0 {vin:.6g}
-vref vref 0 {spec.vout:.6g}
-ib vin ibias {IBIAS:g}
-xv vin 0 vref ibias vgl {NAME}
+    head = deck_head(spec, corner, f"MSB switched on VGL of {NAME}", netlist_text(sizes), f"xv vin 0 vref ibias vgl {NAME}")
+    text = f"""{head}
 von on 0 pwl(0 0 {edge:.6g} 0 {edge + 100e-12:.6g} {vin:.6g})
 vouta outa 0 {spec.vout:.6g}
 voutb outb 0 {spec.vout:.6g}
