@@ -76,6 +76,35 @@ def cmd_study(args):
     print(f"krail study: loop study in {results['seconds']:.0f} s, tables and plots in {args.out}")
 
 
+def cmd_vectors(args):
+    from krail.models import vectors
+
+    names = vectors.write(Path(args.out))
+    print(f"krail vectors: {len(names)} vector files in {args.out}")
+
+
+def cmd_testbench(args):
+    from krail.cells import ctrl_tb
+    from krail.models import vectors
+
+    folder = Path(args.build) / "ctrl" / "testbench"
+    fixed = ctrl_tb.fixed_list(folder)
+    failed = [outcome for outcome in fixed if outcome.failures]
+    print(f"krail testbench: fixed list, {len(fixed) - len(failed)} of {len(fixed)} vector files pass "
+          f"({sum(outcome.cycles for outcome in fixed)} cycles)")
+    for outcome in failed:
+        print(f"krail testbench: miss {Path(outcome.file).name}: {outcome.failures} of {outcome.cycles} cycles, "
+              f"first {outcome.mismatches[0]}")
+    drawn = ctrl_tb.random_score(folder)
+    cycles = sum(outcome.cycles for outcome in drawn)
+    failures = sum(outcome.failures for outcome in drawn)
+    print(f"krail testbench: random draw (seed {vectors.RANDOM_SEED}), {cycles - failures} of {cycles} cycles match the rules "
+          f"({100 * (cycles - failures) / cycles:.2f} %)")
+    for outcome in drawn:
+        for line in outcome.mismatches[:5]:
+            print(f"krail testbench: {Path(outcome.file).name}: {line}")
+
+
 def cmd_build(args):
     start = time.monotonic()
     args.block = "dldo"
@@ -126,6 +155,14 @@ def parser():
                               "(default: the extracted ones)")
     studied.add_argument("--build", default="build")
     studied.set_defaults(run=cmd_study)
+
+    written = verbs.add_parser("vectors", help="write the vector files of the controller's RTL testbench")
+    written.add_argument("--out", default=str(Path("tests") / "cases" / "ctrl"))
+    written.set_defaults(run=cmd_vectors)
+
+    bench = verbs.add_parser("testbench", help="run the controller's RTL testbench and its random score")
+    bench.add_argument("--build", default="build")
+    bench.set_defaults(run=cmd_testbench)
 
     build = verbs.add_parser("build", help="size and tile everything")
     build.add_argument("--spec", help="specification (default: the embedded aon_0v8.toml)")

@@ -4,6 +4,7 @@ import numpy as np
 
 from krail import sizejson
 from krail.errors import KrailError
+from krail.models import rules as rules_model
 
 SUBSTEPS = 50
 EDGE = 100e-9
@@ -156,13 +157,13 @@ def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False)
     each period. With two updates per period the second VTC pair is released at the rising clock and
     its code change lands at the falling one.
     """
-    scale = 2 if options.dither else 1
+    rules = rules_of(loop, options)
+    scale = rules.scale
     code = np.array(code, dtype=float) * scale
     batch = code.shape[0]
     vcap = np.array(vout, dtype=float) * np.ones(batch)
     period = 1.0 / loop.fck
     step = period / SUBSTEPS
-    top = scale * 2**loop.bits - 1
     t_res = loop.v_res / loop.slope
     t_taud = loop.v_taud / loop.slope
     rng = np.random.default_rng(options.seed)
@@ -171,56 +172,18 @@ def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False)
     releases = [period / 2] if options.updates == 1 else [period / 2, 0.0]
     ends = [SUBSTEPS - 1] if options.updates == 1 else [SUBSTEPS - 1, SUBSTEPS // 2 - 1]
 
-    last_sign = np.zeros(batch)
-    last_big = np.zeros(batch, dtype=bool)
-    quiet = np.full(batch, 2)
-    held = np.zeros(batch, dtype=bool)
+    state = rules_model.Holdoff(batch)
     record = Record(*(np.zeros((batch, cycles)) for _ in range(6)))
     waves = np.zeros((batch, cycles * SUBSTEPS)) if record_wave else None
     vout_now = vcap.copy()
     kick = np.zeros(batch)
 
-    def convert(crossing, seen_noise):
-        nonlocal last_sign, last_big, quiet, held
-        have_out = ~np.isnan(crossing)
-        error_time = np.where(have_out, crossing - ref_cross, 0.0)
-        later = np.where(have_out, np.maximum(crossing, ref_cross), ref_cross)
-        turns_left = np.floor((period / 2 - later) / loop.ring + 1e-9)
-        counts = np.floor(np.abs(error_time) / t_res + 1e-9)
-        if not options.quantised:
-            counts = np.abs(error_time) / t_res
-        elif not options.dead_band:
-            counts = np.maximum(counts, 1.0)
-        up = error_time < 0
-
+    def convert(crossing):
         # a missing output edge: the low detector counts up below its level, otherwise the output is above reach
-        collapsed = ~have_out & (vout_now < loop.low_detect) & options.low_detect
-        up = np.where(have_out, up, collapsed)
-        over = (counts > turns_left) | ~have_out
-        counts = np.where(over, loop.n_max, np.minimum(counts, loop.n_max))
-        big = over | (np.abs(error_time) > t_taud)
-        sign = np.where(up, 1.0, -1.0)
-
-        # boost and its hold-off after a change of sign
-        # plan: any change of sign holds boost off; both: only a change between two errors beyond V_tauD.
-        # either way the hold lasts until the error has stayed inside V_tauD for two conversions
-        # short: started like both, but ended by the first conversion inside V_tauD
-        flipped = (sign != last_sign) & (last_sign != 0)
-        if options.holdoff != "plan":
-            flipped &= big & last_big
-        quiet = np.where(big, 0, quiet + 1)
-        held = (held & ~(quiet >= (1 if options.holdoff == "short" else 2))) | flipped
-        gain = np.ones(batch)
-        boosting = np.zeros(batch, dtype=bool)
-        if options.boost:
-            boosting = big & ~held
-            gain = np.where(boosting, np.where(over, loop.k_overrange, loop.k_boost), 1.0)
-        last_sign = sign
-        last_big = big
-
-        # overrange steps in whole LSBs, so the dither bit does not halve the slew
-        step = np.where(over, scale, 1.0)
-        return sign * counts * gain * step, sign * counts * options.proportional, boosting
+        collapsed = (vout_now < loop.low_detect) & options.low_detect
+        conversion = rules_model.measure(rules, np.full(batch, ref_cross), crossing, period / 2, loop.ring, t_res,
+                                         t_taud, collapsed, options.quantised, options.dead_band)
+        return rules_model.decide(rules, state, conversion)
 
     for n in range(cycles):
         t0 = n * period
@@ -235,13 +198,11 @@ def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False)
         for k in range(SUBSTEPS):
             local = k * step
 
-            # array and load
-            whole = np.floor(code / scale + 1e-9)
-            on = whole + ((np.mod(code, 2) == 1) & (local < period / 2)) if options.dither else whole
+            # array and load; the dither unit sits beside the binary units, so it can add to a full array
+            whole, dither = rules_model.array_code(rules, code, kick)
+            on = whole + (dither & (local < period / 2))
             if not options.quantised:
-                on = code / scale
-            # the dither unit sits beside the binary units, so it can add to a full array
-            on = np.clip(on + kick, 0, 2**loop.bits - 1 + options.dither)
+                on = np.clip(code / scale + kick, 0, 2**loop.bits - 1)
             unit, slope = unit_current(loop, corner, options, vout_now)
             supply = on * unit
             request = load.at(t0 + local + step / 2)
@@ -271,8 +232,8 @@ def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False)
                     if p == 0:
                         sampled = np.where(fire, seen, sampled)
                 if k == ends[p]:
-                    change, kick_next, boosting = convert(crossing[p], noise[p])
-                    code = np.clip(code + change, 0, top)
+                    change, kick_next, boosting = convert(crossing[p])
+                    code = rules_model.count(rules, code, change)
                     kick = kick_next
                     boosted |= boosting
 
@@ -284,6 +245,12 @@ def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False)
         record.boost[:, n] = boosted
     record.wave = waves
     return record
+
+
+def rules_of(loop, options):
+    return rules_model.Rules(n_max=loop.n_max, k_boost=loop.k_boost, k_overrange=loop.k_overrange,
+                             proportional=options.proportional, dither=options.dither, boost=options.boost,
+                             holdoff=options.holdoff, bits=loop.bits)
 
 
 def code_for(loop, corner, options, current, vout=None):
