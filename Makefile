@@ -22,6 +22,7 @@ build: $(VENV)/.installed
 
 test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q
+	$(KRAIL) testbench
 
 signoff: build
 	signoff run signoff/dldo.toml

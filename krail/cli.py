@@ -98,8 +98,8 @@ def cmd_testbench(args):
     drawn = ctrl_tb.random_score(folder)
     cycles = sum(outcome.cycles for outcome in drawn)
     failures = sum(outcome.failures for outcome in drawn)
-    print(f"krail testbench: random draw (seed {vectors.RANDOM_SEED}), {cycles - failures} of {cycles} cycles match the rules "
-          f"({100 * (cycles - failures) / cycles:.2f} %)")
+    print(f"krail testbench: random draw (seed {vectors.RANDOM_SEED}), {cycles - failures} of {cycles} cycles "
+          f"match the rules ({100 * (cycles - failures) / cycles:.2f} %)")
     for outcome in drawn:
         for line in outcome.mismatches[:5]:
             print(f"krail testbench: {Path(outcome.file).name}: {line}")
