@@ -10,6 +10,12 @@ chparam -set N_MAX $::env(KRAIL_N_MAX) krail_ctrl_logic
 synth -top krail_ctrl_logic -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
+
+# OpenSTA refuses the signed wire that a named block's loop index leaves behind, so it is hidden and its
+# constant is tied by hilomap as every other constant is
+yosys rename -hide w:*.*
+opt_clean -purge
+
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 check -assert

@@ -51,7 +51,7 @@ def synthesise(n_max, folder):
     yosys = tool("yosys", "the synthesis of the controller's logic")
     if not isinstance(n_max, int) or n_max < 1:
         raise KrailError(f"N_max of {n_max!r} turns cannot size the turn counter")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for name in (f"{TOP}.v", f"{TOP}.stat"):
         (folder / name).unlink(missing_ok=True)
