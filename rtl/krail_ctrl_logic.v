@@ -90,11 +90,13 @@ module krail_ctrl_logic #(
     wire [9:0] acc_next = up ? (raised[10] ? 10'd1023 : raised[9:0])
                              : (magnitude > acc ? 10'd0 : acc - magnitude);
 
-    // proportional term: the signed count in LSBs, for one period
-    wire [8:0] whole = acc_next[9:1];
-    wire [9:0] pushed = {1'b0, whole} + {1'b0, count_wide[8:0]};
-    wire [8:0] code_next = up ? (pushed[9] ? 9'd511 : pushed[8:0])
-                              : (count_wide[8:0] > whole ? 9'd0 : whole - count_wide[8:0]);
+    // proportional term: the signed count in LSBs, for one period. the code is summed beside the counter, as
+    // half of the counter plus the step plus twice the count, which saturates where the two sums in a row would
+    wire [9:0] reach = magnitude + {count_wide[8:0], 1'b0};
+    wire [10:0] pushed = {1'b0, acc} + {1'b0, reach};
+    wire [9:0] pulled = acc - reach;
+    wire [8:0] code_next = up ? (pushed[10] ? 9'd511 : pushed[9:1])
+                              : (reach > acc ? 9'd0 : pulled[9:1]);
 
     // counter and code are loaded together on CK_ADD, from a sum that has settled since the rising CK
     always @(posedge CK_ADD or negedge RSTN)
