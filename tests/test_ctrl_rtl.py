@@ -96,7 +96,7 @@ def test_fixed_list_fails_only_where_listed(tmp_path):
 @pytest.mark.parametrize("patch, caught", [
     ("ctrl_holdoff", "holdoff_up_then_down"),
     ("ctrl_overrange_step", "overrange_missing_ref"),
-    ("ctrl_code_early", "carry_511_512"),
+    ("ctrl_proportional_half", "carry_511_512"),
 ])
 def test_planted_logic_bugs_are_caught(tmp_path, patch, caught):
     copy = tmp_path / "copy"

@@ -249,8 +249,6 @@ def test_swapped_edge_fails_the_run(slow, tmp_path):
 
 # schematic netlist
 
-@pytest.mark.xfail(strict=True, reason="spice() renames the port's net to the internal one, so an output "
-                                       "joined by assign floats in the subcircuit")
 def test_output_joined_by_assign_reaches_its_port(tmp_path):
     text = """module krail_ctrl_logic(A, Y);
   input A;
@@ -269,3 +267,23 @@ endmodule
     path.write_text(text)
     subcircuit = ctrl.spice(path, pins={"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]})
     assert "X2 Y A VDD VSS sg13g2_inv_1" in subcircuit
+
+
+def test_two_ports_joined_by_assign_fail(tmp_path):
+    text = """module krail_ctrl_logic(A, Y, Z);
+  input A;
+  output Y;
+  output Z;
+  wire _1_;
+  sg13g2_inv_1 _2_ (
+    .A(A),
+    .Y(_1_)
+  );
+  assign Y = _1_;
+  assign Z = _1_;
+endmodule
+"""
+    path = tmp_path / "assign.v"
+    path.write_text(text)
+    with pytest.raises(KrailError, match="ports Y and Z are joined"):
+        ctrl.spice(path, pins={"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]})

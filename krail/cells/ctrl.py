@@ -180,17 +180,31 @@ def parse_mapped(text):
     return ports, instances, aliases
 
 
+def joined(aliases, port_names):
+    """Each net joined by assign statements to the one name that stands for it, a port's where there is one."""
+    groups = []
+    for pair in aliases:
+        merged = set(pair)
+        for group in [group for group in groups if group & merged]:
+            merged |= group
+            groups.remove(group)
+        groups.append(merged)
+    rename = {}
+    for group in groups:
+        ports = sorted(name for name in group if name in port_names)
+        if len(ports) > 1:
+            raise KrailError(f"ports {' and '.join(ports)} are joined in the mapped netlist")
+        keep = ports[0] if ports else sorted(group)[0]
+        rename.update({name: keep for name in group if name != keep})
+    return rename
+
+
 def spice(verilog_path, pins=None, power=("VDD", "VSS")):
     """The mapped logic as a SPICE subcircuit of kit standard cells, for simulation and later for LVS."""
     ports, instances, aliases = parse_mapped(Path(verilog_path).read_text())
     pins = pins or cell_pins()
-    rename = {}
-    for left, right in aliases:
-        rename[left] = rename.get(right, right)
     port_names = [name for _, name in ports]
-    for left in rename:
-        if left in port_names and rename[left] in port_names:
-            raise KrailError(f"ports {left} and {rename[left]} are joined in the mapped netlist")
+    rename = joined(aliases, port_names)
     lines = [f"* {TOP}: the controller's logic mapped to sg13g2_stdcell, written by krail from {Path(verilog_path).name}",
              f".subckt {TOP} {' '.join(port_names + list(power))}"]
     for cell, name, connected in instances:
