@@ -178,7 +178,97 @@ CK_ADD.
 Timing
 ------
 
-TIMING
+The counter and the code are loaded from a sum that starts at the rising CK,
+so the delay of CK_ADD must cover that sum. The turn counter is cleared
+while CK_ADD is high, so the same delay must end before the earliest
+crossing of the next period. The CK_ADD delay is therefore bounded on both
+sides.
+
+.. list-table:: One period at ss_cold
+   :header-rows: 1
+
+   * - Time after CK falls
+     - Event
+   * - 0 ns
+     - ramps released, CK_ADD of the last period still high, turn counter
+       held clear
+   * - 10 ns
+     - CK_ADD falls, turn counter released 0.44 ns later
+   * - 19.5 to 29.2 ns
+     - crossing of VREF, from ff_cold at VIN 1.32 V to ss_cold at VIN 1.0 V
+       (the sizing's end-to-end runs of the VTC schematic)
+   * - up to 50 ns
+     - count pulses, the last one 0.68 ns before CK rises at the latest
+   * - 50 ns
+     - CK rises and the taken registers take the conversion
+   * - 58.2 ns
+     - the sum has settled at the counter's and the code's inputs
+   * - 60 ns
+     - CK_ADD rises, the counter and the code change together, and the
+       turn counter is cleared
+
+``krail size dldo`` maps the logic with Yosys to sg13g2_stdcell with the
+slow library (sg13g2_stdcell_slow_1p08V_125C), writes the mapped netlist to
+build/ctrl and its SPICE netlist to build/netlist/krail_ctrl_logic.spice, and
+times it with OpenSTA (rtl/sta.tcl). The library is characterised at
+1.08 V and 125 C, but VIN falls to 1.0 V at -40 C, so the worst paths of the
+sum and of the turn counter are simulated at transistor level as chains of
+the kit's cell netlists, with each side input held at the value that lets
+the path through and each stage loaded as in the mapped netlist, at the
+library's condition and at ss_cold and ss_hot. The larger ratio of the two
+paths between a corner and the library's condition scales every figure to
+that corner. At the library's condition the chains gave 1.012 and 0.939 of
+OpenSTA's delay of the same paths. Hold is checked with the fast library
+(sg13g2_stdcell_fast_1p32V_m40C), which is characterised at ff_cold.
+
+.. list-table:: Timing of the mapped logic, N_max = 4 (sizing of the CI run that landed the controller's logic)
+   :header-rows: 1
+
+   * - Figure
+     - Slow library (ns)
+     - ss_cold (ns)
+     - ss_hot (ns)
+     - Limit (ns)
+   * - turn counter period, PHI_CNT to PHI_CNT
+     - 0.509
+     - 0.679
+     - 0.620
+     - 3.5, the ring period
+   * - counter period, CK_ADD to CK_ADD
+     - 5.350
+     - 7.136
+     - 6.516
+     - 100, the clock period
+   * - CK_ADD delay needed after CK rises
+     - 6.165
+     - 8.223
+     - 7.508
+     - 10, the CK_ADD delay
+   * - release of the clear after CK_ADD falls
+     - 0.330
+     - 0.440
+     - 0.402
+     - 9.5, the earliest crossing less the CK_ADD delay
+
+The factor from the slow library is 1.334 at ss_cold and 1.218 at ss_hot.
+The hold slack is 90.3 ns from CK to the registers loaded on CK_ADD and
+10.2 ns from the clear on CK_ADD to the taken registers. The mapped logic has
+319 cells, 38 of them flip-flops, with 4543 um2 of cell area.
+
+The first mapping summed the code from the new counter, two adders and two
+saturations in a row, and needed CK_ADD 13.9 ns after CK at ss_cold. The code
+is now summed beside the counter, as half of the old counter plus the step
+and twice the count, saturated once. The two saturate at the same codes, so
+the vector files were unchanged, and the sum settles in 8.2 ns.
+
+Five nets drive more than the library's fanout limit of 8 (9 to 14 loads).
+The figures above include their load, and no slew or capacitance is beyond
+the library's tables, but the controller's layout must buffer them.
+
+The turn counter is a thermometer of single flip-flops, so it needs 0.68 ns
+at ss_cold against the ring period of 3.5 ns that the plan took from an
+up/down counter clocked by the ring. The ring is therefore bounded by the
+shortest pulse that a flip-flop takes, not by a counter.
 
 Requirements on the timing cells
 --------------------------------
@@ -197,4 +287,115 @@ The logic fixes what the PPD, the ring and the boost detector must give it.
 Verification
 ------------
 
-VERIFICATION
+The testbench rtl/tb_krail_ctrl_logic.v reads a vector file, plays the PPD,
+the ring and the boost detector from the two crossing times of each period,
+and compares the counter, CODE, D and D_DITHER after every add with the
+file. Its front end works as the loop model's rules do: a count for every
+whole T_res of error, as many count pulses as fit between the later edge and
+the rising CK, BUSY at the rising CK when more counts would have come, and
+BOOST when the error exceeds tau_D. The vector files hold the crossings, the
+inputs and the expected counter and code of every period, with T_res of
+267 ps, a ring of 3.5 ns and tau_D of 1067 ps.
+
+``krail vectors`` writes the fixed list into tests/cases/ctrl from
+krail.models.rules, the conversion rules that the loop model simulates, once
+for N_max = 2 and once for N_max = 4, and a test holds the committed files
+equal to the generator. ``make test`` runs every file through the testbench
+under Icarus Verilog, and a test fails on any failing file that
+tests/cases/ctrl/misses.txt does not list. ``krail testbench`` runs the fixed
+list again and prints a score for a random draw (seed 12) of 2000 periods
+for each N_max, which mixes measured errors with missing edges, late
+crossings, loads, resets, sleep and BOOST_EN low. The draw is a score and
+gates nothing.
+
+.. list-table:: Fixed list (make test of the CI run that landed the controller's logic)
+   :header-rows: 1
+
+   * - Case
+     - What it holds
+     - N_max = 2
+     - N_max = 4
+   * - count_threshold
+     - Errors just inside and just outside one and two counts, both signs
+     - pass
+     - pass
+   * - nmax_saturation
+     - Early crossings whose counts reach and pass N_max inside the conversion
+     - pass
+     - pass
+   * - overrange_missing_ref
+     - PHI_OUT without PHI_REF counts N_max whole LSBs up
+     - pass
+     - pass
+   * - overrange_missing_out
+     - PHI_REF without PHI_OUT counts N_max whole LSBs down
+     - pass
+     - pass
+   * - overrange_running_up
+     - A conversion still running at the rising CK, output low
+     - pass
+     - pass
+   * - overrange_running_down
+     - A conversion still running at the rising CK, output high
+     - pass
+     - pass
+   * - holdoff_up_then_down
+     - Hold-off started by a big error up then down, ended by two quiet conversions
+     - pass
+     - pass
+   * - holdoff_down_then_up
+     - Hold-off started by a big error down then up, ended by two quiet conversions
+     - pass
+     - pass
+   * - holdoff_one_quiet
+     - One quiet conversion does not end the hold-off; a small sign change starts none
+     - pass
+     - pass
+   * - holdoff_overrange
+     - Overranges of opposite sign start the hold-off as measured errors do
+     - pass
+     - pass
+   * - saturation_zero
+     - The counter and the code stop at zero
+     - pass
+     - pass
+   * - saturation_top
+     - The counter and the code stop at the top
+     - pass
+     - pass
+   * - carry_255_256
+     - The MSB carry with the proportional term on both sides
+     - pass
+     - pass
+   * - carry_511_512
+     - The half-count carry, where all ten counter bits change, and the dither bit
+     - pass
+     - pass
+   * - ovr_en
+     - OVR_EN loads the code over a conversion and clears the hold-off
+     - pass
+     - pass
+   * - boost_en_low
+     - BOOST_EN low leaves measured and overrange counts unboosted
+     - pass
+     - pass
+   * - rstn_mid_conversion
+     - RSTN low from the middle of a conversion clears everything to code 0
+     - pass
+     - pass
+   * - no_edges
+     - A period with neither edge leaves the counter and the hold-off alone
+     - pass
+     - pass
+   * - sleep
+     - SLEEP takes the main array and the dither unit off while the counter goes on
+     - pass
+     - pass
+
+The random draw matched the rules in 4002 of 4002 periods in the same run.
+Three logic bugs are planted as patches in tests/faults (a hold-off that
+ends after one quiet conversion, overrange counts in half LSBs, a
+proportional term of half an LSB per count), and a test holds that the
+testbench fails each of them on its case.
+
+COSIM

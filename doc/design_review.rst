@@ -31,8 +31,11 @@ cells.
 The VGL replica krail_vgl is sized, drawn and signed off for DRC, LVS,
 extraction and LEF, with its benches on the extracted cell and array, and the
 array has its dither unit.
-The controller (PPD, TDC, boost detector, counter), the closed-loop benches
-and the macro do not exist yet.
+The controller's logic (turn counter, overrange, boost hold-off, counter,
+proportional term and dither) is written in Verilog, held against the loop
+model's rules by a testbench, mapped to standard cells and timed. The PPD,
+the TDC, the boost detector, the closed-loop benches and the macro do not
+exist yet.
 
 Nearly every covering run below is therefore not built yet. Its status names
 the part that will carry it and the step of the plan's build order (the plan,
@@ -140,8 +143,10 @@ them has been repeated by the project.
        the rising CK.
      - Transistor-level run at ss_cold with OVR_CODE 40 codes below lock. The
        agree bench across the step.
-     - The loop model uses N_max = 4 turns of a 3.5 ns ring. The
-       transistor-level run and the agree bench are not built yet.
+     - The controller's logic takes counts until CK rises and loads the
+       code on CK_ADD, 10 ns later (document "Controller logic"). N_max is
+       still 4 turns of the plan's 3.5 ns ring. The transistor-level run of
+       the macro and the agree bench of the macro are not built yet.
    * - loadreg.delta can be negative and then fails its lone maximum
      - The loadreg row has only a maximum, and signoff fails a figure that
        meets a lone maximum by being negative. The review's model gave
@@ -525,6 +530,45 @@ budget) belong to the controller and the closed-loop benches.
        14.6 mV over the signed-off corners.
        The dip is set by the loop's recovery and not by the decoupling. Held
        on the pending list.
+
+Findings of the second review that the controller covers
+--------------------------------------------------------
+
+Finding 13 concerns the controller's logic. Its failing case is the review's
+reading of the timing; the status column gives the project's own runs, as
+the document "Controller logic" records them.
+
+.. list-table:: Findings of the second review that the controller covers
+   :header-rows: 1
+   :widths: 14 26 7 23 16 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - Count pulses arrive while the code is being taken
+     - The extracted VTC crosses 0.8 V at 39.7 ns at ss_cold. A two-count
+       error then puts the second count about 3.5 ns before CK rises, inside
+       the counter's register-to-register time, so the code register can
+       take a counter in mid-carry (all ten bits move at the 511 to 512
+       half-count carry). An overrange, known only at the rising CK, cannot
+       reach the array at the same edge.
+     - high
+     - The turn count is a thermometer taken whole or not at all at the
+       rising CK. The counter and the code are loaded together on CK_ADD,
+       a delayed CK, from a sum that settles after the rising CK. The d_cosim
+       model runs the same Verilog, so it carries the same pipeline.
+     - The RTL testbench's cases carry_255_256, carry_511_512 and the
+       overrange cases. OpenSTA of the mapped logic, scaled to ss_cold at
+       VIN 1.0 V by transistor-level runs of its worst paths. The agree bench
+       of the d_cosim model against the mapped logic at transistor level at
+       tt and ss_cold.
+     - Met in the logic. The sum needs CK_ADD 8.2 ns after CK at ss_cold
+       against the 10 ns delay, and the turn counter 0.68 ns against the
+       3.5 ns ring. AGREE The delay cell of CK_ADD and N_max from the measured
+       crossings are not built yet.
 
 Cases found on the replica
 --------------------------
