@@ -40,9 +40,19 @@ The loop study runs the behavioural model of the loop on `build/size.json` and w
 
 The loop study checks for every module that it needs before it starts, and replaces the files in `doc/loop` only when the whole study has finished, so the tables and the plots always come from one run.
 
+## Controller logic
+
+The controller's state logic is `rtl/krail_ctrl_logic.v`, and the document "Controller logic" describes it. Its testbench `rtl/tb_krail_ctrl_logic.v` runs under Icarus Verilog on vector files that `krail vectors` writes into `tests/cases/ctrl` from the loop model's conversion rules (`krail.models.rules`); a test holds the committed files equal to the generator, so the files are written again whenever the rules change:
+
+    krail vectors
+
+`make test` runs the fixed list through the testbench, and a failing file fails the tests unless `tests/cases/ctrl/misses.txt` lists it with its reason. `krail testbench` runs the fixed list again and prints the score of a random draw with a fixed seed, which gates nothing:
+
+    krail testbench
+
 ## Tools the project needs
 
-The machine must provide ngspice 45, Yosys (with read_slang built in), OpenSTA (`sta`), KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages (numpy, klayout, pytest) come from PyPI through `make build`.
+The machine must provide ngspice 45, Yosys (with read_slang built in), OpenSTA (`sta`), Icarus Verilog (`iverilog`, `vvp`), Verilator, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages (numpy, klayout, pytest) come from PyPI through `make build`.
 
 Sign-off is run from the repository root:
 
