@@ -4,7 +4,7 @@ VENV := .venv
 KRAIL := $(VENV)/bin/python -m krail
 SPEC ?= specs/aon_0v8.toml
 
-.PHONY: all build test signoff proof clean check-guard
+.PHONY: all build test agree signoff proof clean check-guard
 
 all: build
 
@@ -19,9 +19,13 @@ build: $(VENV)/.installed
 	$(KRAIL) tile passarray --bits 9 --from build/size.json
 	$(KRAIL) tile vgl --from build/size.json
 	$(KRAIL) tile vtc --from build/size.json
+	$(KRAIL) cosim ctrl --from build/size.json
 
 test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q
+
+agree: build
+	$(KRAIL) agree ctrl --from build/size.json
 
 signoff: build
 	signoff run signoff/dldo.toml

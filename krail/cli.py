@@ -76,6 +76,28 @@ def cmd_study(args):
     print(f"krail study: loop study in {results['seconds']:.0f} s, tables and plots in {args.out}")
 
 
+def cmd_cosim(args):
+    from krail.cells import ctrl_cosim
+
+    if args.block != "ctrl":
+        raise KrailError(f"unknown block '{args.block}', krail builds the d_cosim model of ctrl")
+    model = ctrl_cosim.build(Path(args.size_json), Path(args.build))
+    print(f"krail cosim: {model['library']} at N_MAX = {model['n_max']}")
+
+
+def cmd_agree(args):
+    from krail.cells import ctrl_agree
+
+    if args.block != "ctrl":
+        raise KrailError(f"unknown block '{args.block}', krail runs the agree bench of ctrl")
+    report = ctrl_agree.run(Path(args.size_json), Path(args.build), tuple(args.corner or ctrl_agree.CORNERS),
+                            jobs=args.jobs)
+    print(ctrl_agree.table(report))
+    misses = sum(len(corner["disagreements"]) for corner in report["corners"])
+    if misses:
+        raise KrailError(f"the d_cosim model and the transistor netlist disagree {misses} times")
+
+
 def cmd_build(args):
     start = time.monotonic()
     args.block = "dldo"
@@ -87,6 +109,8 @@ def cmd_build(args):
     for block in cells.CELLS:
         args.block = block
         cmd_tile(args)
+    args.block = "ctrl"
+    cmd_cosim(args)
     print(f"krail build: {time.monotonic() - start:.1f} s")
 
 
@@ -126,6 +150,20 @@ def parser():
                               "(default: the extracted ones)")
     studied.add_argument("--build", default="build")
     studied.set_defaults(run=cmd_study)
+
+    cosim = verbs.add_parser("cosim", help="build the d_cosim model of the controller's logic")
+    cosim.add_argument("block")
+    cosim.add_argument("--from", dest="size_json", default="build/size.json")
+    cosim.add_argument("--build", default="build")
+    cosim.set_defaults(run=cmd_cosim)
+
+    agree = verbs.add_parser("agree", help="compare the d_cosim model with the mapped netlist at transistor level")
+    agree.add_argument("block")
+    agree.add_argument("--from", dest="size_json", default="build/size.json")
+    agree.add_argument("--build", default="build")
+    agree.add_argument("--corner", action="append", help="signed-off corner (default: tt and ss_cold)")
+    agree.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: free cores)")
+    agree.set_defaults(run=cmd_agree)
 
     build = verbs.add_parser("build", help="size and tile everything")
     build.add_argument("--spec", help="specification (default: the embedded aon_0v8.toml)")

@@ -4,7 +4,7 @@ krail-sizer turns a regulator specification into a sized, tiled and signed-off d
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first makes a Python 3.11 virtual environment in `.venv`, installs the package into it with its test dependencies, sizes the regulator and draws the pass array, the VGL replica and the voltage-to-time converter (VTC), using `specs/aon_0v8.toml` (also embedded in the package as the default specification):
+Two commands do all the set-up on a fresh machine. The first makes a Python 3.11 virtual environment in `.venv`, installs the package into it with its test dependencies, sizes the regulator and draws the pass array, the VGL replica and the voltage-to-time converter (VTC) and compiles the controller's logic for d_cosim, using `specs/aon_0v8.toml` (also embedded in the package as the default specification):
 
     make build
 
@@ -22,6 +22,7 @@ The steps of `make build` can then be run one at a time:
     krail tile passarray --bits 9 --from build/size.json
     krail tile vgl --from build/size.json
     krail tile vtc --from build/size.json
+    krail cosim ctrl --from build/size.json
 
 `krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7), the VTC's end-to-end figures and the VGL replica's sink, decoupling, loop gain and supply. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner. A cold sizing took 334 s on two cores in the CI run on a clean clone that landed the repairs after the first use of the tool (296 s of it in the VTC's end-to-end benches), and every run is cached under `build/runs` by the hash of its deck. On a terminal the sizing shows the runs done against the runs to do in each group of runs; elsewhere (in CI) it prints one line per group. `benches/vtc_trim.sp` is written by `krail.cells.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it.
 
@@ -40,9 +41,19 @@ The loop study runs the behavioural model of the loop on `build/size.json` and w
 
 The loop study checks for every module that it needs before it starts, and replaces the files in `doc/loop` only when the whole study has finished, so the tables and the plots always come from one run.
 
+## Controller logic
+
+The controller's logic (`rtl/krail_ctrl_logic.v`) is compiled for ngspice's d_cosim code model by `krail cosim ctrl`, which runs ngspice's vlnggen script (Verilator) with N_MAX set to `loop.n_max` of `build/size.json`. It writes `build/ctrl/krail_ctrl_logic.so` and `build/ctrl/ports.json`, which holds the order of the library's ports. That order is Verilator's and not the order of the Verilog ports (the one-bit inputs come first, with RSTN moved ahead of UP, then OVR_CODE), and every vector runs most significant bit first, so decks take their node lists from `ports.json`. The compiler's commands are read from the vlnggen log, and the build fails if one of them carries a native target flag. The registers of the model hold no reset value before their first clock edge, so every bench holds RSTN low across the first rising CK and CK_ADD.
+
+The agree bench drives the d_cosim model and the netlist mapped by Yosys (at transistor level, with the kit's standard cells) with the same input waveforms at tt and ss_cold, and compares CODE at every rising CK, and D and D_DITHER while CK is high and low:
+
+    make agree
+
+Its 17 cycles cover reset, a load of the asymmetric code 309 through OVR_EN, counts up and down, boost, the hold-off after a sign change and its release, overrange up and down from a missing edge and from BUSY, the carries from code 255 to 256 and from counter 511 to 512, saturation at the top and SLEEP. Each disagreement is listed with its corner, cycle and the two values, and the command fails if there is one. In the run on this tree at N_MAX = 4 (296 cells), the two streams agreed at every cycle at both corners, and ngspice took 270 s at tt and 303 s at ss_cold, so the bench is not part of `make test`.
+
 ## Tools the project needs
 
-The machine must provide ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages (numpy, klayout, pytest) come from PyPI through `make build`.
+The machine must provide ngspice 45, Verilator 5 with make and a C++ compiler, Yosys, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages (numpy, klayout, pytest) come from PyPI through `make build`.
 
 Sign-off is run from the repository root:
 
