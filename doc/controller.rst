@@ -123,7 +123,10 @@ conversions have not been big. A period with neither edge leaves the sign
 and size of the last conversion as they were. The counter saturates at 0 and
 1023 and never wraps. The code is the counter's nine upper bits plus the
 proportional term, saturated at 0 and 511, and it holds for one period. The
-dither unit carries the counter's lowest bit while CK is high.
+dither unit carries the counter's lowest bit while CK is high, the first
+half of the period when it is counted from the rising CK as the loop model
+counts it. From the rising CK to CK_ADD it still carries the bit of the
+period before, as D still carries the code before.
 
 No low detector is built. A collapsed output fires PHI_OUT first at every
 signed-off corner (the VTC's row vtc_collapse), so a missing PHI_OUT always
@@ -398,4 +401,47 @@ ends after one quiet conversion, overrange counts in half LSBs, a
 proportional term of half an LSB per count), and a test holds that the
 testbench fails each of them on its case.
 
-COSIM
+d_cosim model
+-------------
+
+``make build`` compiles the same Verilog for ngspice's d_cosim code model
+with ngspice's vlnggen script (Verilator), at the N_max of size.json, into
+build/ctrl/krail_ctrl_logic.so. The order of the library's ports is that of
+Verilator and not of the Verilog (the one-bit inputs first, RSTN ahead of UP,
+then OVR_CODE), and every vector runs most significant bit first, so the
+build writes the order to build/ctrl/ports.json and every deck takes its
+bridge node lists from there. The build fails if a compile line of the log
+carries a native target flag. The model's registers hold no value before
+their first clock edge, so every bench holds RSTN low across the first
+rising CK and CK_ADD.
+
+The agree bench (``make agree``, krail.cells.ctrl_agree) drives the d_cosim
+model and the mapped logic at transistor level, the kit's standard cells in
+build/netlist/krail_ctrl_logic.spice, with the same waveforms, and compares
+CODE at every rising CK, D and D_DITHER while CK is high and D_DITHER while
+CK is low. A logic level between 20 % and 80 % of VIN fails the run. Its
+17 periods are a reset with boost pulses while RSTN is low, a load of the
+asymmetric code 309, counts up and down, boost, a sign change that sets the
+hold-off and its release, an overrange from a missing PHI_REF, a missing
+PHI_OUT and BUSY, the code's carry from 255 to 256, the counter's carry from
+511 to 512, saturation at the top and SLEEP.
+
+.. list-table:: Agree bench, N_max = 4, 319 cells (make agree on the tree that landed the controller's logic)
+   :header-rows: 1
+
+   * - Corner
+     - Periods compared
+     - Disagreements
+     - ngspice time (s)
+   * - tt (1.2 V, 27 C)
+     - 17
+     - 0
+     - 267
+   * - ss_cold (1.0 V, -40 C)
+     - 17
+     - 0
+     - 296
+
+The two runs take about 5 minutes of wall time on two cores, so the bench
+runs outside CI, and ``make test`` holds only its wiring, its comparison and
+a short run of the d_cosim model alone.

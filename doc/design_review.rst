@@ -567,7 +567,8 @@ the document "Controller logic" records them.
        tt and ss_cold.
      - Met in the logic. The sum needs CK_ADD 8.2 ns after CK at ss_cold
        against the 10 ns delay, and the turn counter 0.68 ns against the
-       3.5 ns ring. AGREE The delay cell of CK_ADD and N_max from the measured
+       3.5 ns ring. The agree bench found no disagreement in 17 periods at tt
+       and at ss_cold (outside CI). The delay cell of CK_ADD and N_max from the measured
        crossings are not built yet.
 
 Cases found on the replica

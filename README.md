@@ -57,7 +57,7 @@ The agree bench drives the d_cosim model and the netlist mapped by Yosys (at tra
 
     make agree
 
-Its 17 cycles cover reset, a load of the asymmetric code 309 through OVR_EN, counts up and down, boost, the hold-off after a sign change and its release, overrange up and down from a missing edge and from BUSY, the carries from code 255 to 256 and from counter 511 to 512, saturation at the top and SLEEP. Each disagreement is listed with its corner, cycle and the two values, and the command fails if there is one. In the run on this tree at N_MAX = 4 (296 cells), the two streams agreed at every cycle at both corners, and ngspice took 270 s at tt and 303 s at ss_cold, so the bench is not part of `make test`.
+Its 17 cycles cover reset, a load of the asymmetric code 309 through OVR_EN, counts up and down, boost, the hold-off after a sign change and its release, overrange up and down from a missing edge and from BUSY, the carries from code 255 to 256 and from counter 511 to 512, saturation at the top and SLEEP. Each disagreement is listed with its corner, cycle and the two values, and the command fails if there is one. In the run of `make agree` on the tree that landed the controller's logic (N_MAX = 4, 319 cells), the two streams agreed at every cycle at both corners, and ngspice took 267 s at tt and 296 s at ss_cold, so the bench is not part of `make test` or CI.
 
 ## Tools the project needs
 
