@@ -20,32 +20,37 @@ Measured run
 
 The stage and check times come from one run of the CI script on a clean clone
 of the repository, with an empty HOME, under ``taskset -c 0,1``, made with the
-VGL replica's benches and the array's driver units in place. It ended in
-1603 s of wall time. ``krail size
+controller's logic in place. It ended in 1413 s of wall time. ``krail size
 dldo`` took most of the build stage cold (the LSB sweeps, the loop's device
-curves, the VTC's ramps, the twelve end-to-end VTC benches and the replica's
-488 runs at the corners of the grid, its MSB runs now with the array's
-driver units). The bench seconds are the time of a run
-of each bench on the extracted cells in the same run, two at a time, read from
-the times of its run folder; the VTC benches keep the figures of the run
-before, which the replica did not change.
+curves, the VTC's ramps, the twelve end-to-end VTC benches, the replica's
+488 runs at the corners of the grid, and the controller's synthesis, timing
+and six transistor-level path runs). The build also compiles the d_cosim
+model of the controller's logic, and the test stage runs the controller's
+RTL testbench. The bench seconds are the time of a run of each bench on the
+extracted cells, two at a time, read from the times of its run folder in the
+CI run that landed the VGL replica's driver units; the VTC benches keep the
+figures of the run before it. Neither changed with the controller's logic.
+
+The agree bench of the controller's logic (``make agree``) runs outside CI.
+Its two corners took 267 and 296 s of ngspice, about 5 minutes of wall time
+on two cores, which the benches' allocation does not leave.
 
 .. csv-table:: Ledger
    :header: "Item", "Kind", "Budget", "Runs", "Seconds", "Source"
 
    "packages", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
-   "install", "stage", "set-up", 1, 10, "CI run under taskset -c 0,1"
-   "build", "stage", "build", 1, 539, "CI run under taskset -c 0,1"
-   "test", "stage", "tests", 1, 29, "CI run under taskset -c 0,1"
+   "install", "stage", "set-up", 1, 11, "CI run under taskset -c 0,1"
+   "build", "stage", "build", 1, 510, "CI run under taskset -c 0,1"
+   "test", "stage", "tests", 1, 42, "CI run under taskset -c 0,1"
    "pending", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
    "proof", "stage", "tests", 1, 0, "CI run under taskset -c 0,1"
-   "signoff lock", "check", "layout", 1, 0.2, "report.json of the same run"
-   "signoff drc", "check", "layout", 1, 11, "report.json of the same run"
-   "signoff lvs", "check", "layout", 1, 8, "report.json of the same run"
-   "signoff pex", "check", "layout", 1, 9, "report.json of the same run"
-   "signoff lef", "check", "layout", 1, 1, "report.json of the same run"
-   "signoff spec", "check", "benches", 1, 980, "report.json of the same run"
-   "signoff faults", "check", "faults", 1, 45, "report.json of the same run"
+   "signoff lock", "check", "layout", 1, 0.1, "report.json of the same run"
+   "signoff drc", "check", "layout", 1, 14.7, "report.json of the same run"
+   "signoff lvs", "check", "layout", 1, 8.2, "report.json of the same run"
+   "signoff pex", "check", "layout", 1, 8.1, "report.json of the same run"
+   "signoff lef", "check", "layout", 1, 0.8, "report.json of the same run"
+   "signoff spec", "check", "benches", 1, 792.5, "report.json of the same run"
+   "signoff faults", "check", "faults", 1, 56.4, "report.json of the same run"
    "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
    "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
