@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from krail import ngspice
+from krail import ngspice, spec
 from krail.cells import ctrl, ctrl_agree, ctrl_cosim
 from krail.cells.ctrl_agree import SEQUENCE, Disagreement
 from krail.errors import KrailError
@@ -185,12 +185,13 @@ def test_d_cosim_warnings_fail(tmp_path):
     ctrl_agree.check_log(tmp_path)
 
 
-def test_corners_come_from_the_limits():
-    tt, cold = ctrl_agree.corners()
+def test_corners_come_from_the_specification():
+    regulator = spec.load(ROOT / "specs" / "aon_0v8.toml")
+    tt, cold = ctrl_agree.corners(regulator)
     assert (tt["process"], tt["vdd"], tt["temp"]) == ("tt", 1.2, 27)
     assert (cold["process"], cold["vdd"], cold["temp"]) == ("ss", 1.0, -40)
     with pytest.raises(KrailError, match="no corner nokit"):
-        ctrl_agree.corners(("tt", "nokit"))
+        ctrl_agree.corners(regulator, ("tt", "nokit"))
 
 
 # the build

@@ -1,16 +1,13 @@
 import hashlib
 import json
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from krail import kit, ngspice, sizejson
+from krail import kit, ngspice, sizejson, spec
 from krail.cells import ctrl, ctrl_cosim
 from krail.errors import KrailError
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "dldo.limits.toml"
 CORNERS = ("tt", "ss_cold")
 GENERATED_BY = "krail agree ctrl"
 TIMEOUT = 1200.0
@@ -335,15 +332,14 @@ def check_log(folder):
 
 # the bench
 
-def corners(names=CORNERS, limits=LIMITS):
-    try:
-        found = {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text())["corner"]}
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise KrailError(f"{limits}: no corners ({error})") from None
+def corners(regulator, names=CORNERS):
+    """the named signed-off corners of the specification that the sizing read"""
+    found = {corner.name: corner for corner in regulator.corners}
     missing = [name for name in names if name not in found]
     if missing:
-        raise KrailError(f"{limits}: no corner {', '.join(missing)}")
-    return [found[name] for name in names]
+        raise KrailError(f"{regulator.path}: no corner {', '.join(missing)}")
+    return [{"name": name, "process": found[name].process, "vdd": found[name].vin, "temp": found[name].temp}
+            for name in names]
 
 
 def prepare(size_json, build_dir):
@@ -371,7 +367,7 @@ def prepare(size_json, build_dir):
 
 def run(size_json, build_dir, names=CORNERS, jobs=0, steps=SEQUENCE):
     model, mapped, netlist, ports = prepare(size_json, build_dir)
-    chosen = corners(names)
+    chosen = corners(spec.load(sizejson.read(size_json, "spec.path")["spec"]["path"]), names)
     decks = [deck(corner, steps, model, netlist, ports) for corner in chosen]
     results = ngspice.run(decks, Path(build_dir) / "runs" / "agree", jobs, timeout=TIMEOUT, label="agree ctrl")
     report = {"n_max": model["n_max"], "cells": mapped["cells"], "steps": steps, "corners": []}
