@@ -106,12 +106,14 @@ def cmd_testbench(args):
 
 
 def cmd_cosim(args):
-    from krail.cells import ctrl_cosim
+    from krail.cells import ctrl_cosim, tdc
 
     if args.block != "ctrl":
         raise KrailError(f"unknown block '{args.block}', krail builds the d_cosim model of ctrl")
     model = ctrl_cosim.build(Path(args.size_json), Path(args.build))
     print(f"krail cosim: {model['library']} at N_MAX = {model['n_max']}")
+    whole, alone = tdc.build(Path(args.size_json), Path(args.build))
+    print(f"krail cosim: timing cells in {whole} and {alone}")
 
 
 def cmd_agree(args):

@@ -16,6 +16,7 @@ NOISE = 1e-3
 
 # chosen by the loop study
 V_RES = 6.4e-3
+VRES_SPREAD = 0.20            # V_res may lie this far either side of its chosen value
 V_TAUD_RES = 4
 K_BOOST = 2
 K_OVERRANGE = 4

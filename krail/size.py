@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from krail import kit, loopsize, ngspice
-from krail.cells import ctrl_timing, vgl, vtc
+from krail.cells import ctrl_timing, tdc_report, tdc_size, vgl, vtc
 from krail.cells.passarray import UPPER_PROCESS, Array, bounds, driver_size, pick, worst
 from krail.conditions import describe, drains, slow_processes, supplies, temperatures, volts
 from krail.errors import KrailError
@@ -194,24 +194,32 @@ def run(spec, build_dir, jobs=0):
     logic = ctrl_timing.size(spec, loop, earliest, build_dir, jobs)
     sweeps.runs += logic.pop("runs")
     sweeps.cached += logic.pop("cached")
+    timing = tdc_size.size(spec, vtc_library, build_dir / "runs" / "size", jobs, ramps["end_to_end"], logic, loop)
+    sweeps.runs += timing.pop("runs")
+    sweeps.cached += timing.pop("cached")
     seconds = time.monotonic() - start
     result = report(spec, array, width_nm, window, ohms, sweeps, corners, seconds)
     result["loop"] = loop
     result["vtc"] = ramps
     result["vgl"] = replica
     result["ctrl"] = logic
+    result["tdc"] = timing
+    result["tdcskew"] = {"sizes": timing["sizes"]}
 
     build_dir.mkdir(parents=True, exist_ok=True)
     (build_dir / "size.json").write_text(json.dumps(result, indent=1) + "\n")
     (build_dir / "size.md").write_text(markdown(result) + loopsize.markdown(result["loop"]) + "\n"
                                        + vtc.markdown(result["vtc"]) + "\n" + vgl.markdown(result["vgl"])
-                                       + quiescent(result) + "\n" + ctrl_timing.markdown(result["ctrl"]))
+                                       + quiescent(result) + "\n" + ctrl_timing.markdown(result["ctrl"]) + "\n"
+                                       + tdc_report.markdown(result["tdc"]))
     for miss in ramps["end_to_end_misses"] + ramps["eq1_misses"] + ramps["supply_misses"]:
         print(f"krail size: VTC miss: {miss}")
     for miss in replica["misses"]:
         print(f"krail size: VGL replica miss: {miss}")
     for miss in logic["misses"]:
         print(f"krail size: controller logic miss: {miss}")
+    for miss in timing["misses"]:
+        print(f"krail size: timing cells miss: {miss}")
     for row in ramps["trim_end_to_end"]:
         if row["miss"]:
             print(f"krail size: VTC trim miss at {row['name']}: {row['miss']}")

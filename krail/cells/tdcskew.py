@@ -5,15 +5,16 @@ from krail.errors import KrailError
 
 # first sizes; the sizing sets sink_units from simulated turns of the ring
 SIZES = {
-    "bias_w": 1.0, "bias_l": 1.0,           # nmos unit of the IBIAS mirror
-    "sink_units": 50,                       # the slow edge's current in bias units
+    "bias_w": 2.0, "bias_l": 2.0,           # nmos unit of the IBIAS mirror
+    "sink_units": 22,                       # the slow edge's current in bias units
     "load_units": 1,                        # the detector's load in bias units
     "switch_w": 2.0,                        # nmos that starts the slow edge
     "pre_w": 1.0,                           # pmos that restores the ramp node
     "cap_w": 3.0, "cap_l": 3.0,             # MIM load of the ramp node
-    "detect_w": 0.5, "detect_l": 0.3,       # pmos that trips on the ramp node
+    "detect_w": 4.0, "detect_l": 0.5,       # pmos that trips on the ramp node
     "reset_w": 1.0,                         # nmos that ends the pulse
     "logic_n": 0.5, "logic_p": 1.0,         # input and inner inverters
+    "slow_n": 0.5, "slow_p": 1.0, "slow_l": 0.5,  # a pair of long inverters that lengthen the ring
     "out_n": 0.74, "out_p": 1.12,           # output inverter, the drive of sg13g2_inv_1
     "length": 0.13,
 }
@@ -43,11 +44,16 @@ def tdcskew(sizes):
     parts += [nmos(f"xload{k}", "y", "IBIAS", "VSS", z["bias_w"], z["bias_l"]) for k in range(z["load_units"])]
     parts.append(nmos("xrst", "y", "inb", "VSS", z["reset_w"], lmin))
 
-    # two inverters restore the edges
+    # the inverters restore the edges; the two long ones delay both edges alike, so the ring period grows
+    # without adding skew
     parts.append(nmos("xzn", "z", "y", "VSS", z["logic_n"], lmin))
     parts.append(pmos("xzp", "z", "y", "VIN", z["logic_p"], lmin))
-    parts.append(nmos("xon", "OUT", "z", "VSS", z["out_n"], lmin))
-    parts.append(pmos("xop", "OUT", "z", "VIN", z["out_p"], lmin))
+    parts.append(nmos("xan", "za", "z", "VSS", z["slow_n"], z["slow_l"]))
+    parts.append(pmos("xap", "za", "z", "VIN", z["slow_p"], z["slow_l"]))
+    parts.append(nmos("xbn", "zb", "za", "VSS", z["slow_n"], z["slow_l"]))
+    parts.append(pmos("xbp", "zb", "za", "VIN", z["slow_p"], z["slow_l"]))
+    parts.append(nmos("xon", "OUT", "zb", "VSS", z["out_n"], lmin))
+    parts.append(pmos("xop", "OUT", "zb", "VIN", z["out_p"], lmin))
     return Subckt(NAME, PORTS, tuple(parts))
 
 

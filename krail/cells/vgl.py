@@ -2,6 +2,7 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
+from krail import loopsize
 from krail.cells.parts import Subckt, nmos, pmos
 from krail.conditions import slow_processes
 from krail.errors import KrailError
@@ -91,7 +92,6 @@ def read_sizes(size_json):
 
 IBIAS = 1e-6
 K_BOOST = 4                   # boost steps the counter by four counts
-VRES_SPREAD = 0.20            # V_res may fall this far below its chosen value
 RAIL = 0.020                  # VGL above VSS where the replica cannot carry I_target
 REGULATING = 0.010            # replica drain this close to VREF: the amplifier holds VGL
 DIP_LIMIT = 1e-3              # output dip on C_L when the MSB switches
@@ -449,7 +449,7 @@ def size(spec, grid, array, lsb_width, drop, driver, v_res, folder, jobs):
     # boost at the lowest V_res, with the largest I_target that the amplifier holds
     held = [row for row in rows if row["regulating"]] or rows
     strongest = max(held, key=lambda row: row["i_target"])
-    v_res_low = v_res * (1.0 - VRES_SPREAD)
+    v_res_low = v_res * (1.0 - loopsize.VRES_SPREAD)
     gain = boost_gain(strongest["i_target"], period, spec.cload, v_res_low)
     try:
         check_boost(strongest["i_target"], period, spec.cload, v_res_low)
