@@ -19,6 +19,7 @@ build: $(VENV)/.installed
 	$(KRAIL) tile passarray --bits 9 --from build/size.json
 	$(KRAIL) tile vgl --from build/size.json
 	$(KRAIL) tile vtc --from build/size.json
+	$(KRAIL) tile tdcskew --from build/size.json
 	$(KRAIL) cosim ctrl --from build/size.json
 
 test: $(VENV)/.installed

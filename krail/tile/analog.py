@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from krail.errors import KrailError
-from krail.tile.layers import Canvas, fit, nm, snap
+from krail.tile.layers import RULES, Canvas, fit, nm, snap
 from krail.cells.parts import Instance, Mim, Mos
 
 PREFIX = "krail_an_"
@@ -38,6 +38,7 @@ EDGE = 0.30
 # shield at the minimum space loads them by some 80 fF
 QUIET = 2.00
 QUIET_LANES = 12
+QUIET_REACH = 3
 PORT_EDGE = 0.60
 PORT_SPACE = 0.60
 EMPTY = 1.20
@@ -221,6 +222,11 @@ class Parts:
         gate = (poly.left + poly.right) / 2000
         half_gate = max(l / 2, 0.15)
         source, drain = 0.15, length - 0.15
+        # a narrow short finger brings the end of the gate's metal2 stub under the space from its neighbours'
+        across, up = gate - source - WIRE, w + GATE_CONT - 2 * VIA_END - 0.15
+        if up < 0.21 and math.hypot(max(across, 0.0), up) < 0.21:
+            raise KrailError(f"a {kind} finger of {w:g} by {l:g} um leaves its gate stub closer to its "
+                             f"source and drain than the metal2 space")
 
         # gate contact above the active
         c.box("GatPoly", gate - l / 2, top, gate + l / 2, top + GATE_POLY[0] + 0.01)
@@ -276,14 +282,25 @@ class Parts:
         low, high = CAP_PAD
         middle = (low + high) / 2
 
-        # top plate out on a topmetal1 tab to a metal5 island
+        plate = db.Region(kit.begin_shapes_rec(self.layout.layer(126, 0))).bbox()
+        if min(plate.width(), plate.height()) / 1000 < RULES["tm1_width"]:
+            raise KrailError(f"a cmim of {w:g} by {l:g} um has a top plate under the TopMetal1 width")
+        plate_left = CAP_RIM + plate.left / 1000
+        plate_bottom = CAP_FOOT + CAP_RIM + plate.bottom / 1000
+
+        # top plate out on a topmetal1 tab to a metal5 island; where the plate's edge lies inside the
+        # tab, the tab reaches a full width into the plate, so that the corner of the join keeps it
         top_x = CAP_STACK_X
-        c.box("TopMetal1", top_x - 0.82, low - 0.3, top_x + 0.82, CAP_FOOT + CAP_RIM + 1.0)
+        reach = CAP_FOOT + CAP_RIM + 1.0
+        if plate_left > top_x - 0.82:
+            reach = max(reach, plate_bottom + RULES["tm1_width"])
+        c.box("TopMetal1", top_x - 0.82, low - 0.3, top_x + 0.82, reach)
         c.box("TopVia1", top_x - 0.21, middle - 0.21, top_x + 0.21, middle + 0.21)
         c.box("Metal5", top_x - 0.5, low, top_x + 0.5, high)
 
-        # bottom plate down on a metal5 tongue
-        bottom_x = width - CAP_STACK_X
+        # bottom plate down on a metal5 tongue; under 3.05 um the stacks would stand closer than the
+        # metal space, so the tongue keeps its distance from the top plate's stack
+        bottom_x = max(width - CAP_STACK_X, CAP_STACK_X + 1.25)
         c.box("Metal5", bottom_x - 0.5, low, bottom_x + 0.5, CAP_FOOT + 0.01)
 
         for x in (top_x, bottom_x):
@@ -510,7 +527,7 @@ class Stack:
     """Rows of parts, each with a routing channel below it and one above the last: metal2 stubs from the
     terminals, a metal3 track per net in each channel, and metal4 trunks joining a net's tracks."""
 
-    def __init__(self, layout, parts, subckt, entries, blocks, power=("VIN", "VSS"), pins=False, name=None):
+    def __init__(self, layout, parts, subckt, entries, blocks, power=("VIN", "VSS"), pins=False, name=None, quiet=()):
         self.layout = layout
         self.kit = parts
         self.subckt = subckt
@@ -520,6 +537,8 @@ class Stack:
         self.canvas = Canvas(layout, name or subckt.name)
         self.pins = pins
         self.plates = {cap.top for cap in self.plan.over[0]} if self.plan.over else set()
+        # nets kept clear like the top plates, in their tracks and trunks, without the plates' pairing
+        self.quiet = self.plates | set(quiet)
         self.rows = [self.row(kind, items) for kind, items in self.plan.rows]
         self.draw()
 
@@ -628,7 +647,7 @@ class Stack:
         track_at = {}
         for k in range(len(rows) + 1):
             mine = {node: spans_x[(k, node)] for channel, node in nodes if channel == k}
-            stack = levels(mine, below.get(k, {}), LEVEL_SPACE, self.plates)
+            stack = levels(mine, below.get(k, {}), LEVEL_SPACE, self.quiet)
             if stack:
                 y += PORT_EDGE if k == 0 else EDGE
                 for i, level in enumerate(stack):
@@ -833,7 +852,7 @@ class Stack:
             low, high = spans[net]
             xs = [self.x_of(p, t) for (channel, node), found in nodes.items() if node[0] == net for p, t in found]
             want = sum(xs) / len(xs)
-            reach = 1 if net in self.power else 0
+            reach = 1 if net in self.power else QUIET_REACH if net in self.quiet else 0
             blocked = [(p.x - 0.6 - reach * LANE, p.x + p.part.width + 0.6 + reach * LANE)
                        for k in range(low, high) for p in rows[k]["placed"] if p.part.block]
             chosen = None
@@ -867,7 +886,7 @@ class Stack:
         """Space between two levels of tracks: more where a stub from below ends under one from above,
         and a wide gap between a top plate's track and another net's beside it."""
         for a, b in [(a, b) for a in low for b in high] + [(b, a) for a in low for b in high]:
-            if a[0] in self.plates and b[0] not in self.plates:
+            if a[0] in self.quiet and b[0] not in self.quiet:
                 (a0, a1), (b0, b1) = spans[a], spans[b]
                 if a0 < b1 + QUIET and b0 < a1 + QUIET:
                     return QUIET
@@ -946,8 +965,8 @@ def runs(run):
     return [(stretch[0], stretch[-1]) for stretch in found if stretch]
 
 
-def draw(layout, parts, subckt, entries, blocks, pins=False):
-    stack = Stack(layout, parts, subckt, entries, blocks, pins=pins)
+def draw(layout, parts, subckt, entries, blocks, pins=False, quiet=()):
+    stack = Stack(layout, parts, subckt, entries, blocks, pins=pins, quiet=quiet)
     return Block(subckt.name, stack.canvas, stack.width, stack.height, subckt.ports, stack.port_x, stack.places, stack)
 
 
