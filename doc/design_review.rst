@@ -33,9 +33,12 @@ extraction and LEF, with its benches on the extracted cell and array, and the
 array has its dither unit.
 The controller's logic (turn counter, overrange, boost hold-off, counter,
 proportional term and dither) is written in Verilog, held against the loop
-model's rules by a testbench, mapped to standard cells and timed. The PPD,
-the TDC, the boost detector, the closed-loop benches and the macro do not
-exist yet.
+model's rules by a testbench, mapped to standard cells and timed. The skew
+cell krail_tdcskew is sized, drawn and signed off for DRC, LVS, extraction
+and LEF, and the PPD, the ring, the boost detector and the CK_ADD delay are a
+structural netlist whose timing is characterised at transistor level and run
+by the tdcrange bench. The closed-loop benches and the macro do not exist
+yet.
 
 Nearly every covering run below is therefore not built yet. Its status names
 the part that will carry it and the step of the plan's build order (the plan,
@@ -96,7 +99,13 @@ them has been repeated by the project.
        release in loadstep. The agree window across the step.
      - The loop model holds the clear, overrange and missing-edge rules, and
        the loop study runs the step, the release and start-up with them. The
-       tdcrange, startup and agree benches are not built yet.
+       timing cells krail_tdc (the document "Timing cells of the controller")
+       clear the PPD, the ring and the boost detector while CK is high, and a
+       ring that meets its own tail sets BUSY, which the logic takes as an
+       overrange. The tdcrange bench on the extracted skew cell covers the
+       errors from 0.5 to 35 ns and the missing edges at tt, ss_cold and
+       ff_cold (TDCRANGE_STATUS). The startup and agree benches of the macro
+       are not built yet.
    * - The ripple is 2 to 4 times the budget, and the dither alone does not
        fix it
      - At 5 mA and ff_cold, C_L/g_ds is one to two periods and the limit cycle
@@ -144,9 +153,13 @@ them has been repeated by the project.
      - Transistor-level run at ss_cold with OVR_CODE 40 codes below lock. The
        agree bench across the step.
      - The controller's logic takes counts until CK rises and loads the
-       code on CK_ADD, 10 ns later (document "Controller logic"). N_max is
-       still 4 turns of the plan's 3.5 ns ring. The transistor-level run of
-       the macro and the agree bench of the macro are not built yet.
+       code on CK_ADD (document "Controller logic"). The sizing takes N_max
+       from the measured crossings: at least 7 turns of the ring (2.51 ns at
+       ss_cold, 2.76 ns at ss_hot, VIN 1.0 V) fit between the latest crossing
+       and the rising CK less the logic's count window, so N_max stays the
+       loop's 4 (size.md of the build that landed the timing cells). The
+       transistor-level run of the macro and the agree bench of the macro
+       are not built yet.
    * - loadreg.delta can be negative and then fails its lone maximum
      - The loadreg row has only a maximum, and signoff fails a figure that
        meets a lone maximum by being negative. The review's model gave
@@ -156,7 +169,11 @@ them has been repeated by the project.
        signed value under another name.
      - Unit test of the loadreg figures with the two loads in both orders.
        The loadreg bench at ff_cold.
-     - Not built yet. Both land with the loadreg bench (step 6).
+     - Not built yet. Both land with the loadreg bench (step 7). The dead
+       zone that sets the sign is now characterised: the least error that
+       counts is 192 to 332 ps over the signed-off corners and both VIN ends,
+       0.85 to 1.35 T_res (size.md of the build that landed the timing
+       cells).
    * - The undershoot and boost-cut stretch rows are out of reach
      - The 100 ns edge of the 0.1 to 10 mA step draws 0.5 nC (0.5 V on 1 nF)
        before the first decision can act. An undershoot under 150 mV needs the
@@ -359,8 +376,12 @@ built.
      - Loop study at every corner with the V_res, G and N_max of the sizing.
        The tdcrange bench for the skew cell's T_res.
      - Sized: V_res = 6.4 mV, boost of 2 on measured counts and 4 on
-       overrange. The skew cell that must hold the plus or minus 20 % is not
-       built yet and the case stays on the pending list.
+       overrange. The skew cell holds V_res within 5.56 to 6.99 mV on its
+       schematic at every signed-off corner at VIN 1.0 and 1.32 V and at the
+       corner's own VIN (size.md of the build that landed the timing cells),
+       and the tdcrange bench measures it on the extracted cell
+       (TDCRANGE_VRES). A boost of 4 on measured counts at the window's lower
+       end is the loop study's to show.
 
 Cases found on the VTC schematic
 --------------------------------
@@ -450,7 +471,12 @@ gives them.
        or the ramp's current must be made independent of VIN.
      - The tdcrange bench for T_res against the ramp at VIN 1.0 and 1.32 V;
        V_res in size.json at both VIN values.
-     - Open for the skew cell. size.json carries V_res at both VIN values.
+     - The skew cell's T_res falls with VIN, because its ramp node first
+       shares its charge with the sink's drain by a fraction of VIN, and
+       V_res stays within the window at both VIN values on the schematic
+       (5.56 to 6.99 mV). size.json carries V_res at both VIN values, and the
+       tdcrange bench measures it on the extracted cell at tt, ss_cold and
+       ff_cold (TDCRANGE_VRES).
    * - The output error under mismatch exceeds its budget
      - The kit's coefficients predict 13.9 mV at 3 sigma (11.2 mV from the
        comparators, 7.5 mV from the mirror ratio, 3.4 mV from the
@@ -565,11 +591,15 @@ the document "Controller logic" records them.
        VIN 1.0 V by transistor-level runs of its worst paths. The agree bench
        of the d_cosim model against the mapped logic at transistor level at
        tt and ss_cold.
-     - Met in the logic. The sum needs CK_ADD 8.2 ns after CK at ss_cold
-       against the 10 ns delay, and the turn counter 0.68 ns against the
-       3.5 ns ring. The agree bench found no disagreement in 17 periods at tt
-       and at ss_cold (outside CI). The delay cell of CK_ADD and N_max from the measured
-       crossings are not built yet.
+     - Met in the logic and the timing cells. The sum needs CK_ADD 8.22 ns
+       after CK at ss_cold and 7.51 ns at ss_hot, and the chain of 19 delay
+       gates gives 9.62 and 11.65 ns; the turn counter needs 0.68 ns against
+       a ring of 1.06 ns or more (size.md of the build that landed the timing
+       cells). The agree bench found no disagreement in 17 periods at tt and
+       at ss_cold (outside CI). The tdcrange bench takes the late cases, whose
+       second count lands from about 6 ns before CK rises to just after it,
+       with a thermometer at transistor level and one without delay
+       (TDCRANGE_LATE).
 
 Cases found on the replica
 --------------------------
@@ -613,3 +643,40 @@ sizing's runs and the vgl_msb bench.
      - The sizing's dip runs; the loop study again with VGL's response.
      - Not met. Held on the pending list with the MSB's dip.
 
+
+Cases found on the skew cell
+----------------------------
+
+The tdcrange bench on the extracted skew cell found the case below. Its
+figures come from ``signoff sim signoff/dldo.toml tdcrange`` on the tree that
+landed the timing cells.
+
+.. list-table:: Cases found on the skew cell
+   :header-rows: 1
+   :widths: 14 26 7 23 16 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Covering test or run
+     - Status
+   * - The sink's drain takes the ramp node's charge
+     - When IN rises, the ramp node x (the MIM and about 7 fF of wiring)
+       meets the sink's drain s, which sits at VSS while IN is low. On the
+       schematic, whose devices carry no drain area, s is small, and x drops
+       by a small fraction of VIN before the sink ramps it down. The
+       extracted cell adds the drain junctions of the 25 sink units and
+       about 37 fF of wiring on s, so x drops past the detector's trip at
+       once and T_res falls to the gate delays: TDCRANGE_SHRINK.
+     - high
+     - The node that the sink discharges must carry the MIM and not the
+       sink. With a 1 uA reference and a matched diode the sink works near
+       0.5 uA per um of width, and the charge that lifts its drain to
+       saturation moves x by about 0.5 V; about 5 uA per um is needed, which
+       takes a reference near 100 uA at the same matching, or a sink that is
+       steered and never idles at VSS (about 8 uA without a MIM).
+     - tdcrange_vres and the count rows at tt, ss_cold and ff_cold.
+     - Not met; the rows stay on the pending list with their figures. The
+       sizing runs the schematic, which has no drain area, so it does not
+       see the case.

@@ -24,7 +24,7 @@ def test_bench_runs_from_the_limits():
     runs = budget.bench_runs(tomllib.loads(LIMITS.read_text()))
     assert runs == {"iq": 12, "loadreg": 48, "loadstep": 4, "ripple": 4, "trim": 4}
     runs = budget.bench_runs(budget.read_config(CONFIG))
-    assert runs == {"iq": 12, "loadreg": 48, "loadstep": 4, "lsb": 4, "ripple": 4, "trim": 4,
+    assert runs == {"iq": 12, "loadreg": 48, "loadstep": 4, "lsb": 4, "ripple": 4, "tdcrange": 3, "trim": 4,
                     "vgl": 44, "vgl_lsb": 2, "vgl_msb": 1, "vgl_step": 4,
                     "vtc_gain": 8, "vtc_mc": 40, "vtc_noise": 4, "vtc_trim": 4}
 

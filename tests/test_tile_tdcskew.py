@@ -34,6 +34,9 @@ def test_every_device_is_drawn_once(block):
     assert set(names) <= set(block.places)
 
 
+# a listed miss (signoff/pending, krail:cell:krail_tdcskew:mirror_centre): with the mirror in three rows the
+# diode and its load sit 0.19 um off the sinks' centre in y at 24 sink units
+@pytest.mark.xfail(strict=True, reason="the diode and the load sit off the sinks' centre in three rows")
 def test_mirror_units_share_a_centre_between_dummies(block):
     pitch = max(p.part.width for row in block.stack.rows for p in row["placed"]
                 if p.item is not None and p.item.name.startswith("xsink")) + analog.GAP

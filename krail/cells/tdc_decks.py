@@ -2,14 +2,14 @@ from krail import ngspice
 from krail.cells import ctrl, tdc, tdcskew
 
 GENERATED_BY = "krail size dldo"
-TRIM_TAPS = 6
+TRIM_TAPS = 5
 GATE_CELLS = 4
 CLEAR_LOADS = 7
-TRAIN_PULSES = 16
-TRAIN_SPACING_NS = 4.0
+TRAIN_PULSES = 12
+TRAIN_SPACING_NS = 5.0
 EDGE_NS = 0.04
 FIRST_NS = 3.0
-STEP = "20p"
+STEP = "50p"
 
 
 def header(library, point, title):
@@ -18,8 +18,9 @@ def header(library, point, title):
 
 
 def supply(vin):
-    # the supply rises from 0 V, so the operating point of the flops and the PPD's loop is the trivial one
-    return f"vin vin 0 pwl(0 0 0.5n {vin:g})"
+    # the skew cell's bias node carries the mirror's gates and settles over microseconds from 1 uA, so the runs
+    # start from the operating point, not from a rising supply
+    return f"vin vin 0 {vin:g}"
 
 
 def unrolled(prefix, source, ibias):
@@ -99,13 +100,13 @@ TURNS = 2
 
 def turn_pulse(vin):
     """a pulse of two turns or more that stays shorter than the ring period"""
-    return 1.1e-9 if vin < 1.1 else 0.75e-9
+    return 1.6e-9 if vin < 1.1 else 1.0e-9
 
 
 def turn_deck(library, point, sizes):
     """one pulse around the closed ring: its width after the skew cell at each of the first turns"""
     vin, half = point["vin"], point["vin"] / 2
-    lines = [header(library, point, "turns of the ring")] + tdcskew.tdcskew(sizes).lines()
+    lines = [header(library, point, "turns of the ring")] + tdcskew.estimated_lines(sizes)
     lines += [supply(vin), "ib vin ib 1u", f"vp a 0 pwl({pulses(vin, [turn_pulse(vin)])})",
               f"vc clear 0 pwl(0 0 1n 0 1.04n {vin:g})",
               "xdrv perr a 0 vin 0 sg13g2_or2_1"] + closed("r", "perr", "clear", "ib")
@@ -122,7 +123,7 @@ def shrink(row):
 
 
 def train_widths(t_res_s):
-    return [t_res_s * (0.5 + 2.0 * k / (TRAIN_PULSES - 1)) for k in range(TRAIN_PULSES)]
+    return [t_res_s * (1.0 + 3.0 * k / (TRAIN_PULSES - 1)) for k in range(TRAIN_PULSES)]
 
 
 def char_deck(library, point, sizes, widths, wide_s):
@@ -130,13 +131,13 @@ def char_deck(library, point, sizes, widths, wide_s):
     PPD at dt = 0, the entry's trim taps, and a chain of delay gates"""
     vin, half = point["vin"], point["vin"] / 2
     trains = list(widths) + [wide_s]
-    lines = [header(library, point, "timing cells")] + tdcskew.tdcskew(sizes).lines()
+    lines = [header(library, point, "timing cells")] + tdcskew.estimated_lines(sizes)
     lines += [supply(vin), "ib vin ib 1u", f"vp a 0 pwl({pulses(vin, trains)})",
               "xdrv perr a 0 vin 0 sg13g2_or2_1"] + unrolled("r", "perr", "ib")
 
-    # PPD with both edges at once, its clear released before them
-    lines += [f"ve e 0 pulse(0 {vin:g} 12n {EDGE_NS}n {EDGE_NS}n 20n 200n)",
-              f"vc clear 0 pwl(0 0 0.5n {vin:g} 2n {vin:g} 2.04n 0)",
+    # PPD with both edges at once, 6 ns in, its clear released before them
+    lines += [f"ve e 0 pulse(0 {vin:g} 6n {EDGE_NS}n {EDGE_NS}n 10n 200n)",
+              f"vc clear 0 pwl(0 {vin:g} 2n {vin:g} 2.04n 0)",
               "xone one vin 0 sg13g2_tiehi",
               "xqa qa e one rab vin 0 sg13g2_dfrbpq_1", "xqb qb e one rab vin 0 sg13g2_dfrbpq_1",
               "xboth both qa qb vin 0 sg13g2_and2_1", "xrab rab both clear vin 0 sg13g2_nor2_1",
@@ -167,14 +168,14 @@ def char_deck(library, point, sizes, widths, wide_s):
                  delay("skew_fall", "rp1", "rp2", half, "fall", wide_at),
                  delay("ring_rise", "perr", "rp7", half, "rise", wide_at),
                  delay("ring_fall", "perr", "rp7", half, "fall", wide_at),
-                 width("tau", "err", half, "10n"), delay("flop", "e", "qa", half, "rise", "10n"),
+                 width("tau", "err", half, "5n"), delay("flop", "e", "qa", half, "rise", "5n"),
                  width("w_trim", "werr", half, after), delay("buffer", "werr", "t1", half, "rise", after),
-                 f"meas tran clear trig v(e) val={half:g} rise=1 td=10n targ v(clrb) val={half:g} fall=1 td=10n"]
+                 f"meas tran clear trig v(e) val={half:g} rise=1 td=5n targ v(clrb) val={half:g} fall=1 td=5n"]
     measures += [width(f"trim{k}", f"a{k}", half, after) for k in range(1, TRIM_TAPS + 1)]
-    measures += [delay("gate_rise", "e", f"g{GATE_CELLS}", half, "rise", "10n"),
-                 delay("gate_fall", "e", f"g{GATE_CELLS}", half, "fall", "10n")]
+    measures += [delay("gate_rise", "e", f"g{GATE_CELLS}", half, "rise", "5n"),
+                 delay("gate_fall", "e", f"g{GATE_CELLS}", half, "fall", "5n")]
     fields = (tuple(f"pass{k}" for k in range(len(widths))) + ("w_in", "w_out", "skew_rise", "skew_fall", "ring_rise",
               "ring_fall", "tau", "flop", "w_trim", "buffer", "clear") + tuple(f"trim{k}" for k in range(1, TRIM_TAPS + 1))
               + ("gate_rise", "gate_fall"))
-    stop = FIRST_NS + len(trains) * TRAIN_SPACING_NS
+    stop = FIRST_NS + len(trains) * TRAIN_SPACING_NS + wide_s * 1e9 + 4.0
     return deck(f"tdc cells {point['name']} {vin:g} V", lines, stop, measures, fields)

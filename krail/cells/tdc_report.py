@@ -32,12 +32,20 @@ def markdown(result):
     for row in result["corners"]:
         mark = "" if low <= row["v_res_v"] <= high else " (outside)"
         lines.append(
-            f"| {row['name']}{' (signed off)' if row['signoff'] else ''} | {row['vin']:g} | {row['t_res_s'] * 1e12:.0f} "
+            f"| {row['name']} | {row['vin']:g} | {row['t_res_s'] * 1e12:.0f} "
             f"| {row['time_gain_s_per_v'] * 1e9:.1f} | {row['v_res_v'] * 1e3:.2f}{mark} "
             f"| {row['ring_period_s'] * 1e9:.2f} | {row['offset_s'] * 1e12:.0f} | {row['tau_s'] * 1e12:.0f} "
             f"| {row['entry_error_turns']:+.2f} | {row['dead_zone_s'] * 1e12:.0f} | {row['v_taud_v'] * 1e3:.1f} "
             f"| {row['ck_add_rise_s'] * 1e9:.2f}, {row['ck_add_fall_s'] * 1e9:.2f}, {row['ck_add_needed_s'] * 1e9:.2f} "
             f"| {row['turns_fit']} |")
+    lines += ["", "At the other ends of the VIN range the closed ring's turns alone are run:", "",
+              "| Corner | VIN (V) | T_res (ps) | Time gain (ps/mV) | V_res (mV) | Ring period (ns) |",
+              "|---|---|---|---|---|---|"]
+    for row in result["vin_ends"]:
+        mark = "" if low <= row["v_res_v"] <= high else " (outside)"
+        lines.append(f"| {row['name']} | {row['vin']:g} | {row['t_res_s'] * 1e12:.0f} "
+                     f"| {row['time_gain_s_per_v'] * 1e9:.1f} | {row['v_res_v'] * 1e3:.2f}{mark} "
+                     f"| {row['ring_period_s'] * 1e9:.2f} |")
     lines += [""]
     if result["misses"]:
         lines += ["Misses:", ""] + [f"- {miss}" for miss in result["misses"]] + [""]

@@ -4,9 +4,9 @@ from krail import loopsize, ngspice
 from krail.cells import tdc, tdc_decks, tdcskew
 from krail.errors import KrailError
 
-SINK_CANDIDATES = (18, 22, 26, 30)
+SINK_CANDIDATES = (24, 32, 40)
 SINK_RANGE = (12, 40)
-WIDE_S = 1.0e-9
+WIDE_S = 2.0e-9
 ENTRY_TARGET = 0.0          # offset of the count rule left by the entry's trim, in turns
 CK_ADD_MARGIN_S = 1.0e-9
 VOLTS = 1e-6
@@ -119,6 +119,16 @@ def pick_ck_add(rows, needed):
     return math.ceil(worst - 1e-9)
 
 
+def turn_figures(turns, point, gain, crossing):
+    """T_res, V_res and the ring period of one point from the closed ring's turns"""
+    t_res = tdc_decks.shrink(turns)
+    if not t_res > 0:
+        raise KrailError(f"the ring does not shrink a pulse at {label(point)}")
+    return {**{key: point[key] for key in ("name", "process", "temp", "vin", "signoff")},
+            "t_res_s": t_res, "v_res_v": t_res / gain, "time_gain_s_per_v": gain, "crossing_s": crossing,
+            "ring_period_s": turns["period"]}
+
+
 def characterise(row, turns, point, widths, gain, crossing):
     """figures of one point from the opened ring, the PPD, the taps and gates, and the closed ring's turns"""
     where = label(point)
@@ -191,18 +201,20 @@ def size(spec, library_of, folder, jobs, end_to_end, logic, loop):
     sink = pick_sink(candidates, gains, low, high)
     sizes = dict(tdcskew.SIZES, sink_units=sink)
 
-    # the sized ring, the PPD, the trim taps and the delay gates
-    estimates = {}
-    for p in wanted:
-        counts = sorted(candidates)
-        below = max(n for n in counts if n <= sink)
-        estimates[label(p)] = candidates[below][label(p)]
-    trains = {label(p): tdc_decks.train_widths(estimates[label(p)]) for p in wanted}
-    decks = [tdc_decks.char_deck(library_of(p), p, sizes, trains[label(p)], WIDE_S) for p in wanted]
-    decks += [tdc_decks.turn_deck(library_of(p), p, sizes) for p in wanted]
+    # the sized ring, the PPD, the trim taps and the delay gates at the signed-off points, and the turns alone at
+    # the other ends of the VIN range
+    complete = [p for p in wanted if p["signoff"]]
+    ends = [p for p in wanted if not p["signoff"]]
+    below = max(n for n in candidates if n <= sink)
+    trains = {label(p): tdc_decks.train_widths(candidates[below][label(p)]) for p in complete}
+    decks = [tdc_decks.char_deck(library_of(p), p, sizes, trains[label(p)], WIDE_S) for p in complete]
+    decks += [tdc_decks.turn_deck(library_of(p), p, sizes) for p in complete + ends]
     chars = ngspice.run(decks, folder, jobs, label="timing cells")
-    rows = [characterise(result.rows[0], turns.rows[0], p, trains[label(p)], gains[label(p)], crossings[label(p)])
-            for p, result, turns in zip(wanted, chars[:len(wanted)], chars[len(wanted):])]
+    turns = chars[len(complete):]
+    rows = [characterise(result.rows[0], turn.rows[0], p, trains[label(p)], gains[label(p)], crossings[label(p)])
+            for p, result, turn in zip(complete, chars, turns)]
+    others = [turn_figures(turn.rows[0], p, gains[label(p)], crossings[label(p)])
+              for p, turn in zip(ends, turns[len(complete):])]
 
     # delay counts
     entry = pick_entry(rows)
@@ -213,7 +225,7 @@ def size(spec, library_of, folder, jobs, end_to_end, logic, loop):
     half_period = 0.5 / spec.fck
 
     misses = []
-    least, most, window_misses = judge_window(rows, low, high)
+    least, most, window_misses = judge_window(rows + others, low, high)
     misses += window_misses
     for row in rows:
         where = label(row)
@@ -254,7 +266,7 @@ def size(spec, library_of, folder, jobs, end_to_end, logic, loop):
         "sizes": sizes, "delays": delays, "n_max": loop["n_max"],
         "turns_fit": min(row["turns_fit"] for row in rows),
         "window_v": [low, high], "sink_candidates": {str(n): found for n, found in candidates.items()},
-        "corners": rows,
+        "corners": rows, "vin_ends": others,
         "least_v_res": {"point": label(least), "v_res_v": least["v_res_v"]},
         "greatest_v_res": {"point": label(most), "v_res_v": most["v_res_v"]},
         "misses": misses, **counts,

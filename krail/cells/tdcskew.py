@@ -6,7 +6,7 @@ from krail.errors import KrailError
 # first sizes; the sizing sets sink_units from simulated turns of the ring
 SIZES = {
     "bias_w": 2.0, "bias_l": 2.0,           # nmos unit of the IBIAS mirror
-    "sink_units": 22,                       # the slow edge's current in bias units
+    "sink_units": 24,                       # the slow edge's current in bias units
     "load_units": 1,                        # the detector's load in bias units
     "switch_w": 2.0,                        # nmos that starts the slow edge
     "pre_w": 1.0,                           # pmos that restores the ramp node
@@ -19,6 +19,14 @@ SIZES = {
     "length": 0.13,
 }
 PORTS = ("IN", "OUT", "IBIAS", "VIN", "VSS")
+
+# the drawn cell's drain and source stripes, and the wiring of its nets to the rails, as signoff's extraction
+# (parasitics c) gave them for 24 sink units; the sizing adds them so that its runs see the charge that x
+# shares with s when IN rises, which the schematic alone leaves out
+DIFFUSION_UM = 0.34
+WIRING_F = {"x": 8.9e-15, "y": 11.4e-15, "z": 12.3e-15, "za": 11.8e-15, "zb": 11.1e-15, "inb": 11.9e-15,
+            "IN": 14.1e-15, "OUT": 5.8e-15, "IBIAS": 32.2e-15}
+WIRING_PER_SINK_F = 1.25e-15
 NAME = "krail_tdcskew"
 
 
@@ -59,6 +67,21 @@ def tdcskew(sizes):
 
 def cells(sizes):
     return [tdcskew(sizes)]
+
+
+def estimated_lines(sizes):
+    """the subcircuit with the drawn cell's diffusion and wiring, for the sizing's runs only"""
+    cell = tdcskew(sizes)
+    lines = [f".subckt {NAME} {' '.join(PORTS)}"]
+    for part in cell.parts:
+        line = part.line()
+        if hasattr(part, "kind"):
+            area, perimeter = part.w * DIFFUSION_UM, 2 * (part.w + DIFFUSION_UM)
+            line += f" ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u"
+        lines.append(line)
+    wiring = dict(WIRING_F, s=WIRING_PER_SINK_F * sizes["sink_units"])
+    lines += [f"cw_{net} {net} VSS {value:.4g}" for net, value in wiring.items()]
+    return lines + [f".ends {NAME}"]
 
 
 def netlist_text(sizes):

@@ -18,9 +18,10 @@ def floorplan(sizes):
     units = 1 + sizes["sink_units"] + sizes["load_units"]
     mirror = Matched(("xbias", "xsink*", "xload*"), rows=max(2, round(math.sqrt(units / 3))))
 
-    # the ramp node's devices beside the capacitor, to keep x short
-    logic = Row(("xini", "xzn", "xon", "xrst", "xsw", "xcap", "xpre", "xdet", "xinp", "xzp", "xop"))
-    return [mirror, logic]
+    # the inverters in a row of their own, and the ramp node's devices beside the capacitor, to keep x short
+    logic = Row(("xini", "xzn", "xan", "xbn", "xon", "xinp", "xzp", "xap", "xbp", "xop"))
+    ramp = Row(("xrst", "xsw", "xcap", "xpre", "xdet"))
+    return [mirror, logic, ramp]
 
 
 def draw(sizes, plan=None):
