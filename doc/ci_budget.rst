@@ -56,7 +56,7 @@ on two cores, which the benches' allocation does not leave.
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "lsb", "bench", "benches", 4, 4, "CI run under taskset -c 0,1, extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "tdcrange", "bench", "benches", 3, 196, "signoff sim at tt, extracted skew and standard cells"
+   "tdcrange", "bench", "benches", 3, 175, "signoff sim at tt (150 s) and ss_cold (scaled from its longer deck), extracted skew and standard cells"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "vgl", "bench", "benches", 44, 5, "CI run under taskset -c 0,1, extracted cells"
    "vgl_lsb", "bench", "benches", 2, 13, "CI run under taskset -c 0,1, extracted cells"

@@ -662,21 +662,29 @@ landed the timing cells.
      - Covering test or run
      - Status
    * - The sink's drain takes the ramp node's charge
-     - When IN rises, the ramp node x (the MIM and about 7 fF of wiring)
-       meets the sink's drain s, which sits at VSS while IN is low. On the
-       schematic, whose devices carry no drain area, s is small, and x drops
-       by a small fraction of VIN before the sink ramps it down. The
-       extracted cell adds the drain junctions of the 25 sink units and
-       about 37 fF of wiring on s, so x drops past the detector's trip at
-       once and T_res falls to the gate delays: TDCRANGE_SHRINK.
+     - When IN rises, the ramp node x (the MIM, about 9 fF of wiring and the
+       detector's gate) meets the sink's drain s, which sits at VSS while IN
+       is low and carries the drains of every sink unit and about 30 fF of
+       wiring. The schematic's devices carry no drain area, so the first
+       sizing saw little of this charge sharing: its detector spread V_res
+       1.33 times over the nine points and met the window everywhere. With
+       the drawn cell's diffusion and wiring in the sizing's runs the same
+       detector spreads V_res 1.68 times, and at 32 sink units it falls
+       outside the window at ff_cold (4.72 mV) and at ss_cold and ss_hot with
+       VIN 1.32 V (5.01 and 7.95 mV). On the extracted cell the tdcrange
+       bench reads TDCRANGE_SHRINK.
      - high
      - The node that the sink discharges must carry the MIM and not the
        sink. With a 1 uA reference and a matched diode the sink works near
-       0.5 uA per um of width, and the charge that lifts its drain to
-       saturation moves x by about 0.5 V; about 5 uA per um is needed, which
-       takes a reference near 100 uA at the same matching, or a sink that is
-       steered and never idles at VSS (about 8 uA without a MIM).
-     - tdcrange_vres and the count rows at tt, ss_cold and ff_cold.
-     - Not met; the rows stay on the pending list with their figures. The
-       sizing runs the schematic, which has no drain area, so it does not
-       see the case.
+       0.5 uA per um of width, and the charge that lifts its drain into
+       saturation moves x by a large part of the detector's swing; about
+       5 uA per um is needed, which takes a reference near 100 uA at the same
+       matching, or a sink that is steered and never idles at VSS, at a
+       static current of the order of the slow edge's.
+     - The sizing's V_res window with the drawn cell's diffusion and wiring;
+       tdcrange_vres and the count rows at tt, ss_cold and ff_cold.
+     - Not met. Three designs were run: the detector and sink grid on the
+       schematic (1.24 to 1.33 spread), the closed-ring sizing on the
+       schematic (5.30 to 7.32 mV), and the sizing with the drawn cell's
+       parasitics (4.72 to 7.95 mV). The rows stay on the pending list with
+       their figures.

@@ -111,30 +111,37 @@ the VTC's end-to-end time gain does. Two long inverters in the output delay
 both edges alike and lengthen the ring.
 
 The sizing fixes the detector, the MIM and the unit of the mirror, and picks
-the number of sink units from turns of the closed ring at 18, 24 and 30
+the number of sink units from turns of the closed ring at 24, 32 and 40
 units at every point, so that V_res, T_res over the VTC's end-to-end time
 gain, sits in the middle of its window on a log scale. The window is the
-loop's V_res of 6.4 mV plus or minus 20 %, 5.12 to 7.68 mV.
+loop's V_res of 6.4 mV plus or minus 20 %, 5.12 to 7.68 mV. The sizing's
+runs give every device the drain and source stripes of the drawn cell and
+put the drawn cell's wiring capacitance on its nets, as the extraction of
+the cell at 24 sink units gave it (30 fF on s, 1.25 fF per sink unit, and 6
+to 32 fF on the others), because the charge that x shares with s when IN
+rises sets much of the slow edge and the schematic alone leaves it out.
 
 Characterisation
 ----------------
 
-``krail size dldo`` runs the cells at transistor level on the schematic at
-every signed-off corner at its own VIN, and the closed ring alone at VIN 1.0
-and 1.32 V where the corner's own VIN is not one of them. The figures go
-into the tdc section of size.json, and size.md prints them against their
-windows. T_res is the shrink of one turn of the closed ring, and the ring
-period the time between two turns. The offset is the PHI_ERR width that
-gives one turn, with the entry's trim, less T_res, found on a train of
-pulses whose step is two ninths of T_res, so a PHI_ERR of width W gives
-floor((W - offset) / T_res) turns. tau is PHI_ERR at dt = 0, the dead zone
-the least |dt| that gives one turn, and V_tauD the error at which BOOST
-sets over the time gain. The turns that fit are those whose count pulse
-arrives before CK rises, less the logic's count window, after the latest
-crossing of VREF. The time gain and the crossing at VIN 1.2 V are
+``krail size dldo`` runs the cells at transistor level, with the drawn
+cell's diffusion and wiring, at every signed-off corner at its own VIN, and
+the closed ring alone at VIN 1.0 and 1.32 V where the corner's own VIN is
+not one of them. The runs start from the operating point, since the bias
+node carries the mirror's gates and settles over microseconds from 1 uA.
+The figures go into the tdc section of size.json, and size.md prints them
+against their windows. T_res is the shrink of one turn of the closed ring,
+and the ring period the time between two turns. The offset is the PHI_ERR
+width that gives one turn, with the entry's trim, less T_res, found on a
+train of pulses whose step is three eighths of T_res, so a PHI_ERR of
+width W gives floor((W - offset) / T_res) turns. tau is PHI_ERR at dt = 0,
+the dead zone the least |dt| that gives one turn, and V_tauD the error at
+which BOOST sets over the time gain. The turns that fit are those whose
+count pulse arrives before CK rises, less the logic's count window, after
+the latest crossing of VREF. The time gain and the crossing at VIN 1.2 V are
 interpolated between the VTC's runs at 1.0 and 1.32 V.
 
-.. list-table:: The timing cells at the signed-off corners (krail size dldo on the tree that landed the timing cells: 24 sink units, entry trim of 3 buffers, tau_D of 4 delay gates, CK_ADD of 19 delay gates)
+.. list-table:: The timing cells at the signed-off corners (krail size dldo on the tree that landed the timing cells: 32 sink units, no entry trim, tau_D of 4 delay gates, CK_ADD of 19 delay gates)
    :header-rows: 1
 
    * - Corner
@@ -149,44 +156,44 @@ interpolated between the VTC's runs at 1.0 and 1.32 V.
      - Turns that fit
    * - tt
      - 1.2
-     - 185
-     - 6.47
-     - 1.59
-     - 421
-     - -0.60
-     - 34.1
-     - 6.63
-     - 16
+     - 189
+     - 6.61
+     - 2.14
+     - 426
+     - -0.41
+     - 33.8
+     - 6.61
+     - 12
    * - ss_cold
      - 1.0
-     - 284
-     - 7.32
-     - 2.54
-     - 887
-     - +0.12
-     - 29.8
-     - 9.69
-     - 7
+     - 242
+     - 6.25
+     - 3.48
+     - 890
+     - +0.57
+     - 29.6
+     - 9.67
+     - 5
    * - ss_hot
      - 1.0
-     - 264
-     - 6.58
-     - 2.79
+     - 302
+     - 7.52
+     - 3.88
      - 811
-     - -0.40
-     - 41.2
-     - 11.71
-     - 7
+     - -0.30
+     - 41.0
+     - 11.68
+     - 5
    * - ff_cold
      - 1.32
-     - 121
-     - 5.30
-     - 1.10
+     - 108
+     - 4.72 (outside)
+     - 1.43
      - 331
-     - -0.30
+     - -0.14
      - 28.0
      - 4.63
-     - 27
+     - 21
 
 .. list-table:: The closed ring at the other ends of the VIN range (the same run)
    :header-rows: 1
@@ -198,48 +205,51 @@ interpolated between the VTC's runs at 1.0 and 1.32 V.
      - Ring period (ns)
    * - tt
      - 1.0
-     - 243
-     - 7.06
-     - 2.20
+     - 222
+     - 6.45
+     - 2.99
    * - tt
      - 1.32
-     - 158
-     - 6.31
-     - 1.39
+     - 151
+     - 6.00
+     - 1.84
    * - ss_cold
      - 1.32
-     - 181
-     - 6.11
-     - 1.43
+     - 148
+     - 5.01 (outside)
+     - 1.90
    * - ss_hot
      - 1.32
-     - 194
-     - 7.21
-     - 1.77
+     - 214
+     - 7.95 (outside)
+     - 2.39
    * - ff_cold
      - 1.0
-     - 183
-     - 6.05
-     - 1.72
+     - 160
+     - 5.28
+     - 2.30
 
-On the schematic V_res lies within its window at every point, from 5.30 to
-7.32 mV. The logic needs CK_ADD 8.22 ns after CK at ss_cold and 7.51 ns at
-ss_hot, and the chain gives 9.69 and 11.71 ns. N_max is the loop's 4, and at
-least 7 turns fit at the slow corners. The schematic's devices carry no
-drain area, and the extracted cell does not keep these figures (see the
-tdcrange bench below). The sizing does not run the sf and fs corners or ff
-at 125 C.
+V_res spreads 1.68 times over the nine points, against the 1.5 times of its
+window, and falls outside it at ff_cold (1.32 V), ss_cold at 1.32 V and
+ss_hot at 1.32 V. Without the drawn cell's diffusion and wiring the same
+detector spread 1.33 times and met the window at every point, which is how
+it was chosen; the charge that x shares with s grows with VIN and with the
+parasitic capacitance of s, and it dominates once that is counted. The
+logic needs CK_ADD 8.22 ns after CK at ss_cold and 7.51 ns at ss_hot, and
+the chain gives 9.67 and 11.68 ns. N_max is the loop's 4, and 5 turns fit at
+the slow corners. The sizing does not run the sf and fs corners or ff at
+125 C.
 
 The tdcrange bench
 ------------------
 
 benches/tdcrange.sp runs krail_tdc, with the extracted skew cell and the
 extracted standard cells that sign-off supplies, over one period per case:
-errors of 0.5, 0.8 and 35 ns in both senses, a missing PHI_REF, a missing
-PHI_OUT, and two late cases whose edges come 6 and 3 ns before CK rises, so
-that their second count lands just before or just after it. CK is high for
-15 ns of its 65 ns period in the bench, which still covers CK_ADD, to keep
-the run short. A thermometer of N_max flops at
+errors of 0.5 and 35 ns in both senses and of 1 ns with PHI_OUT first, a
+missing PHI_REF, a missing PHI_OUT, and two late cases whose edges come 6
+and 3 ns before CK rises, so that their second count lands just before or
+just after it. CK is high for 15 ns of its 65 ns period in the bench, which
+still covers CK_ADD, to keep the run short. A thermometer of N_max flops at
 transistor level, cleared while CK_ADD is high and taken at the rising CK,
 counts PHI_CNT as the logic does, and an XSPICE thermometer without delay
 counts it as the d_cosim model does. benches/tdcrange_post.py compares the
@@ -257,7 +267,7 @@ corner and prints the rows' figures.
    * - saturated
      - 1: every error of N_max counts or more gives N_max or BUSY
    * - v_res
-     - 5.12 to 7.68 mV: the shrink of the first turn of the 0.8 ns error,
+     - 5.12 to 7.68 mV: the shrink of the first turn of the 1 ns error,
        measured after the extracted skew cell, over the characterised time
        gain
    * - direction

@@ -2,10 +2,10 @@ from krail import ngspice
 from krail.cells import ctrl, tdc, tdcskew
 
 GENERATED_BY = "krail size dldo"
-TRIM_TAPS = 5
-GATE_CELLS = 4
+TRIM_TAPS = 3
+GATE_CELLS = 3
 CLEAR_LOADS = 7
-TRAIN_PULSES = 12
+TRAIN_PULSES = 9
 TRAIN_SPACING_NS = 5.0
 EDGE_NS = 0.04
 FIRST_NS = 3.0
