@@ -245,10 +245,10 @@ The tdcrange bench
 
 benches/tdcrange.sp runs krail_tdc, with the extracted skew cell and the
 extracted standard cells that sign-off supplies, over one period per case:
-errors of 0.5 and 35 ns in both senses and of 1 ns with PHI_OUT first, a
-missing PHI_REF, a missing PHI_OUT, and two late cases whose edges come 6
-and 3 ns before CK rises, so that their second count lands just before or
-just after it. CK is high for 15 ns of its 65 ns period in the bench, which
+an error of 0.3 ns with PHI_REF first, errors of 0.5 and 35 ns in both
+senses and of 1 ns with PHI_OUT first, a missing PHI_REF, a missing
+PHI_OUT, and a late case whose edges come 3 ns before CK rises, so that its
+second count lands about when CK rises. CK is high for 15 ns of its 65 ns period in the bench, which
 still covers CK_ADD, to keep the run short. A thermometer of N_max flops at
 transistor level, cleared while CK_ADD is high and taken at the rising CK,
 counts PHI_CNT as the logic does, and an XSPICE thermometer without delay

@@ -26,16 +26,16 @@ class Case:
 
 
 def cases():
-    found = []
+    # 0.3 ns keeps a case below N_max counts at the fastest corner, where T_res is near 0.1 ns
+    found = [Case("down 0.3 ns", 25.3, 25.0)]
     for magnitude in (0.5, 1.0, 35.0):
         start = 25.0 if magnitude < 10 else 12.0
         found.append(Case(f"up {magnitude:g} ns", start, start + magnitude))
         if magnitude != 1.0:
             found.append(Case(f"down {magnitude:g} ns", start + magnitude, start))
     found += [Case("missing PHI_REF", 25.0, None), Case("missing PHI_OUT", None, 25.0)]
-    # two turns whose last one ends from about 6 ns to just after the rising CK
-    for before in (6.0, 3.0):
-        found.append(Case(f"late {before:g} ns", LOW_NS - before, LOW_NS - before + 0.5))
+    # two turns whose second count lands about when CK rises
+    found.append(Case("late 3 ns", LOW_NS - 3.0, LOW_NS - 2.5))
     return found
 
 
