@@ -25,8 +25,12 @@ test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q
 	$(KRAIL) testbench
 
+# the timing cells' characterisation, from the fixture while size.json has no tdc section
+TDC ?= tests/cases/tdc/size_tdc.json
+
 agree: build
 	$(KRAIL) agree ctrl --from build/size.json
+	$(KRAIL) agree tdc --from build/size.json --tdc $(TDC)
 
 signoff: build
 	signoff run signoff/dldo.toml

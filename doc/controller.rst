@@ -445,3 +445,133 @@ PHI_OUT and BUSY, the code's carry from 255 to 256, the counter's carry from
 The two runs take about 5 minutes of wall time on two cores, so the bench
 runs outside CI, and ``make test`` holds only its wiring, its comparison and
 a short run of the d_cosim model alone.
+
+Timing cells in the mixed circuit
+---------------------------------
+
+In the mixed circuit the PPD, the ring, the held and boost flip-flops and the
+CK_ADD delay of krail_tdc are replaced by krail_tdc_mixed, a subcircuit with
+the same ports made of XSPICE digital primitives. ``krail cosim tdc`` writes
+it to build/netlist/krail_tdc_mixed.spice from the tdc section of size.json
+(``--tdc FILE`` takes the section from another file). PHI_REF, PHI_OUT and CK
+enter through an adc_bridge with its threshold at half of vdd, and the eight
+outputs leave through a dac_bridge that switches between 0 and vdd with
+10 ps edges. IBIAS is loaded by 500 kOhm to VSS and VIN is not used.
+
+.. list-table:: Primitives of krail_tdc_mixed
+   :header-rows: 1
+
+   * - Stage
+     - Primitive
+     - Delay
+   * - clear (CK to the flip-flops' reset)
+     - d_buffer
+     - clear_s
+   * - PPD flip-flops, SEEN_REF, SEEN_OUT, UP, held, BOOST
+     - d_dff, D from d_pullup
+     - flop_s from the clock; flop_s from reset, 2 ps in the PPD
+   * - PPD reset loop (AND of the two flip-flops)
+     - d_and, d_buffer, d_or
+     - tau_s in all
+   * - PHI_ERR, BUSY
+     - d_or
+     - 1 ps
+   * - ring entry of PHI_ERR
+     - d_buffer
+     - falling edge later by the part of offset_s below zero
+   * - ring join and clear (PHI_ERR or p7, and not clear)
+     - d_or, d_and
+     - 1 ps each
+   * - skew stage
+     - three d_buffer stages
+     - rising edge later by offset_s (positive part), then by t_res_s; the
+       first part is given back on the falling edge
+   * - rest of the turn
+     - d_buffer
+     - ring_period_s less the stages before it
+   * - PHI_CNT
+     - d_buffer from p7
+     - count_s
+   * - boost detector
+     - d_buffer of PHI_ERR and d_and
+     - boost_s
+   * - CK_ADD
+     - d_buffer of CK
+     - ck_add_rise_s and ck_add_fall_s
+
+Every primitive has inertial_delay off. An inertial stage swallows every pulse
+shorter than its own delay, and the ring's pulses are much shorter than the
+ring. A transport stage whose rising delay exceeds its falling delay by d
+shortens a pulse by d and drops a pulse narrower than d, which is the skew
+cell's behaviour. The skew stage therefore drops a pulse narrower than
+offset_s + t_res_s and shortens a surviving one by t_res_s, so a PHI_ERR of
+width W survives floor((W - offset_s)/t_res_s) turns, the count rule of the
+characterisation. A pulse at exactly a threshold is dropped. A PHI_ERR wider
+than the ring period is still high when its head returns to the join, so
+the ring holds high until the clear, the held flip-flop is set and BUSY stays
+high, as in krail_tdc. The d_dff output delays add to the clock and reset
+delays, so they are set to 1 ps and subtracted. The model reads t_res_s,
+ring_period_s, offset_s, tau_s, boost_s, ck_add_rise_s, ck_add_fall_s,
+clear_s, flop_s and count_s of each entry and none of the other figures.
+
+A deck sees only vdd, the temperature and the corner parameters of the
+cornerMOSlv section that it reads, so the delays are looked up from these.
+The process is told by sg13g2_lv_nmos_ctl and sg13g2_lv_pmos_ctl, which have
+a different pair of values in each of the sections tt, ss, ff, sf and fs (the
+mismatch sections repeat their corner's values). The build reads the values
+from the kit's cornerMOSlv.lib and fails if two sections share them. Each
+figure is interpolated linearly in vdd between the characterised VIN points
+of its corner, and the corner is picked by its process and by temper.
+
+A parameter that uses temper is not a number when the netlist is parsed.
+ngspice carries it as an expression into the model and instance lines of the
+same subcircuit, where it is evaluated with the deck's temperature, but a
+global parameter of that kind is undefined inside a subcircuit and ``.if``
+cannot test it. The lookup is therefore written inside krail_tdc_mixed. A
+corner that was not characterised stops the run through a behavioural source
+whose instance name tells which quantity is missing and whose argument
+carries its value, for example ``Error: -85 out of range for sqrt`` in line
+``b.xt.bkrail_tdc_temperature_not_characterised`` for a deck at 85 C. The
+process prints the negated sg13g2_lv_nmos_ctl and VIN the negated vdd. A
+missing or garbled characterisation (no tdc section, a corner or a VIN point
+of a signed-off corner missing, a key missing, a figure that is not a number
+or a delay that is not positive) fails the build with the file, the entry and
+the key.
+
+The tests hold the lookup against the characterisation. A deck with each
+signed-off corner's section, temperature and vdd prints the parameters of
+every model (``showmod``), and the figures recovered from them equal the
+entries of tests/cases/tdc/size_tdc.json, and at tt with vdd at 1.1 V the
+interpolation by hand. The same tests run decks at 85 C, at 27.01 C, at ff
+and 125 C, at sf, at 0.99 V and at 1.3201 V, and each fails with the name of
+what is missing. A further test drives the model with PHI_ERR widths 20 ps on
+either side of each count threshold, of tau_D and of the ring period, and
+checks the turns, BUSY, BOOST, UP and the CK_ADD delay.
+
+Open-loop bench
+---------------
+
+The open-loop bench (``krail agree tdc``, krail.cells.ctrl_open, the second
+step of ``make agree``) runs the whole controller in two forms with the same
+PHI_REF and PHI_OUT: krail_tdc at transistor level (the kit's standard cells
+and krail_tdcskew, with the delay counts of tdc.delays and the sizes of
+tdcskew.sizes) with the mapped logic, and krail_tdc_mixed with the d_cosim
+model. PHI_REF and PHI_OUT rise at their crossing and fall as CK rises, as the
+VTC makes them, and the errors are set from the characterisation at each
+corner, midway between two count thresholds. The bench compares CODE at every
+rising CK at tt and ss_cold and lists each disagreement with its corner and
+cycle. It also prints, for each cycle, the turns that the count rule expects,
+the PHI_CNT pulses of each form and the margin of the last one to the rising
+CK, and SEEN_REF, SEEN_OUT, UP, BUSY and BOOST just before the rising CK.
+
+Its 26 cycles are a reset, a load of code 256, errors of one to three turns
+of both signs, five conversions whose last turn reaches PHI_CNT 4, 2, 1, 0.5
+and 0.2 ns before CK rises, one whose third turn would come 0.8 ns after it,
+large errors of both signs, a missing PHI_REF, a missing PHI_OUT, a period
+without edges, four large or boosted errors with BOOST_EN high followed by
+small ones that leave boost, and a large error with BOOST_EN low.
+
+The transistor form starts from zero (uic) with VDD present from the start
+and runs with the gear method, a first step of 10 ps and steps of at most
+0.1 ns. A VDD ramp and the trapezoidal rule both stopped with a time step
+too small.

@@ -106,19 +106,37 @@ def cmd_testbench(args):
 
 
 def cmd_cosim(args):
-    from krail.cells import ctrl_cosim
+    from krail.cells import ctrl_cosim, tdc_mixed
 
+    if args.block == "tdc":
+        path = tdc_mixed.build(Path(args.size_json), Path(args.build), args.tdc and Path(args.tdc))
+        print(f"krail cosim: {path}")
+        return
     if args.block != "ctrl":
-        raise KrailError(f"unknown block '{args.block}', krail builds the d_cosim model of ctrl")
+        raise KrailError(f"unknown block '{args.block}', krail builds the d_cosim model of ctrl and the XSPICE "
+                         f"model of tdc")
+    if args.tdc:
+        raise KrailError("--tdc applies to the XSPICE model of tdc")
     model = ctrl_cosim.build(Path(args.size_json), Path(args.build))
     print(f"krail cosim: {model['library']} at N_MAX = {model['n_max']}")
 
 
 def cmd_agree(args):
-    from krail.cells import ctrl_agree
+    from krail.cells import ctrl_agree, ctrl_open
 
+    if args.block == "tdc":
+        report = ctrl_open.run(Path(args.size_json), Path(args.build), args.tdc and Path(args.tdc),
+                               tuple(args.corner or ctrl_open.CORNERS), jobs=args.jobs)
+        print(ctrl_open.table(report))
+        misses = sum(len(corner["disagreements"]) for corner in report["corners"])
+        if misses:
+            raise KrailError(f"the mixed and the transistor form of the controller disagree {misses} times")
+        return
     if args.block != "ctrl":
-        raise KrailError(f"unknown block '{args.block}', krail runs the agree bench of ctrl")
+        raise KrailError(f"unknown block '{args.block}', krail runs the agree bench of ctrl and the open-loop "
+                         f"bench of tdc")
+    if args.tdc:
+        raise KrailError("--tdc applies to the open-loop bench of tdc")
     report = ctrl_agree.run(Path(args.size_json), Path(args.build), tuple(args.corner or ctrl_agree.CORNERS),
                             jobs=args.jobs)
     print(ctrl_agree.table(report))
@@ -139,6 +157,7 @@ def cmd_build(args):
         args.block = block
         cmd_tile(args)
     args.block = "ctrl"
+    args.tdc = None
     cmd_cosim(args)
     print(f"krail build: {time.monotonic() - start:.1f} s")
 
@@ -188,15 +207,20 @@ def parser():
     bench.add_argument("--build", default="build")
     bench.set_defaults(run=cmd_testbench)
 
-    cosim = verbs.add_parser("cosim", help="build the d_cosim model of the controller's logic")
+    cosim = verbs.add_parser("cosim", help="build the d_cosim model of the controller's logic (ctrl) or the XSPICE "
+                                           "model of its timing cells (tdc)")
     cosim.add_argument("block")
     cosim.add_argument("--from", dest="size_json", default="build/size.json")
+    cosim.add_argument("--tdc", help="file with the tdc section of size.json (default: the --from file)")
     cosim.add_argument("--build", default="build")
     cosim.set_defaults(run=cmd_cosim)
 
-    agree = verbs.add_parser("agree", help="compare the d_cosim model with the mapped netlist at transistor level")
+    agree = verbs.add_parser("agree", help="compare the d_cosim model with the mapped netlist at transistor level "
+                                           "(ctrl), or the mixed controller with the transistor one (tdc)")
     agree.add_argument("block")
     agree.add_argument("--from", dest="size_json", default="build/size.json")
+    agree.add_argument("--tdc", help="file with the tdc and tdcskew sections of size.json (default: the --from "
+                                     "file)")
     agree.add_argument("--build", default="build")
     agree.add_argument("--corner", action="append", help="signed-off corner (default: tt and ss_cold)")
     agree.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: free cores)")

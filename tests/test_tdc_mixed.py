@@ -1,0 +1,349 @@
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from krail import kit, ngspice, spec
+from krail.cells import ctrl_open, tdc_mixed
+from krail.cells.tdc_mixed import STEP
+from krail.errors import KrailError
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests" / "cases" / "tdc" / "size_tdc.json"
+REGULATOR = spec.load(ROOT / "specs" / "aon_0v8.toml")
+CELLS = "phi_ref phi_out ck ibias phi_cnt up seen_ref seen_out busy boost ck_add phi_err vin 0"
+
+
+def fixture():
+    return json.loads(FIXTURE.read_text())
+
+
+def written(tmp_path, size):
+    path = tmp_path / "size_tdc.json"
+    path.write_text(json.dumps(size))
+    return path
+
+
+def entry(size, name, vin):
+    return next(row for row in size["tdc"]["corners"] if row["name"] == name and row["vin"] == vin)
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("mixed") / f"{tdc_mixed.NAME}.spice"
+    return tdc_mixed.write(tdc_mixed.read(FIXTURE, REGULATOR), path, FIXTURE.name)
+
+
+# the characterisation
+
+def test_fixture_holds_every_signed_off_point():
+    found = tdc_mixed.read(FIXTURE, REGULATOR)
+    assert [group["name"] for group in found] == ["tt", "ss_cold", "ss_hot", "ff_cold"]
+    assert [point["vin"] for point in found[0]["points"]] == [1.0, 1.2, 1.32]
+    assert [point["vin"] for point in found[1]["points"]] == [1.0, 1.32]
+    assert ("ss_cold", "ss", -40, 1.32) in tdc_mixed.required(REGULATOR)
+
+
+def drop_section(size):
+    del size["tdc"]
+
+
+def drop_corner(size):
+    size["tdc"]["corners"] = [row for row in size["tdc"]["corners"] if row["name"] != "ss_hot"]
+
+
+def drop_point(size):
+    size["tdc"]["corners"].remove(entry(size, "ss_cold", 1.32))
+
+
+def drop_key(size):
+    del entry(size, "ff_cold", 1.0)["t_res_s"]
+
+
+def text_figure(size):
+    entry(size, "tt", 1.2)["ring_period_s"] = "1.6e-9"
+
+
+def true_figure(size):
+    entry(size, "tt", 1.2)["flop_s"] = True
+
+
+def negative_delay(size):
+    entry(size, "ss_hot", 1.0)["boost_s"] = -1.1e-9
+
+
+def unknown_process(size):
+    entry(size, "tt", 1.0)["process"] = "nokit"
+
+
+def twice(size):
+    size["tdc"]["corners"].append(dict(entry(size, "tt", 1.2)))
+
+
+def swapped_process(size):
+    for row in size["tdc"]["corners"]:
+        if row["name"] == "ss_cold":
+            row["process"] = "ff"
+
+
+def no_corners(size):
+    size["tdc"]["corners"] = []
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_section, "no tdc section"),
+    (drop_corner, "no entry for corner ss_hot"),
+    (drop_point, "corner ss_cold has no entry at VIN 1.32 V"),
+    (drop_key, r"\(ff_cold\) has no t_res_s"),
+    (text_figure, r"\(tt\) ring_period_s is '1.6e-9', not a number"),
+    (true_figure, r"\(tt\) flop_s is True, not a number"),
+    (negative_delay, r"\(ss_hot\): boost_s is -1.1e-09, not a positive delay"),
+    (unknown_process, "process 'nokit' is not a section"),
+    (twice, "corner tt is characterised twice at VIN 1.2 V"),
+    (swapped_process, "ss_cold and ff_cold are both ff at -40 C"),
+    (no_corners, "holds no characterised corner"),
+])
+def test_missing_or_garbled_characterisation_fails(tmp_path, change, message):
+    size = fixture()
+    change(size)
+    with pytest.raises(KrailError, match=message):
+        tdc_mixed.read(written(tmp_path, size), REGULATOR)
+
+
+def test_bench_corners_alone_are_enough_for_the_bench(tmp_path):
+    size = fixture()
+    drop_corner(size)
+    found = tdc_mixed.read(written(tmp_path, size), REGULATOR, ("tt", "ss_cold"))
+    assert [group["name"] for group in found] == ["tt", "ss_cold", "ff_cold"]
+    with pytest.raises(KrailError, match="no entry for corner ss_hot"):
+        tdc_mixed.read(written(tmp_path, size), REGULATOR, ("tt", "ss_hot"))
+
+
+def test_corner_signed_off_elsewhere_fails(tmp_path):
+    size = fixture()
+    for row in size["tdc"]["corners"]:
+        if row["name"] == "ss_hot":
+            row["temp"] = 85
+    with pytest.raises(KrailError, match="ss_hot is characterised at ss 85 C, the specification signs it off at "
+                                         "ss 125 C"):
+        tdc_mixed.read(written(tmp_path, size), REGULATOR)
+
+
+def test_garbled_characterisation_fails_the_build_and_writes_nothing(tmp_path):
+    size = fixture()
+    drop_key(size)
+    (tmp_path / "size.json").write_text(json.dumps({"spec": {"path": str(ROOT / "specs" / "aon_0v8.toml")}}))
+    with pytest.raises(KrailError, match="has no t_res_s"):
+        tdc_mixed.build(tmp_path / "size.json", tmp_path, written(tmp_path, size))
+    with pytest.raises(KrailError, match="no tdc section"):
+        tdc_mixed.build(tmp_path / "size.json", tmp_path)
+    assert not (tmp_path / "netlist" / f"{tdc_mixed.NAME}.spice").exists()
+    path = tdc_mixed.build(tmp_path / "size.json", tmp_path, FIXTURE)
+    assert path.read_text().startswith(f"* {tdc_mixed.NAME}: XSPICE model of krail_tdc, generated by krail cosim tdc")
+
+
+def test_ring_too_short_for_its_shrink_fails(tmp_path):
+    size = fixture()
+    row = entry(size, "ff_cold", 1.32)
+    row["ring_period_s"] = row["t_res_s"] + row["offset_s"]
+    with pytest.raises(KrailError, match="ff_cold at VIN 1.32 V leaves the ring rest delay"):
+        tdc_mixed.netlist_text(tdc_mixed.read(written(tmp_path, size), REGULATOR), tdc_mixed.tellers(), "size.json")
+
+
+# the kit's corner parameters
+
+def test_corner_parameters_tell_the_processes_apart(tmp_path):
+    values = tdc_mixed.tellers()
+    assert values["tt"] == (1.208, 1.957) and values["ss"] == (0.4939, 1.352)
+    assert len(set(values.values())) == len(tdc_mixed.PROCESSES)
+
+    sections = "".join(f".LIB mos_{process}\n  .param sg13g2_lv_nmos_ctl = {1 + k / 10}\n"
+                       f"  .param sg13g2_lv_pmos_ctl = 2.0\n.ENDL mos_{process}\n"
+                       for k, process in enumerate(tdc_mixed.PROCESSES))
+    library = tmp_path / "corner.lib"
+    library.write_text(sections.replace("sg13g2_lv_nmos_ctl = 1.4", "sg13g2_lv_nmos_ctl = 1.3"))
+    with pytest.raises(KrailError, match="do not tell mos_sf from mos_fs"):
+        tdc_mixed.tellers(library)
+    library.write_text(sections.replace(".LIB mos_ff", ".LIB mos_ff_only"))
+    with pytest.raises(KrailError, match="no section mos_ff"):
+        tdc_mixed.tellers(library)
+
+
+# the lookup in ngspice
+
+def lookup_deck(netlist, process, temp, vdd):
+    text = "\n".join([
+        f"* lookup of {tdc_mixed.NAME} at {process}, {temp:g} C, VDD {vdd:g} V",
+        f".lib {kit.model_file('cornerMOSlv.lib')} mos_{process}",
+        f".param vdd = {vdd:g}",
+        f".temp {temp:g}",
+        f".include {netlist}",
+        f"vvin vin 0 {vdd:g}",
+        "vphi_ref phi_ref 0 0",
+        "vphi_out phi_out 0 0",
+        "vck ck 0 0",
+        f"xt {CELLS} {tdc_mixed.NAME}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "showmod all",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return ngspice.Deck(f"lookup {process} {temp:g} C {vdd:g} V", text, (), 0)
+
+
+def model_parameters(stdout):
+    """every XSPICE model's parameters as showmod prints them, by model name"""
+    found = {}
+    names = []
+    for line in stdout.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "model":
+            names = [word.split(":")[-1] for word in words[1:]]
+            for name in names:
+                found.setdefault(name, {})
+        elif names and len(words) == len(names) + 1 and re.fullmatch(r"[a-z_]+", words[0]):
+            for name, value in zip(names, words[1:]):
+                try:
+                    found[name][words[0]] = float(value)
+                except ValueError:
+                    pass
+    return found
+
+
+def looked_up(netlist, tmp_path, process, temp, vdd):
+    result = ngspice.run([lookup_deck(netlist, process, temp, vdd)], tmp_path, jobs=1)[0]
+    models = model_parameters((result.folder / "stdout.txt").read_text())
+    m = {name: values for name, values in models.items()}
+    filtered = m["filter"]["rise_delay"] - STEP
+    offset = filtered - (m["entry"]["fall_delay"] - STEP)
+    t_res = m["skew"]["rise_delay"] - STEP
+    return {
+        "t_res_s": t_res,
+        "ring_period_s": m["ring_rest"]["rise_delay"] + t_res + filtered + 5 * STEP,
+        "offset_s": offset,
+        "tau_s": m["reset_loop"]["rise_delay"] + 4 * STEP,
+        "boost_s": m["boost"]["rise_delay"],
+        "ck_add_rise_s": m["ck_add"]["rise_delay"],
+        "ck_add_fall_s": m["ck_add"]["fall_delay"],
+        "clear_s": m["clear"]["rise_delay"],
+        "flop_s": m["flop"]["clk_delay"] + STEP,
+        "count_s": m["count"]["rise_delay"],
+    }
+
+
+@pytest.mark.parametrize("corner", REGULATOR.corners, ids=lambda corner: corner.name)
+def test_lookup_gives_the_characterisation_at_every_signed_off_corner(netlist, tmp_path, corner):
+    size = fixture()
+    row = entry(size, corner.name, corner.vin)
+    found = looked_up(netlist, tmp_path, corner.process, corner.temp, corner.vin)
+    for key in tdc_mixed.FIGURES:
+        assert found[key] == pytest.approx(row[key], rel=1e-4, abs=1e-15), key
+
+
+def test_lookup_between_two_supplies_is_linear(netlist, tmp_path):
+    # tt at 1.1 V, halfway between the entries at 1.0 and 1.2 V
+    hand = {"t_res_s": 225e-12, "ring_period_s": 1.8e-9, "offset_s": 225e-12, "tau_s": 225e-12,
+            "boost_s": 1.2375e-9, "ck_add_rise_s": 10.125e-9, "ck_add_fall_s": 9.9e-9, "clear_s": 90e-12,
+            "flop_s": 168.75e-12, "count_s": 56.25e-12}
+    found = looked_up(netlist, tmp_path, "tt", 27, 1.1)
+    for key in tdc_mixed.FIGURES:
+        assert found[key] == pytest.approx(hand[key], rel=1e-4), key
+    python = tdc_mixed.figures_at(tdc_mixed.read(FIXTURE, REGULATOR), "tt", 27, 1.1)
+    assert python == pytest.approx(hand, rel=1e-9)
+
+
+def test_lookup_at_the_end_of_the_supply_range_passes(netlist, tmp_path):
+    found = looked_up(netlist, tmp_path, "ff", -40, 1.32)
+    assert found["t_res_s"] == pytest.approx(entry(fixture(), "ff_cold", 1.32)["t_res_s"], rel=1e-4)
+
+
+@pytest.mark.parametrize("process, temp, vdd, message", [
+    ("tt", 85, 1.2, r"-85 out of range for sqrt\s+in line \S*bkrail_tdc_temperature_not_characterised"),
+    ("tt", 27.01, 1.2, "bkrail_tdc_temperature_not_characterised"),
+    ("ff", 125, 1.32, "bkrail_tdc_temperature_not_characterised"),
+    ("sf", 27, 1.2, r"-0.8509 out of range for sqrt\s+in line \S*bkrail_tdc_process_not_characterised"),
+    ("ss", -40, 1.3201, r"-1.3201 out of range for sqrt\s+in line \S*bkrail_tdc_vin_not_characterised"),
+    ("tt", 27, 0.99, "bkrail_tdc_vin_not_characterised"),
+])
+def test_corner_outside_the_characterisation_fails_with_its_name(netlist, tmp_path, process, temp, vdd, message):
+    with pytest.raises(KrailError):
+        ngspice.run([lookup_deck(netlist, process, temp, vdd)], tmp_path, jobs=1)
+    folder = next(tmp_path.iterdir())
+    assert re.search(message, (folder / "stderr.txt").read_text() + (folder / "stdout.txt").read_text())
+
+
+def test_figures_outside_the_characterisation_fail_in_python():
+    found = tdc_mixed.read(FIXTURE, REGULATOR)
+    with pytest.raises(KrailError, match="not characterised at tt 85 C"):
+        tdc_mixed.figures_at(found, "tt", 85, 1.2)
+    with pytest.raises(KrailError, match="ss_cold are not characterised at VIN 1.3201 V"):
+        tdc_mixed.figures_at(found, "ss", -40, 1.3201)
+
+
+# the model's behaviour
+
+def behaviour_deck(netlist, widths, gap=100):
+    """one PHI_ERR per period of 100 ns: PHI_OUT first by width less tau, so UP is high, at tt and 1.2 V"""
+    ref, out, clock = ["0 0"], ["0 0"], ["0 0"]
+    for k, error in enumerate(widths):
+        start = k * gap
+        for wave, edge in ((out, start + 30), (ref, start + 30 + error)):
+            wave += [f"{edge:.4f}n 0", f"{edge + 0.01:.4f}n 1.2", f"{start + 50:.4f}n 1.2", f"{start + 50.01:.4f}n 0"]
+        clock += [f"{start + 50:.4f}n 0", f"{start + 50.01:.4f}n 1.2", f"{start + 100:.4f}n 1.2",
+                  f"{start + 100.01:.4f}n 0"]
+    stop = len(widths) * gap
+    text = "\n".join([
+        f"* count rule of {tdc_mixed.NAME} at tt, 27 C, VDD 1.2 V",
+        f".lib {kit.model_file('cornerMOSlv.lib')} mos_tt",
+        ".param vdd = 1.2",
+        ".temp 27",
+        f".include {netlist}",
+        "vvin vin 0 1.2",
+        f"vphi_ref phi_ref 0 pwl({' '.join(ref)})",
+        f"vphi_out phi_out 0 pwl({' '.join(out)})",
+        f"vck ck 0 pwl({' '.join(clock)})",
+        f"xt {CELLS} {tdc_mixed.NAME}",
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {stop}n",
+        "wrdata waves.txt v(phi_cnt) v(phi_err) v(busy) v(boost) v(up) v(ck_add)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return ngspice.Deck("count rule", text, (), 0)
+
+
+def edges(times, volts, rising=True):
+    return ctrl_open.rising(times, volts if rising else 1.2 - volts, 0.6)
+
+
+def test_model_counts_turns_by_the_rule(netlist, tmp_path):
+    # tt at 1.2 V: T_res 200 ps, offset 200 ps, tau 200 ps, tau_D 1.1 ns, ring 1.6 ns; a width of
+    # offset + k T_res +- 20 ps gives k - 1 and k turns
+    errors = [0.18, 0.22, 0.38, 0.42, 0.58, 0.62, 0.78, 0.82, 0.88, 0.92, 1.38, 1.42, 3.0]
+    result = ngspice.run([behaviour_deck(netlist, errors)], tmp_path, jobs=1)[0]
+    table = np.loadtxt(result.folder / "waves.txt")
+    times = table[:, 0] * 1e9
+    count, err, busy, boost, up, ck_add = (table[:, 2 * k + 1] for k in range(6))
+    counts = edges(times, count)
+    opened, closed = edges(times, err), edges(times, err, rising=False)
+    found = []
+    for k, error in enumerate(errors):
+        taken = k * 100 + 50
+        inside = (counts > k * 100) & (counts < taken)
+        width = closed[k] - opened[k]
+        assert width == pytest.approx(error + 0.2, abs=0.005)
+        at = np.searchsorted(times, taken - 0.1)
+        found.append((int(inside.sum()), int(busy[at] > 0.6), int(boost[at] > 0.6), int(up[at] > 0.6)))
+    assert [turns for turns, _, _, _ in found] == [0, 1, 1, 2, 2, 3, 3, 4, 4, 4, 6, 1, 1]
+    assert [held for _, held, _, _ in found] == [0] * 11 + [1, 1]
+    assert [long for _, _, long, _ in found] == [0] * 9 + [1] * 4
+    assert all(polarity for _, _, _, polarity in found)
+    delay = edges(times, ck_add)[0] - 50.005
+    assert delay == pytest.approx(9.0, abs=0.02)

@@ -59,6 +59,8 @@ The agree bench drives the d_cosim model and the netlist mapped by Yosys (at tra
 
 Its 17 cycles cover reset, a load of the asymmetric code 309 through OVR_EN, counts up and down, boost, the hold-off after a sign change and its release, overrange up and down from a missing edge and from BUSY, the carries from code 255 to 256 and from counter 511 to 512, saturation at the top and SLEEP. Each disagreement is listed with its corner, cycle and the two values, and the command fails if there is one. In the run of `make agree` on the tree that landed the controller's logic (N_MAX = 4, 319 cells), the two streams agreed at every cycle at both corners, and ngspice took 267 s at tt and 296 s at ss_cold, so the bench is not part of `make test` or CI.
 
+`make agree` then runs the open-loop bench, `krail agree tdc`, which drives the whole controller in two forms with the same PHI_REF and PHI_OUT sequences: the timing cells krail_tdc at transistor level with the mapped logic, and their XSPICE model krail_tdc_mixed with the d_cosim model. It compares CODE at every rising CK at tt and ss_cold and lists every disagreement. The XSPICE model is written by `krail cosim tdc` from the tdc section of size.json, the characterisation of the timing cells, and the section is taken from `tests/cases/tdc/size_tdc.json` (the Makefile's `TDC`) while the sizing does not write it. The document "Controller logic" describes the model, its lookup of the corner and the bench.
+
 ## Tools the project needs
 
 The machine must provide ngspice 45, Yosys (with read_slang built in), OpenSTA (`sta`), Icarus Verilog (`iverilog`, `vvp`), Verilator 5 with make and a C++ compiler, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages (numpy, klayout, pytest) come from PyPI through `make build`.
