@@ -21,6 +21,7 @@ build: $(VENV)/.installed
 	$(KRAIL) tile vtc --from build/size.json
 	$(KRAIL) tile tdcskew --from build/size.json
 	$(KRAIL) cosim ctrl --from build/size.json
+	$(KRAIL) cosim tdc --from build/size.json
 
 test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q
@@ -28,6 +29,7 @@ test: $(VENV)/.installed
 
 agree: build
 	$(KRAIL) agree ctrl --from build/size.json
+	$(KRAIL) agree tdc --from build/size.json
 
 signoff: build
 	signoff run signoff/dldo.toml
