@@ -158,9 +158,10 @@ def cmd_build(args):
     for block in cells.CELLS:
         args.block = block
         cmd_tile(args)
-    args.block = "ctrl"
     args.tdc = None
-    cmd_cosim(args)
+    for block in ("ctrl", "tdc"):
+        args.block = block
+        cmd_cosim(args)
     print(f"krail build: {time.monotonic() - start:.1f} s")
 
 
