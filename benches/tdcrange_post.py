@@ -130,7 +130,12 @@ def main():
     cases = tdc_bench.cases()
     table = read_table(folder / "tdcrange.txt", len(cases))
     figures = judge(cases, table, row["t_res_s"], row["boost_s"] - row["tau_s"], n_max)
-    figures["v_res"] = read_shrink(folder / "turns.txt") / row["time_gain_s_per_v"]
+    # a shrink that cannot be read leaves v_res unprinted, so its row fails as not measured while the counts
+    # are still judged
+    try:
+        figures["v_res"] = read_shrink(folder / "turns.txt") / row["time_gain_s_per_v"]
+    except BenchError as error:
+        print(f"tdcrange_post: v_res not measured: {error}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

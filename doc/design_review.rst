@@ -104,7 +104,7 @@ them has been repeated by the project.
        ring that meets its own tail sets BUSY, which the logic takes as an
        overrange. The tdcrange bench on the extracted skew cell covers the
        errors from 0.5 to 35 ns and the missing edges at tt, ss_cold and
-       ff_cold (TDCRANGE_STATUS). The startup and agree benches of the macro
+       ff_cold (counts within one of floor(|dt| / T_res) at tt and ss_cold, too few at ff_cold, where the extracted T_res is longer than the characterised one). The startup and agree benches of the macro
        are not built yet.
    * - The ripple is 2 to 4 times the budget, and the dither alone does not
        fix it
@@ -380,7 +380,7 @@ built.
        schematic at every signed-off corner at VIN 1.0 and 1.32 V and at the
        corner's own VIN (size.md of the build that landed the timing cells),
        and the tdcrange bench measures it on the extracted cell
-       (TDCRANGE_VRES). A boost of 4 on measured counts at the window's lower
+       (4.26 mV at tt and 4.27 mV at ss_cold, below the window; not read at ff_cold). A boost of 4 on measured counts at the window's lower
        end is the loop study's to show.
 
 Cases found on the VTC schematic
@@ -476,7 +476,7 @@ gives them.
        V_res stays within the window at both VIN values on the schematic
        (5.56 to 6.99 mV). size.json carries V_res at both VIN values, and the
        tdcrange bench measures it on the extracted cell at tt, ss_cold and
-       ff_cold (TDCRANGE_VRES).
+       ff_cold (4.26 mV at tt and 4.27 mV at ss_cold, below the window; not read at ff_cold).
    * - The output error under mismatch exceeds its budget
      - The kit's coefficients predict 13.9 mV at 3 sigma (11.2 mV from the
        comparators, 7.5 mV from the mirror ratio, 3.4 mV from the
@@ -599,7 +599,7 @@ the document "Controller logic" records them.
        at ss_cold (outside CI). The tdcrange bench takes the late cases, whose
        second count lands from about 6 ns before CK rises to just after it,
        with a thermometer at transistor level and one without delay
-       (TDCRANGE_LATE).
+       (they agree at tt, ss_cold and ff_cold).
 
 Cases found on the replica
 --------------------------
@@ -672,7 +672,7 @@ landed the timing cells.
        detector spreads V_res 1.68 times, and at 32 sink units it falls
        outside the window at ff_cold (4.72 mV) and at ss_cold and ss_hot with
        VIN 1.32 V (5.01 and 7.95 mV). On the extracted cell the tdcrange
-       bench reads TDCRANGE_SHRINK.
+       bench reads a shrink of 122 ps at tt and 165 ps at ss_cold, V_res of 4.26 and 4.27 mV, and at ff_cold too few turns.
      - high
      - The node that the sink discharges must carry the MIM and not the
        sink. With a 1 uA reference and a matched diode the sink works near

@@ -224,3 +224,29 @@ def test_shrink_is_read_once_and_refused_when_garbled(tmp_path):
         path.write_text(text)
         with pytest.raises(module.BenchError):
             module.read_shrink(path)
+
+
+def test_unreadable_shrink_leaves_v_res_unprinted(tmp_path):
+    import subprocess
+    import sys
+
+    (tmp_path / "tdcrange.txt").write_text((CASES / "tdcrange.txt").read_text())
+    (tmp_path / "turns.txt").write_text("shrink = -1e-8\n")
+    size = {"tdc": {"n_max": 4, "corners": [{"name": "tt", "vin": 1.2, "t_res_s": 1.89e-10, "boost_s": 1.4e-9,
+                                             "tau_s": 4.3e-10, "time_gain_s_per_v": 2.86e-8}]}}
+    (tmp_path / "size.json").write_text(json.dumps(size))
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+           "KRAIL_SIZE_JSON": str(tmp_path / "size.json"), "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "tdcrange_post.py")], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "count_error = 0" in done.stdout and "v_res" not in done.stdout
+    assert "v_res not measured" in done.stderr
+    (tmp_path / "turns.txt").write_text("shrink = 1.218e-10\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "tdcrange_post.py")], env=env,
+                          capture_output=True, text=True)
+    assert "v_res = 0.00425874" in done.stdout
+    env["SIGNOFF_CORNER"] = "ff_cold"
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "tdcrange_post.py")], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
