@@ -575,3 +575,29 @@ The transistor form starts from zero (uic) with VDD present from the start
 and runs with the gear method, a first step of 10 ps and steps of at most
 0.1 ns. A VDD ramp and the trapezoidal rule both stopped with a time step
 too small.
+
+.. list-table:: Open-loop bench with the characterisation of tests/cases/tdc/size_tdc.json, N_max = 4, 319 cells (make agree on the tree that added the bench)
+   :header-rows: 1
+
+   * - Corner
+     - Cycles compared
+     - Disagreements
+     - ngspice time, transistor form (s)
+     - ngspice time, mixed form (s)
+   * - tt (1.2 V, 27 C)
+     - 26
+     - 21, from cycle 3
+     - 2201
+     - 1
+   * - ss_cold (1.0 V, -40 C)
+     - 26
+     - 24, from cycle 2
+     - 2267
+     - 1
+
+The figures of that file are not those of the drawn cells, so the transistor
+form sends other counts than the count rule gives (at tt two pulses for an
+error of one count in cycle 3, one pulse and BUSY for three counts in cycle
+5), and the counter carries each difference into the later codes. SEEN_REF,
+SEEN_OUT, BUSY and BOOST agree in every cycle with a large error or a missing
+edge. The bench is kept outside CI.
