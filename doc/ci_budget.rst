@@ -20,16 +20,18 @@ Measured run
 
 The stage and check times come from one run of the CI script on a clean clone
 of the repository, with an empty HOME, under ``taskset -c 0,1``, made with the
-controller's logic in place. It ended in 1413 s of wall time. ``krail size
-dldo`` took most of the build stage cold (the LSB sweeps, the loop's device
-curves, the VTC's ramps, the twelve end-to-end VTC benches, the replica's
-488 runs at the corners of the grid, and the controller's synthesis, timing
-and six transistor-level path runs). The build also compiles the d_cosim
-model of the controller's logic, and the test stage runs the controller's
-RTL testbench. The bench seconds are the time of a run of each bench on the
-extracted cells, two at a time, read from the times of its run folder in the
-CI run that landed the VGL replica's driver units; the VTC benches keep the
-figures of the run before it. Neither changed with the controller's logic.
+timing cells of the controller in place. It ended in 1547 s of wall time.
+``krail size dldo`` took most of the build stage cold (the LSB sweeps, the
+loop's device curves, the VTC's ramps, the twelve end-to-end VTC benches, the
+replica's runs at the corners of the grid, the controller's synthesis, timing
+and transistor-level path runs, and the skew cell's 40 runs of the ring and
+the timing cells, 25 s of it). The build also compiles the d_cosim model of
+the controller's logic, and the test stage runs the controller's RTL
+testbench. The tdcrange bench's seconds come from the times of its run
+folders in the same run. The other bench seconds are the time of a run of
+each bench on the extracted cells, two at a time, read from the times of its
+run folder in the CI run that landed the VGL replica's driver units; the VTC
+benches keep the figures of the run before it.
 
 The agree bench of the controller's logic (``make agree``) runs outside CI.
 Its two corners took 267 and 296 s of ngspice, about 5 minutes of wall time
@@ -40,23 +42,23 @@ on two cores, which the benches' allocation does not leave.
 
    "packages", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
    "install", "stage", "set-up", 1, 11, "CI run under taskset -c 0,1"
-   "build", "stage", "build", 1, 510, "CI run under taskset -c 0,1"
-   "test", "stage", "tests", 1, 42, "CI run under taskset -c 0,1"
+   "build", "stage", "build", 1, 513, "CI run under taskset -c 0,1"
+   "test", "stage", "tests", 1, 44, "CI run under taskset -c 0,1"
    "pending", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
    "proof", "stage", "tests", 1, 0, "CI run under taskset -c 0,1"
    "signoff lock", "check", "layout", 1, 0.1, "report.json of the same run"
-   "signoff drc", "check", "layout", 1, 14.7, "report.json of the same run"
-   "signoff lvs", "check", "layout", 1, 8.2, "report.json of the same run"
-   "signoff pex", "check", "layout", 1, 8.1, "report.json of the same run"
-   "signoff lef", "check", "layout", 1, 0.8, "report.json of the same run"
-   "signoff spec", "check", "benches", 1, 792.5, "report.json of the same run"
-   "signoff faults", "check", "faults", 1, 56.4, "report.json of the same run"
+   "signoff drc", "check", "layout", 1, 11.0, "report.json of the same run"
+   "signoff lvs", "check", "layout", 1, 10.7, "report.json of the same run"
+   "signoff pex", "check", "layout", 1, 10.7, "report.json of the same run"
+   "signoff lef", "check", "layout", 1, 0.5, "report.json of the same run"
+   "signoff spec", "check", "benches", 1, 908.8, "report.json of the same run"
+   "signoff faults", "check", "faults", 1, 68.6, "report.json of the same run"
    "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
    "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "lsb", "bench", "benches", 4, 4, "CI run under taskset -c 0,1, extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "tdcrange", "bench", "benches", 3, 175, "signoff sim at tt (150 s) and ss_cold (scaled from its longer deck), extracted skew and standard cells"
+   "tdcrange", "bench", "benches", 3, 182, "CI run under taskset -c 0,1, extracted skew and standard cells, ss_cold (tt 127 s, ff_cold 145 s)"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "vgl", "bench", "benches", 44, 5, "CI run under taskset -c 0,1, extracted cells"
    "vgl_lsb", "bench", "benches", 2, 13, "CI run under taskset -c 0,1, extracted cells"

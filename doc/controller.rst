@@ -40,8 +40,8 @@ Ports
      - from the PPD, high once PHI_REF or PHI_OUT has come in this conversion
    * - BUSY
      - input
-     - from the ring, high while a count can still come (the conversion is
-       still running, or an edge is missing)
+     - from krail_tdc, high while PHI_ERR is open or the ring holds high (an
+       edge is missing, or the error outlasts the ring)
    * - BOOST
      - input
      - from the boost detector, high when PHI_ERR outlasted tau_D
@@ -284,7 +284,10 @@ The logic fixes what the PPD, the ring and the boost detector must give it.
 - BUSY must be low at the rising CK when the last count of a finished
   conversion has been sent, and high when a further count could still come.
   The loop model counts a pulse that survives exactly the turns that fit
-  as finished.
+  as finished. krail_tdc does not flag a pulse that is still circulating
+  with fewer than N_max turns at the rising CK; at least one turn more than
+  N_max fits after the VTC's latest crossing at every signed-off corner, so
+  only a later edge meets the case, and it stands on the pending list.
 - No PHI_CNT pulse may come while CK_ADD is high.
 
 Verification

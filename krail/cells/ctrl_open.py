@@ -396,8 +396,10 @@ def cells_netlist(characterisation):
     missing = [key for key in tdc.DELAYS if key not in delays]
     if missing:
         raise KrailError(f"{characterisation}: tdc.delays has no {', '.join(missing)}")
+    # the reset loop and the entry may have no added cell, the two delay chains need one
     for key in tdc.DELAYS:
-        if isinstance(delays[key], bool) or not isinstance(delays[key], int) or delays[key] < 1:
+        least = 0 if key in ("taud_cells", "entry_cells") else 1
+        if isinstance(delays[key], bool) or not isinstance(delays[key], int) or delays[key] < least:
             raise KrailError(f"{characterisation}: tdc.delays.{key} is {delays[key]!r}, not a count of cells")
     return tdc.netlist_text(delays, tdcskew.read_sizes(characterisation))
 

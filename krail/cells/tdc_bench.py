@@ -106,7 +106,7 @@ aback [{bridges}] [{outs}] toAnalog
 set num_threads=1
 set width=200
 set height=1000
-tran 300p {stop:g}n
+tran 600p {stop:g}n
 let vdd = v(vin)[0]
 let taken_sum = {sums}
 let ideal_sum = {ideal_sums}

@@ -24,6 +24,7 @@ The steps of `make build` can then be run one at a time:
     krail tile vtc --from build/size.json
     krail tile tdcskew --from build/size.json
     krail cosim ctrl --from build/size.json
+    krail cosim tdc --from build/size.json
 
 `krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7), the VTC's end-to-end figures and the VGL replica's sink, decoupling, loop gain and supply. It also synthesises the controller's logic (`rtl/krail_ctrl_logic.v`, with N_MAX from the loop's sizing) with Yosys, times it with OpenSTA (`rtl/sta.tcl`) and writes the mapped netlist to `build/ctrl` and its SPICE subcircuit to `build/netlist/krail_ctrl_logic.spice`. The slow library is characterised at 1.08 V and 125 C, so the worst paths are run at transistor level at that condition and at ss_cold and ss_hot, and the ratio of the path delays carries each timing figure to those corners. The figures and any miss go into the section ctrl of size.json and the section Controller logic of size.md. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner. A cold sizing took 334 s on two cores in the CI run on a clean clone that landed the repairs after the first use of the tool (296 s of it in the VTC's end-to-end benches), and every run is cached under `build/runs` by the hash of its deck. On a terminal the sizing shows the runs done against the runs to do in each group of runs; elsewhere (in CI) it prints one line per group. `benches/vtc_trim.sp` is written by `krail.cells.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it. The sizing also picks the skew cell's sink units and the delay counts of the controller's timing cells (the document "Timing cells of the controller") from transistor-level runs of the ring, the PPD and the delay gates at every signed-off corner and at VIN 1.0 and 1.32 V, into the sections tdcskew and tdc of size.json and the section Timing cells of the controller of size.md. `krail cosim ctrl` writes the timing cells' structural netlist to `build/netlist/krail_tdc.spice` (with the skew cell's schematic) and `build/netlist/krail_tdc_cells.spice` (without it, for sign-off, which supplies the extracted skew cell). `benches/tdcrange.sp` is written by `python -m krail.cells.tdc_bench benches/tdcrange.sp`, and a test holds the committed deck equal to it.
 
