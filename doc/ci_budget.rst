@@ -51,14 +51,14 @@ on two cores, which the benches' allocation does not leave.
    "signoff lvs", "check", "layout", 1, 10.7, "report.json of the same run"
    "signoff pex", "check", "layout", 1, 10.7, "report.json of the same run"
    "signoff lef", "check", "layout", 1, 0.5, "report.json of the same run"
-   "signoff spec", "check", "benches", 1, 908.8, "report.json of the same run"
+   "signoff spec", "check", "benches", 1, 864, "estimate: the same run less a fifth of the tdcrange runs at the 600 ps step"
    "signoff faults", "check", "faults", 1, 68.6, "report.json of the same run"
    "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
    "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "lsb", "bench", "benches", 4, 4, "CI run under taskset -c 0,1, extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "tdcrange", "bench", "benches", 3, 182, "CI run under taskset -c 0,1, extracted skew and standard cells, ss_cold (tt 127 s, ff_cold 145 s)"
+   "tdcrange", "bench", "benches", 3, 121, "estimate: the mean of the same run, 151 s, less a fifth at the 600 ps step"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
    "vgl", "bench", "benches", 44, 5, "CI run under taskset -c 0,1, extracted cells"
    "vgl_lsb", "bench", "benches", 2, 13, "CI run under taskset -c 0,1, extracted cells"
