@@ -545,7 +545,7 @@ The tests hold the lookup against the characterisation. A deck with each
 signed-off corner's section, temperature and vdd prints the parameters of
 every model (``showmod``), and the figures recovered from them equal the
 entries of tests/cases/tdc/size_tdc.json, and at tt with vdd at 1.1 V the
-interpolation by hand. The same tests run decks at 85 C, at 27.01 C, at ff
+interpolation worked out in the test. The same tests run decks at 85 C, at 27.01 C, at ff
 and 125 C, at sf, at 0.99 V and at 1.3201 V, and each fails with the name of
 what is missing. A further test drives the model with PHI_ERR widths 20 ps on
 either side of each count threshold, of tau_D and of the ring period, and
@@ -579,7 +579,7 @@ and runs with the gear method, a first step of 10 ps and steps of at most
 0.1 ns. A VDD ramp and the trapezoidal rule both stopped with a time step
 too small.
 
-.. list-table:: Open-loop bench with the characterisation of tests/cases/tdc/size_tdc.json, N_max = 4, 319 cells (make agree on the tree that added the bench)
+.. list-table:: Open-loop bench with the characterisation of build/size.json, N_max = 4, 319 cells (make agree on the tree that landed the timing cells)
    :header-rows: 1
 
    * - Corner
@@ -589,18 +589,29 @@ too small.
      - ngspice time, mixed form (s)
    * - tt (1.2 V, 27 C)
      - 26
-     - 21, from cycle 3
-     - 2201
+     - 22, from cycle 2
+     - 1981
      - 1
    * - ss_cold (1.0 V, -40 C)
      - 26
-     - 24, from cycle 2
-     - 2267
+     - 20, from cycle 2
+     - 1953
      - 1
 
-The figures of that file are not those of the drawn cells, so the transistor
-form sends other counts than the count rule gives (at tt two pulses for an
-error of one count in cycle 3, one pulse and BUSY for three counts in cycle
-5), and the counter carries each difference into the later codes. SEEN_REF,
-SEEN_OUT, BUSY and BOOST agree in every cycle with a large error or a missing
-edge. The bench is kept outside CI.
+The transistor form carries the skew cell's schematic, whose devices have no
+drain area and whose nets have no wiring, while the characterisation carries
+the drawn cell's estimated diffusion and wiring. The schematic shrinks a
+pulse less per turn, so the transistor form sends two or three PHI_CNT
+pulses where the count rule and the mixed form give one (cycles 2 and 3 at
+both corners), and the counter carries each difference into the later
+codes. SEEN_REF, SEEN_OUT, BUSY and BOOST agree in every cycle with a large
+error or a missing edge. In cycle 20 (an error just past tau_D) the mixed
+form circulates five or six turns while the transistor form sends one pulse
+and holds the ring with BUSY. The late cycles 6 to 11 count the same number
+of turns in both forms where both forms send the same pulses. The
+disagreements stand on the pending list. The bench is kept outside CI.
+
+An earlier run with the characterisation of tests/cases/tdc/size_tdc.json,
+whose figures are scaled from the tt figures of a first sizing and were not
+measured on any drawn cell, found 21 disagreements at tt and 24 at ss_cold
+in 2201 and 2267 s.

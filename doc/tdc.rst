@@ -245,8 +245,8 @@ The tdcrange bench
 
 benches/tdcrange.sp runs krail_tdc, with the extracted skew cell and the
 extracted standard cells that sign-off supplies, over one period per case:
-an error of 0.3 ns with PHI_REF first, errors of 0.5 and 35 ns in both
-senses and of 1 ns with PHI_OUT first, a missing PHI_REF, a missing
+an error of 0.3 ns with PHI_REF first, errors of 0.5 and 1 ns with PHI_OUT
+first, errors of 35 ns in both senses, a missing PHI_REF, a missing
 PHI_OUT, and a late case whose edges come 3 ns before CK rises, so that its
 second count lands about when CK rises. CK is high for 15 ns of its 65 ns period in the bench, which
 still covers CK_ADD, to keep the run short. A thermometer of N_max flops at

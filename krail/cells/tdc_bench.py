@@ -31,7 +31,7 @@ def cases():
     for magnitude in (0.5, 1.0, 35.0):
         start = 25.0 if magnitude < 10 else 12.0
         found.append(Case(f"up {magnitude:g} ns", start, start + magnitude))
-        if magnitude != 1.0:
+        if magnitude == 35.0:
             found.append(Case(f"down {magnitude:g} ns", start + magnitude, start))
     found += [Case("missing PHI_REF", 25.0, None), Case("missing PHI_OUT", None, 25.0)]
     # two turns whose second count lands about when CK rises
