@@ -21,7 +21,7 @@ def figures():
     return tdc_mixed.figures_at(tdc_mixed.read(FIXTURE, REGULATOR), "tt", 27, 1.2)
 
 
-# stimulus, by hand at tt and 1.2 V: T_res 200 ps, offset 200 ps, tau 200 ps, ring 1.6 ns, flop 150 ps,
+# stimulus worked out from the fixture at tt and 1.2 V: T_res 200 ps, offset 200 ps, tau 200 ps, ring 1.6 ns, flop 150 ps,
 # count 50 ps, tau_D 1.1 ns
 
 def test_errors_sit_midway_between_thresholds(figures):

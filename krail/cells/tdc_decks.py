@@ -23,23 +23,27 @@ def supply(vin):
     return f"vin vin 0 {vin:g}"
 
 
-def unrolled(prefix, source, ibias):
-    """the ring opened at its entry, A2 at VSS, with the last node loaded as in the ring"""
+def ring(prefix, entry, back, clear, ibias):
+    """the ring's cells as in krail_tdc, entered on A1, with A2 on back and B1 on clear"""
     lines = []
     for k, (cell, net) in enumerate(tdc.RING):
-        before = source if k == 0 else f"{prefix}{tdc.RING[k - 1][1]}"
+        before = entry if k == 0 else f"{prefix}{tdc.RING[k - 1][1]}"
         out = f"{prefix}{net}"
         if k == 0:
-            lines.append(f"x{prefix}{k} {out} {before} 0 vin vin 0 {cell}")
+            lines.append(f"x{prefix}{k} {out} {before} {back} {clear} vin 0 {cell}")
         elif cell == tdcskew.NAME:
             lines.append(f"x{prefix}{k} {before} {out} {ibias} vin 0 {cell}")
         else:
             lines.append(f"x{prefix}{k} {out} {before} vin 0 {cell}")
     last = f"{prefix}{tdc.RING[-1][1]}"
-    lines += [f"x{prefix}la {prefix}la 0 {last} vin vin 0 sg13g2_o21ai_1",
-              f"x{prefix}lb {prefix}lb {last} vin 0 sg13g2_buf_1",
-              f"x{prefix}lc {prefix}lc {last} 0 vin vin 0 sg13g2_dfrbpq_1"]
-    return lines
+    return lines + [f"x{prefix}lb {prefix}lb {last} vin 0 sg13g2_buf_1",
+                    f"x{prefix}lc {prefix}lc {last} 0 vin vin 0 sg13g2_dfrbpq_1"]
+
+
+def unrolled(prefix, source, ibias):
+    """the ring opened at its entry, A2 at VSS, with the last node loaded as in the ring"""
+    last = f"{prefix}{tdc.RING[-1][1]}"
+    return ring(prefix, source, "0", "vin", ibias) + [f"x{prefix}la {prefix}la 0 {last} vin vin 0 sg13g2_o21ai_1"]
 
 
 def pulses(vin, widths, first_ns=FIRST_NS):
@@ -70,20 +74,7 @@ def deck(title, lines, stop_ns, measures, fields):
 
 def closed(prefix, entry, clear, ibias):
     """the ring as in krail_tdc, entered on A1 and cleared by clear low"""
-    lines = []
-    for k, (cell, net) in enumerate(tdc.RING):
-        before = f"{prefix}{tdc.RING[k - 1][1]}"
-        out = f"{prefix}{net}"
-        if k == 0:
-            lines.append(f"x{prefix}{k} {out} {entry} {prefix}{tdc.RING[-1][1]} {clear} vin 0 {cell}")
-        elif cell == tdcskew.NAME:
-            lines.append(f"x{prefix}{k} {before} {out} {ibias} vin 0 {cell}")
-        else:
-            lines.append(f"x{prefix}{k} {out} {before} vin 0 {cell}")
-    last = f"{prefix}{tdc.RING[-1][1]}"
-    lines += [f"x{prefix}lb {prefix}lb {last} vin 0 sg13g2_buf_1",
-              f"x{prefix}lc {prefix}lc {last} 0 vin vin 0 sg13g2_dfrbpq_1"]
-    return lines
+    return ring(prefix, entry, f"{prefix}{tdc.RING[-1][1]}", clear, ibias)
 
 
 def turn_widths(name, node, half, after, turns):
