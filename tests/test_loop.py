@@ -1,4 +1,5 @@
 import json
+import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -33,6 +34,12 @@ def parked(corner, options, code, vout, cycles=1, loop=LOOP):
     return one(corner, options, code, vout, code * unit(corner, options, vout), cycles, loop)
 
 
+def level_for(corner, lag):
+    """the output level at which the measured VTC gives this lag, between 0.7 and 0.9 V"""
+    part = corner.levels >= 0.7
+    return float(np.interp(lag, corner.lags[part], corner.levels[part]))
+
+
 @pytest.mark.parametrize("corner", ["tt", "ff_cold"])
 def test_one_lsb_step(corner):
     options = quiet(replica="fixed")
@@ -44,23 +51,95 @@ def test_one_lsb_step(corner):
     assert record.high[0, 0] - LOOP.vref == pytest.approx(expected, rel=0.02)
 
     # no count, the sample being inside the dead band
-    assert record.sample[0, 0] - LOOP.vref < LOOP.v_res
+    assert record.sample[0, 0] - LOOP.vref < CORNERS[corner].v_res
     assert record.code[0, 0] == code + 1
 
 
 @pytest.mark.parametrize("side", [1, -1])
-def test_dead_band(side):
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_dead_band(side, corner):
     options = quiet()
+    here = CORNERS[corner]
     vout = 0.8
+    centre = level_for(here, 0.0)
 
-    # output below the reference counts up
-    for share, counts in ((0.99, 0), (1.01, 1)):
-        loop = replace(LOOP, vref=vout + side * share * LOOP.v_res)
-        record = parked("tt", options, 100, vout, loop=loop)
+    # the output below the reference counts up; the edge of the dead band is the measured dead zone
+    for share, counts in ((0.98, 0), (1.02, 1)):
+        seen = level_for(here, -side * share * here.dead_zone)
+        loop = replace(LOOP, vref=LOOP.vref + vout - seen)
+        record = parked(corner, options, 100, vout, loop=loop)
         assert record.code[0, 0] == 100 + side * counts
+    assert abs(centre - 0.8) < 1e-3
 
-    loop = replace(LOOP, vref=vout + side * 0.99 * LOOP.v_res)
-    assert parked("tt", quiet(dead_band=False), 100, vout, loop=loop).code[0, 0] == 100 + side
+    seen = level_for(here, -side * 0.98 * here.dead_zone)
+    loop = replace(LOOP, vref=LOOP.vref + vout - seen)
+    assert parked(corner, quiet(dead_band=False), 100, vout, loop=loop).code[0, 0] == 100 + side
+
+
+@pytest.mark.parametrize("boost, gain", [(True, 4), (False, 1)])
+def test_boost_step_by_hand(boost, gain):
+    # an error of 1.2 ns at tt is beyond tau_D and gives floor((1.2 - dead zone) / T_res) + 1 = 5 turns,
+    # held at N_max = 4, so the counter moves by 4 counts times K_bst
+    here = CORNERS["tt"]
+    assert LOOP.k_boost == 4
+    dt = 1.2e-9
+    assert dt > here.taud
+    turns = math.floor((dt - here.dead_zone) / here.t_res) + 1
+    assert turns == 5
+    loop = replace(LOOP, vref=LOOP.vref + 0.8 - level_for(here, -dt))
+    record = parked("tt", quiet(boost=boost), 100, 0.8, loop=loop)
+    assert record.code[0, 0] == 100 + min(turns, LOOP.n_max) * gain
+    assert bool(record.boost[0, 0]) == boost
+
+
+def test_code_lands_after_the_code_delay():
+    # the count of the first period reaches the array at CK_ADD, the corner's code delay after CK rises
+    here = CORNERS["ss_hot"]
+    options = quiet()
+    code = 100
+    load = code * unit("ss_hot", options, 0.78)
+    record = model.simulate(LOOP, here, options, model.Load(start=np.array([load])), 2, [code], [0.78],
+                            record_wave=True)
+    assert record.code[0, 0] > code
+    slope = np.diff(record.wave[0])
+    step = PERIOD / model.SUBSTEPS
+    changed = model.SUBSTEPS + np.nonzero(np.abs(np.diff(slope[model.SUBSTEPS - 1:])) > 1e-6)[0][0]
+    assert changed * step - PERIOD == pytest.approx(here.code_delay, abs=step)
+    assert here.code_delay == SIZE["loop"]["corners"][1]["tdc"]["code_delay_s"]
+
+
+def test_kick_charge_of_the_msb():
+    # VGL's kick takes the measured dip's charge from 256 units switched on; a count of 16 LSB on 100 units
+    # loses 100 * 16 / 256 ** 2 of it, which the output shows against a run without the kick
+    here = CORNERS["tt"]
+    options = quiet(boost=True)
+    runs = []
+    load = 100 * unit("tt", options, 0.75)
+    for kick in (True, False):
+        runs.append(model.simulate(LOOP, here, replace(options, kick=kick), model.Load(start=np.array([load])), 3,
+                                   [100], [0.75], record_wave=True))
+    after = runs[0].code[0, 0]
+    assert after == 100 + LOOP.n_max * LOOP.k_boost
+    end = 2 * model.SUBSTEPS - 1
+    lost = (runs[1].wave[0, end] - runs[0].wave[0, end]) * LOOP.cload
+    expected = after * here.kick_dip * (after - 100) / here.kick_units**2
+    assert lost == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
+def test_kick_against_hand_calculation(name):
+    # the dip's charge against the LSB's g_m times VGL's step and recovery, over 256 units
+    entry = next(e for e in SIZE["loop"]["corners"] if e["name"] == name)
+    kick = entry["kick"]
+    tau = model.recovery(kick["vgl_step_v"], kick["settle_s"], kick["band_v"])
+    hand = kick["lsb_units"] * entry["gm_lsb_s"] * kick["vgl_step_v"] * tau
+    assert 0.6 < kick["dip_q_c"] / hand < 1.6
+
+
+def test_recovery():
+    assert model.recovery(0.01, 100e-9, 0.01 * math.exp(-2)) == pytest.approx(50e-9)
+    assert model.recovery(0.0004, 100e-9, 0.0005) == 0.0
+    assert model.recovery(0.01, 0.0, 0.0005) == 0.0
 
 
 @pytest.mark.parametrize("boost, dither, gain", [(True, False, LOOP.k_overrange), (False, False, 1),
@@ -71,21 +150,27 @@ def test_overrange_above_reach(boost, dither, gain):
     assert record.code[0, 0] == 256 - LOOP.n_max * gain
 
 
-def test_overrange_below_low_detector():
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
+def test_top_level_already_overranges(name):
+    # PHI_OUT is taken as missing above the highest measured level, which must change no count
+    here = CORNERS[name]
+    later = here.crossing + here.lags[-1]
+    turns = math.floor((here.count_room - later) / here.ring)
+    assert math.floor((here.lags[-1] - here.dead_zone) / here.t_res) + 1 > turns
+
+
+def test_collapsed_output_counts_up():
     assert one("tt", quiet(boost=True), 0, 0.2).code[0, 0] == LOOP.n_max * LOOP.k_overrange
     assert one("tt", quiet(), 0, 0.2).code[0, 0] == LOOP.n_max
     assert parked("tt", quiet(), 10, 0.2).code[0, 0] == 10 + LOOP.n_max
-    assert parked("tt", quiet(low_detect=False), 10, 0.2).code[0, 0] == 10 - LOOP.n_max
+    assert parked("tt", quiet(), 10, 0.0).code[0, 0] == 10 + LOOP.n_max
 
 
-def test_startup_locks_without_low_detector():
+def test_startup_from_code_0():
     light = SIZE["conditions"]["iload_min_a"]
-    record = one("tt", quiet(boost=True, low_detect=False), 0, 0.0, light, cycles=20)
-    assert np.all(record.code == 0)
-    assert record.high.max() < LOOP.low_detect
-
-    record = one("tt", model.chosen(SIZE, noise=False), 0, 0.0, light, cycles=2)
+    record = one("tt", model.chosen(SIZE, noise=False), 0, 0.0, light, cycles=200)
     assert record.code[0, 0] == LOOP.n_max * LOOP.k_overrange
+    assert abs(record.mean[0, -20:].mean() - LOOP.vref) < 0.01
 
 
 def test_counter_saturates():
@@ -102,6 +187,26 @@ def test_counter_saturates_with_dither():
     top = 2**LOOP.bits - 1
     record = parked("ff_cold", quiet(boost=True, dither=True), top - 6, LOOP.vref - 0.1, cycles=3)
     assert np.all(record.code == top + 0.5)
+
+
+def test_offset_and_scale_per_run():
+    options = quiet()
+    here = CORNERS["tt"]
+    code = 100
+    load = code * unit("tt", options, 0.8)
+    offsets = np.array([0.0, 0.03, -0.03])
+    record = model.simulate(LOOP, here, options, model.Load(start=np.full(3, load)), 1, np.full(3, code),
+                            np.full(3, 0.8), offset=offsets)
+    # the output 30 mV below an offset reference counts up, above it counts down
+    assert record.code[0, 0] == code
+    assert record.code[1, 0] > code > record.code[2, 0]
+
+    record = model.simulate(LOOP, here, options, model.Load(start=np.full(2, load)), 1, np.full(2, code),
+                            np.full(2, 0.8), scale=np.array([1.0, 1.1]))
+    # 10 % more current charges C_L against the units' own g_ds
+    gds = -model.unit_current(LOOP, here, options, np.array([0.8]))[1][0] * code * 1.1
+    rise = 0.1 * load / gds * (1 - math.exp(-gds * PERIOD / LOOP.cload))
+    assert record.high[1, 0] - record.high[0, 0] == pytest.approx(rise, rel=0.03)
 
 
 def test_worst_picks():
@@ -148,12 +253,46 @@ def test_size_errors(tmp_path):
     garbled.write_text(json.dumps(without))
     with pytest.raises(KrailError, match="not a size.json"):
         model.load_size(garbled)
-    with pytest.raises(KrailError, match="lacks a loop figure"):
+    with pytest.raises(KrailError, match="lacks loop"):
         model.from_size(without)
 
     size = json.loads(json.dumps(SIZE))
     del size["loop"]["n_max"]
-    with pytest.raises(KrailError, match="lacks a loop figure"):
+    with pytest.raises(KrailError, match="lacks loop.n_max"):
+        model.from_size(size)
+
+
+@pytest.mark.parametrize("key", ["vtc.lag_s", "vtc.time_gain_s_per_v", "vtc.crossing_s", "tdc.t_res_s",
+                                 "tdc.dead_zone_s", "tdc.code_delay_s", "tdc.count_room_s", "tdc.ring_period_s",
+                                 "kick.dip_q_c", "kick.settle_s", "vgl_v"])
+def test_missing_measured_figure_is_named(key):
+    size = json.loads(json.dumps(SIZE))
+    entry = size["loop"]["corners"][2]
+    *path, last = key.split(".")
+    for part in path:
+        entry = entry[part]
+    del entry[last]
+    with pytest.raises(KrailError, match=f"lacks loop.corners.ff_cold.{key}$"):
+        model.from_size(size)
+
+
+@pytest.mark.parametrize("value", ["fast", None, float("nan"), True])
+def test_garbled_measured_figure(value):
+    size = json.loads(json.dumps(SIZE))
+    size["loop"]["corners"][0]["tdc"]["t_res_s"] = value
+    with pytest.raises(KrailError, match="loop.corners.tt.tdc.t_res_s is"):
+        model.from_size(size)
+
+
+def test_garbled_lag_curve():
+    size = json.loads(json.dumps(SIZE))
+    levels = size["loop"]["corners"][0]["vtc"]["levels_v"]
+    levels[3] = levels[2]
+    with pytest.raises(KrailError, match="lag curve of loop.corners.tt is garbled"):
+        model.from_size(size)
+    size = json.loads(json.dumps(SIZE))
+    del size["loop"]["corners"][0]["vtc"]["lag_s"][-1]
+    with pytest.raises(KrailError, match="lag curve of loop.corners.tt is garbled"):
         model.from_size(size)
 
 
@@ -162,14 +301,14 @@ def test_garbled_unit_curve(where):
     size = json.loads(json.dumps(SIZE))
     grid = size["loop"]["corners"][1]["vout_v"]
     grid[where + 1] = grid[where]
-    with pytest.raises(KrailError, match="unit curve of ss_hot is garbled"):
+    with pytest.raises(KrailError, match="unit curve of loop.corners.ss_hot is garbled"):
         model.from_size(size)
 
 
 def test_short_replica_curve():
     size = json.loads(json.dumps(SIZE))
     del size["loop"]["corners"][1]["i_vgl_a"][-3:]
-    with pytest.raises(KrailError, match="unit curve of ss_hot is garbled"):
+    with pytest.raises(KrailError, match="unit curve of loop.corners.ss_hot is garbled"):
         model.from_size(size)
 
 

@@ -17,69 +17,82 @@ class Loop:
     cload: float
     esr: float
     vref: float
+    vref_measured: float
     bits: int
-    slope: float
-    ring: float
     n_max: int
-    v_res: float
-    v_taud: float
     k_boost: int
     k_overrange: int
     noise: float
-    headroom: float
-    floor: float
-    low_detect: float
     i_target: float
 
 
 @dataclass(frozen=True)
 class Corner:
+    """One study corner as the sizing measured it: unit curves, VTC, timing cells and VGL's kick."""
+
     name: str
     vin: float
+    signoff: bool
     grid: np.ndarray
     i_vss: np.ndarray
     i_vgl: np.ndarray
     vgl: float
+    time_gain: float
+    crossing: float
+    levels: np.ndarray
+    lags: np.ndarray
+    t_res: float
+    v_res: float
+    dead_zone: float
+    taud: float
+    v_taud: float
+    ring: float
+    count_room: float
+    code_delay: float
+    kick_units: float
+    kick_dip: float
+    kick_tau: float
 
 
 @dataclass(frozen=True)
 class Options:
     """What the loop contains: the measures of the ripple study and the fixes of the large-signal study."""
 
-    replica: str = "fixed"  # vss: gate at VSS; fixed: VGL set at 0.8 V drain; follow: unit current held at VOUT
+    replica: str = "fixed"  # vss: gate at VSS; fixed: VGL of krail_vgl; follow: unit current held at VOUT
     dead_band: bool = True
     dither: bool = False
     updates: int = 1
     boost: bool = True
     holdoff: str = "both"  # plan: after any sign change; both: only between two errors beyond V_tauD; short
-    low_detect: bool = True
     noise: bool = True
-    trim: float = 1.0
     proportional: float = 0.0  # codes added for one period per count of the conversion
     quantised: bool = True  # false: the TDC gives |dt| / T_res unrounded, to hold the model to the linear equations
+    kick: bool = True  # VGL's step and recovery when the code moves
     seed: int = 1
 
 
 @dataclass
 class Load:
-    """Requested load current per run: a start level and steps with 100 ns edges."""
+    """Requested load current per run: a start level and steps with linear edges."""
 
     start: np.ndarray
     times: np.ndarray = field(default_factory=lambda: np.zeros((1, 0)))
     levels: np.ndarray = field(default_factory=lambda: np.zeros((1, 0)))
+    edge: float | np.ndarray = EDGE
 
     def at(self, t):
         current = np.array(self.start, dtype=float)
+        edge = np.asarray(self.edge, dtype=float)
         for k in range(self.times.shape[1]):
             before = self.levels[:, k - 1] if k else self.start
-            share = np.clip((t - self.times[:, k]) / EDGE, 0.0, 1.0)
+            share = np.clip((t - self.times[:, k]) / edge, 0.0, 1.0)
             current = current + (self.levels[:, k] - before) * share
         return current
 
 
 @dataclass
 class Record:
-    """Per cycle: the output at the sample, its extremes, the code after the update and the boost flag."""
+    """Per cycle: the output at the sample, its extremes, the counter's new code and the boost flag."""
 
     sample: np.ndarray
     low: np.ndarray
@@ -94,30 +107,83 @@ def load_size(path):
     return sizejson.read(path, "loop.corners", "pass.bits", "conditions")
 
 
+def need(tree, dotted, prefix=""):
+    """a figure of size.json by its dotted key; a missing key fails with its name"""
+    value = tree
+    walked = [prefix] if prefix else []
+    for part in dotted.split("."):
+        walked.append(part)
+        if not isinstance(value, dict) or part not in value:
+            raise KrailError(f"size.json lacks {'.'.join(walked)}")
+        value = value[part]
+    return value
+
+
+def number(tree, dotted, prefix=""):
+    value = need(tree, dotted, prefix)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        name = f"{prefix}.{dotted}" if prefix else dotted
+        raise KrailError(f"size.json: {name} is {value!r}, not a number")
+    return float(value)
+
+
+def recovery(step, settle, band):
+    """time constant of VGL's return from a step to within the band in the settling time"""
+    if step <= band or settle <= 0:
+        return 0.0
+    return settle / np.log(step / band)
+
+
+def corner_of(entry, where):
+    def at(key):
+        return number(entry, key, where)
+
+    try:
+        grid, i_vss, i_vgl, levels, lags = (np.asarray(need(entry, key, where), float) for key in
+                                            ("vout_v", "i_vss_a", "i_vgl_a", "vtc.levels_v", "vtc.lag_s"))
+    except (TypeError, ValueError) as error:
+        raise KrailError(f"size.json: a curve of {where} is garbled ({error})") from error
+    if (grid.ndim != 1 or len(grid) < 3 or np.any(np.diff(grid) <= 0) or i_vss.shape != grid.shape
+            or i_vgl.shape != grid.shape):
+        raise KrailError(f"size.json: the unit curve of {where} is garbled")
+    if levels.ndim != 1 or len(levels) < 3 or np.any(np.diff(levels) <= 0) or lags.shape != levels.shape:
+        raise KrailError(f"size.json: the VTC's lag curve of {where} is garbled")
+    if not (np.all(np.isfinite(i_vss)) and np.all(np.isfinite(i_vgl)) and np.all(np.isfinite(lags))):
+        raise KrailError(f"size.json: a curve of {where} is not finite")
+    if not isinstance(need(entry, "signoff", where), bool):
+        raise KrailError(f"size.json: {where}.signoff is not true or false")
+
+    t_res, time_gain, units = at("tdc.t_res_s"), at("vtc.time_gain_s_per_v"), at("kick.lsb_units")
+    if t_res <= 0 or time_gain <= 0 or units <= 0:
+        raise KrailError(f"size.json: T_res, the time gain and the kick's units of {where} must be positive")
+    return Corner(
+        name=entry["name"], vin=at("vin"), signoff=entry["signoff"], grid=grid, i_vss=i_vss, i_vgl=i_vgl,
+        vgl=at("vgl_v"), time_gain=time_gain, crossing=at("vtc.crossing_s"), levels=levels, lags=lags,
+        t_res=t_res, v_res=at("tdc.v_res_v"), dead_zone=at("tdc.dead_zone_s"), taud=at("tdc.taud_s"),
+        v_taud=at("tdc.v_taud_v"), ring=at("tdc.ring_period_s"), count_room=at("tdc.count_room_s"),
+        code_delay=at("tdc.code_delay_s"), kick_units=units, kick_dip=at("kick.dip_q_c"),
+        kick_tau=recovery(at("kick.vgl_step_v"), at("kick.settle_s"), at("kick.band_v")))
+
+
 def from_size(size, vref=None):
     """The loop and its corners from size.json, and nothing typed here."""
-    try:
-        loop = size["loop"]
-        conditions = size["conditions"]
-        drains = conditions["drains"]
-        model = Loop(
-            fck=conditions["fck_hz"], cload=conditions["cload_f"], esr=conditions["esr_ohm"],
-            vref=vref if vref is not None else drains[1], bits=size["pass"]["bits"],
-            slope=loop["ramp_slope_v_s"], ring=loop["ring_period_s"], n_max=loop["n_max"],
-            v_res=loop["v_res_v"], v_taud=loop["v_taud_v"], k_boost=loop["k_boost"],
-            k_overrange=loop["k_overrange"], noise=loop["noise_v"], headroom=loop["ramp_headroom_v"],
-            floor=loop["comparator_floor_v"], low_detect=loop["low_detect_v"], i_target=loop["i_target_a"])
-        corners = {}
-        for entry in loop["corners"]:
-            corners[entry["name"]] = Corner(entry["name"], entry["vin"], np.asarray(entry["vout_v"], float),
-                                            np.asarray(entry["i_vss_a"], float), np.asarray(entry["i_vgl_a"], float),
-                                            entry["vgl_v"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise KrailError(f"size.json lacks a loop figure ({error})") from error
-    for corner in corners.values():
-        if (len(corner.grid) < 3 or np.any(np.diff(corner.grid) <= 0) or len(corner.i_vss) != len(corner.grid)
-                or len(corner.i_vgl) != len(corner.grid)):
-            raise KrailError(f"size.json: the unit curve of {corner.name} is garbled")
+    drains = need(size, "conditions.drains")
+    if not isinstance(drains, list) or len(drains) != 3:
+        raise KrailError("size.json: conditions.drains is garbled")
+    model = Loop(
+        fck=number(size, "conditions.fck_hz"), cload=number(size, "conditions.cload_f"),
+        esr=number(size, "conditions.esr_ohm"), vref=vref if vref is not None else float(drains[1]),
+        vref_measured=float(drains[1]), bits=int(number(size, "pass.bits")), n_max=int(number(size, "loop.n_max")),
+        k_boost=int(number(size, "loop.k_boost")), k_overrange=int(number(size, "loop.k_overrange")),
+        noise=number(size, "loop.noise_v"), i_target=number(size, "loop.i_target_a"))
+    entries = need(size, "loop.corners")
+    if not isinstance(entries, list) or not entries:
+        raise KrailError("size.json: loop.corners is empty or garbled")
+    corners = {}
+    for index, entry in enumerate(entries):
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise KrailError(f"size.json lacks loop.corners[{index}].name")
+        corners[entry["name"]] = corner_of(entry, f"loop.corners.{entry['name']}")
     return model, corners
 
 
@@ -148,45 +214,70 @@ def unit_current(loop, corner, options, vout):
     return current, slope
 
 
-def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False):
+def lag_of(loop, corner, seen):
+    """PHI_OUT's lag behind PHI_REF for the output as the comparator sees it, from the VTC's measured curve.
+
+    Below the lowest measured level the lowest level's lag is taken. Above the highest level PHI_OUT is
+    taken as missing (NaN), which counts down as an overrange, as the lag at the highest level already does.
+    """
+    level = seen - (loop.vref - loop.vref_measured)
+    lag = np.interp(np.maximum(level, corner.levels[0]), corner.levels, corner.lags)
+    return np.where(level > corner.levels[-1], np.nan, lag)
+
+
+def per_run(value, batch, default):
+    if value is None:
+        return np.full(batch, default, dtype=float)
+    return np.broadcast_to(np.asarray(value, dtype=float), (batch,)).copy()
+
+
+def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False, offset=None, scale=None):
     """Run a batch for a number of cycles from the given codes and output voltages.
 
-    The runs of a batch share the corner and the options; loads, codes, voltages and noise differ per run.
+    The runs of a batch share the corner and the options; loads, codes, voltages, noise, the VTC's offset
+    and the units' full-scale factor differ per run.
 
-    With dither the code counts half LSBs: its lowest bit drives one LSB unit for the first half of
-    each period. With two updates per period the second VTC pair is released at the rising clock and
-    its code change lands at the falling one.
+    The conversion is decided at the rising CK and its code reaches the array the corner's code delay
+    later (CK_ADD). Every change of the number of units on moves VGL, and the on units lose the charge that
+    the MSB's measured dip scales to, with VGL's measured recovery. With dither the code counts half LSBs:
+    its lowest bit drives one LSB unit for the first half of each period. With two updates per period the
+    second VTC pair is released at the rising clock and decided at the falling one.
     """
     rules = rules_of(loop, options)
-    scale = rules.scale
-    code = np.array(code, dtype=float) * scale
-    batch = code.shape[0]
+    counter = np.array(code, dtype=float) * rules.scale
+    batch = counter.shape[0]
+    offset = per_run(offset, batch, 0.0)
+    scale = per_run(scale, batch, 1.0)
     vcap = np.array(vout, dtype=float) * np.ones(batch)
     period = 1.0 / loop.fck
     step = period / SUBSTEPS
-    t_res = loop.v_res / loop.slope
-    t_taud = loop.v_taud / loop.slope
     rng = np.random.default_rng(options.seed)
-    ref_cross = loop.vref / loop.slope
-    reach = min(options.trim * loop.slope * period / 2, corner.vin - loop.headroom)
     releases = [period / 2] if options.updates == 1 else [period / 2, 0.0]
     ends = [SUBSTEPS - 1] if options.updates == 1 else [SUBSTEPS - 1, SUBSTEPS // 2 - 1]
+    delay = int(round(corner.code_delay / step))
+
+    # VGL's kick: lost current per on unit and per MSB's worth of switched units, averaged over a substep
+    tau = max(corner.kick_tau, step)
+    fade = np.exp(-step / tau)
+    rate = corner.kick_dip / (corner.kick_units * tau) * tau / step * (1 - fade) if options.kick else 0.0
 
     state = rules_model.Holdoff(batch)
     record = Record(*(np.zeros((batch, cycles)) for _ in range(6)))
     waves = np.zeros((batch, cycles * SUBSTEPS)) if record_wave else None
     vout_now = vcap.copy()
+    applied = counter.copy()
     kick = np.zeros(batch)
+    pending = {}
+    shift = np.zeros(batch)
+    before = None
 
     def convert(crossing):
-        # a missing output edge: the low detector counts up below its level, otherwise the output is above reach
-        collapsed = (vout_now < loop.low_detect) & options.low_detect
-        conversion = rules_model.measure(rules, np.full(batch, ref_cross), crossing, period / 2, loop.ring, t_res,
-                                         t_taud, collapsed, options.quantised, options.dead_band)
+        conversion = rules_model.measure(rules, np.full(batch, corner.crossing), crossing, corner.count_room,
+                                         corner.ring, corner.t_res, corner.taud, None, options.quantised,
+                                         options.dead_band, corner.dead_zone)
         return rules_model.decide(rules, state, conversion)
 
     for n in range(cycles):
-        t0 = n * period
         low = np.full(batch, np.inf)
         high = np.full(batch, -np.inf)
         total = np.zeros(batch)
@@ -197,51 +288,54 @@ def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False)
 
         for k in range(SUBSTEPS):
             local = k * step
+            now = n * SUBSTEPS + k
+            if now in pending:
+                applied, kick = pending.pop(now)
 
             # array and load; the dither unit sits beside the binary units, so it can add to a full array
-            whole, dither = rules_model.array_code(rules, code, kick)
+            whole, dither = rules_model.array_code(rules, applied, kick)
             on = whole + (dither & (local < period / 2))
             if not options.quantised:
-                on = np.clip(code / scale + kick, 0, 2**loop.bits - 1)
+                on = np.clip(applied / rules.scale + kick, 0, 2**loop.bits - 1)
+            shift = shift * fade + (0.0 if before is None else (on - before) / corner.kick_units)
+            before = on
             unit, slope = unit_current(loop, corner, options, vout_now)
-            supply = on * unit
-            request = load.at(t0 + local + step / 2)
+            supply = on * scale * (unit - rate * shift)
+            request = load.at(n * period + local + step / 2)
             sink = request * np.clip(vout_now / SINK_KNEE, 0.0, 1.0)
             sink_slope = np.where(vout_now < SINK_KNEE, request / SINK_KNEE, 0.0)
 
             # one implicit step of the output node, the conductances linearised
-            conductance = np.maximum(-on * slope + sink_slope, 0.0)
+            conductance = np.maximum(-on * scale * slope + sink_slope, 0.0)
             vcap = vcap + step * (supply - sink) / (loop.cload + step * conductance)
             vout_now = vcap + loop.esr * (supply - sink)
             low = np.minimum(low, vout_now)
             high = np.maximum(high, vout_now)
             total += vout_now
             if record_wave:
-                waves[:, n * SUBSTEPS + k] = vout_now
+                waves[:, now] = vout_now
 
-            # each output ramp crosses the output as the comparator sees it, with its noise
+            # PHI_OUT fires once the time since release passes the crossing plus the output's lag
             for p, release in enumerate(releases):
                 since = local + step - release
                 if 0 < since <= period / 2:
-                    seen = vout_now + noise[p]
-                    ramp = min(options.trim * loop.slope * since, reach)
-                    fire = np.isnan(crossing[p]) & (ramp >= seen) & (seen >= loop.floor)
-                    # the crossing inside this substep, with the output held over it
-                    exact = np.clip(seen / (options.trim * loop.slope), since - step, since)
-                    crossing[p] = np.where(fire, exact, crossing[p])
+                    seen = vout_now - offset + noise[p]
+                    edge = corner.crossing + lag_of(loop, corner, seen)
+                    fire = np.isnan(crossing[p]) & (edge <= since)
+                    crossing[p] = np.where(fire, np.clip(edge, since - step, since), crossing[p])
                     if p == 0:
                         sampled = np.where(fire, seen, sampled)
                 if k == ends[p]:
                     change, kick_next, boosting = convert(crossing[p])
-                    code = rules_model.count(rules, code, change)
-                    kick = kick_next
+                    counter = rules_model.count(rules, counter, change)
+                    pending[now + 1 + delay] = (counter.copy(), kick_next)
                     boosted |= boosting
 
         record.sample[:, n] = sampled
         record.low[:, n] = low
         record.high[:, n] = high
         record.mean[:, n] = total / SUBSTEPS
-        record.code[:, n] = code / scale
+        record.code[:, n] = counter / rules.scale
         record.boost[:, n] = boosted
     record.wave = waves
     return record

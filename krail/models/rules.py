@@ -48,14 +48,15 @@ class Holdoff:
         self.held = np.zeros(batch, dtype=bool)
 
 
-def measure(rules, t_ref, t_out, half_period, ring, t_res, t_taud, collapsed=None, quantised=True,
-            dead_band=True):
+def measure(rules, t_ref, t_out, room, ring, t_res, t_taud, collapsed=None, quantised=True,
+            dead_band=True, dead_zone=None):
     """Counts, direction, overrange and the boost detector's flag of one conversion per run.
 
     Crossing times are counted from the release of the ramps, NaN where an edge never comes. A count is
-    a turn of the ring that the error pulse survives; the turns that fit run from the later edge to the
-    rising CK. A missing PHI_REF with PHI_OUT present counts up, a missing PHI_OUT counts down unless the
-    output has collapsed.
+    a turn of the ring that the error pulse survives: none below the dead zone (T_res unless given), then
+    one more per T_res. The turns that fit run from the later edge up to room, the last time after
+    release at which a count pulse is still taken. A missing PHI_REF with PHI_OUT present counts up, a
+    missing PHI_OUT counts down unless the output has collapsed.
     """
     t_ref = np.asarray(t_ref, dtype=float)
     t_out = np.asarray(t_out, dtype=float)
@@ -67,8 +68,10 @@ def measure(rules, t_ref, t_out, half_period, ring, t_res, t_taud, collapsed=Non
 
     error = np.where(both, t_out - np.where(have_ref, t_ref, 0.0), 0.0)
     later = np.where(both, np.maximum(np.nan_to_num(t_ref), np.nan_to_num(t_out)), 0.0)
-    turns_left = np.floor((half_period - later) / ring + EPSILON)
-    counts = np.floor(np.abs(error) / t_res + EPSILON)
+    turns_left = np.floor((room - later) / ring + EPSILON)
+    zone = t_res if dead_zone is None else dead_zone
+    counts = np.where(np.abs(error) + EPSILON * t_res >= zone,
+                      np.floor((np.abs(error) - zone) / t_res + EPSILON) + 1, 0.0)
     if not quantised:
         counts = np.abs(error) / t_res
     elif not dead_band:
