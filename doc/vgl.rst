@@ -92,9 +92,10 @@ Decoupling
    from VGL, beside a copy fed from VGL sampled and held before the edge. The
    charge that the copy gains over the real one, divided by the 1 nF load, is
    the output's dip, and VGL must come back within 0.5 mV inside one clock
-   period. Counts of 40, 55, 70, 85 and 100 units are run at the four
-   signed-off corners, and the loop gain of each at all 45 corners (the loop
-   is broken at the replica's gate). The decoupling is the least count that
+   period. The loop gain of counts of 40, 55, 70, 85 and 100 units is run at
+   all 45 corners (the loop is broken at the replica's gate), and the kick at
+   the four signed-off corners for every count that reaches the phase margin
+   below (for the most stable count when none does). The decoupling is the least count that
    meets the dip, the settling and a phase margin of 60 degrees on the
    schematic. Where no count meets the dip, the least count with that phase
    margin whose dip is within 10 % of the best is taken, and the miss is
@@ -155,6 +156,10 @@ The lowest floor of the grid is 10.74 mA at sf, 125 C, VIN 1.32 V. K_bst G is
 0.975 with I_target of 24.96 uA at ff_cold and V_res of 5.12 mV; one more sink
 unit would put it over 1. The supply of the cell is I_target, IBIAS and
 3.9 to 7.7 uA for the amplifier, against the plan's 24 and 5 uA.
+
+The kick of 40, 55 and 70 units in the table below comes from the same
+sizing run. The sizing no longer runs it, because those counts miss the
+phase margin.
 
 .. list-table:: Decoupling runs (worst of the signed-off corners)
    :header-rows: 1

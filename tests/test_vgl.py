@@ -186,3 +186,13 @@ def test_quiescent_budget_adds_the_sized_and_the_planned_parts():
         size.quiescent({"vtc": {"end_to_end": []}, "vgl": {}})
     with pytest.raises(KrailError, match="supply figure"):
         size.quiescent({"vtc": {"end_to_end": [{"supply_a": 50e-6}]}, "vgl": {"supply": {"i_target": 25e-6}}})
+
+
+def test_kick_runs_only_where_the_loop_is_stable(built):
+    result = json.loads((built / "size.json").read_text())["vgl"]
+    for candidate in result["decoupling"]["candidates"]:
+        if candidate["pm"] >= vgl.PHASE_MARGIN:
+            assert len(candidate["corners"]) == 4 and candidate["dip_v"] > 0
+        else:
+            assert candidate["corners"] == [] and candidate["dip_v"] is None
+            assert "the kick was not run" in candidate["miss"]

@@ -465,31 +465,42 @@ def size(spec, grid, array, lsb_width, drop, driver, v_res, folder, jobs):
 
     # decoupling: the least that holds the MSB's dip at every signed-off corner and keeps the loop stable
     signed = [corner for corner in grid if corner["signoff"]]
-    decks = [dip_deck(spec, corner, {**sizes, "cap_units": caps}, widths[array.unit_lsb], driver)
-             for caps in CAP_CHOICES for corner in signed]
-    decks += [loop_deck(spec, corner, {**sizes, "cap_units": caps}) for caps in CAP_CHOICES for corner in grid]
-    results = ngspice.run(decks, folder, jobs, label="VGL kick of the MSB and loop gain")
-    tally(results)
-    dips, loops_of = results[:len(CAP_CHOICES) * len(signed)], results[len(CAP_CHOICES) * len(signed):]
+    decks = [loop_deck(spec, corner, {**sizes, "cap_units": caps}) for caps in CAP_CHOICES for corner in grid]
+    loops_of = ngspice.run(decks, folder, jobs, label="VGL loop gain")
+    tally(loops_of)
     candidates = []
     for index, caps in enumerate(CAP_CHOICES):
-        figures = [dict(result.rows[0], signoff=corner["signoff"])
-                   for corner, result in zip(signed, dips[index * len(signed):(index + 1) * len(signed)])]
         loops = [dict({key: corner[key] for key in ("process", "temp", "vin", "signoff")}, **result.rows[0])
                  for corner, result in zip(grid, loops_of[index * len(grid):(index + 1) * len(grid)])]
+        least = min(loops, key=lambda row: row["pm"])
+        candidates.append({"cap_units": caps, "pm": least["pm"], "pm_at": describe(least), "loops": loops,
+                           "least": least})
+
+    # the MSB's kick only where the loop is stable, or at the most stable count when none is
+    kicked = [c for c in candidates if c["pm"] >= PHASE_MARGIN] or [max(candidates, key=lambda c: c["pm"])]
+    decks = [dip_deck(spec, corner, {**sizes, "cap_units": c["cap_units"]}, widths[array.unit_lsb], driver)
+             for c in kicked for corner in signed]
+    dips = ngspice.run(decks, folder, jobs, label="VGL kick of the MSB")
+    tally(dips)
+    for index, candidate in enumerate(kicked):
+        figures = [dict(result.rows[0], signoff=corner["signoff"])
+                   for corner, result in zip(signed, dips[index * len(signed):(index + 1) * len(signed)])]
         worst_dip = max(figures, key=lambda figure: figure["dip_q"])
         slowest = max(figures, key=lambda figure: figure["settle"])
-        least = min(loops, key=lambda row: row["pm"])
         try:
             for figure in sorted(figures, key=lambda figure: -figure["dip_q"]):
                 check_decoupling(figure["dip_q"] / spec.cload, figure["settle"], period)
             verdict = None
         except KrailError as error:
             verdict = str(error)
-        candidates.append({"cap_units": caps, "corners": figures, "dip_v": worst_dip["dip_q"] / spec.cload,
-                           "dip_at": worst_dip["signoff"], "settle_s": slowest["settle"],
-                           "settle_at": slowest["signoff"], "pm": least["pm"], "pm_at": describe(least),
-                           "loops": loops, "least": least, "miss": verdict})
+        candidate.update({"corners": figures, "dip_v": worst_dip["dip_q"] / spec.cload,
+                          "dip_at": worst_dip["signoff"], "settle_s": slowest["settle"],
+                          "settle_at": slowest["signoff"], "miss": verdict})
+    for candidate in candidates:
+        if "dip_v" not in candidate:
+            candidate.update({"corners": [], "dip_v": None, "dip_at": None, "settle_s": None, "settle_at": None,
+                              "miss": f"phase margin {candidate['pm']:.1f} degrees, below {PHASE_MARGIN:g}; "
+                                      "the kick was not run"})
     stable = [c for c in candidates if c["pm"] >= PHASE_MARGIN]
     chosen = next((c for c in stable if c["miss"] is None), None)
     if chosen is None and stable:
@@ -564,9 +575,13 @@ def markdown(result):
         "|---|---|---|---|---|---|---|---|",
     ]
     for candidate in result["decoupling"]["candidates"]:
-        lines.append(f"| {candidate['cap_units']} | {candidate['dip_v'] * 1e3:.2f} | {candidate['dip_at']} "
-                     f"| {candidate['settle_s'] * 1e9:.1f} | {candidate['settle_at']} | {candidate['pm']:.1f} "
-                     f"| {candidate['pm_at']} | {candidate['miss'] or 'met'} |")
+        if candidate["dip_v"] is None:
+            kick = "not run | | not run | |"
+        else:
+            kick = (f"{candidate['dip_v'] * 1e3:.2f} | {candidate['dip_at']} | {candidate['settle_s'] * 1e9:.1f} "
+                    f"| {candidate['settle_at']} |")
+        lines.append(f"| {candidate['cap_units']} | {kick} {candidate['pm']:.1f} | {candidate['pm_at']} "
+                     f"| {candidate['miss'] or 'met'} |")
     lines += [
         "",
         "### Loop and supply",
