@@ -105,7 +105,8 @@ def test_code_lands_after_the_code_delay():
     step = PERIOD / model.SUBSTEPS
     changed = model.SUBSTEPS + np.nonzero(np.abs(np.diff(slope[model.SUBSTEPS - 1:])) > 1e-6)[0][0]
     assert changed * step - PERIOD == pytest.approx(here.code_delay, abs=step)
-    assert here.code_delay == SIZE["loop"]["corners"][1]["tdc"]["code_delay_s"]
+    timing = next(entry for entry in SIZE["tdc"]["corners"] if entry["name"] == "ss_hot")
+    assert here.code_delay == timing["ck_add_rise_s"]
 
 
 def test_kick_charge_of_the_msb():
@@ -154,8 +155,7 @@ def test_overrange_above_reach(boost, dither, gain):
 def test_top_level_already_overranges(name):
     # PHI_OUT is taken as missing above the highest measured level, which must change no count
     here = CORNERS[name]
-    later = here.crossing + here.lags[-1]
-    turns = math.floor((here.count_room - later) / here.ring)
+    turns = math.floor((here.count_room - here.lags[-1]) / here.ring)
     assert math.floor((here.lags[-1] - here.dead_zone) / here.t_res) + 1 > turns
 
 

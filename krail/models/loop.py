@@ -272,7 +272,8 @@ def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False,
     before = None
 
     def convert(crossing):
-        conversion = rules_model.measure(rules, np.full(batch, corner.crossing), crossing, corner.count_room,
+        conversion = rules_model.measure(rules, np.full(batch, corner.crossing), crossing,
+                                         corner.crossing + corner.count_room,
                                          corner.ring, corner.t_res, corner.taud, None, options.quantised,
                                          options.dead_band, corner.dead_zone)
         return rules_model.decide(rules, state, conversion)

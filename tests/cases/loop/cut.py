@@ -11,7 +11,9 @@ def cut(size):
     loop = dict(size["loop"], corners=[entry for entry in size["loop"]["corners"] if entry["name"] in CORNERS])
     return {"generated_by": f"{size['generated_by']}, cut to the {', '.join(CORNERS[:-1])} and {CORNERS[-1]} "
                             "corners of the loop section by tests/cases/loop/cut.py for the loop tests",
-            "conditions": size["conditions"], "pass": {"bits": size["pass"]["bits"]}, "loop": loop}
+            "conditions": size["conditions"], "pass": {"bits": size["pass"]["bits"]}, "loop": loop,
+            "tdc": {"corners": [{key: entry[key] for key in ("name", "ck_add_rise_s")}
+                                for entry in size["tdc"]["corners"] if entry["name"] in CORNERS]}}
 
 
 if __name__ == "__main__":
