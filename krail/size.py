@@ -165,14 +165,10 @@ def run(spec, build_dir, jobs=0):
     sweeps.sweep(spec.process_corners, width_nm, array.multiples)
     corners = corner_figures(spec, array, width_nm, sweeps.current, sweeps.table)
 
-    # device curves and loop figures of the study corners
-    mid_vd = drains(spec)[1]
-    slow = min(sweeps.current(process, temp, spec.vin_min, mid_vd, width_nm)
-               for process in slow_processes(spec) for temp in temperatures(spec))
-    loop = loopsize.run(spec, lambda process: library(spec, process), width_nm / 1000,
-                        build_dir / "runs" / "size", jobs, slow)
-    sweeps.runs += loop.pop("runs")
-    sweeps.cached += loop.pop("cached")
+    # what the cells are sized to, and the corners of the loop study
+    loop = loopsize.targets()
+    study = loopsize.study_corners(spec)
+    extra = [corner for corner in study if not corner["signoff"]]
 
     # the VTC on simulated ramps
     signed = [{"name": c.name, "process": c.process, "vin": c.vin, "temp": c.temp, "cap": c.cap or "typ"}
@@ -181,12 +177,13 @@ def run(spec, build_dir, jobs=0):
     def vtc_library(corner):
         return f"{library(spec, corner['process'])}\n.lib {kit.model_file('cornerCAP.lib')} cap_{corner['cap']}"
 
-    ramps = vtc.size(spec, signed, vtc_library, build_dir / "runs" / "size", jobs, loop["t_res_s"], loop["tau_d_s"])
+    ramps = vtc.size(spec, signed, vtc_library, build_dir / "runs" / "size", jobs, loop["t_res_target_s"],
+                     loop["tau_d_target_s"], extra)
     sweeps.runs += ramps.pop("runs")
     sweeps.cached += ramps.pop("cached")
     grid = [{key: corner[key] for key in ("process", "temp", "vin", "signoff")} for corner in corners]
     drivers = driver_size(array, width_nm / 1000)
-    replica = vgl.size(spec, grid, array, width_nm / 1000, spec.iload_max * ohms, drivers, loop["v_res_v"],
+    replica = vgl.size(spec, grid, array, width_nm / 1000, spec.iload_max * ohms, drivers, loop["v_res_target_v"],
                        build_dir / "runs" / "size", jobs)
     sweeps.runs += replica.pop("runs")
     sweeps.cached += replica.pop("cached")
@@ -194,9 +191,25 @@ def run(spec, build_dir, jobs=0):
     logic = ctrl_timing.size(spec, loop, earliest, build_dir, jobs)
     sweeps.runs += logic.pop("runs")
     sweeps.cached += logic.pop("cached")
-    timing = tdc_size.size(spec, vtc_library, build_dir / "runs" / "size", jobs, ramps["end_to_end"], logic, loop)
+    timing = tdc_size.size(spec, vtc_library, build_dir / "runs" / "size", jobs, ramps["end_to_end"], logic, loop,
+                           extra)
     sweeps.runs += timing.pop("runs")
     sweeps.cached += timing.pop("cached")
+
+    # the study corners' timing cells and MSB kicks and the loop's drain sweeps share one group of runs
+    kicks = vgl.study_dip_decks(spec, replica, extra, round(width_nm / 1000 * array.unit_lsb, 6), drivers)
+    chars = tdc_size.study_decks(vtc_library, timing, extra)
+    units = loopsize.drain_decks(spec, lambda process: library(spec, process), study, width_nm / 1000,
+                                 replica["corners"])
+    results = ngspice.run(kicks + chars + units, build_dir / "runs" / "size", jobs, label="study corners")
+    sweeps.runs += sum(not result.cached for result in results)
+    sweeps.cached += sum(result.cached for result in results)
+    vgl.study_dips(spec, replica, extra, results[:len(kicks)])
+    tdc_size.characterise_study(spec, timing, extra, results[len(kicks):len(kicks) + len(chars)],
+                                ramps["study_end_to_end"], logic)
+    timing.pop("study_turns")
+    loop.update(loopsize.measured(spec, loop, study, results[len(kicks) + len(chars):], replica, ramps, timing,
+                                  vtc.gain_levels(), vgl.MSB_UNITS * array.unit_lsb))
     seconds = time.monotonic() - start
     result = report(spec, array, width_nm, window, ohms, sweeps, corners, seconds)
     result["loop"] = loop
@@ -212,6 +225,8 @@ def run(spec, build_dir, jobs=0):
                                        + vtc.markdown(result["vtc"]) + "\n" + vgl.markdown(result["vgl"])
                                        + quiescent(result) + "\n" + ctrl_timing.markdown(result["ctrl"]) + "\n"
                                        + tdc_report.markdown(result["tdc"]))
+    for miss in loop["misses"]:
+        print(f"krail size: loop miss: {miss}")
     for miss in ramps["end_to_end_misses"] + ramps["eq1_misses"] + ramps["supply_misses"]:
         print(f"krail size: VTC miss: {miss}")
     for miss in replica["misses"]:

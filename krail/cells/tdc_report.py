@@ -1,5 +1,20 @@
 from krail.cells import tdc_size
 
+TABLE_HEAD = ("| Corner | VIN (V) | T_res (ps) | Time gain (ps/mV) | V_res (mV) | Ring period (ns) | Offset (ps) "
+              "| tau (ps) | Entry error (turns) | Dead zone (ps) | V_tauD (mV) | CK_ADD rise, fall, needed (ns) "
+              "| Turns that fit |")
+TABLE_RULE = "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+
+
+def full_row(row, low, high):
+    mark = "" if low <= row["v_res_v"] <= high else " (outside)"
+    return (f"| {row['name']} | {row['vin']:g} | {row['t_res_s'] * 1e12:.0f} "
+            f"| {row['time_gain_s_per_v'] * 1e9:.1f} | {row['v_res_v'] * 1e3:.2f}{mark} "
+            f"| {row['ring_period_s'] * 1e9:.2f} | {row['offset_s'] * 1e12:.0f} | {row['tau_s'] * 1e12:.0f} "
+            f"| {row['entry_error_turns']:+.2f} | {row['dead_zone_s'] * 1e12:.0f} | {row['v_taud_v'] * 1e3:.1f} "
+            f"| {row['ck_add_rise_s'] * 1e9:.2f}, {row['ck_add_fall_s'] * 1e9:.2f}, {row['ck_add_needed_s'] * 1e9:.2f} "
+            f"| {row['turns_fit']} |")
+
 
 def markdown(result):
     low, high = result["window_v"]
@@ -17,27 +32,23 @@ def markdown(result):
         f"({most['point']}).", "",
         f"The ring's entry trims PHI_ERR by {delays['entry_cells']} buffers, so that a PHI_ERR of |dt| + tau gives "
         f"floor((|dt| + e) / T_res) turns with e, the entry error, near zero. tau_D is {delays['boost_cells']} delay "
-        f"gates, near {tdc_size.loopsize.V_TAUD_RES} T_res of error, and CK_ADD is {delays['ck_add_cells']} delay "
+        f"gates, near {tdc_size.loopsize.V_TAUD_TURNS} T_res of error, and CK_ADD is {delays['ck_add_cells']} delay "
         f"gates after CK. N_max is {result['n_max']}; at least {result['turns_fit']} turns fit between the latest "
         f"crossing and the rising CK, less the logic's count window.", "",
-        "The time gain and the crossing at VIN 1.2 V are interpolated between the VTC's runs at 1.0 and 1.32 V. "
+        "Where the VTC's gain bench did not run at a point's VIN (tt at 1.2 V), the time gain and the crossing are "
+        "interpolated between its runs at 1.0 and 1.32 V. "
         "The offset is the PHI_ERR width that gives one turn less T_res, with the entry's trim and to the step of the "
         "pulse train, so a PHI_ERR of width W gives floor((W - offset) / T_res) turns. The CK_ADD "
         "need is the logic's own transistor-level figure at the slow corners and scaled by the delay gates elsewhere.",
         "",
-        "| Corner | VIN (V) | T_res (ps) | Time gain (ps/mV) | V_res (mV) | Ring period (ns) | Offset (ps) | tau (ps) "
-        "| Entry error (turns) | Dead zone (ps) | V_tauD (mV) | CK_ADD rise, fall, needed (ns) | Turns that fit |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        TABLE_HEAD,
+        TABLE_RULE,
     ]
-    for row in result["corners"]:
-        mark = "" if low <= row["v_res_v"] <= high else " (outside)"
-        lines.append(
-            f"| {row['name']} | {row['vin']:g} | {row['t_res_s'] * 1e12:.0f} "
-            f"| {row['time_gain_s_per_v'] * 1e9:.1f} | {row['v_res_v'] * 1e3:.2f}{mark} "
-            f"| {row['ring_period_s'] * 1e9:.2f} | {row['offset_s'] * 1e12:.0f} | {row['tau_s'] * 1e12:.0f} "
-            f"| {row['entry_error_turns']:+.2f} | {row['dead_zone_s'] * 1e12:.0f} | {row['v_taud_v'] * 1e3:.1f} "
-            f"| {row['ck_add_rise_s'] * 1e9:.2f}, {row['ck_add_fall_s'] * 1e9:.2f}, {row['ck_add_needed_s'] * 1e9:.2f} "
-            f"| {row['turns_fit']} |")
+    lines += [full_row(row, low, high) for row in result["corners"]]
+    if result.get("study_corners"):
+        lines += ["", "The study corners outside sign-off are characterised at their own VIN with the same sink units "
+                  "and delay counts, and judged against the same window:", "", TABLE_HEAD, TABLE_RULE]
+        lines += [full_row(row, low, high) for row in result["study_corners"]]
     lines += ["", "At the other ends of the VIN range the closed ring's turns alone are run:", "",
               "| Corner | VIN (V) | T_res (ps) | Time gain (ps/mV) | V_res (mV) | Ring period (ns) |",
               "|---|---|---|---|---|---|"]

@@ -101,7 +101,7 @@ def pick_entry(rows):
     return best[1]
 
 
-def pick_boost(rows, turns=loopsize.V_TAUD_RES):
+def pick_boost(rows, turns=loopsize.V_TAUD_TURNS):
     """delay gates of tau_D so that BOOST sets near an error of V_tauD = turns V_res at every point"""
     best = None
     for cells in range(1, 16):
@@ -173,15 +173,61 @@ def settle(rows, logic):
     return needed, windows
 
 
+def count_room(row, half_period, trim, count_window):
+    """time from the crossing to the rising CK less the entry's trim, its buffer and the count window: a turn
+    counts while the later edge plus k ring periods stays within it"""
+    return half_period - row["crossing_s"] - trim - row["buffer_s"] - count_window
+
+
 def turns_that_fit(row, half_period, trim, count_window):
     """count pulses that arrive before CK rises less the count window, the last turn ending a period after
     the latest edge that starts it"""
-    room = half_period - row["crossing_s"] - trim - row["buffer_s"] - count_window
-    return math.floor(room / row["ring_period_s"] + 1e-9)
+    return math.floor(count_room(row, half_period, trim, count_window) / row["ring_period_s"] + 1e-9)
 
 
-def size(spec, library_of, folder, jobs, end_to_end, logic, loop):
-    low, high = window(loop["v_res_v"])
+def finish(row, delays, needed, count_window, half_period, n_max):
+    """the entry's trim, boost, CK_ADD and the turns that fit at one characterised point, and its misses"""
+    where = label(row)
+    trim = row["trim_s"][delays["entry_cells"]]
+    row["entry_trim_s"] = trim
+    row["ring_offset_s"] = row["offset_s"]
+    row["offset_s"] = row["ring_offset_s"] + trim
+    row["entry_error_turns"] = (row["tau_s"] - row["offset_s"]) / row["t_res_s"]
+    row["dead_zone_s"] = row["t_res_s"] + row["offset_s"] - row["tau_s"]
+    row["boost_s"] = delays["boost_cells"] * row["gate_rise_s"]
+    row["v_taud_v"] = (row["boost_s"] - row["tau_s"]) / row["time_gain_s_per_v"]
+    row["ck_add_rise_s"] = delays["ck_add_cells"] * row["gate_rise_s"]
+    row["ck_add_fall_s"] = delays["ck_add_cells"] * row["gate_fall_s"]
+    row["ck_add_needed_s"] = needed
+    row["count_window_s"] = count_window
+    row["count_s"] = row["buffer_s"]
+    row["turns_fit"] = turns_that_fit(row, half_period, trim, count_window)
+    misses = []
+    if not -1 < row["entry_error_turns"] < 1:
+        misses.append(f"the count at {where} is floor((|dt| {row['entry_error_turns']:+.2f} T_res) / T_res), "
+                      "more than one count from floor(|dt| / T_res)")
+    if row["ck_add_rise_s"] < needed:
+        misses.append(f"CK_ADD rises {row['ck_add_rise_s'] * 1e9:.2f} ns after CK at {where}, before the sum "
+                      f"settles at {needed * 1e9:.2f} ns")
+    if row["ck_add_fall_s"] + row["clear_s"] > row["crossing_s"]:
+        misses.append(f"CK_ADD falls {row['ck_add_fall_s'] * 1e9:.2f} ns after CK at {where}, after the crossing "
+                      f"at {row['crossing_s'] * 1e9:.2f} ns")
+    if row["turns_fit"] < n_max:
+        misses.append(f"{row['turns_fit']} turns of {row['ring_period_s'] * 1e9:.2f} ns fit after the crossing at "
+                      f"{where}, below N_max = {n_max}")
+    # a pulse as wide as the ring period holds the ring high, which the logic takes as N_max, so the
+    # period need only hold the pulse of N_max - 1 turns
+    longest = (n_max - 1) * row["t_res_s"] + row["first_width_s"]
+    if not row["ring_period_s"] > longest:
+        misses.append(f"the ring period of {row['ring_period_s'] * 1e9:.2f} ns at {where} is shorter than the "
+                      f"entry's pulse of N_max - 1 turns ({longest * 1e9:.2f} ns)")
+    return misses
+
+
+def size(spec, library_of, folder, jobs, end_to_end, logic, loop, study=()):
+    """the sink units and delay counts from the signed-off points and the VIN ends; the sized ring's turns at the
+    study points too, which study_decks takes its trains from"""
+    low, high = window(loop["v_res_target_v"], loop["v_res_spread"])
     wanted = points(spec)
     gains = {label(p): interpolated(end_to_end, p["name"], p["vin"], "time_gain_s_per_v") for p in wanted}
     crossings = {label(p): interpolated(end_to_end, p["name"], p["vin"], "crossing_s") for p in wanted}
@@ -202,23 +248,25 @@ def size(spec, library_of, folder, jobs, end_to_end, logic, loop):
     sizes = dict(tdcskew.SIZES, sink_units=sink)
 
     # the sized ring, the PPD, the trim taps and the delay gates at the signed-off points, and the turns alone at
-    # the other ends of the VIN range
+    # the other ends of the VIN range and at the study points
     complete = [p for p in wanted if p["signoff"]]
     ends = [p for p in wanted if not p["signoff"]]
+    study = [study_point(p) for p in study]
     below = max(n for n in candidates if n <= sink)
     trains = {label(p): tdc_decks.train_widths(candidates[below][label(p)]) for p in complete}
     decks = [tdc_decks.char_deck(library_of(p), p, sizes, trains[label(p)], WIDE_S) for p in complete]
-    decks += [tdc_decks.turn_deck(library_of(p), p, sizes) for p in complete + ends]
+    decks += [tdc_decks.turn_deck(library_of(p), p, sizes) for p in complete + ends + study]
     chars = ngspice.run(decks, folder, jobs, label="timing cells")
     turns = chars[len(complete):]
     rows = [characterise(result.rows[0], turn.rows[0], p, trains[label(p)], gains[label(p)], crossings[label(p)])
             for p, result, turn in zip(complete, chars, turns)]
     others = [turn_figures(turn.rows[0], p, gains[label(p)], crossings[label(p)])
               for p, turn in zip(ends, turns[len(complete):])]
+    study_turns = {label(p): turn.rows[0] for p, turn in zip(study, turns[len(complete) + len(ends):])}
 
     # delay counts
     entry = pick_entry(rows)
-    boost = pick_boost(rows)
+    boost = pick_boost(rows, loop["v_taud_turns"])
     needed, count_windows = settle(rows, logic)
     ck_add = pick_ck_add(rows, needed)
     delays = {"taud_cells": 0, "entry_cells": entry, "boost_cells": boost, "ck_add_cells": ck_add}
@@ -228,39 +276,7 @@ def size(spec, library_of, folder, jobs, end_to_end, logic, loop):
     least, most, window_misses = judge_window(rows + others, low, high)
     misses += window_misses
     for row in rows:
-        where = label(row)
-        trim = row["trim_s"][entry]
-        row["entry_trim_s"] = trim
-        row["ring_offset_s"] = row["offset_s"]
-        row["offset_s"] = row["ring_offset_s"] + trim
-        row["entry_error_turns"] = (row["tau_s"] - row["offset_s"]) / row["t_res_s"]
-        row["dead_zone_s"] = row["t_res_s"] + row["offset_s"] - row["tau_s"]
-        row["boost_s"] = boost * row["gate_rise_s"]
-        row["v_taud_v"] = (row["boost_s"] - row["tau_s"]) / row["time_gain_s_per_v"]
-        row["ck_add_rise_s"] = ck_add * row["gate_rise_s"]
-        row["ck_add_fall_s"] = ck_add * row["gate_fall_s"]
-        row["ck_add_needed_s"] = needed[where]
-        row["count_window_s"] = count_windows[where]
-        row["count_s"] = row["buffer_s"]
-        row["turns_fit"] = turns_that_fit(row, half_period, trim, count_windows[where])
-        if not -1 < row["entry_error_turns"] < 1:
-            misses.append(f"the count at {where} is floor((|dt| {row['entry_error_turns']:+.2f} T_res) / T_res), "
-                          "more than one count from floor(|dt| / T_res)")
-        if row["ck_add_rise_s"] < needed[where]:
-            misses.append(f"CK_ADD rises {row['ck_add_rise_s'] * 1e9:.2f} ns after CK at {where}, before the sum "
-                          f"settles at {needed[where] * 1e9:.2f} ns")
-        if row["ck_add_fall_s"] + row["clear_s"] > row["crossing_s"]:
-            misses.append(f"CK_ADD falls {row['ck_add_fall_s'] * 1e9:.2f} ns after CK at {where}, after the crossing "
-                          f"at {row['crossing_s'] * 1e9:.2f} ns")
-        if row["turns_fit"] < loop["n_max"]:
-            misses.append(f"{row['turns_fit']} turns of {row['ring_period_s'] * 1e9:.2f} ns fit after the crossing at "
-                          f"{where}, below N_max = {loop['n_max']}")
-        # a pulse as wide as the ring period holds the ring high, which the logic takes as N_max, so the
-        # period need only hold the pulse of N_max - 1 turns
-        longest = (loop["n_max"] - 1) * row["t_res_s"] + row["first_width_s"]
-        if not row["ring_period_s"] > longest:
-            misses.append(f"the ring period of {row['ring_period_s'] * 1e9:.2f} ns at {where} is shorter than the "
-                          f"entry's pulse of N_max - 1 turns ({longest * 1e9:.2f} ns)")
+        misses += finish(row, delays, needed[label(row)], count_windows[label(row)], half_period, loop["n_max"])
     counts = {"runs": sum(not r.cached for r in results + chars), "cached": sum(r.cached for r in results + chars)}
     return {
         "sizes": sizes, "delays": delays, "n_max": loop["n_max"],
@@ -269,5 +285,49 @@ def size(spec, library_of, folder, jobs, end_to_end, logic, loop):
         "corners": rows, "vin_ends": others,
         "least_v_res": {"point": label(least), "v_res_v": least["v_res_v"]},
         "greatest_v_res": {"point": label(most), "v_res_v": most["v_res_v"]},
-        "misses": misses, **counts,
+        "misses": misses, "study_turns": study_turns, **counts,
     }
+
+
+# study corners outside sign-off, at their own VIN only
+
+def study_point(corner):
+    return {key: corner[key] for key in ("name", "process", "temp", "vin", "cap")} | {"signoff": False}
+
+
+def study_decks(library_of, timing, corners):
+    """the sized ring opened at its entry, the PPD, the taps and the gates at each study point, with a train
+    built from the sized ring's turns there as the signed-off points build theirs"""
+    decks = []
+    for corner in corners:
+        point = study_point(corner)
+        turns = timing["study_turns"].get(label(point))
+        if turns is None:
+            raise KrailError(f"{corner['name']}: no turns of the sized ring at {label(point)}")
+        widths = tdc_decks.train_widths(tdc_decks.shrink(turns))
+        decks.append(tdc_decks.char_deck(library_of(point), point, timing["sizes"], widths, WIDE_S))
+    return decks
+
+
+def characterise_study(spec, timing, corners, chars, gain_rows, logic):
+    """rows of the study points as characterise gives them, with the signed-off points' delay counts; the rows
+    go to timing["study_corners"] and their misses to timing["misses"]"""
+    if len(chars) != len(corners):
+        raise KrailError(f"{len(chars)} characterisations for {len(corners)} study points")
+    rows = []
+    for corner, result in zip(corners, chars):
+        point = study_point(corner)
+        gain = interpolated(gain_rows, point["name"], point["vin"], "time_gain_s_per_v")
+        crossing = interpolated(gain_rows, point["name"], point["vin"], "crossing_s")
+        turns = timing["study_turns"][label(point)]
+        widths = tdc_decks.train_widths(tdc_decks.shrink(turns))
+        rows.append(characterise(result.rows[0], turns, point, widths, gain, crossing))
+    needed, count_windows = settle(timing["corners"] + rows, logic)
+    low, high = timing["window_v"]
+    misses = judge_window(rows, low, high)[2] if rows else []
+    for row in rows:
+        misses += finish(row, timing["delays"], needed[label(row)], count_windows[label(row)], 0.5 / spec.fck,
+                         timing["n_max"])
+    timing["study_corners"] = rows
+    timing["misses"] = timing["misses"] + misses
+    return timing

@@ -522,6 +522,31 @@ def size(spec, grid, array, lsb_width, drop, driver, v_res, folder, jobs):
     }
 
 
+def study_dip_decks(spec, replica, corners, unit_width, driver):
+    """The MSB switched on VGL with the chosen decoupling at corners outside sign-off, at their own VIN."""
+    return [dip_deck(spec, corner, replica["sizes"], unit_width, driver) for corner in corners]
+
+
+def study_dips(spec, replica, corners, results):
+    """The study corners' kicks into the decoupling's study_corners, judged as the signed-off corners' are, with
+    any miss added to the replica's misses."""
+    if len(results) != len(corners):
+        raise KrailError(f"{len(results)} MSB kicks for {len(corners)} study corners")
+    rows, misses = [], []
+    for corner, result in zip(corners, results):
+        row = {"name": corner["name"], **{key: corner[key] for key in ("process", "temp", "vin")}, **result.rows[0]}
+        row["dip_v"] = row["dip_q"] / spec.cload
+        try:
+            check_decoupling(row["dip_v"], row["settle"], 1.0 / spec.fck)
+        except KrailError as error:
+            misses.append(f"decoupling at {corner['name']} ({describe(corner)}): {error} with "
+                          f"{replica['sizes']['cap_units']} units")
+        rows.append(row)
+    replica["decoupling"]["study_corners"] = rows
+    replica["misses"] = replica["misses"] + misses
+    return replica
+
+
 def markdown(result):
     sizes = result["sizes"]
     worst = result["worst_full_scale"]
@@ -567,6 +592,15 @@ def markdown(result):
         lines.append(f"| {candidate['cap_units']} | {candidate['dip_v'] * 1e3:.2f} | {candidate['dip_at']} "
                      f"| {candidate['settle_s'] * 1e9:.1f} | {candidate['settle_at']} | {candidate['pm']:.1f} "
                      f"| {candidate['pm_at']} | {candidate['miss'] or 'met'} |")
+    study = result["decoupling"].get("study_corners", [])
+    if study:
+        lines += ["", f"With {chosen} units the kick at the study corners outside sign-off, at their own VIN, is:", "",
+                  "| Corner | Process | Temp (C) | VIN (V) | Dip (mV) | VGL step (mV) | Settling (ns) |",
+                  "|---|---|---|---|---|---|---|"]
+        for row in study:
+            lines.append(f"| {row['name']} | {row['process']} | {row['temp']:g} | {row['vin']:g} "
+                         f"| {row['dip_v'] * 1e3:.2f} | {row['vgl_step'] * 1e3:.1f} "
+                         f"| {row['settle'] * 1e9:.1f} |")
     lines += [
         "",
         "### Loop and supply",

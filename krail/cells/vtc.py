@@ -1,5 +1,9 @@
+import itertools
 import math
+import re
 from pathlib import Path
+
+import numpy as np
 
 from krail.cells.parts import Instance, Mim, Mos, Subckt, nmos, pmos
 from krail.errors import KrailError
@@ -311,8 +315,9 @@ def mismatch(sizes, gm_over_id_mirror=17.0, gm_over_id_pair=25.0, gm_over_id_loa
     return parts
 
 
-def size(spec, corners, library_of, folder, jobs, t_res, tau_d):
-    """Checks of the VTC: ramps alone at every corner and trim code at ss_hot, and the whole cell end to end."""
+def size(spec, corners, library_of, folder, jobs, t_res, tau_d, study=()):
+    """Checks of the VTC: ramps alone at every corner and trim code at ss_hot, and the whole cell end to end,
+    with the gain bench at the study corners outside sign-off."""
     from krail import ngspice
 
     sizes = dict(SIZES)
@@ -338,7 +343,7 @@ def size(spec, corners, library_of, folder, jobs, t_res, tau_d):
         figures.append({"name": corner["name"], "crossing_s": t08, "reach_s": t09, "slope_v_s": slope_v_s,
                         "v_res_v": slope_v_s * t_res, "v_taud_v": slope_v_s * tau_d, "balance_mid_v": row["vbal"]})
     balances = {code: result.rows[0]["vbal"] for code, result in enumerate(results[len(corners):])}
-    whole = end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, tau_d)
+    whole = end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, tau_d, study)
     runs = sum(not result.cached for result in results) + whole.pop("runs")
     cached = len(results) + whole.pop("cached") - sum(not result.cached for result in results)
     return {
@@ -378,8 +383,9 @@ def judge_gain(corners, limit=None):
     return worst, misses
 
 
-def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, tau_d):
-    """The gain bench at every corner at both ends of VIN, and the trim bench at every corner at the lowest VIN."""
+def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, tau_d, study=()):
+    """The gain bench at every corner at both ends of VIN and at each study corner at its own VIN, and the trim
+    bench at every corner at the lowest VIN."""
     from krail import ngspice
 
     supplies = (spec.vin_min, spec.vin_max)
@@ -388,24 +394,31 @@ def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, t
     if (ROOT / TRIM_DECK).read_text() != trim_text:
         raise KrailError(f"{TRIM_DECK} differs from krail.cells.vtc.trim_deck(); write it again from the sizes")
     gains = [(corner, vin) for corner in corners for vin in supplies]
-    decks = [bench_deck(gain_text, library_of(corner), corner, vin, netlist, "vtc gain", GAIN_FIELDS)
-             for corner, vin in gains]
-    decks += [bench_deck(trim_text, library_of(corner), corner, spec.vin_min, netlist, "vtc trim", TRIM_FIELDS)
-              for corner in corners]
+    extra = [(corner, corner["vin"]) for corner in study]
+    # the trim runs are the longest, so they start first and the gain runs fill in behind them
+    decks = [bench_deck(trim_text, library_of(corner), corner, spec.vin_min, netlist, "vtc trim", TRIM_FIELDS)
+             for corner in corners]
+    decks += [bench_deck(gain_text, library_of(corner), corner, vin, netlist, "vtc gain", GAIN_FIELDS)
+              for corner, vin in gains + extra]
     results = ngspice.run(decks, folder, jobs, timeout=BENCH_TIMEOUT, label="VTC end to end")
+    trims, measured = results[:len(corners)], results[len(corners):]
 
-    gain_rows = []
-    for (corner, vin), result in zip(gains, results):
+    def gain_row(corner, vin, result):
         row = gain_figures(result.rows[0])
-        gain_rows.append({"name": corner["name"], "vin": vin, **row,
-                          "v_res_v": t_res / row["time_gain_s_per_v"], "v_taud_v": tau_d / row["time_gain_s_per_v"],
-                          "signed": math.isclose(vin, corner["vin"])})
-    worst, misses = judge_gain(gain_rows)
-    trim_rows = [{"name": corner["name"], "vin": spec.vin_min, **trim_figures(result.rows[0])}
-                 for corner, result in zip(corners, results[len(gains):])]
+        return {"name": corner["name"], "vin": vin, **row,
+                "v_res_v": t_res / row["time_gain_s_per_v"], "v_taud_v": tau_d / row["time_gain_s_per_v"],
+                "signed": math.isclose(vin, corner["vin"])}
 
-    eq1 = [row for row in gain_rows if abs(row["eq1_error_v"]) > EQ1_LIMIT]
-    supply = [row for row in gain_rows if row["supply_a"] > SUPPLY_LIMIT]
+    gain_rows = [gain_row(corner, vin, result) for (corner, vin), result in zip(gains, measured)]
+    study_rows = [gain_row(corner, vin, result) for (corner, vin), result in zip(extra, measured[len(gains):])]
+    worst, misses = judge_gain(gain_rows)
+    if study_rows:
+        misses += judge_gain(study_rows)[1]
+    trim_rows = [{"name": corner["name"], "vin": spec.vin_min, **trim_figures(result.rows[0])}
+                 for corner, result in zip(corners, trims)]
+
+    eq1 = [row for row in gain_rows + study_rows if abs(row["eq1_error_v"]) > EQ1_LIMIT]
+    supply = [row for row in gain_rows + study_rows if row["supply_a"] > SUPPLY_LIMIT]
     runs = sum(not result.cached for result in results)
     return {
         "end_to_end": gain_rows,
@@ -419,9 +432,52 @@ def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, t
                           for row in supply],
         "trim_end_to_end": trim_rows,
         "collapse_out_first": all(row["collapse_out_first"] for row in gain_rows),
+        "study_end_to_end": study_rows,
         "runs": runs,
         "cached": len(results) - runs,
     }
+
+
+def gain_levels(text=None):
+    """VOUT of the gain bench in the periods whose lags it prints, read from its source and clock."""
+    text = (ROOT / GAIN_DECK).read_text() if text is None else text
+    lines = text.splitlines()
+
+    def statement(name):
+        for k, line in enumerate(lines):
+            if line.split()[:1] == [name]:
+                body = [line] + [more[1:] for more in itertools.takewhile(lambda l: l.startswith("+"), lines[k + 1:])]
+                return " ".join(body)
+        raise KrailError(f"{GAIN_DECK} has no source {name}")
+
+    def words(name, kind):
+        found = re.search(rf"{kind}\(([^)]*)\)", statement(name))
+        if not found:
+            raise KrailError(f"{GAIN_DECK}: source {name} is not a {kind}")
+        return found.group(1).split()
+
+    def number(word, name):
+        try:
+            return float(word[:-1]) * 1e-9 if word.endswith("n") else float(word)
+        except ValueError:
+            raise KrailError(f"{GAIN_DECK}: source {name} has {word!r} where a number stands") from None
+
+    clock = words("vck", "pulse")
+    if len(clock) != 7:
+        raise KrailError(f"{GAIN_DECK}: the clock vck is not a pulse of seven values")
+    delay, period = number(clock[2], "vck"), number(clock[6], "vck")
+    pwl = [number(word, "vvout") for word in words("vvout", "pwl")]
+    if len(pwl) % 2 or len(pwl) < 4:
+        raise KrailError(f"{GAIN_DECK}: the pwl of vvout has an odd or short list")
+    times, volts = pwl[0::2], pwl[1::2]
+    # the lag of period k is taken while CK is low, from the falling CK to the next rising one
+    levels = []
+    for k in GAIN_PERIODS:
+        at = k * period + delay + 0.5 * (period - delay)
+        if not times[0] <= at <= times[-1]:
+            raise KrailError(f"{GAIN_DECK}: vvout ends before period {k}")
+        levels.append(round(float(np.interp(at, times, volts)), 6))
+    return levels
 
 
 def gain_figures(row):
@@ -430,7 +486,7 @@ def gain_figures(row):
             "gain_ratio": row["gain_ratio"], "ratio_min": row["ratio_min"], "ratio_max": row["ratio_max"],
             "crossing_s": row["crossing"], "balance_mid_v": row["balance"], "eq1_error_v": row["eq1_error"],
             "collapse_out_first": bool(row["collapse_out_first"]), "supply_a": row["supply"],
-            "lag_s": [row[f"lag_{k}"] for k in range(3, 18)]}
+            "lag_s": [row[f"lag_{k}"] for k in GAIN_PERIODS]}
 
 
 def trim_figures(row):
@@ -461,9 +517,10 @@ def bench_deck(text, library, corner, vin, netlist, name, fields):
 
 ROOT = Path(__file__).resolve().parents[2]
 GAIN_DECK = "benches/vtc_gain.sp"
+GAIN_PERIODS = range(3, 18)
 TRIM_DECK = "benches/vtc_trim.sp"
 GAIN_FIELDS = ("time_gain", "ramp_gain", "gain_ratio", "ratio_min", "ratio_max", "crossing", "balance",
-               "eq1_error", "collapse_out_first", "supply") + tuple(f"lag_{k}" for k in range(3, 18))
+               "eq1_error", "collapse_out_first", "supply") + tuple(f"lag_{k}" for k in GAIN_PERIODS)
 TRIM_FIELDS = ("monotonic", "vout_lowest", "vout_highest", "min_step", "unbracketed") + tuple(
     f"balance_{code}" for code in range(2**TRIM_BITS))
 GAIN_LIMIT = 0.2
@@ -629,6 +686,17 @@ def markdown(figures):
                      f"| {row['ramp_gain_s_per_v'] * 1e9:.1f} | {row['ratio_min']:.2f} to {row['ratio_max']:.2f} "
                      f"| {row['crossing_s'] * 1e9:.1f} | {row['balance_mid_v'] * 1e3:.1f} | {row['v_res_v'] * 1e3:.2f} "
                      f"| {'yes' if row['collapse_out_first'] else 'no'} | {row['supply_a'] * 1e6:.1f} |")
+    if figures.get("study_end_to_end"):
+        lines += ["", "The gain bench also runs at the study corners outside sign-off, each at its own VIN only, "
+                  "judged against the same limits.", "",
+                  "| Corner | VIN (V) | Time gain (ps/mV) | Ramp C/I (ps/mV) | Step ratio | Crossing (ns) "
+                  "| Balance (mV) | PHI_OUT first below 0.5 V | Supply (uA) |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for row in figures["study_end_to_end"]:
+            lines.append(f"| {row['name']} | {row['vin']:g} | {row['time_gain_s_per_v'] * 1e9:.1f} "
+                         f"| {row['ramp_gain_s_per_v'] * 1e9:.1f} | {row['ratio_min']:.2f} to {row['ratio_max']:.2f} "
+                         f"| {row['crossing_s'] * 1e9:.1f} | {row['balance_mid_v'] * 1e3:.1f} "
+                         f"| {'yes' if row['collapse_out_first'] else 'no'} | {row['supply_a'] * 1e6:.1f} |")
     lines += ["", "The trim bench runs every code at the lowest VIN.", "",
               "| Corner | VIN (V) | Code 0 (mV) | Code 16 (mV) | Code 31 (mV) | Smallest step (mV) | Verdict |",
               "|---|---|---|---|---|---|---|"]
