@@ -127,8 +127,12 @@ Characterisation
 ``krail size dldo`` runs the cells at transistor level, with the drawn
 cell's diffusion and wiring, at every signed-off corner at its own VIN, and
 the closed ring alone at VIN 1.0 and 1.32 V where the corner's own VIN is
-not one of them. The runs start from the operating point, since the bias
-node carries the mirror's gates and settles over microseconds from 1 uA.
+not one of them. The loop study's corners outside sign-off (ff_hot, sf and
+fs) are run the same way at their own VIN only, with the sink units and the
+delay counts that the signed-off corners chose, into tdc.study_corners, and
+their misses are listed with the others. The runs start from the operating
+point, since the bias node carries the mirror's gates and settles over
+microseconds from 1 uA.
 The figures go into the tdc section of size.json, and size.md prints them
 against their windows. T_res is the shrink of one turn of the closed ring,
 and the ring period the time between two turns. The offset is the PHI_ERR
@@ -237,8 +241,8 @@ it was chosen; the charge that x shares with s grows with VIN and with the
 parasitic capacitance of s, and it dominates once that is counted. The
 logic needs CK_ADD 8.22 ns after CK at ss_cold and 7.51 ns at ss_hot, and
 the chain gives 9.67 and 11.68 ns. N_max is the loop's 4, and 5 turns fit at
-the slow corners. The sizing does not run the sf and fs corners or ff at
-125 C.
+the slow corners. That sizing did not yet run the sf and fs corners or ff
+at 125 C.
 
 The tdcrange bench
 ------------------

@@ -66,7 +66,11 @@ Sizing
 
 ``krail size dldo`` sizes the sink and the decoupling from runs of the cell's
 schematic at the 45 corners of the grid (five processes, three temperatures,
-three VIN), and writes them to size.json under vgl and to size.md.
+three VIN), and writes them to size.json under vgl and to size.md. With the
+chosen decoupling it also runs the MSB's kick at the loop study's corners
+outside sign-off (ff_hot, sf and fs) at their own VIN, into
+vgl.decoupling.study_corners, judged against the same dip and settling
+limits.
 
 Full scale at minus 3 sigma
    Each run holds the cell with VREF at 0.8 V and probe fingers of 1, 2, 4 and

@@ -109,8 +109,11 @@ models, the temperature and the netlist in front of them:
   equal to it.
 
 The gain deck runs at every signed-off corner at VIN 1.0 and 1.32 V, and the
-trim deck at every signed-off corner at VIN 1.0 V. size.json carries the
-figures of each run under ``vtc.end_to_end`` and ``vtc.trim_end_to_end``, with
+trim deck at every signed-off corner at VIN 1.0 V. The gain deck also runs at
+the loop study's corners outside sign-off (ff_hot, sf and fs) at their own VIN
+only, into ``vtc.study_end_to_end``, judged against the same limits. size.json
+carries the figures of each run under ``vtc.end_to_end`` and
+``vtc.trim_end_to_end``, with
 V_res and V_tauD from the end-to-end gain, beside the ramp-only figures, and
 size.md prints them. A time gain outside 20 % of the ramp's C/I, a balance
 point more than 10 mV from Eq. (1) and a trim range that falls or misses 0.7

@@ -27,26 +27,27 @@ COLLAPSED = 0.5               # the gain bench's collapsed levels reach this VOU
 CYCLE_GAIN_LIMIT = 1.0
 
 SOURCES = {
-    "v_res_target_v": "chosen by the loop study; the skew cell's sink units centre the measured V_res on it",
-    "v_res_spread": "the window either side of the target within which K_bst G stays below 1 with the replica's "
-                    "3 sigma current",
-    "v_taud_turns": "tau_D in counts of the TDC, chosen by the loop study",
-    "n_max": "the controller's thermometer length, chosen; the timing cells check that N_max turns fit",
-    "k_boost": "the specification's factor of four, on measured counts",
-    "k_overrange": "the specification's factor of four, on overrange counts",
-    "measure": "chosen by the loop study",
-    "noise_v": "the limit of the comparator_noise row, taken as the bound of the comparators' noise",
-    "t_res_target_s": "V_res on the plan's ramp of 12 uA on 0.5 pF, where the VTC and the skew cell start",
-    "tau_d_target_s": "V_tauD on the plan's ramp of 12 uA on 0.5 pF",
-    "ring_period_target_s": "the counter's register-to-register period at ss, -40 C and VIN 1.0 V, against which "
-                            "the turn counter is timed",
-    "vgl_v": "krail_vgl's VGL at the corner's process, temperature and VIN (vgl.corners)",
-    "i_vgl_a": "a DC drain sweep of one LSB with its gate at that VGL",
-    "gm_lsb_s": "the replica unit's g_m at the same point (vgl.corners gm_rep)",
-    "vtc": "the gain bench of the whole VTC on the schematic (vtc.end_to_end, vtc.study_end_to_end)",
-    "tdc": "the skew cell's turns and the timing cells' characterisation (tdc.corners, tdc.study_corners)",
-    "kick": "the MSB switched on VGL with the chosen decoupling (vgl.decoupling)",
-    "loads": "Eqs. (3) to (7) with the corner's measured V_res, I_count and g_ds at VGL",
+    "v_res_target_v": "The loop study chose it, and the skew cell's sink units centre the measured V_res on it.",
+    "v_res_spread": "Within this share either side of the target K_bst G stays below 1 with the replica's 3 sigma "
+                    "current.",
+    "v_taud_turns": "The loop study chose tau_D as this many counts of the TDC.",
+    "n_max": "It is the controller's thermometer length, chosen, and the timing cells check that N_max turns fit.",
+    "k_boost": "The specification asks for a boost of four on measured counts.",
+    "k_overrange": "The specification asks for a boost of four on overrange counts.",
+    "measure": "The loop study chose the measures against the ripple.",
+    "noise_v": "The limit of the comparator_noise row is taken as the bound of the comparators' noise.",
+    "t_res_target_s": "It is V_res on the plan's ramp of 12 uA on 0.5 pF, where the VTC and the skew cell start.",
+    "tau_d_target_s": "It is V_tauD on the plan's ramp of 12 uA on 0.5 pF.",
+    "ring_period_target_s": "The turn counter is timed against the counter's register-to-register period at ss, "
+                            "-40 C and VIN 1.0 V.",
+    "vgl_v": "It is krail_vgl's VGL at the corner's process, temperature and VIN (vgl.corners).",
+    "i_vgl_a": "A DC drain sweep of one LSB with its gate at that VGL gives the unit curve.",
+    "gm_lsb_s": "It is the replica unit's g_m at the same point (gm_rep of vgl.corners).",
+    "vtc": "The gain bench of the whole VTC on the schematic gives them (vtc.end_to_end, vtc.study_end_to_end).",
+    "tdc": "The skew cell's turns and the timing cells' characterisation give them (tdc.corners, "
+           "tdc.study_corners).",
+    "kick": "The MSB switched on VGL with the chosen decoupling gives them (vgl.decoupling).",
+    "loads": "Eqs. (3) to (7) take the corner's measured V_res, I_count and g_ds at VGL.",
 }
 
 

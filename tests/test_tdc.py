@@ -250,3 +250,63 @@ def test_unreadable_shrink_leaves_v_res_unprinted(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "tdcrange_post.py")], env=env,
                           capture_output=True, text=True)
     assert done.returncode == 1
+
+
+# turns that fit and the study points
+
+def test_count_room_and_turns_against_a_hand_calculation():
+    # 50 ns less a 30 ns crossing, 0.2 ns of trim, 0.3 ns of buffer and a 1 ns window leave 18.5 ns
+    row = {"crossing_s": 30e-9, "buffer_s": 0.3e-9, "ring_period_s": 3.7e-9}
+    assert tdc_size.count_room(row, 50e-9, 0.2e-9, 1e-9) == pytest.approx(18.5e-9)
+    assert tdc_size.turns_that_fit(row, 50e-9, 0.2e-9, 1e-9) == 5
+    assert tdc_size.turns_that_fit(dict(row, ring_period_s=3.701e-9), 50e-9, 0.2e-9, 1e-9) == 4
+
+
+def characterised(**changes):
+    row = {"name": "ff_hot", "vin": 1.32, "t_res_s": 140e-12, "offset_s": 300e-12, "tau_s": 350e-12,
+           "trim_s": [0.0, 60e-12], "gate_rise_s": 0.3e-9, "gate_fall_s": 0.32e-9, "time_gain_s_per_v": 22e-9,
+           "clear_s": 0.2e-9, "crossing_s": 20e-9, "buffer_s": 0.1e-9, "ring_period_s": 1.8e-9,
+           "first_width_s": 0.4e-9}
+    return dict(row, **changes)
+
+
+DELAYS = {"entry_cells": 1, "boost_cells": 4, "ck_add_cells": 20}
+
+
+def test_finish_against_a_hand_calculation():
+    row = characterised()
+    assert tdc_size.finish(row, DELAYS, 5e-9, 1e-9, 50e-9, 4) == []
+    assert row["offset_s"] == pytest.approx(360e-12)
+    assert row["dead_zone_s"] == pytest.approx(140e-12 + 360e-12 - 350e-12)
+    assert row["v_taud_v"] == pytest.approx((1.2e-9 - 350e-12) / 22e-9)
+    assert row["ck_add_rise_s"] == pytest.approx(6e-9)
+    assert row["turns_fit"] == math.floor((50e-9 - 20e-9 - 60e-12 - 0.1e-9 - 1e-9) / 1.8e-9)
+
+
+def test_finish_just_past_each_limit_is_a_miss():
+    assert "before the sum settles" in " ".join(tdc_size.finish(characterised(), DELAYS, 6.001e-9, 1e-9, 50e-9, 4))
+    late = tdc_size.finish(characterised(crossing_s=6.39e-9), DELAYS, 5e-9, 1e-9, 50e-9, 4)
+    assert any("after the crossing" in miss for miss in late)
+    assert any("below N_max = 17" in miss for miss in tdc_size.finish(characterised(), DELAYS, 5e-9, 1e-9, 50e-9, 17))
+    far = tdc_size.finish(characterised(tau_s=500.1e-12), DELAYS, 5e-9, 1e-9, 50e-9, 4)
+    assert len(far) == 1 and "more than one count" in far[0] and "ff_hot at 1.32 V" in far[0]
+
+
+def test_study_points_need_their_turns_and_one_run_each():
+    timing = {"study_turns": {}, "sizes": tdcskew.SIZES}
+    corner = {"name": "sf", "process": "sf", "temp": 27.0, "vin": 1.2, "cap": "typ", "signoff": False}
+    with pytest.raises(KrailError, match="sf: no turns of the sized ring at sf at 1.2 V"):
+        tdc_size.study_decks(lambda point: "", timing, [corner])
+    with pytest.raises(KrailError, match="0 characterisations for 1 study points"):
+        tdc_size.characterise_study(None, timing, [corner], [], [], {})
+
+
+def test_study_rows_in_the_built_sizing(built):
+    timing = json.loads((built / "size.json").read_text())["tdc"]
+    rows = timing["study_corners"]
+    assert [(row["name"], row["vin"], row["signoff"]) for row in rows] == [
+        ("ff_hot", 1.32, False), ("sf", 1.2, False), ("fs", 1.2, False)]
+    low, high = timing["window_v"]
+    for row in rows:
+        assert row["v_res_v"] == pytest.approx(row["t_res_s"] / row["time_gain_s_per_v"])
+        assert (low <= row["v_res_v"] <= high) or any(tdc_size.label(row) in miss for miss in timing["misses"])

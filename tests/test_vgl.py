@@ -1,5 +1,6 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -186,3 +187,28 @@ def test_quiescent_budget_adds_the_sized_and_the_planned_parts():
         size.quiescent({"vtc": {"end_to_end": []}, "vgl": {}})
     with pytest.raises(KrailError, match="supply figure"):
         size.quiescent({"vtc": {"end_to_end": [{"supply_a": 50e-6}]}, "vgl": {"supply": {"i_target": 25e-6}}})
+
+
+def kick(dip_q, settle):
+    return SimpleNamespace(rows=[{"dip_q": dip_q, "charge": 2e-13, "vgl_level": 0.6, "vgl_peak": 0.607,
+                                  "settle": settle, "vgl_step": 7e-3, "cgg": 2.4e-13}])
+
+
+def test_study_kicks_just_past_the_limits_are_misses_with_their_corner():
+    corners = [{"name": "ff_hot", "process": "ff", "temp": 125.0, "vin": 1.32},
+               {"name": "sf", "process": "sf", "temp": 27.0, "vin": 1.2}]
+    spec = SimpleNamespace(cload=1e-9, fck=10e6)
+
+    def replica():
+        return {"sizes": {"cap_units": 85}, "decoupling": {}, "misses": ["earlier"]}
+
+    done = vgl.study_dips(spec, replica(), corners, [kick(0.999e-12, 90e-9), kick(0.5e-12, 99e-9)])
+    assert done["misses"] == ["earlier"]
+    assert [row["name"] for row in done["decoupling"]["study_corners"]] == ["ff_hot", "sf"]
+    assert done["decoupling"]["study_corners"][0]["dip_v"] == pytest.approx(0.999e-3)
+    done = vgl.study_dips(spec, replica(), corners, [kick(1.001e-12, 90e-9), kick(0.5e-12, 101e-9)])
+    assert len(done["misses"]) == 3
+    assert done["misses"][1].startswith("decoupling at ff_hot (ff, 125 C, VIN 1.32 V)") and "1.001 mV" in done["misses"][1]
+    assert done["misses"][2].startswith("decoupling at sf") and "101.0 ns" in done["misses"][2]
+    with pytest.raises(KrailError, match="1 MSB kicks for 2 study corners"):
+        vgl.study_dips(spec, replica(), corners, [kick(0.5e-12, 50e-9)])

@@ -146,3 +146,18 @@ def test_crossings_refuse_a_missing_or_foreign_netlist(tmp_path):
     other.write_text(".subckt krail_passarray VIN VOUT\n.ends\n")
     with pytest.raises(KrailError, match="no subcircuit krail_vtc"):
         vtc.crossings(other, tmp_path)
+
+
+def test_study_corners_run_the_gain_bench_at_their_own_vin(built):
+    size = json.loads((built / "size.json").read_text())
+    rows = size["vtc"]["study_end_to_end"]
+    assert [(row["name"], row["vin"]) for row in rows] == [("ff_hot", 1.32), ("sf", 1.2), ("fs", 1.2)]
+    _, misses = vtc.judge_gain(rows)
+    for row in misses:
+        assert any(miss.startswith(f"{row['name']} at VIN") for miss in size["vtc"]["end_to_end_misses"])
+    levels = vtc.gain_levels()
+    order = sorted(range(len(levels)), key=lambda k: levels[k])
+    for row in rows:
+        entry = next(entry for entry in size["loop"]["corners"] if entry["name"] == row["name"])
+        assert entry["vtc"]["lag_s"] == [row["lag_s"][k] for k in order]
+        assert entry["vtc"]["time_gain_s_per_v"] == row["time_gain_s_per_v"]
