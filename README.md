@@ -26,7 +26,7 @@ The steps of `make build` can then be run one at a time:
     krail cosim ctrl --from build/size.json
     krail cosim tdc --from build/size.json
 
-`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7), the VTC's end-to-end figures and the VGL replica's sink, decoupling, loop gain and supply. It also synthesises the controller's logic (`rtl/krail_ctrl_logic.v`, with N_MAX from the loop's sizing) with Yosys, times it with OpenSTA (`rtl/sta.tcl`) and writes the mapped netlist to `build/ctrl` and its SPICE subcircuit to `build/netlist/krail_ctrl_logic.spice`. The slow library is characterised at 1.08 V and 125 C, so the worst paths are run at transistor level at that condition and at ss_cold and ss_hot, and the ratio of the path delays carries each timing figure to those corners. The figures and any miss go into the section ctrl of size.json and the section Controller logic of size.md. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner. A cold sizing took 334 s on two cores in the CI run on a clean clone that landed the repairs after the first use of the tool (296 s of it in the VTC's end-to-end benches), and every run is cached under `build/runs` by the hash of its deck. On a terminal the sizing shows the runs done against the runs to do in each group of runs; elsewhere (in CI) it prints one line per group. `benches/vtc_trim.sp` is written by `krail.cells.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it. The sizing also picks the skew cell's sink units and the delay counts of the controller's timing cells (the document "Timing cells of the controller") from transistor-level runs of the ring, the PPD and the delay gates at every signed-off corner and at VIN 1.0 and 1.32 V, into the sections tdcskew and tdc of size.json and the section Timing cells of the controller of size.md. `krail cosim ctrl` writes the timing cells' structural netlist to `build/netlist/krail_tdc.spice` (with the skew cell's schematic) and `build/netlist/krail_tdc_cells.spice` (without it, for sign-off, which supplies the extracted skew cell). `benches/tdcrange.sp` is written by `python -m krail.cells.tdc_bench benches/tdcrange.sp`, and a test holds the committed deck equal to it.
+`krail size dldo` writes `build/size.json` and `build/size.md`, with the LSB window, the device curves of the loop, the figures of Eqs. (3) to (7), the VTC's end-to-end figures and the VGL replica's sink, decoupling, loop gain and supply. It also synthesises the controller's logic (`rtl/krail_ctrl_logic.v`, with N_MAX from the loop's sizing) with Yosys, times it with OpenSTA (`rtl/sta.tcl`) and writes the mapped netlist to `build/ctrl` and its SPICE subcircuit to `build/netlist/krail_ctrl_logic.spice`. The slow library is characterised at 1.08 V and 125 C, so the worst paths are run at transistor level at that condition and at ss_cold and ss_hot, and the ratio of the path delays carries each timing figure to those corners. The figures and any miss go into the section ctrl of size.json and the section Controller logic of size.md. The VTC's figures come from the sign-off decks `benches/vtc_gain.sp` and `benches/vtc_trim.sp`, run on the schematic at every signed-off corner. A cold sizing took 499 s on two cores (`taskset -c 2,3`, into a fresh build folder) on the tree that landed the measured loop section, 293 s of it in the VTC's end-to-end benches, and every run is cached under `build/runs` by the hash of its deck. On a terminal the sizing shows the runs done against the runs to do in each group of runs; elsewhere (in CI) it prints one line per group. `benches/vtc_trim.sp` is written by `krail.cells.vtc.trim_deck` from the VTC sizes, and a test holds the committed deck equal to it. The sizing also picks the skew cell's sink units and the delay counts of the controller's timing cells (the document "Timing cells of the controller") from transistor-level runs of the ring, the PPD and the delay gates at every signed-off corner and at VIN 1.0 and 1.32 V, into the sections tdcskew and tdc of size.json and the section Timing cells of the controller of size.md. Once the cells are sized, the sizing gathers the loop's measured figures at the seven corners of the loop study (the signed-off corners, ff at 125 C with VIN 1.32 V, and sf and fs at 27 C with VIN 1.2 V) into the section loop of size.json and the section Loop of size.md. At the three corners that sign-off does not run it runs the VTC's gain bench, the timing cells and the replica's kick of the MSB for that purpose (the lists study_end_to_end, study_corners and decoupling.study_corners), and their misses are printed with the others. `krail cosim ctrl` writes the timing cells' structural netlist to `build/netlist/krail_tdc.spice` (with the skew cell's schematic) and `build/netlist/krail_tdc_cells.spice` (without it, for sign-off, which supplies the extracted skew cell). `benches/tdcrange.sp` is written by `python -m krail.cells.tdc_bench benches/tdcrange.sp`, and a test holds the committed deck equal to it.
 
 `krail tile passarray` writes the GDS of each cell to `build/gds`, the schematic netlist to `build/netlist` and the LEF abstract to `build/lef`. Its `--bits` must equal the width sized in `size.json`. An array of another width (the specification reader accepts 4 to 12 bits) is sized first, by setting `pass.bits` in a copy of the specification and running `krail size dldo` on that copy. `krail tile vtc` does the same for krail_vtc and its comparator, krail_vtc_comparator, whose floorplans lie in `krail/tile/vtc.py`, `krail tile vgl` for the VGL replica krail_vgl, and `krail tile tdcskew` for the skew delay cell krail_tdcskew of the TDC, drawn as an analog block whose five pins (IN, OUT, IBIAS, VIN, VSS) lie on Metal2 at its bottom edge. Each drawn cell has its sizing and schematic netlist in `krail/cells/NAME.py` and its tiler in `krail/tile/NAME.py`, and `krail.cells.CELLS` lists them in build order. Nothing under `build/` is committed.
 
