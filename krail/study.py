@@ -1,12 +1,16 @@
+import concurrent.futures
+import hashlib
 import importlib.util
+import itertools
 import json
 import math
 import os
 import shutil
+import subprocess
 import sys
 import tempfile
 import time
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,12 +20,27 @@ from krail.errors import KrailError
 from krail.models import loop as model
 
 GENERATED_BY = "krail study loop"
+ROOT = Path(__file__).resolve().parents[1]
 RIPPLE_LOADS = np.round(np.arange(4.6e-3, 5.4e-3 + 1e-9, 0.05e-3), 9)
+CARRY_CODES = (255.0, 255.25, 255.5, 255.75, 256.0)
+EDGES = (10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6, 5e-6, 10e-6)
+EDGE_CORNERS = ("tt", "ss_cold", "ff_cold")
+UGF_CORNERS = ("tt", "ss_cold", "ff_cold")
 SETTLE_BAND = 0.010
 PHASES = 10
 BEFORE = 20
+TAIL = 60
 RIPPLE_LIMIT = 0.010
+OUTPUT_LIMITS = (0.775, 0.825)
+LOADREG_LIMIT = 0.015
+UNDERSHOOT_LIMIT = 0.150
+BOOST_CUT_LIMIT = 40.0
+SETTLE_LIMIT = 20e-6
 UGF_LIMIT = 0.25
+UGF_STEP = 3
+FORCED = 8
+SEED = 14
+DISTURBANCES = (0.04, 0.07, 0.10, -0.04, -0.07, -0.10)
 
 MEASURES = {
     "plain": model.Options(replica="vss", dead_band=False),
@@ -34,14 +53,125 @@ MEASURES = {
 }
 
 
+@dataclass(frozen=True)
+class Plan:
+    """Run lengths in clock periods, and the draw's size."""
+
+    settle: int = 100
+    window: int = 1000
+    light_window: int = 400
+    step_cycles: int = 260
+    edges: tuple = EDGES
+    samples: int = 40
+    park: int = 150
+    average: int = 50
+
+
+FULL = Plan()
+QUICK = Plan(settle=60, window=150, light_window=150, step_cycles=160, edges=(10e-9, 100e-9, 1e-6, 10e-6),
+             samples=8, park=100, average=20)
+
+
+# picks
+
 def worst(values, keys, largest=True):
     """(key, value) of the largest or least value; equal values go to the first key in sorted order."""
     if len(values) != len(keys) or not len(keys):
         raise KrailError("no values to pick the worst from")
+    if not all(math.isfinite(value) for value in values):
+        raise KrailError(f"a value to pick the worst from is missing or not finite ({list(values)})")
     pairs = sorted(zip(keys, values), key=lambda pair: pair[0])
     if largest:
         return max(pairs, key=lambda pair: pair[1])
     return min(pairs, key=lambda pair: pair[1])
+
+
+def pick(table, largest=True):
+    """worst over a table keyed by (corner, load) or any sortable key"""
+    return worst(list(table.values()), list(table.keys()), largest)
+
+
+def met_from(edges, values, holds):
+    """Shortest edge from which the row holds at every longer edge, or None."""
+    order = np.argsort(edges)
+    edges = np.asarray(edges, float)[order]
+    values = np.asarray(values, float)[order]
+    if not len(edges) or not np.all(np.isfinite(values)):
+        raise KrailError("the edge sweep has missing values")
+    met = np.array([holds(value) for value in values])
+    if not met[-1]:
+        return None
+    first = len(met) - 1
+    while first > 0 and met[first - 1]:
+        first -= 1
+    return float(edges[first])
+
+
+def crossing_edge(edges, values, limit):
+    """Edge at which the values cross the limit, interpolated in log edge between the grid points around it."""
+    order = np.argsort(edges)
+    edges = np.asarray(edges, float)[order]
+    values = np.asarray(values, float)[order]
+    for k in range(len(edges) - 1, 0, -1):
+        a, b = values[k - 1] - limit, values[k] - limit
+        if a == 0:
+            return float(edges[k - 1])
+        if a * b < 0:
+            share = a / (a - b)
+            return float(math.exp(math.log(edges[k - 1]) + share * math.log(edges[k] / edges[k - 1])))
+    return None
+
+
+def boost_cut(on, off):
+    """Per-run cut of the undershoot by boost, in percent."""
+    on, off = np.asarray(on, float), np.asarray(off, float)
+    if np.any(off <= 0) or not np.all(np.isfinite(on)):
+        raise KrailError("a boost cut needs a positive undershoot without boost")
+    return 100.0 * (off - on) / off
+
+
+def loadreg(light, heavy, vref):
+    """Output rows of one draw from the parked outputs of both start sides.
+
+    light and heavy hold one (from below, from above) pair per sample; each row takes the side further
+    from the reference, delta is the absolute difference and signed the heavy less the light.
+    """
+    light = np.asarray(light, float)
+    heavy = np.asarray(heavy, float)
+    if light.ndim != 2 or light.shape[1] != 2 or light.shape != heavy.shape or len(light) < 2:
+        raise KrailError("a mismatch draw needs two or more samples with both start sides at both loads")
+    if not (np.all(np.isfinite(light)) and np.all(np.isfinite(heavy))):
+        raise KrailError("a mismatch sample has no parked output")
+
+    def further(pairs):
+        side = np.argmax(np.abs(pairs - vref), axis=1)
+        return pairs[np.arange(len(pairs)), side]
+
+    vout_light, vout_heavy = further(light), further(heavy)
+    signed = vout_heavy - vout_light
+    rows = {"vout_light": vout_light, "vout_heavy": vout_heavy, "delta": np.abs(signed), "signed": signed}
+    stats = {}
+    for name, values in rows.items():
+        mean, sigma = float(values.mean()), float(values.std(ddof=1))
+        stats[name] = {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma,
+                       "least": float(values.min()), "greatest": float(values.max())}
+    low, high = OUTPUT_LIMITS
+    for name in ("vout_light", "vout_heavy"):
+        stats[name]["met"] = bool(stats[name]["low"] >= low and stats[name]["high"] <= high)
+    stats["delta"]["met"] = bool(stats["delta"]["greatest"] <= LOADREG_LIMIT)
+    return {name: values.tolist() for name, values in rows.items()}, stats
+
+
+# runs
+
+def unit_at(loop, corner, options, vout):
+    return float(model.unit_current(loop, corner, options, np.array([vout]))[0][0])
+
+
+def carry_loads(loop, corner, options):
+    """Loads about the MSB carry, where the parked code moves between 255 and 256."""
+    unit = unit_at(loop, corner, options, loop.vref)
+    return np.array([code * unit for code in CARRY_CODES])
 
 
 def ripple(loop, corner, options, loads, settle=100, window=400):
@@ -55,14 +185,43 @@ def ripple(loop, corner, options, loads, settle=100, window=400):
     return vpp, error, record
 
 
-def step_runs(loop, corner, options, start_load, end_load, cycles, vout=None):
-    """A load step at ten phases of the clock, each run from the code that carries the start load."""
+def drift(record, settle, block=50):
+    """Range of the output's mean over blocks of the window, per run."""
+    part = record.mean[:, settle:]
+    blocks = part[:, :part.shape[1] // block * block].reshape(part.shape[0], -1, block).mean(axis=2)
+    return blocks.max(axis=1) - blocks.min(axis=1)
+
+
+def ripple_case(loop, corner, options, loads, settle, window):
+    vpp, error, record = ripple(loop, corner, options, loads, settle, window)
+    codes = record.code[:, settle:]
+    return {"loads_a": [float(load) for load in loads], "vpp_v": vpp.tolist(), "error_v": error.tolist(),
+            "drift_v": drift(record, settle).tolist(),
+            "codes": [[float(codes[run].min()), float(codes[run].max())] for run in range(len(loads))]}
+
+
+def light_case(loop, corner, options, load, settle, window):
+    _, _, record = ripple(loop, corner, options, [load], settle, window)
+    part = slice(settle, settle + window)
+    return {"vmin_v": float(record.low[0, part].min()), "vmax_v": float(record.high[0, part].max())}
+
+
+def step_runs(loop, corner, options, start_load, end_load, cycles, starts=None, edges=None):
+    """A load step at ten phases of the clock for every start voltage and edge, from the code of the start load.
+
+    Runs are ordered by edge, then start voltage, then phase.
+    """
     period = 1.0 / loop.fck
-    times = BEFORE * period + np.arange(PHASES) / PHASES * period
-    load = model.Load(start=np.full(PHASES, start_load), times=times[:, None], levels=np.full((PHASES, 1), end_load))
+    starts = [loop.vref] if starts is None else list(starts)
+    grid = list(itertools.product(range(len(edges or [None])), range(len(starts)), range(PHASES)))
+    runs = len(grid)
+    times = BEFORE * period + np.array([phase for *_, phase in grid]) / PHASES * period
+    extra = {} if edges is None else {"edge": np.array([edges[edge] for edge, _, _ in grid])}
+    load = model.Load(start=np.full(runs, start_load), times=times[:, None], levels=np.full((runs, 1), end_load),
+                      **extra)
     code = model.code_for(loop, corner, options, start_load)
-    start = np.full(PHASES, loop.vref if vout is None else vout)
-    return model.simulate(loop, corner, options, load, cycles, np.full(PHASES, code), start), times
+    vout = np.array([starts[start] for _, start, _ in grid])
+    return model.simulate(loop, corner, options, load, cycles, np.full(runs, code), vout), times
 
 
 def settle_time(record, times, loop, band=SETTLE_BAND):
@@ -78,12 +237,151 @@ def settle_time(record, times, loop, band=SETTLE_BAND):
     return np.asarray(settled), final
 
 
-def undershoot(record, loop):
-    return loop.vref - record.low[:, BEFORE:].min(axis=1)
+def before(record):
+    """The output's mean over the ten periods before the step, per run."""
+    return record.mean[:, BEFORE - 10:BEFORE].mean(axis=1)
+
+
+def undershoot(record, cycles=None):
+    end = None if cycles is None else BEFORE + cycles
+    return before(record) - record.low[:, BEFORE:end].min(axis=1)
+
+
+def overshoot(record):
+    return record.high[:, BEFORE:].max(axis=1) - before(record)
+
+
+def tail(record):
+    return record.high[:, -TAIL:].max(axis=1) - record.low[:, -TAIL:].min(axis=1)
+
+
+def settle_case(loop, corner, options, light, heavy, cycles):
+    """The light to heavy step with the output above and below the reference, boost on and off."""
+    offset = corner.v_res / 2
+    row = {}
+    for boost in (True, False):
+        record, times = step_runs(loop, corner, replace(options, boost=boost), light, heavy, cycles,
+                                  starts=(loop.vref + offset, loop.vref - offset))
+        seconds, final = settle_time(record, times, loop)
+        at_step = record.sample[:, BEFORE - 1] - loop.vref
+        for side, runs in (("above", slice(0, PHASES)), ("below", slice(PHASES, 2 * PHASES))):
+            row[f"{'boost' if boost else 'no boost'}|{side}"] = {
+                "settle_max_s": float(seconds[runs].max()), "undershoot_max_v": float(undershoot(record)[runs].max()),
+                "tail_max_v": float(tail(record)[runs].max()),
+                "final_error_max_v": float(np.abs(final[runs] - loop.vref).max()),
+                "error_at_step_v": [float(np.nanmin(at_step[runs])), float(np.nanmax(at_step[runs]))]}
+    return row
+
+
+def holdoff_case(loop, corner, options, light, heavy, cycles):
+    """Settling from both signs of the error with each hold-off rule, without noise."""
+    offset = corner.v_res / 2
+    row = {}
+    for holdoff in ("plan", "both"):
+        record, times = step_runs(loop, corner, replace(options, holdoff=holdoff, noise=False), light, heavy, cycles,
+                                  starts=(loop.vref + offset, loop.vref - offset))
+        seconds, _ = settle_time(record, times, loop)
+        row[holdoff] = {"above_s": float(seconds[:PHASES].max()), "below_s": float(seconds[PHASES:].max())}
+    return row
+
+
+def recovery_case(loop, corner, options, light, heavy, cycles):
+    record, times = step_runs(loop, corner, options, heavy, light, cycles)
+    seconds, _ = settle_time(record, times, loop)
+    start = model.simulate(loop, corner, options, model.Load(start=np.array([light])), cycles + 40, [0], [0.0])
+    started, final = settle_time(start, np.zeros(1), loop)
+    return {"recover_max_s": float(seconds.max()), "overshoot_max_v": float(overshoot(record).max()),
+            "startup": {"final_v": float(final[0]), "settle_s": float(started[0]),
+                        "code": float(start.code[0, -1])}}
+
+
+def stability_case(loop, corner, options, low, high, cycles):
+    record, times = step_runs(loop, corner, options, low, high, cycles)
+    seconds, final = settle_time(record, times, loop)
+    return {"settle_max_s": float(seconds.max()), "tail_max_v": float(tail(record).max()),
+            "final_error_max_v": float(np.abs(final - loop.vref).max())}
+
+
+def disturbance_case(loop, corner, options, loads=(5e-3, 10e-3), cycles=200):
+    """The loop parked at its code with the output pushed off the reference, per load and offset."""
+    grid = list(itertools.product(loads, DISTURBANCES))
+    codes = [model.code_for(loop, corner, options, load) for load, _ in grid]
+    record = model.simulate(loop, corner, options, model.Load(start=np.array([load for load, _ in grid])), cycles,
+                            codes, np.array([loop.vref + offset for _, offset in grid]))
+    final = record.mean[:, -20:].mean(axis=1)
+    return {"tail_max_v": float(tail(record).max()), "final_error_max_v": float(np.abs(final - loop.vref).max())}
+
+
+def edge_case(loop, corner, options, light, heavy, edges):
+    """Undershoot with and without boost for each edge time, worst over the step's phases."""
+    cycles = BEFORE + math.ceil(max(edges) * loop.fck) + 80
+    shots = {}
+    for boost in (True, False):
+        record, _ = step_runs(loop, corner, replace(options, boost=boost), light, heavy, cycles, edges=edges)
+        shots[boost] = undershoot(record).reshape(len(edges), PHASES)
+    cut = boost_cut(shots[True], shots[False])
+    return {"edges_s": list(edges), "on_max_v": shots[True].max(axis=1).tolist(),
+            "off_max_v": shots[False].max(axis=1).tolist(), "cut_min_pct": cut.min(axis=1).tolist()}
+
+
+def draw(size, samples, seed=SEED):
+    """VTC offsets in volts and replica full-scale factors, one per sample, at tt."""
+    try:
+        offset_sigma = size["vtc"]["mismatch_3sigma_v"]["total"] / 3
+        entry = next(entry for entry in size["vgl"]["corners"] if entry["signoff"] == "tt")
+        scale_sigma = entry["sigma"]
+    except (KeyError, TypeError, StopIteration) as error:
+        raise KrailError(f"size.json lacks a mismatch figure for the loop study ({error})") from error
+    if not (offset_sigma > 0 and scale_sigma > 0):
+        raise KrailError(f"size.json's mismatch sigmas must be positive, got {offset_sigma} V and {scale_sigma}")
+    rng = np.random.default_rng(seed)
+    return rng.normal(0.0, offset_sigma, samples), 1.0 + rng.normal(0.0, scale_sigma, samples), \
+        offset_sigma, scale_sigma
+
+
+def forced_runs(loop, corner, options, loads, offsets, scales, park, average):
+    """Each run forced 8 codes below its predicted code, parked, then forced 8 above; mean output per side.
+
+    loads, offsets and scales hold one value per run. The second segment starts from the first one's
+    output, as the bench holds VOUT while it loads the new code.
+    """
+    loads = np.asarray(loads, float)
+    predicted = np.array([model.code_for(loop, corner, options, load) for load in loads])
+    top = 2**loop.bits - 1
+    vout = np.full(len(loads), loop.vref)
+    sides, parked, ripples = [], [], []
+    for side, sign in enumerate((-1, 1)):
+        record = model.simulate(loop, corner, replace(options, seed=options.seed + side), model.Load(start=loads),
+                                park + average, np.clip(predicted + sign * FORCED, 0, top), vout, record_wave=True,
+                                offset=offsets, scale=scales)
+        part = slice(park, park + average)
+        vpp = record.high[:, part].max(axis=1) - record.low[:, part].min(axis=1)
+        sides.append(record.mean[:, part].mean(axis=1))
+        ripples.append(vpp)
+        parked.append(vpp < corner.v_res)
+        vout = record.wave[:, -1]
+    return np.stack(sides, axis=1), np.stack(parked, axis=1), np.stack(ripples, axis=1), predicted
+
+
+def mismatch_case(loop, corner, options, size, light, heavy, plan):
+    offsets, scales, offset_sigma, scale_sigma = draw(size, plan.samples)
+    n = plan.samples
+    loads = np.concatenate([np.full(n, light), np.full(n, heavy)])
+    sides, parked, ripples, predicted = forced_runs(loop, corner, options, loads, np.tile(offsets, 2),
+                                                    np.tile(scales, 2), plan.park, plan.average)
+    rows, stats = loadreg(sides[:n], sides[n:], loop.vref)
+    return {"offset_sigma_v": offset_sigma, "scale_sigma": scale_sigma, "seed": SEED,
+            "offsets_v": offsets.tolist(), "scales": scales.tolist(), "codes": [predicted[0], predicted[n]],
+            "sides_light_v": sides[:n].tolist(), "sides_heavy_v": sides[n:].tolist(),
+            "unparked": int((~parked).sum()), "ripple_max_v": float(ripples.max()),
+            "rows": rows, "stats": stats}
 
 
 def linear_response(scale, steps, loop, entry, options, vref_step=0.0, load_step=0.0):
-    """Sampled output of the linearised loop: the code integrates the counts, the node settles towards it."""
+    """Sampled output of the linearised loop: the code integrates the counts, the node settles towards it.
+
+    entry holds the corner's i_count_a, i_lsb_a and v_res_v and the array's gds at the load.
+    """
     period = 1.0 / loop.fck
     gds = entry["gds"]
     decay = math.exp(-period * gds / loop.cload)
@@ -91,7 +389,7 @@ def linear_response(scale, steps, loop, entry, options, vref_step=0.0, load_step
     v = code = 0.0
     for n in range(steps):
         out[n] = v
-        count = -(v - vref_step) / loop.v_res
+        count = -(v - vref_step) / entry["v_res_v"]
         code += scale * count * entry["i_count_a"]
         kick = count * options.proportional * entry["i_lsb_a"]
         v = v * decay + (code + kick - load_step) / gds * (1 - decay)
@@ -101,7 +399,7 @@ def linear_response(scale, steps, loop, entry, options, vref_step=0.0, load_step
 def fit_scale(response, loop, entry, options, **steps):
     """The gain on the predicted loop whose response lies nearest the model's, by least squares."""
     target = np.asarray(response)
-    if not np.all(np.isfinite(target)):
+    if not len(target) or not np.all(np.isfinite(target)):
         raise KrailError("the step response to fit has missing samples")
     best = None
     for scale in np.exp(np.linspace(math.log(0.02), math.log(50), 301)):
@@ -111,6 +409,43 @@ def fit_scale(response, loop, entry, options, **steps):
     return best[1]
 
 
+def predicted_entry(size, name, load=5e-3):
+    try:
+        entry = next(entry for entry in size["loop"]["corners"] if entry["name"] == name)
+        equations = next(row for row in entry["loads"] if not row["boost"] and abs(row["load_a"] - load) < 1e-9)
+        return equations, {"i_count_a": entry["i_count_a"], "i_lsb_a": entry["i_lsb_a"],
+                           "v_res_v": entry["tdc"]["v_res_v"], "gds": equations["gds_s"]}
+    except (KeyError, TypeError, StopIteration) as error:
+        raise KrailError(f"size.json lacks the loop equations of {name} at {load * 1e3:g} mA ({error})") from error
+
+
+def ugf_case(loop, corner, options, size, cycles=80, load=5e-3):
+    """UGF of the predicted loop with its gain fitted to the model's VREF and load steps, without boost."""
+    predicted, entry = predicted_entry(size, corner.name, load)
+    quiet = replace(options, noise=False)
+    code = model.code_for(loop, corner, quiet, load)
+    step_v = UGF_STEP * entry["v_res_v"]
+    unit_peak = np.abs(linear_response(1.0, cycles, loop, entry, quiet, load_step=1.0)).max()
+    step_a = step_v / unit_peak
+    parked = model.Load(start=np.array([load]))
+    stepped = model.Load(start=np.array([load]), times=np.array([[0.0]]), levels=np.array([[load + step_a]]))
+    runs = {"vref": (model.simulate(loop, corner, quiet, parked, cycles, [code], [loop.vref], offset=[step_v]),
+                     {"vref_step": step_v}),
+            "load": (model.simulate(loop, corner, quiet, stepped, cycles, [code], [loop.vref]),
+                     {"load_step": step_a}),
+            "unrounded": (model.simulate(loop, corner, replace(quiet, quantised=False), parked, cycles, [code],
+                                         [loop.vref], offset=[step_v]), {"vref_step": step_v})}
+    row = {"predicted_hz": predicted["ugf_hz"], "case": predicted["case"], "step_v": step_v, "load_step_a": step_a}
+    for kind, (record, steps) in runs.items():
+        scale = fit_scale(record.sample[0] - loop.vref, loop, entry, quiet, **steps)
+        fitted = loopsize.ugf(scale * predicted["h0_rad_s"], predicted["p1_rad_s"], predicted["z1_rad_s"])
+        row[kind] = {"fitted_hz": fitted / (2 * math.pi), "scale": float(scale),
+                     "difference": fitted / (2 * math.pi) / predicted["ugf_hz"] - 1,
+                     "peak_v": float(np.nanmax(np.abs(record.sample[0] - loop.vref))),
+                     "boosted": bool(record.boost[0].any())}
+    return row
+
+
 def efficiency(load, quiescent):
     """Current efficiency in percent: the load's share of all current drawn."""
     if load <= 0 or quiescent < 0:
@@ -118,6 +453,8 @@ def efficiency(load, quiescent):
                          f"got {load} A and {quiescent} A")
     return 100.0 * load / (load + quiescent)
 
+
+# the study
 
 def needs(plots):
     """fail before any run when a module that the study imports later is missing"""
@@ -133,6 +470,21 @@ def needs(plots):
     if missing:
         raise KrailError(f"the loop study needs {', '.join(missing)}; install the plot extra with "
                          f"pip install \".[plot]\" in the project's virtual environment and run it again")
+
+
+def revision(root=ROOT):
+    """The commit of the tree that runs the study, and whether its code differs from that commit."""
+    if shutil.which("git") is None:
+        raise KrailError("the loop study names the commit that made its figures and needs git")
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                                capture_output=True, text=True, check=True).stdout.splitlines()
+    except subprocess.CalledProcessError as error:
+        raise KrailError(f"git cannot name the commit of {root}: {error.stderr.strip()}") from error
+    changed = sorted(line[3:] for line in status if not line[3:].startswith("doc/"))
+    return head + (f" with changes to {', '.join(changed)}" if changed else "")
 
 
 def publish(out_dir, draw):
@@ -156,144 +508,140 @@ def say(started, text):
     print(f"krail study: {text} ({time.monotonic() - started:.0f} s)", file=sys.stderr, flush=True)
 
 
-def run(size_path, out_dir, quick=False, plots=True):
+def call(task):
+    function, args = task
+    return function(*args)
+
+
+def tasks_of(size, loop, corners, chosen, plan):
+    """Every run of the study as (section, key, function, arguments), heaviest first."""
+    conditions = size["conditions"]
+    light, heavy = conditions["iload_min_a"], conditions["iload_max_a"]
+    measures = dict(MEASURES, chosen=chosen)
+    names = list(corners)
+    tasks = []
+    for measure, options in measures.items():
+        for name in names:
+            tasks.append(("ripple", f"{measure}|{name}", ripple_case,
+                          (loop, corners[name], options, RIPPLE_LOADS, plan.settle, plan.window)))
+            loads = carry_loads(loop, corners[name], options)
+            tasks.append(("carry", f"{measure}|{name}", ripple_case,
+                          (loop, corners[name], options, loads, plan.settle, plan.window)))
+    for name in names:
+        tasks.append(("edges", name, edge_case, (loop, corners[name], chosen, light, heavy, plan.edges)))
+    for name in names:
+        tasks.append(("settle", name, settle_case, (loop, corners[name], chosen, light, heavy, plan.step_cycles)))
+        tasks.append(("recovery", name, recovery_case, (loop, corners[name], chosen, light, heavy,
+                                                        plan.step_cycles)))
+        tasks.append(("disturbance", name, disturbance_case, (loop, corners[name], chosen)))
+        for label, options in (("chosen", chosen), ("no proportional", replace(chosen, proportional=0.0)),
+                               ("replica and dead band", MEASURES["replica and dead band"])):
+            tasks.append(("light", f"{label}|{name}", light_case,
+                          (loop, corners[name], options, light, plan.settle, plan.light_window)))
+    for name in ("tt", "ss_cold", "ff_cold"):
+        tasks.append(("holdoff", name, holdoff_case, (loop, corners[name], chosen, light, heavy, plan.step_cycles)))
+    cold = corners["ff_cold"]
+    for label, (low, high) in {"1 to 5 mA": (1e-3, 5e-3), "0.1 to 10 mA": (light, heavy)}.items():
+        for holdoff in ("plan", "both", "short"):
+            tasks.append(("stability", f"{label}|{holdoff}", stability_case,
+                          (loop, cold, replace(chosen, holdoff=holdoff), low, high, plan.step_cycles)))
+    tasks.append(("mismatch", "tt", mismatch_case, (loop, corners["tt"], chosen, size, light, heavy, plan)))
+    for name in UGF_CORNERS:
+        tasks.append(("ugf", name, ugf_case, (loop, corners[name], chosen, size)))
+    return tasks
+
+
+def summary(results, names, plan):
+    """The picks and verdicts that the document states."""
+    out = {}
+    table = {}
+    for name in names:
+        entry = results["ripple"][f"chosen|{name}"]
+        carry = results["carry"][f"chosen|{name}"]
+        for load, vpp in zip(entry["loads_a"] + carry["loads_a"], entry["vpp_v"] + carry["vpp_v"]):
+            table[(name, round(load, 9))] = vpp
+    (corner, load), vpp = pick(table)
+    out["ripple"] = {"corner": corner, "load_a": load, "vpp_v": vpp, "met": vpp <= RIPPLE_LIMIT}
+
+    lowest = pick({name: results["light"][f"chosen|{name}"]["vmin_v"] for name in names}, largest=False)
+    highest = pick({name: results["light"][f"chosen|{name}"]["vmax_v"] for name in names})
+    out["light"] = {"lowest": lowest, "highest": highest,
+                    "met": lowest[1] >= OUTPUT_LIMITS[0] and highest[1] <= OUTPUT_LIMITS[1]}
+
+    unstable = []
+    for name in names:
+        for key, entry in results["settle"][name].items():
+            if key.startswith("boost") and (entry["tail_max_v"] > RIPPLE_LIMIT or entry["settle_max_s"] > SETTLE_LIMIT):
+                unstable.append(f"{name} {key.replace('|', ', ')}")
+        if results["disturbance"][name]["tail_max_v"] > RIPPLE_LIMIT:
+            unstable.append(f"{name} disturbance")
+    for key, entry in results["stability"].items():
+        if key.endswith("|both") and entry["tail_max_v"] > RIPPLE_LIMIT:
+            unstable.append(f"ff_cold {key.replace('|', ', hold-off ')}")
+    out["unstable"] = unstable
+
+    sweep = list(plan.edges)
+    shots = np.max([results["edges"][name]["on_max_v"] for name in names], axis=0)
+    cuts = np.min([results["edges"][name]["cut_min_pct"] for name in names], axis=0)
+    out["edges"] = {"edges_s": sweep, "undershoot_v": shots.tolist(), "cut_pct": cuts.tolist(),
+                    "undershoot_from_s": met_from(sweep, shots, lambda value: value <= UNDERSHOOT_LIMIT),
+                    "undershoot_at_s": crossing_edge(sweep, shots, UNDERSHOOT_LIMIT),
+                    "cut_met_s": [edge for edge, cut in zip(sweep, cuts) if cut >= BOOST_CUT_LIMIT]}
+
+    out["ugf"] = {name: {kind: abs(results["ugf"][name][kind]["difference"]) <= UGF_LIMIT
+                         for kind in ("vref", "load", "unrounded")} for name in results["ugf"]}
+    return out
+
+
+def run(size_path, out_dir, quick=False, plots=True, jobs=1):
     started = time.monotonic()
     needs(plots)
     size = model.load_size(size_path)
     loop, corners = model.from_size(size)
     chosen = model.chosen(size)
-    out_dir = Path(out_dir)
+    made_by = revision()
+    plan = QUICK if quick else FULL
     names = list(corners)
-    window = 100 if quick else 400
-    cycles = 160 if quick else 260
-    measures = dict(MEASURES, chosen=chosen)
-    results = {"generated_by": GENERATED_BY, "quick": quick, "corners": names,
-               "loop": {key: size["loop"][key] for key in ("v_res_v", "t_res_s", "v_taud_v", "tau_d_s", "n_max",
-                                                            "k_boost", "k_overrange", "noise_v", "i_target_a",
-                                                            "measure", "boost_by")}}
+    for name in ("tt", "ss_cold", "ff_cold"):
+        if name not in corners:
+            raise KrailError(f"the loop study needs the corner {name} in size.json's loop section")
+    tasks = tasks_of(size, loop, corners, chosen, plan)
+    say(started, f"{len(tasks)} batches on {jobs} {'process' if jobs == 1 else 'processes'}")
 
-    # ripple at 5 mA, every measure and corner
-    results["ripple"] = {}
-    for measure, options in measures.items():
-        for name in names:
-            vpp, error, _ = ripple(loop, corners[name], options, RIPPLE_LOADS, window=window)
-            load, value = worst(vpp, list(RIPPLE_LOADS))
-            results["ripple"][f"{measure}|{name}"] = {"vpp_max_v": float(value), "at_a": float(load),
-                                                      "error_max_v": float(np.abs(error).max()),
-                                                      "vpp_v": vpp.tolist(), "error_v": error.tolist()}
-    say(started, "ripple done")
+    results = {"generated_by": GENERATED_BY, "commit": made_by, "quick": quick, "corners": names,
+               "size_json": {"path": str(size_path),
+                             "sha256": hashlib.sha256(Path(size_path).read_bytes()).hexdigest()[:16]},
+               "loop": {key: size["loop"][key] for key in ("n_max", "k_boost", "k_overrange", "noise_v", "measure",
+                                                           "boost_by", "sources")},
+               "corner_figures": {name: {"v_res_v": corner.v_res, "v_taud_v": corner.v_taud, "t_res_s": corner.t_res,
+                                         "time_gain_s_per_v": corner.time_gain, "crossing_s": corner.crossing,
+                                         "code_delay_s": corner.code_delay, "vin": corner.vin,
+                                         "signoff": corner.signoff}
+                                  for name, corner in corners.items()}}
+    if jobs > 1:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+            outcomes = list(pool.map(call, [(function, args) for _, _, function, args in tasks]))
+    else:
+        outcomes = [call((function, args)) for _, _, function, args in tasks]
+    for (section, key, _, _), outcome in zip(tasks, outcomes):
+        results.setdefault(section, {})[key] = outcome
+    results["summary"] = summary(results, names, plan)
+    say(started, "runs done")
 
-    # the lightest load, with and without the proportional term
-    results["light"] = {}
-    light = size["conditions"]["iload_min_a"]
-    for name in names:
-        for label, options in (("chosen", chosen), ("no proportional", replace(chosen, proportional=0.0)),
-                               ("replica and dead band", MEASURES["replica and dead band"])):
-            _, _, record = ripple(loop, corners[name], options, [light], window=window)
-            part = slice(100, 100 + window)
-            results["light"][f"{label}|{name}"] = {"vmin_v": float(record.low[0, part].min()),
-                                                   "vmax_v": float(record.high[0, part].max())}
-    say(started, "light load done")
-
-    # settling after the 0.1 to 10 mA step over ten phases, with and without boost
-    results["settle"] = {}
-    for name in names:
-        for boost in (True, False):
-            record, times = step_runs(loop, corners[name], replace(chosen, boost=boost), light,
-                                      size["conditions"]["iload_max_a"], cycles)
-            seconds, _ = settle_time(record, times, loop)
-            results["settle"][f"{name}|{boost}"] = {"settle_max_s": float(seconds.max()),
-                                                    "undershoot_max_v": float(undershoot(record, loop).max())}
-    say(started, "settling done")
-
-    # release, and start-up from code 0 at 0 V with the plan's rule and with the low detector
-    results["recovery"] = {}
-    for name in names:
-        record, times = step_runs(loop, corners[name], chosen, size["conditions"]["iload_max_a"], light, cycles)
-        seconds, _ = settle_time(record, times, loop)
-        entry = {"recover_max_s": float(seconds.max()),
-                 "overshoot_max_v": float((record.high[:, BEFORE:].max(axis=1) - loop.vref).max())}
-        for detect in (True, False):
-            start = model.simulate(loop, corners[name], replace(chosen, low_detect=detect),
-                                   model.Load(start=np.array([light])), cycles + 40, [0], [0.0])
-            seconds, final = settle_time(start, np.zeros(1), loop)
-            entry["startup_" + ("detector" if detect else "plan")] = {"final_v": float(final[0]),
-                                                                      "settle_s": float(seconds[0])}
-        results["recovery"][name] = entry
-    say(started, "recovery and start-up done")
-
-    # boost at ff_cold after steps, with the plan's hold-off and with the hold-off on large errors only
-    results["stability"] = {}
-    cold = corners["ff_cold"]
-    for label, (low, high) in {"1 to 5 mA": (1e-3, 5e-3), "0.1 to 10 mA": (light, 10e-3)}.items():
-        for holdoff in ("plan", "both", "short"):
-            record, times = step_runs(loop, cold, replace(chosen, holdoff=holdoff), low, high, cycles)
-            seconds, _ = settle_time(record, times, loop)
-            tail = record.high[:, -60:].max(axis=1) - record.low[:, -60:].min(axis=1)
-            results["stability"][f"{label}|{holdoff}"] = {"settle_max_s": float(seconds.max()),
-                                                          "tail_vpp_max_v": float(tail.max())}
-    offsets = np.array([0.04, 0.07, 0.10, -0.04, -0.07, -0.10])
-    for load in (5e-3, 10e-3):
-        code = model.code_for(loop, cold, chosen, load)
-        record = model.simulate(loop, cold, chosen, model.Load(start=np.full(len(offsets), load)), 200,
-                                np.full(len(offsets), code), loop.vref + offsets)
-        tail = record.high[:, -60:].max(axis=1) - record.low[:, -60:].min(axis=1)
-        final = record.mean[:, -20:].mean(axis=1)
-        results["stability"][f"disturbance at {load * 1e3:g} mA"] = {
-            "tail_vpp_max_v": float(tail.max()), "error_max_v": float(np.abs(final - loop.vref).max())}
-    say(started, "boost stability done")
-
-    # a step that arrives with the output above or below the reference
-    results["holdoff"] = {}
-    for holdoff in ("plan", "both"):
-        for name in ("tt", "ss_cold", "ff_cold"):
-            options = replace(chosen, holdoff=holdoff, noise=False)
-            seconds = []
-            for offset in (0.004, -0.004):
-                record, times = step_runs(loop, corners[name], options, light, 10e-3, cycles, loop.vref + offset)
-                seconds.append(float(settle_time(record, times, loop)[0].max()))
-            results["holdoff"][f"{name}|{holdoff}"] = {"above_s": seconds[0], "below_s": seconds[1]}
-    say(started, "hold-off done")
-
-    # fitted against predicted UGF at 5 mA
-    results["ugf"] = {}
-    entries = {entry["name"]: entry for entry in size["loop"]["corners"]}
-    quiet = replace(chosen, noise=False)
-    for name in names:
-        predicted = next(l for l in entries[name]["loads"] if not l["boost"] and abs(l["load_a"] - 5e-3) < 1e-9)
-        entry = dict(entries[name], gds=predicted["gds_s"])
-        code = model.code_for(loop, corners[name], quiet, 5e-3)
-        shifted = replace(loop, vref=loop.vref + loop.v_res)
-        vref_run = model.simulate(shifted, corners[name], quiet, model.Load(start=np.array([5e-3])), 80, [code],
-                                  [loop.vref])
-        step = 0.02 * 5e-3
-        load = model.Load(start=np.array([5e-3]), times=np.array([[0.0]]), levels=np.array([[5e-3 + step]]))
-        load_run = model.simulate(loop, corners[name], quiet, load, 80, [code], [loop.vref])
-        linear = replace(quiet, quantised=False)
-        linear_run = model.simulate(shifted, corners[name], linear, model.Load(start=np.array([5e-3])), 80, [code],
-                                    [loop.vref])
-        row = {"predicted_hz": predicted["ugf_hz"], "case": predicted["case"]}
-        for kind, record, steps in (("vref", vref_run, {"vref_step": loop.v_res}),
-                                    ("load", load_run, {"load_step": step}),
-                                    ("linear", linear_run, {"vref_step": loop.v_res})):
-            scale = fit_scale(record.sample[0] - loop.vref, loop, entry, quiet, **steps)
-            fitted = loopsize.ugf(scale * predicted["h0_rad_s"], predicted["p1_rad_s"], predicted["z1_rad_s"])
-            row[f"{kind}_fitted_hz"] = fitted / (2 * math.pi)
-            row[f"{kind}_difference"] = row[f"{kind}_fitted_hz"] / predicted["ugf_hz"] - 1
-        results["ugf"][name] = row
-    say(started, "UGF fit done")
-
-    def draw(folder):
+    def write(folder):
         if plots:
-            figures(size, loop, corners, chosen, folder, cycles)
+            figures(size, loop, corners, chosen, folder, plan, made_by, results)
             say(started, "plots drawn")
         results["seconds"] = time.monotonic() - started
-        (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
-        (folder / "tables.rst").write_text(tables(results, loop))
+        results["jobs"] = jobs
+        (folder / "results.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+        (folder / "tables.rst").write_text(tables(results))
 
-    publish(out_dir, draw)
+    publish(out_dir, write)
     return results
 
+
+# tables
 
 def mv(value):
     return f"{value * 1e3:.1f}"
@@ -303,128 +651,177 @@ def us(value):
     return f"{value * 1e6:.1f}"
 
 
-def grid(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
+def edge_text(seconds):
+    return f"{seconds * 1e9:.0f} ns" if seconds < 1e-6 else f"{seconds * 1e6:g} us"
+
+
+def grid(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append("   * - " + str(row[0]))
         lines += [f"     - {cell}" for cell in row[1:]]
     return "\n".join(lines) + "\n"
 
 
-def tables(results, loop):
+def tables(results):
     names = results["corners"]
+    run_name = f"({GENERATED_BY}, commit {results['commit']}{', quick' if results['quick'] else ''})"
     out = [f".. generated by {GENERATED_BY}; do not edit", ""]
 
-    out += ["Ripple at 5 mA", "~~~~~~~~~~~~~~", "",
-            "Largest peak-to-peak output over the loads from 4.6 to 5.4 mA, in mV, with its largest parked "
-            "error in mV after the slash.", ""]
-    def by_corner(table, labels, cell):
+    def section(title, text):
+        out.extend([title, "~" * len(title), "", text, ""])
+
+    def by_corner(title, table, labels, cell):
         rows = [[label] + [cell(table[f"{label}|{name}"]) for name in names] for label in labels]
-        return [grid(["Measure"] + names, rows), ""]
+        out.extend([grid(f"{title} {run_name}", ["Measure"] + names, rows), ""])
 
     measures = list(dict.fromkeys(key.split("|")[0] for key in results["ripple"]))
-    out += by_corner(results["ripple"], measures,
-                     lambda entry: f"{mv(entry['vpp_max_v'])} / {mv(entry['error_max_v'])}")
+    section("Ripple at 5 mA", "Largest peak-to-peak output over the loads from 4.6 to 5.4 mA in mV, then the largest "
+            "parked error and the largest drift of the 5 us mean across the window, both in mV.")
+    by_corner("Ripple", results["ripple"], measures,
+              lambda entry: f"{mv(max(entry['vpp_v']))} / {mv(max(map(abs, entry['error_v'])))} / "
+                            f"{mv(max(entry['drift_v']))}")
+    ff = results["ripple"]["chosen|ff_cold"]
+    rows = [[f"{load * 1e3:.2f}", mv(vpp), mv(error), f"{codes[0]:g} to {codes[1]:g}"]
+            for load, vpp, error, codes in zip(ff["loads_a"], ff["vpp_v"], ff["error_v"], ff["codes"])
+            if load >= 5.35e-3 - 1e-9]
+    out.extend([grid(f"Chosen measure at ff_cold near the top of the sweep {run_name}",
+                     ["Load (mA)", "Ripple (mV)", "Error (mV)", "Codes"], rows), ""])
 
-    out += ["Lightest load", "~~~~~~~~~~~~~", "", "Lowest and highest output at 0.1 mA, in mV.", ""]
-    out += by_corner(results["light"], ("chosen", "no proportional", "replica and dead band"),
-                     lambda entry: f"{mv(entry['vmin_v'])} to {mv(entry['vmax_v'])}")
+    section("Ripple at the MSB carry", "Largest peak-to-peak output in mV at the loads that park the code at 255 to "
+            "256 in quarter LSBs, with the load of code 256 in mA after the slash.")
+    by_corner("Ripple at the MSB carry", results["carry"], measures,
+              lambda entry: f"{mv(max(entry['vpp_v']))} / {entry['loads_a'][-1] * 1e3:.2f}")
 
-    out += ["Load step, release and start-up", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
-            "Worst over ten step phases: settling within 10 mV after the 0.1 to 10 mA step with and without "
-            "boost (us), undershoot (mV), recovery and overshoot after the release (us, mV), and start-up from "
-            "code 0 at 0 V with the low detector and with the plan's rule (final output in mV, settling in us).",
-            ""]
+    section("Lightest load", "Lowest and highest output at 0.1 mA, in mV.")
+    by_corner("Output at 0.1 mA", results["light"], ("chosen", "no proportional", "replica and dead band"),
+              lambda entry: f"{mv(entry['vmin_v'])} to {mv(entry['vmax_v'])}")
+
+    section("Load step", "Worst over ten step phases after the 0.1 to 10 mA step of 100 ns edges, with the output "
+            "half a V_res above or below the reference at the step: settling within 10 mV (us), undershoot (mV) and "
+            "the peak-to-peak output over the last 6 us (mV).")
     rows = []
     for name in names:
-        on, off = results["settle"][f"{name}|True"], results["settle"][f"{name}|False"]
-        rec = results["recovery"][name]
-        cut = 100 * (off["undershoot_max_v"] - on["undershoot_max_v"]) / off["undershoot_max_v"]
-        rows.append([name, us(on["settle_max_s"]), us(off["settle_max_s"]), mv(on["undershoot_max_v"]),
-                     f"{cut:.1f}", us(rec["recover_max_s"]), mv(rec["overshoot_max_v"]),
-                     f"{mv(rec['startup_detector']['final_v'])} in {us(rec['startup_detector']['settle_s'])}",
-                     mv(rec["startup_plan"]["final_v"])])
-    out += [grid(["Corner", "Settle, boost", "Settle, no boost", "Undershoot", "Boost cut (%)", "Recovery",
-                  "Overshoot", "Start-up, detector", "Start-up, plan"], rows), ""]
+        row = [name]
+        for key in ("boost|above", "boost|below", "no boost|above", "no boost|below"):
+            entry = results["settle"][name][key]
+            row.append(f"{us(entry['settle_max_s'])} / {mv(entry['undershoot_max_v'])} / {mv(entry['tail_max_v'])}")
+        rows.append(row)
+    out.extend([grid(f"Load step {run_name}", ["Corner", "Boost, above", "Boost, below", "No boost, above",
+                                               "No boost, below"], rows), ""])
 
-    out += ["Boost stability at ff_cold", "~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
-            "Settling (us) and the peak-to-peak output over the last 6 us (mV), worst over ten step phases, with "
-            "the plan's hold-off, with the hold-off started only between two errors beyond V_tauD (both), and "
-            "with that start but an end at the first conversion inside V_tauD (short). The disturbances start 40 "
-            "to 100 mV off the reference in either direction.", ""]
+    section("Release and start-up", "Worst over ten phases after the 10 to 0.1 mA release: recovery within 10 mV "
+            "(us) and overshoot (mV). Start-up from code 0 at 0 V with 0.1 mA: final output (mV) and settling (us).")
+    rows = [[name, us(results["recovery"][name]["recover_max_s"]), mv(results["recovery"][name]["overshoot_max_v"]),
+             mv(results["recovery"][name]["startup"]["final_v"]), us(results["recovery"][name]["startup"]["settle_s"])]
+            for name in names]
+    out.extend([grid(f"Release and start-up {run_name}", ["Corner", "Recovery", "Overshoot", "Start-up final",
+                                                          "Start-up settling"], rows), ""])
+
+    section("Boost stability", "Settling (us), the peak-to-peak output over the last 6 us and the final error (mV), "
+            "worst over ten step phases at ff_cold, with the plan's hold-off, with the hold-off started only between "
+            "two errors beyond V_tauD (both) and with that start but an end at the first conversion inside V_tauD "
+            "(short); then the disturbances of 40 to 100 mV of either sign at 5 and 10 mA at every corner.")
+    rows = [[f"ff_cold, {key.replace('|', ', hold-off ')}", us(entry["settle_max_s"]), mv(entry["tail_max_v"]),
+             mv(entry["final_error_max_v"])] for key, entry in results["stability"].items()]
+    rows += [[f"{name}, disturbance", "", mv(results["disturbance"][name]["tail_max_v"]),
+              mv(results["disturbance"][name]["final_error_max_v"])] for name in names]
+    out.extend([grid(f"Boost stability {run_name}", ["Case", "Settle", "Tail", "Final error"], rows), ""])
+
+    section("Hold-off and the sign of the error", "Settling (us) after the 0.1 to 10 mA step that arrives with the "
+            "output half a V_res above and below the reference, without noise.")
+    rows = [[f"{name}, hold-off {holdoff}", us(entry["above_s"]), us(entry["below_s"])]
+            for name, row in results["holdoff"].items() for holdoff, entry in row.items()]
+    out.extend([grid(f"Hold-off {run_name}", ["Case", "Above", "Below"], rows), ""])
+
+    section("Edge time of the load step", "Undershoot (mV) with and without boost and the least boost cut (%) over "
+            "ten step phases, against the edge time of the 0.1 to 10 mA step.")
+    edges = results["summary"]["edges"]["edges_s"]
     rows = []
-    for key, entry in results["stability"].items():
-        if "settle_max_s" in entry:
-            rows.append([key.replace("|", ", hold-off "), us(entry["settle_max_s"]), mv(entry["tail_vpp_max_v"])])
-        else:
-            rows.append([key, f"final error {mv(entry['error_max_v'])}", mv(entry["tail_vpp_max_v"])])
-    out += [grid(["Case", "Settle", "Tail"], rows), ""]
+    for k, edge in enumerate(edges):
+        row = [edge_text(edge)]
+        for name in names:
+            entry = results["edges"][name]
+            row.append(f"{mv(entry['on_max_v'][k])} / {mv(entry['off_max_v'][k])} / {entry['cut_min_pct'][k]:.0f}")
+        rows.append(row)
+    out.extend([grid(f"Undershoot against edge time {run_name}", ["Edge"] + names, rows), ""])
 
-    out += ["Sign of the error at the step", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
-            "Settling (us) after the 0.1 to 10 mA step that arrives with the output 4 mV above and 4 mV below "
-            "the reference, without noise.", ""]
-    rows = [[key.replace("|", ", hold-off "), us(entry["above_s"]), us(entry["below_s"])]
-            for key, entry in results["holdoff"].items()]
-    out += [grid(["Corner", "Above", "Below"], rows), ""]
+    mismatch = results["mismatch"]["tt"]
+    stats = mismatch["stats"]
+    section("Mismatch at tt", f"{len(mismatch['offsets_v'])} samples (seed {mismatch['seed']}) of the VTC offset "
+            f"(sigma {mv(mismatch['offset_sigma_v'])} mV) and the replica's full scale (sigma "
+            f"{100 * mismatch['scale_sigma']:.2f} %), each forced 8 codes below and then 8 above its predicted code "
+            f"({mismatch['codes'][0]:g} at 0.1 mA, {mismatch['codes'][1]:g} at 10 mA) and averaged once parked, in mV. "
+            f"{mismatch['unparked']} segments did not park below V_res.")
+    rows = [[name, mv(stats[name]["mean"]), mv(stats[name]["sigma"]), mv(stats[name]["low"]), mv(stats[name]["high"]),
+             f"{mv(stats[name]['least'])} to {mv(stats[name]['greatest'])}",
+             ("met" if stats[name]["met"] else "missed") if "met" in stats[name] else ""]
+            for name in ("vout_light", "vout_heavy", "delta", "signed")]
+    out.extend([grid(f"Mismatch draw {run_name}", ["Figure", "Mean", "Sigma", "Mean - 3 sigma", "Mean + 3 sigma",
+                                                   "Range", "Verdict"], rows), ""])
 
-    out += ["UGF", "~~~", "",
-            "Predicted UGF of Eqs. (3) to (7) at 5 mA without boost, and the UGF of the same loop with its gain "
-            "fitted to the model's response to a VREF step of one V_res and to a 2 % load step (kHz), and to the "
-            "VREF step with the TDC's rounding taken out. A difference over 25 % is a miss.", ""]
+    section("UGF", "Predicted UGF of Eqs. (3) to (7) at 5 mA without boost (kHz), and the UGF of the same loop with "
+            "its gain fitted to the model's response to a VREF step of three V_res, to a load step that moves the "
+            "output as far, and to the VREF step with the TDC's rounding taken out. A difference over 25 % is a miss.")
     rows = []
-    for name in names:
-        entry = results["ugf"][name]
-        rows.append([name, entry["case"], f"{entry['predicted_hz'] / 1e3:.0f}",
-                     f"{entry['vref_fitted_hz'] / 1e3:.0f} ({100 * entry['vref_difference']:+.0f} %)",
-                     f"{entry['load_fitted_hz'] / 1e3:.0f} ({100 * entry['load_difference']:+.0f} %)",
-                     f"{entry['linear_fitted_hz'] / 1e3:.0f} ({100 * entry['linear_difference']:+.0f} %)"])
-    out += [grid(["Corner", "Case", "Predicted", "VREF step", "Load step", "Unrounded VREF step"], rows), ""]
-    out.append(f"The study took {results['seconds']:.0f} s.")
+    for name, entry in results["ugf"].items():
+        rows.append([name, entry["case"], f"{entry['predicted_hz'] / 1e3:.0f}"]
+                    + [f"{entry[kind]['fitted_hz'] / 1e3:.0f} ({100 * entry[kind]['difference']:+.0f} %)"
+                       for kind in ("vref", "load", "unrounded")])
+    out.extend([grid(f"UGF fit {run_name}", ["Corner", "Case", "Predicted", "VREF step", "Load step",
+                                             "Unrounded VREF step"], rows), ""])
+    out.append(f"The study took {results['seconds']:.0f} s on {results['jobs']} "
+               f"{'process' if results['jobs'] == 1 else 'processes'}.")
     return "\n".join(out) + "\n"
 
 
-def finish(figure, axes, pyplot, title, xlabel, ylabel, path):
+# plots
+
+def finish(figure, axes, pyplot, title, xlabel, ylabel, path, made_by):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.set_title(title)
     axes.legend(fontsize=7)
-    figure.tight_layout()
+    figure.text(0.99, 0.01, f"{GENERATED_BY}, commit {made_by}", fontsize=6, ha="right", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
     pyplot.close(figure)
 
 
-def figures(size, loop, corners, chosen, out_dir, cycles):
+def figures(size, loop, corners, chosen, out_dir, plan, made_by, results):
     import matplotlib
 
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     period_us = 1e6 / loop.fck
-    cold = corners["ff_cold"]
+    light = size["conditions"]["iload_min_a"]
+    heavy = size["conditions"]["iload_max_a"]
 
     # ripple against load at ff_cold
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
     for measure, options in dict(MEASURES, chosen=chosen).items():
         if measure == "replica following VOUT":
             continue
-        vpp, _, _ = ripple(loop, cold, options, RIPPLE_LOADS, window=200)
-        axes.plot(RIPPLE_LOADS * 1e3, vpp * 1e3, marker=".", label=measure)
+        entry = results["ripple"][f"{measure}|ff_cold"]
+        axes.plot(np.array(entry["loads_a"]) * 1e3, np.array(entry["vpp_v"]) * 1e3, marker=".", label=measure)
     axes.axhline(RIPPLE_LIMIT * 1e3, color="black", linewidth=0.8)
     axes.set_ylim(0, 60)
     finish(figure, axes, pyplot, "ripple at ff_cold (axis cut at 60 mV)", "load (mA)", "ripple (mV peak to peak)",
-           out_dir / "ripple.png")
+           out_dir / "ripple.png", made_by)
 
     # output after the 0.1 to 10 mA step at tt, with and without boost
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
-    light = size["conditions"]["iload_min_a"]
     for boost in (True, False):
         options = replace(chosen, boost=boost)
         code = model.code_for(loop, corners["tt"], options, light)
-        load = model.Load(start=np.array([light]), times=np.array([[BEFORE / loop.fck]]), levels=np.array([[10e-3]]))
-        record = model.simulate(loop, corners["tt"], options, load, cycles, [code], [loop.vref], record_wave=True)
+        load = model.Load(start=np.array([light]), times=np.array([[BEFORE / loop.fck]]), levels=np.array([[heavy]]))
+        record = model.simulate(loop, corners["tt"], options, load, plan.step_cycles, [code], [loop.vref],
+                                record_wave=True)
         t = np.arange(record.wave.shape[1]) * period_us / model.SUBSTEPS
         axes.plot(t, record.wave[0], linewidth=0.8, label="boost" if boost else "no boost")
-    finish(figure, axes, pyplot, "0.1 to 10 mA step at tt", "time (us)", "VOUT (V)", out_dir / "loadstep.png")
+    finish(figure, axes, pyplot, "0.1 to 10 mA step at tt", "time (us)", "VOUT (V)", out_dir / "loadstep.png",
+           made_by)
 
     # the lightest load with and without the proportional term
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -434,4 +831,16 @@ def figures(size, loop, corners, chosen, out_dir, cycles):
                                 [loop.vref], record_wave=True)
         t = np.arange(record.wave.shape[1]) * period_us / model.SUBSTEPS
         axes.plot(t, record.wave[0] * 1e3, linewidth=0.8, label=label)
-    finish(figure, axes, pyplot, "0.1 mA at tt", "time (us)", "VOUT (mV)", out_dir / "light.png")
+    finish(figure, axes, pyplot, "0.1 mA at tt", "time (us)", "VOUT (mV)", out_dir / "light.png", made_by)
+
+    # undershoot against the step's edge time
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
+    for name in EDGE_CORNERS:
+        entry = results["edges"][name]
+        for boost, style in ((True, "-"), (False, "--")):
+            axes.plot(np.array(entry["edges_s"]) * 1e9, np.array(entry["on_max_v" if boost else "off_max_v"]) * 1e3,
+                      style, marker=".", label=f"{name}, {'boost' if boost else 'no boost'}")
+    axes.axhline(UNDERSHOOT_LIMIT * 1e3, color="black", linewidth=0.8)
+    axes.set_xscale("log")
+    finish(figure, axes, pyplot, "undershoot of the 0.1 to 10 mA step", "edge time (ns)", "undershoot (mV)",
+           out_dir / "edges.png", made_by)
