@@ -72,7 +72,9 @@ def cmd_study(args):
         return
     if args.name != "loop":
         raise KrailError(f"unknown study '{args.name}', krail studies loop, vtc and vgl")
-    results = study.run(args.size_json, args.out, quick=args.quick)
+    if args.jobs < 1:
+        raise KrailError(f"--jobs must be 1 or more, got {args.jobs}")
+    results = study.run(args.size_json, args.out, quick=args.quick, jobs=args.jobs)
     print(f"krail study: loop study in {results['seconds']:.0f} s, tables and plots in {args.out}")
 
 
@@ -194,6 +196,7 @@ def parser():
     studied.add_argument("--from", dest="size_json", default="build/size.json")
     studied.add_argument("--out", default="doc/loop")
     studied.add_argument("--quick", action="store_true", help="short windows, for a first look")
+    studied.add_argument("--jobs", type=int, default=1, help="processes for the loop study (default 1)")
     studied.add_argument("--netlist", default="build/signoff/dldo/netlists/krail_vtc.spice",
                          help="netlist of krail_vtc for the vtc study (default: the extracted one)")
     studied.add_argument("--netlists", default="build/signoff/dldo/netlists",

@@ -59,12 +59,12 @@ class Plan:
 
     settle: int = 100
     window: int = 1000
-    light_window: int = 400
+    light_window: int = 1000
     step_cycles: int = 260
     edges: tuple = EDGES
     samples: int = 40
-    park: int = 150
-    average: int = 50
+    park: int = 200
+    average: int = 100
 
 
 FULL = Plan()
@@ -198,6 +198,11 @@ def ripple_case(loop, corner, options, loads, settle, window):
     return {"loads_a": [float(load) for load in loads], "vpp_v": vpp.tolist(), "error_v": error.tolist(),
             "drift_v": drift(record, settle).tolist(),
             "codes": [[float(codes[run].min()), float(codes[run].max())] for run in range(len(loads))]}
+
+
+def beyond(loads):
+    """a carry above the heaviest load, which the array never reaches in operation"""
+    return {"loads_a": [float(load) for load in loads], "vpp_v": None}
 
 
 def light_case(loop, corner, options, load, settle, window):
@@ -370,11 +375,11 @@ def mismatch_case(loop, corner, options, size, light, heavy, plan):
     sides, parked, ripples, predicted = forced_runs(loop, corner, options, loads, np.tile(offsets, 2),
                                                     np.tile(scales, 2), plan.park, plan.average)
     rows, stats = loadreg(sides[:n], sides[n:], loop.vref)
-    return {"offset_sigma_v": offset_sigma, "scale_sigma": scale_sigma, "seed": SEED,
+    return {"offset_sigma_v": offset_sigma, "scale_sigma": scale_sigma, "seed": SEED, "average": plan.average,
             "offsets_v": offsets.tolist(), "scales": scales.tolist(), "codes": [predicted[0], predicted[n]],
             "sides_light_v": sides[:n].tolist(), "sides_heavy_v": sides[n:].tolist(),
-            "unparked": int((~parked).sum()), "ripple_max_v": float(ripples.max()),
-            "rows": rows, "stats": stats}
+            "unparked": [int((~parked[:n]).sum()), int((~parked[n:]).sum())],
+            "ripple_max_v": [float(ripples[:n].max()), float(ripples[n:].max())], "rows": rows, "stats": stats}
 
 
 def linear_response(scale, steps, loop, entry, options, vref_step=0.0, load_step=0.0):
@@ -435,13 +440,17 @@ def ugf_case(loop, corner, options, size, cycles=80, load=5e-3):
                      {"load_step": step_a}),
             "unrounded": (model.simulate(loop, corner, replace(quiet, quantised=False), parked, cycles, [code],
                                          [loop.vref], offset=[step_v]), {"vref_step": step_v})}
-    row = {"predicted_hz": predicted["ugf_hz"], "case": predicted["case"], "step_v": step_v, "load_step_a": step_a}
+    row = {"predicted_hz": predicted["ugf_hz"], "case": predicted["case"], "step_v": step_v, "load_step_a": step_a,
+           "dead_zone_v": corner.dead_zone / corner.time_gain}
     for kind, (record, steps) in runs.items():
-        scale = fit_scale(record.sample[0] - loop.vref, loop, entry, quiet, **steps)
+        # the sample is the output as the comparator sees it, so the VTC's offset is added back
+        response = record.sample[0] - loop.vref + steps.get("vref_step", 0.0)
+        scale = fit_scale(response, loop, entry, quiet, **steps)
         fitted = loopsize.ugf(scale * predicted["h0_rad_s"], predicted["p1_rad_s"], predicted["z1_rad_s"])
         row[kind] = {"fitted_hz": fitted / (2 * math.pi), "scale": float(scale),
                      "difference": fitted / (2 * math.pi) / predicted["ugf_hz"] - 1,
-                     "peak_v": float(np.nanmax(np.abs(record.sample[0] - loop.vref))),
+                     "peak_v": float(np.nanmax(np.abs(response))), "response_v": response.tolist(),
+                     "standing_v": float(steps.get("vref_step", 0.0) - response[-10:].mean()),
                      "boosted": bool(record.boost[0].any())}
     return row
 
@@ -524,9 +533,14 @@ def tasks_of(size, loop, corners, chosen, plan):
         for name in names:
             tasks.append(("ripple", f"{measure}|{name}", ripple_case,
                           (loop, corners[name], options, RIPPLE_LOADS, plan.settle, plan.window)))
+    for measure, options in dict(measures, **{"chosen without VGL's kick": replace(chosen, kick=False)}).items():
+        for name in names:
             loads = carry_loads(loop, corners[name], options)
-            tasks.append(("carry", f"{measure}|{name}", ripple_case,
-                          (loop, corners[name], options, loads, plan.settle, plan.window)))
+            if loads.max() > heavy:
+                tasks.append(("carry", f"{measure}|{name}", beyond, (loads,)))
+            else:
+                tasks.append(("carry", f"{measure}|{name}", ripple_case,
+                              (loop, corners[name], options, loads, plan.settle, plan.window)))
     for name in names:
         tasks.append(("edges", name, edge_case, (loop, corners[name], chosen, light, heavy, plan.edges)))
     for name in names:
@@ -558,7 +572,7 @@ def summary(results, names, plan):
     for name in names:
         entry = results["ripple"][f"chosen|{name}"]
         carry = results["carry"][f"chosen|{name}"]
-        for load, vpp in zip(entry["loads_a"] + carry["loads_a"], entry["vpp_v"] + carry["vpp_v"]):
+        for load, vpp in zip(entry["loads_a"] + carry["loads_a"], entry["vpp_v"] + (carry["vpp_v"] or [])):
             table[(name, round(load, 9))] = vpp
     (corner, load), vpp = pick(table)
     out["ripple"] = {"corner": corner, "load_a": load, "vpp_v": vpp, "met": vpp <= RIPPLE_LIMIT}
@@ -586,7 +600,8 @@ def summary(results, names, plan):
     out["edges"] = {"edges_s": sweep, "undershoot_v": shots.tolist(), "cut_pct": cuts.tolist(),
                     "undershoot_from_s": met_from(sweep, shots, lambda value: value <= UNDERSHOOT_LIMIT),
                     "undershoot_at_s": crossing_edge(sweep, shots, UNDERSHOOT_LIMIT),
-                    "cut_met_s": [edge for edge, cut in zip(sweep, cuts) if cut >= BOOST_CUT_LIMIT]}
+                    "cut_met_s": [edge for edge, cut in zip(sweep, cuts) if cut >= BOOST_CUT_LIMIT],
+                    "cut_at_s": crossing_edge(sweep, cuts, BOOST_CUT_LIMIT)}
 
     out["ugf"] = {name: {kind: abs(results["ugf"][name][kind]["difference"]) <= UGF_LIMIT
                          for kind in ("vref", "load", "unrounded")} for name in results["ugf"]}
@@ -616,6 +631,7 @@ def run(size_path, out_dir, quick=False, plots=True, jobs=1):
                "corner_figures": {name: {"v_res_v": corner.v_res, "v_taud_v": corner.v_taud, "t_res_s": corner.t_res,
                                          "time_gain_s_per_v": corner.time_gain, "crossing_s": corner.crossing,
                                          "code_delay_s": corner.code_delay, "vin": corner.vin,
+                                         "dead_zone_v": corner.dead_zone / corner.time_gain,
                                          "signoff": corner.signoff}
                                   for name, corner in corners.items()}}
     if jobs > 1:
@@ -652,7 +668,11 @@ def us(value):
 
 
 def edge_text(seconds):
-    return f"{seconds * 1e9:.0f} ns" if seconds < 1e-6 else f"{seconds * 1e6:g} us"
+    return f"{seconds * 1e9:.0f} ns" if seconds < 1e-6 else f"{seconds * 1e6:.3g} us"
+
+
+def edge_or_none(seconds):
+    return "none in the sweep" if seconds is None else edge_text(seconds)
 
 
 def grid(title, header, rows):
@@ -675,6 +695,40 @@ def tables(results):
         rows = [[label] + [cell(table[f"{label}|{name}"]) for name in names] for label in labels]
         out.extend([grid(f"{title} {run_name}", ["Measure"] + names, rows), ""])
 
+    picks = results["summary"]
+    edges = picks["edges"]
+    section("Summary", "The worst cases of the chosen loop over the study's corners, and the edge times at which the "
+            "stretch rows of the load step would be met.")
+    rows = [["Ripple at 4.6 to 5.4 mA and at the MSB carry", f"{mv(picks['ripple']['vpp_v'])} mV",
+             f"{picks['ripple']['corner']}, {picks['ripple']['load_a'] * 1e3:.2f} mA",
+             "met" if picks["ripple"]["met"] else "missed"],
+            ["Lowest output at 0.1 mA", f"{mv(picks['light']['lowest'][1])} mV", picks["light"]["lowest"][0],
+             "met" if picks["light"]["lowest"][1] >= OUTPUT_LIMITS[0] else "missed"],
+            ["Highest output at 0.1 mA", f"{mv(picks['light']['highest'][1])} mV", picks["light"]["highest"][0],
+             "met" if picks["light"]["highest"][1] <= OUTPUT_LIMITS[1] else "missed"],
+            ["Cases with boost that do not settle or keep oscillating", str(len(picks["unstable"])),
+             ", ".join(picks["unstable"]) or "none", "met" if not picks["unstable"] else "missed"],
+            ["Undershoot of 150 mV at most, from edge time", edge_or_none(edges["undershoot_from_s"]),
+             f"crossing near {edge_or_none(edges['undershoot_at_s'])}", ""],
+            ["Boost cut of 40 % at least, at edge times", ", ".join(edge_text(edge) for edge in edges["cut_met_s"])
+             or "none", f"crossing near {edge_or_none(edges['cut_at_s'])}", ""]]
+    rows += [[f"UGF fit at {name}", ", ".join(f"{kind} {'met' if met else 'missed'}" for kind, met in entry.items()),
+              "", ""] for name, entry in picks["ugf"].items()]
+    out.extend([grid(f"Summary {run_name}", ["Case", "Value", "Where", "Verdict"], rows), ""])
+
+    section("Figures of the corners", "The figures that the model takes from the loop section of size.json at each "
+            "corner: the VTC's time gain and crossing of VREF after CK falls, the skew cell's T_res and V_res, the "
+            "dead zone of the PPD and the ring as an output error, V_tauD, and the delay from CK to the new code.")
+    rows = []
+    for name in names:
+        figure = results["corner_figures"][name]
+        rows.append([name, f"{figure['vin']:g}", f"{figure['time_gain_s_per_v'] * 1e9:.1f}",
+                     f"{figure['crossing_s'] * 1e9:.1f}", f"{figure['t_res_s'] * 1e12:.0f}", mv(figure["v_res_v"]),
+                     mv(figure["dead_zone_v"]), mv(figure["v_taud_v"]), f"{figure['code_delay_s'] * 1e9:.1f}"])
+    out.extend([grid(f"Corner figures {run_name}", ["Corner", "VIN (V)", "Time gain (ps/mV)", "Crossing (ns)",
+                                                    "T_res (ps)", "V_res (mV)", "Dead zone (mV)", "V_tauD (mV)",
+                                                    "Code delay (ns)"], rows), ""])
+
     measures = list(dict.fromkeys(key.split("|")[0] for key in results["ripple"]))
     section("Ripple at 5 mA", "Largest peak-to-peak output over the loads from 4.6 to 5.4 mA in mV, then the largest "
             "parked error and the largest drift of the 5 us mean across the window, both in mV.")
@@ -690,8 +744,10 @@ def tables(results):
 
     section("Ripple at the MSB carry", "Largest peak-to-peak output in mV at the loads that park the code at 255 to "
             "256 in quarter LSBs, with the load of code 256 in mA after the slash.")
-    by_corner("Ripple at the MSB carry", results["carry"], measures,
-              lambda entry: f"{mv(max(entry['vpp_v']))} / {entry['loads_a'][-1] * 1e3:.2f}")
+    by_corner("Ripple at the MSB carry", results["carry"], list(dict.fromkeys(key.split("|")[0]
+                                                                              for key in results["carry"])),
+              lambda entry: (f"{mv(max(entry['vpp_v']))}" if entry["vpp_v"] else "beyond 10 mA")
+              + f" / {entry['loads_a'][-1] * 1e3:.2f}")
 
     section("Lightest load", "Lowest and highest output at 0.1 mA, in mV.")
     by_corner("Output at 0.1 mA", results["light"], ("chosen", "no proportional", "replica and dead band"),
@@ -736,9 +792,8 @@ def tables(results):
 
     section("Edge time of the load step", "Undershoot (mV) with and without boost and the least boost cut (%) over "
             "ten step phases, against the edge time of the 0.1 to 10 mA step.")
-    edges = results["summary"]["edges"]["edges_s"]
     rows = []
-    for k, edge in enumerate(edges):
+    for k, edge in enumerate(edges["edges_s"]):
         row = [edge_text(edge)]
         for name in names:
             entry = results["edges"][name]
@@ -751,8 +806,11 @@ def tables(results):
     section("Mismatch at tt", f"{len(mismatch['offsets_v'])} samples (seed {mismatch['seed']}) of the VTC offset "
             f"(sigma {mv(mismatch['offset_sigma_v'])} mV) and the replica's full scale (sigma "
             f"{100 * mismatch['scale_sigma']:.2f} %), each forced 8 codes below and then 8 above its predicted code "
-            f"({mismatch['codes'][0]:g} at 0.1 mA, {mismatch['codes'][1]:g} at 10 mA) and averaged once parked, in mV. "
-            f"{mismatch['unparked']} segments did not park below V_res.")
+            f"({mismatch['codes'][0]:g} at 0.1 mA, {mismatch['codes'][1]:g} at 10 mA) and averaged over the last "
+            f"{mismatch['average']} periods of each side, in mV. The output's peak-to-peak over that window stayed "
+            f"above V_res in {mismatch['unparked'][0]} of {2 * len(mismatch['offsets_v'])} segments at 0.1 mA "
+            f"(at most {mv(mismatch['ripple_max_v'][0])} mV) and in {mismatch['unparked'][1]} at 10 mA "
+            f"(at most {mv(mismatch['ripple_max_v'][1])} mV).")
     rows = [[name, mv(stats[name]["mean"]), mv(stats[name]["sigma"]), mv(stats[name]["low"]), mv(stats[name]["high"]),
              f"{mv(stats[name]['least'])} to {mv(stats[name]['greatest'])}",
              ("met" if stats[name]["met"] else "missed") if "met" in stats[name] else ""]
