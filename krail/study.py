@@ -211,6 +211,19 @@ def light_case(loop, corner, options, load, settle, window):
     return {"vmin_v": float(record.low[0, part].min()), "vmax_v": float(record.high[0, part].max())}
 
 
+def start_code(loop, corner, options, current):
+    """The parked code of a load, in half LSBs where the dither bit is on."""
+    if not options.dither:
+        return model.code_for(loop, corner, options, current)
+    unit = unit_at(loop, corner, options, loop.vref)
+    return float(np.clip(np.round(2 * current / unit) / 2, 0, 2**loop.bits - 1))
+
+
+def inside(corner):
+    """an output error of either sign that gives no count"""
+    return min(corner.v_res, corner.dead_zone / corner.time_gain) / 2
+
+
 def step_runs(loop, corner, options, start_load, end_load, cycles, starts=None, edges=None):
     """A load step at ten phases of the clock for every start voltage and edge, from the code of the start load.
 
@@ -224,7 +237,7 @@ def step_runs(loop, corner, options, start_load, end_load, cycles, starts=None, 
     extra = {} if edges is None else {"edge": np.array([edges[edge] for edge, _, _ in grid])}
     load = model.Load(start=np.full(runs, start_load), times=times[:, None], levels=np.full((runs, 1), end_load),
                       **extra)
-    code = model.code_for(loop, corner, options, start_load)
+    code = start_code(loop, corner, options, start_load)
     vout = np.array([starts[start] for _, start, _ in grid])
     return model.simulate(loop, corner, options, load, cycles, np.full(runs, code), vout), times
 
@@ -261,11 +274,14 @@ def tail(record):
 
 
 def settle_case(loop, corner, options, light, heavy, cycles):
-    """The light to heavy step with the output above and below the reference, boost on and off."""
-    offset = corner.v_res / 2
+    """The light to heavy step with the output above and below the reference, boost on and off.
+
+    The runs have no comparator noise, so that the last conversion before the step sees the sign it was given.
+    """
+    offset = inside(corner)
     row = {}
     for boost in (True, False):
-        record, times = step_runs(loop, corner, replace(options, boost=boost), light, heavy, cycles,
+        record, times = step_runs(loop, corner, replace(options, boost=boost, noise=False), light, heavy, cycles,
                                   starts=(loop.vref + offset, loop.vref - offset))
         seconds, final = settle_time(record, times, loop)
         at_step = record.sample[:, BEFORE - 1] - loop.vref
@@ -280,7 +296,7 @@ def settle_case(loop, corner, options, light, heavy, cycles):
 
 def holdoff_case(loop, corner, options, light, heavy, cycles):
     """Settling from both signs of the error with each hold-off rule, without noise."""
-    offset = corner.v_res / 2
+    offset = inside(corner)
     row = {}
     for holdoff in ("plan", "both"):
         record, times = step_runs(loop, corner, replace(options, holdoff=holdoff, noise=False), light, heavy, cycles,
@@ -753,18 +769,22 @@ def tables(results):
     by_corner("Output at 0.1 mA", results["light"], ("chosen", "no proportional", "replica and dead band"),
               lambda entry: f"{mv(entry['vmin_v'])} to {mv(entry['vmax_v'])}")
 
-    section("Load step", "Worst over ten step phases after the 0.1 to 10 mA step of 100 ns edges, with the output "
-            "half a V_res above or below the reference at the step: settling within 10 mV (us), undershoot (mV) and "
-            "the peak-to-peak output over the last 6 us (mV).")
+    section("Load step", "Worst over ten step phases after the 0.1 to 10 mA step of 100 ns edges, without noise and "
+            "with the output started above or below the reference by half the smaller of V_res and the dead zone: "
+            "settling within 10 "
+            "mV (us), undershoot (mV) and the peak-to-peak output over the last 6 us (mV). The last column gives the "
+            "range of the error that the last conversion before the step saw, from the starts above and below (mV).")
     rows = []
     for name in names:
         row = [name]
         for key in ("boost|above", "boost|below", "no boost|above", "no boost|below"):
             entry = results["settle"][name][key]
             row.append(f"{us(entry['settle_max_s'])} / {mv(entry['undershoot_max_v'])} / {mv(entry['tail_max_v'])}")
+        above, below = (results["settle"][name][f"boost|{side}"]["error_at_step_v"] for side in ("above", "below"))
+        row.append(f"{mv(above[0])} to {mv(above[1])}, {mv(below[0])} to {mv(below[1])}")
         rows.append(row)
     out.extend([grid(f"Load step {run_name}", ["Corner", "Boost, above", "Boost, below", "No boost, above",
-                                               "No boost, below"], rows), ""])
+                                               "No boost, below", "Error at the step"], rows), ""])
 
     section("Release and start-up", "Worst over ten phases after the 10 to 0.1 mA release: recovery within 10 mV "
             "(us) and overshoot (mV). Start-up from code 0 at 0 V with 0.1 mA: final output (mV) and settling (us).")
@@ -785,7 +805,7 @@ def tables(results):
     out.extend([grid(f"Boost stability {run_name}", ["Case", "Settle", "Tail", "Final error"], rows), ""])
 
     section("Hold-off and the sign of the error", "Settling (us) after the 0.1 to 10 mA step that arrives with the "
-            "output half a V_res above and below the reference, without noise.")
+            "output above and below the reference as in the load step, without noise.")
     rows = [[f"{name}, hold-off {holdoff}", us(entry["above_s"]), us(entry["below_s"])]
             for name, row in results["holdoff"].items() for holdoff, entry in row.items()]
     out.extend([grid(f"Hold-off {run_name}", ["Case", "Above", "Below"], rows), ""])
