@@ -211,6 +211,15 @@ def test_mismatch_case_runs():
 
 # load step
 
+def test_start_code_in_half_lsbs():
+    corner = CORNERS["tt"]
+    unit = np.interp(LOOP.vref, corner.grid, corner.i_vgl)
+    load = 4.3 * unit
+    assert study.start_code(LOOP, corner, model.chosen(SIZE, dither=True), load) == 4.5
+    assert study.start_code(LOOP, corner, model.chosen(SIZE, dither=False), load) == 4.0
+    assert study.inside(corner) == pytest.approx(min(corner.v_res, corner.dead_zone / corner.time_gain) / 2)
+
+
 def test_settle_time_against_hand():
     cycles = 60
     mean = np.full((3, cycles), 0.8)
@@ -272,6 +281,23 @@ def test_carry_loads_against_the_unit_curve():
     assert loads[study.CARRY_CODES.index(255.5)] == pytest.approx(255.5 * unit)
     assert model.code_for(LOOP, corner, options, loads[0]) == 255
     assert model.code_for(LOOP, corner, options, loads[-1]) == 256
+
+
+# a listed miss: the model moves VGL by the net change of the on units, so at the carry, where 256 units switch
+# on and 255 off, it takes one 256th of the MSB's measured kick; the units that switch on load VGL with their
+# gate charge while those that switch off are charged from VIN
+@pytest.mark.xfail(strict=True, reason="the model's kick follows the net change of on units, not the units switched on")
+def test_msb_carry_takes_the_kick():
+    corner = CORNERS["ff_cold"]
+    lows = []
+    for kick in (True, False):
+        options = model.chosen(SIZE, noise=False, boost=False, proportional=0.0, kick=kick)
+        load = 255.5 * study.unit_at(LOOP, corner, options, LOOP.vref)
+        record = model.simulate(LOOP, corner, options, model.Load(start=np.array([load])), 3, [255.5],
+                                [LOOP.vref - 1.5 * corner.v_res])
+        assert record.code[0, 0] == 256
+        lows.append(record.low[0, 1])
+    assert lows[1] - lows[0] > 0.5 * corner.kick_dip / CLOAD
 
 
 # UGF
