@@ -913,11 +913,11 @@ def figures(size, loop, corners, chosen, out_dir, plan, made_by, results):
 
     # undershoot against the step's edge time
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
-    for name in EDGE_CORNERS:
+    for k, name in enumerate(EDGE_CORNERS):
         entry = results["edges"][name]
         for boost, style in ((True, "-"), (False, "--")):
             axes.plot(np.array(entry["edges_s"]) * 1e9, np.array(entry["on_max_v" if boost else "off_max_v"]) * 1e3,
-                      style, marker=".", label=f"{name}, {'boost' if boost else 'no boost'}")
+                      style, color=f"C{k}", marker=".", label=f"{name}, {'boost' if boost else 'no boost'}")
     axes.axhline(UNDERSHOOT_LIMIT * 1e3, color="black", linewidth=0.8)
     axes.set_xscale("log")
     finish(figure, axes, pyplot, "undershoot of the 0.1 to 10 mA step", "edge time (ns)", "undershoot (mV)",
