@@ -24,8 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RIPPLE_LOADS = np.round(np.arange(4.6e-3, 5.4e-3 + 1e-9, 0.05e-3), 9)
 CARRY_CODES = (255.0, 255.25, 255.5, 255.75, 256.0)
 EDGES = (10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6, 5e-6, 10e-6)
-EDGE_CORNERS = ("tt", "ss_cold", "ff_cold")
-UGF_CORNERS = ("tt", "ss_cold", "ff_cold")
+MAIN_CORNERS = ("tt", "ss_cold", "ff_cold")
 SETTLE_BAND = 0.010
 PHASES = 10
 BEFORE = 20
@@ -568,7 +567,7 @@ def tasks_of(size, loop, corners, chosen, plan):
                                ("replica and dead band", MEASURES["replica and dead band"])):
             tasks.append(("light", f"{label}|{name}", light_case,
                           (loop, corners[name], options, light, plan.settle, plan.light_window)))
-    for name in ("tt", "ss_cold", "ff_cold"):
+    for name in MAIN_CORNERS:
         tasks.append(("holdoff", name, holdoff_case, (loop, corners[name], chosen, light, heavy, plan.step_cycles)))
     cold = corners["ff_cold"]
     for label, (low, high) in {"1 to 5 mA": (1e-3, 5e-3), "0.1 to 10 mA": (light, heavy)}.items():
@@ -576,7 +575,7 @@ def tasks_of(size, loop, corners, chosen, plan):
             tasks.append(("stability", f"{label}|{holdoff}", stability_case,
                           (loop, cold, replace(chosen, holdoff=holdoff), low, high, plan.step_cycles)))
     tasks.append(("mismatch", "tt", mismatch_case, (loop, corners["tt"], chosen, size, light, heavy, plan)))
-    for name in UGF_CORNERS:
+    for name in MAIN_CORNERS:
         tasks.append(("ugf", name, ugf_case, (loop, corners[name], chosen, size)))
     return tasks
 
@@ -633,7 +632,7 @@ def run(size_path, out_dir, quick=False, plots=True, jobs=1):
     made_by = revision()
     plan = QUICK if quick else FULL
     names = list(corners)
-    for name in ("tt", "ss_cold", "ff_cold"):
+    for name in MAIN_CORNERS:
         if name not in corners:
             raise KrailError(f"the loop study needs the corner {name} in size.json's loop section")
     tasks = tasks_of(size, loop, corners, chosen, plan)
@@ -913,7 +912,7 @@ def figures(size, loop, corners, chosen, out_dir, plan, made_by, results):
 
     # undershoot against the step's edge time
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
-    for k, name in enumerate(EDGE_CORNERS):
+    for k, name in enumerate(MAIN_CORNERS):
         entry = results["edges"][name]
         for boost, style in ((True, "-"), (False, "--")):
             axes.plot(np.array(entry["edges_s"]) * 1e9, np.array(entry["on_max_v" if boost else "off_max_v"]) * 1e3,
