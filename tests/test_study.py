@@ -344,3 +344,9 @@ def test_revision_names_the_commit(monkeypatch, tmp_path):
     monkeypatch.setattr(study.shutil, "which", lambda name: None)
     with pytest.raises(KrailError, match="needs git"):
         study.revision()
+
+
+def test_study_needs_the_main_corners(tmp_path):
+    with pytest.raises(KrailError, match="needs the corner ss_cold"):
+        study.run(CASES / "size.json", tmp_path / "loop", plots=False)
+    assert not (tmp_path / "loop").exists()
