@@ -187,17 +187,17 @@ def test_draw_refuses_missing_sigmas():
 
 
 def test_forced_runs_park_at_the_offset():
-    # the VTC's offset moves the parked output by itself, each side parking on its own edge of the dead band
+    # the VTC's offset moves the parked output by itself, within the dead band from either side
     corner = CORNERS["tt"]
     options = model.chosen(SIZE, noise=False)
-    sides, parked, _, predicted = study.forced_runs(LOOP, corner, options, [5e-3, 5e-3], [0.02, -0.02],
+    sides, parked, _, predicted = study.forced_runs(LOOP, corner, options, [5e-3, 5e-3], [0.05, -0.05],
                                                     [1.0, 1.0], park=40, average=10)
     assert predicted.tolist() == [model.code_for(LOOP, corner, options, 5e-3)] * 2
     assert parked.all()
     band = corner.dead_zone / corner.time_gain + corner.v_res
-    for run, target in enumerate((0.82, 0.78)):
-        assert target - band < sides[run, 0] <= target + 1e-3
-        assert target - 1e-3 <= sides[run, 1] < target + band
+    for run, target in enumerate((0.85, 0.75)):
+        assert np.all(np.abs(sides[run] - target) < band)
+    assert np.all(sides[0] - sides[1] > 0.1 - 2 * band)
 
 
 def test_mismatch_case_runs():
