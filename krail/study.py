@@ -223,10 +223,11 @@ def inside(corner):
     return min(corner.v_res, corner.dead_zone / corner.time_gain) / 2
 
 
-def step_runs(loop, corner, options, start_load, end_load, cycles, starts=None, edges=None):
+def step_runs(loop, corner, options, start_load, end_load, cycles, starts=None, edges=None, carried=False):
     """A load step at ten phases of the clock for every start voltage and edge, from the code of the start load.
 
-    Runs are ordered by edge, then start voltage, then phase.
+    Runs are ordered by edge, then start voltage, then phase. With carried, the load before the step is what
+    the start code carries at the start voltage, so that the output holds its start until the step.
     """
     period = 1.0 / loop.fck
     starts = [loop.vref] if starts is None else list(starts)
@@ -238,6 +239,8 @@ def step_runs(loop, corner, options, start_load, end_load, cycles, starts=None, 
                       **extra)
     code = start_code(loop, corner, options, start_load)
     vout = np.array([starts[start] for _, start, _ in grid])
+    if carried:
+        load.start = code * model.unit_current(loop, corner, options, vout)[0]
     return model.simulate(loop, corner, options, load, cycles, np.full(runs, code), vout), times
 
 
@@ -252,6 +255,17 @@ def settle_time(record, times, loop, band=SETTLE_BAND):
         end = (late[-1] + 1) * period if len(late) else 0.0
         settled.append(max(end - times[run], 0.0))
     return np.asarray(settled), final
+
+
+def window_time(record, times, loop, limits=OUTPUT_LIMITS):
+    """Time from the step until the output stays inside the output row, per run."""
+    period = 1.0 / loop.fck
+    outside = (record.low < limits[0]) | (record.high > limits[1])
+    seconds = []
+    for run in range(record.low.shape[0]):
+        late = np.nonzero(outside[run])[0]
+        seconds.append(max((late[-1] + 1) * period - times[run], 0.0) if len(late) else 0.0)
+    return np.asarray(seconds)
 
 
 def before(record):
@@ -281,7 +295,7 @@ def settle_case(loop, corner, options, light, heavy, cycles):
     row = {}
     for boost in (True, False):
         record, times = step_runs(loop, corner, replace(options, boost=boost, noise=False), light, heavy, cycles,
-                                  starts=(loop.vref + offset, loop.vref - offset))
+                                  starts=(loop.vref + offset, loop.vref - offset), carried=True)
         seconds, final = settle_time(record, times, loop)
         at_step = record.sample[:, BEFORE - 1] - loop.vref
         for side, runs in (("above", slice(0, PHASES)), ("below", slice(PHASES, 2 * PHASES))):
@@ -299,7 +313,7 @@ def holdoff_case(loop, corner, options, light, heavy, cycles):
     row = {}
     for holdoff in ("plan", "both"):
         record, times = step_runs(loop, corner, replace(options, holdoff=holdoff, noise=False), light, heavy, cycles,
-                                  starts=(loop.vref + offset, loop.vref - offset))
+                                  starts=(loop.vref + offset, loop.vref - offset), carried=True)
         seconds, _ = settle_time(record, times, loop)
         row[holdoff] = {"above_s": float(seconds[:PHASES].max()), "below_s": float(seconds[PHASES:].max())}
     return row
@@ -311,7 +325,9 @@ def recovery_case(loop, corner, options, light, heavy, cycles):
     start = model.simulate(loop, corner, options, model.Load(start=np.array([light])), cycles + 40, [0], [0.0])
     started, final = settle_time(start, np.zeros(1), loop)
     return {"recover_max_s": float(seconds.max()), "overshoot_max_v": float(overshoot(record).max()),
+            "recover_window_max_s": float(window_time(record, times, loop).max()),
             "startup": {"final_v": float(final[0]), "settle_s": float(started[0]),
+                        "window_s": float(window_time(start, np.zeros(1), loop)[0]),
                         "code": float(start.code[0, -1])}}
 
 
@@ -769,8 +785,8 @@ def tables(results):
               lambda entry: f"{mv(entry['vmin_v'])} to {mv(entry['vmax_v'])}")
 
     section("Load step", "Worst over ten step phases after the 0.1 to 10 mA step of 100 ns edges, without noise and "
-            "with the output started above or below the reference by half the smaller of V_res and the dead zone: "
-            "settling within 10 "
+            "with the output started above or below the reference by half the smaller of V_res and the dead zone, the "
+            "light load being what the parked code carries there: settling within 10 "
             "mV (us), undershoot (mV) and the peak-to-peak output over the last 6 us (mV). The last column gives the "
             "range of the error that the last conversion before the step saw, from the starts above and below (mV).")
     rows = []
@@ -785,13 +801,18 @@ def tables(results):
     out.extend([grid(f"Load step {run_name}", ["Corner", "Boost, above", "Boost, below", "No boost, above",
                                                "No boost, below", "Error at the step"], rows), ""])
 
-    section("Release and start-up", "Worst over ten phases after the 10 to 0.1 mA release: recovery within 10 mV "
-            "(us) and overshoot (mV). Start-up from code 0 at 0 V with 0.1 mA: final output (mV) and settling (us).")
-    rows = [[name, us(results["recovery"][name]["recover_max_s"]), mv(results["recovery"][name]["overshoot_max_v"]),
-             mv(results["recovery"][name]["startup"]["final_v"]), us(results["recovery"][name]["startup"]["settle_s"])]
-            for name in names]
-    out.extend([grid(f"Release and start-up {run_name}", ["Corner", "Recovery", "Overshoot", "Start-up final",
-                                                          "Start-up settling"], rows), ""])
+    section("Release and start-up", "Worst over ten phases after the 10 to 0.1 mA release: overshoot (mV), the time "
+            "until the output stays within 10 mV of its final mean and the time until it stays within 775 to 825 mV "
+            "(us). Start-up from code 0 at 0 V with 0.1 mA: final output (mV), and the same two times (us).")
+    rows = []
+    for name in names:
+        entry = results["recovery"][name]
+        rows.append([name, mv(entry["overshoot_max_v"]), us(entry["recover_max_s"]), us(entry["recover_window_max_s"]),
+                     mv(entry["startup"]["final_v"]), us(entry["startup"]["settle_s"]),
+                     us(entry["startup"]["window_s"])])
+    out.extend([grid(f"Release and start-up {run_name}", ["Corner", "Overshoot", "Within 10 mV", "Within the row",
+                                                          "Start-up final", "Start-up within 10 mV",
+                                                          "Start-up within the row"], rows), ""])
 
     section("Boost stability", "Settling (us), the peak-to-peak output over the last 6 us and the final error (mV), "
             "worst over ten step phases at ff_cold, with the plan's hold-off, with the hold-off started only between "

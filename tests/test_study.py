@@ -233,6 +233,27 @@ def test_settle_time_against_hand():
     assert final == pytest.approx([0.8] * 3)
 
 
+def test_window_time_against_hand():
+    cycles = 40
+    mean = np.full((2, cycles), 0.8)
+    low, high = mean - 0.001, mean + 0.001
+    high[0, 22] = 0.8251
+    low[1, 25] = 0.7749
+    low[1, 26] = 0.7751
+    record = model.Record(sample=mean.copy(), low=low, high=high, mean=mean, code=0 * mean, boost=0 * mean)
+    assert study.window_time(record, np.full(2, 20 * PERIOD), LOOP) == pytest.approx([3 * PERIOD, 6 * PERIOD])
+
+
+def test_carried_start_holds_its_sign():
+    options = model.chosen(SIZE, noise=False, boost=False)
+    corner = CORNERS["tt"]
+    offset = study.inside(corner)
+    record, _ = study.step_runs(LOOP, corner, options, 0.1e-3, 1e-3, study.BEFORE, carried=True,
+                                starts=(LOOP.vref + offset, LOOP.vref - offset))
+    assert np.all(record.sample[:study.PHASES, -1] > LOOP.vref)
+    assert np.all(record.sample[study.PHASES:, -1] < LOOP.vref)
+
+
 def test_undershoot_of_the_step_period_against_hand():
     # a 10 ns edge at the start of a period: the array holds its code to the period's end, so the output
     # falls by the step's charge on C_L, less the half edge
