@@ -382,3 +382,18 @@ def test_a_study_that_writes_nothing_fails(tmp_path):
     with pytest.raises(KrailError, match="wrote nothing"):
         study.publish(tmp_path / "loop", lambda folder: None)
     assert {path.name: path.read_text() for path in (tmp_path / "loop").iterdir()} == old
+
+
+def test_units_switched_on():
+    # bits that go from off to on, the dither unit beside them; units that switch off do not count
+    def on(before, after):
+        return model.switched_on((np.array([before[0]]), np.array([before[1]])),
+                                 (np.array([after[0]]), np.array([after[1]])))[0]
+
+    assert on((255, False), (256, False)) == 256
+    assert on((256, False), (255, False)) == 255
+    assert on((100, False), (116, False)) == 16
+    assert on((116, False), (100, False)) == 0
+    assert on((7, False), (7, True)) == 1
+    assert on((7, True), (7, False)) == 0
+    assert on((511, True), (0, False)) == 0

@@ -304,10 +304,8 @@ def test_carry_loads_against_the_unit_curve():
     assert model.code_for(LOOP, corner, options, loads[-1]) == 256
 
 
-# a listed miss: the model moves VGL by the net change of the on units, so at the carry, where 256 units switch
-# on and 255 off, it takes one 256th of the MSB's measured kick; the units that switch on load VGL with their
-# gate charge while those that switch off are charged from VIN
-@pytest.mark.xfail(strict=True, reason="the model's kick follows the net change of on units, not the units switched on")
+# at the carry 256 units switch on and load VGL with their gate charge, while the 255 that switch off
+# are charged from VIN, so the carry takes the MSB's whole kick
 def test_msb_carry_takes_the_kick():
     corner = CORNERS["ff_cold"]
     lows = []

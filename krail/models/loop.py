@@ -225,6 +225,15 @@ def lag_of(loop, corner, seen):
     return np.where(level > corner.levels[-1], np.nan, lag)
 
 
+def switched_on(before, after):
+    """LSB widths whose gates go from VIN to VGL between two array states (binary code, dither unit on); only
+    these load VGL, since the drivers of the units that switch off charge their gates from VIN"""
+    (code_before, dither_before), (code_after, dither_after) = before, after
+    old = np.rint(code_before).astype(np.int64)
+    new = np.rint(code_after).astype(np.int64)
+    return (new & ~old).astype(float) + (dither_after & ~dither_before)
+
+
 def per_run(value, batch, default):
     if value is None:
         return np.full(batch, default, dtype=float)
@@ -238,8 +247,8 @@ def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False,
     and the units' full-scale factor differ per run.
 
     The conversion is decided at the rising CK and its code reaches the array the corner's code delay
-    later (CK_ADD). Every change of the number of units on moves VGL, and the on units lose the charge that
-    the MSB's measured dip scales to, with VGL's measured recovery. With dither the code counts half LSBs:
+    later (CK_ADD). Every unit that switches on loads VGL with its gate charge, and the on units lose the
+    charge that the MSB's measured dip scales to, with VGL's measured recovery. With dither the code counts half LSBs:
     its lowest bit drives one LSB unit for the first half of each period. With two updates per period the
     second VTC pair is released at the rising clock and decided at the falling one.
     """
@@ -295,11 +304,17 @@ def simulate(loop, corner, options, load, cycles, code, vout, record_wave=False,
 
             # array and load; the dither unit sits beside the binary units, so it can add to a full array
             whole, dither = rules_model.array_code(rules, applied, kick)
-            on = whole + (dither & (local < period / 2))
-            if not options.quantised:
+            dither = dither & (local < period / 2)
+            on = whole + dither
+            if options.quantised:
+                state_now = (whole, dither)
+                moved = 0.0 if before is None else switched_on(before, state_now)
+            else:
                 on = np.clip(applied / rules.scale + kick, 0, 2**loop.bits - 1)
-            shift = shift * fade + (0.0 if before is None else (on - before) / corner.kick_units)
-            before = on
+                state_now = on
+                moved = 0.0 if before is None else np.maximum(on - before, 0.0)
+            shift = shift * fade + moved / corner.kick_units
+            before = state_now
             unit, slope = unit_current(loop, corner, options, vout_now)
             supply = on * scale * (unit - rate * shift)
             request = load.at(n * period + local + step / 2)
