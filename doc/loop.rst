@@ -12,8 +12,8 @@ counts by 4 (K_bst = 4), as the specification asks.
 
 ``krail study loop`` runs the cases below and writes their tables and plots
 into ``doc/loop``. Every figure in this document comes from one run,
-``krail study loop --jobs 2`` at commit 270ded5895ab, on the size.json that
-``krail build --jobs 3`` wrote at that commit. The run took 220 s on two
+``krail study loop --jobs 2`` at commit d0d9f5f1ba83, on the size.json that
+``krail size dldo`` wrote at that commit. The run took 224 s on two
 cores. The study is numpy only and runs outside CI. With ``--quick`` it runs
 shorter windows and 8 mismatch samples, for a first look.
 
@@ -40,9 +40,10 @@ Each period contains:
 * boost on errors beyond V_tauD with its hold-off, the counter's saturation at
   both ends, the dither bit and the proportional term;
 * the new code at the corner's code delay after the rising CK;
-* VGL's response when the number of on units changes, from the corner's
-  measured MSB kick (the charge that the switched units lose against a held
-  VGL, and VGL's recovery).
+* VGL's response to the units that switch on, from the corner's measured MSB
+  kick (the charge that the switched units lose against a held VGL, and VGL's
+  recovery), scaled by the units switched on and the units on; the units that
+  switch off are charged from VIN and do not load VGL.
 
 Inputs
 ------
@@ -150,46 +151,49 @@ The load was swept from 4.6 to 5.4 mA in 0.05 mA steps at every study corner,
 with noise, over 100 us after 10 us of settling. The window is long enough
 for the parked output to drift across the dead band where the code cannot
 carry the load exactly. The worst ripple of the chosen loop over the sweep is
-4.2 mV (ss_cold, 5 mA) against the 10 mV row, with a parked error of 4.9 mV
+3.8 mV (ss_cold) against the 10 mV row, with a parked error of 4.9 mV
 at most and a drift of the 5 us mean of 1.6 mV at most. At ff_cold the loop
-parks without ripple at 5.35 and 5.40 mA. With the loads of the MSB carry
-(below) the worst is 4.5 mV (ff_cold, 6.39 mA).
+parks without ripple at 5.35 and 5.40 mA (codes 214 and 216). At the loads
+of the MSB carry (below) VGL's kick raises the worst to 10.5 mV (ss_cold,
+5.72 mA), over the row's 10 mV, although the row itself is read at 5 mA.
 
-At ff_cold the plain array rings at 438.3 mV, the replica alone at
-31.9 mV and the half-step dither at 29.7 mV. Interleaved VTC
-pairs double the gain per period and oscillate (1039.1 mV), and a replica
+At ff_cold the plain array rings at 438.4 mV, the replica alone at
+31.6 mV and the half-step dither at 29.7 mV. Interleaved VTC
+pairs double the gain per period and oscillate (1038.7 mV), and a replica
 whose drain follows VOUT removes the static g_ds that parks the loop
-(1078.7 mV). The replica with the dead band parks at 5 mA at every
-corner, as the chosen measure does, but it rings at the MSB carry and at the
-lightest load (below), which the dither bit and the proportional term
-remove.
+(1033.1 mV). The replica with the dead band parks at 5 mA at every
+corner, as the chosen measure does, but it rings at the lightest load
+(below), which the proportional term damps, and at the MSB carry at ff_cold
+(15.1 mV), which the dither bit and the proportional term bring to 5.9 mV.
 
 MSB carry
 ---------
 
 The code of 256 carries 5.46 to 6.40 mA over the corners with the chosen
 measure. The loads that park the code at 255 to 256 in quarter LSBs were run
-as above, with VGL's kick and without it. The chosen loop holds 4.5 mV at
-most, with the kick and without it alike. At most corners the dead band
-parks the code on one side of the carry; at ff_cold the counter moves
-between 255.5 and 256 and the MSB toggles. The model moves VGL by the net
-change of the units that are on, which is one unit at the carry, so it takes
-about one 256th of the MSB's measured kick there, although the units that
-switch on load VGL with their gate charge while those that switch off are
-charged from VIN. The carry's figures therefore show the dither and the dead
-band but not VGL's kick, and the case is written as an expected failure in
-the study's tests until the model takes the kick of the units switched on.
-Without the replica the carry lies above 10 mA at tt and the fast corners.
+as above, with VGL's kick and without it. At the carry the 256 units of the
+MSB switch on and take the whole measured kick, while the 255 units of the
+lower bits switch off and are charged from VIN. Where the dead band parks the
+code on one side of the carry nothing switches and the ripple is zero (tt,
+ss_hot and the fast corners but ff_cold). At ss_cold the counter moves across
+the carry and the chosen loop reaches 10.5 mV with the kick against 3.3 mV
+without it, and at ff_cold 5.9 mV against 4.5 mV. The kick at ss_cold is
+13.3 pC on 1 nF with a recovery time constant of 72 ns, because VGL rests on
+VSS there and its pull-down recovers slowly, so the carry at the slow corners
+is a miss of the loop as sized. A faster pull-down of VGL at the rail, the
+route that the document "VGL replica" gives for its own dip row, is the
+remedy. Without the replica the carry lies above 10 mA at tt and the fast
+corners.
 
 Lightest load
 -------------
 
 At 0.1 mA about four units carry the load, the output node is an
 integrator, and the dead band lets the code rest while the output drifts.
-With the chosen measure the output stays between 785.3 and 813.5 mV over
+With the chosen measure the output stays between 785.3 and 814.3 mV over
 100 us at every corner (both ends at ff_hot, where the dead zone is widest),
 inside the project's row of 775 to 825 mV. Without the proportional term it swings from
-762.6 to 847.8 mV, and the replica and dead band alone from 766.6 to 840.5 mV.
+762.3 to 847.9 mV, and the replica and dead band alone from 765.4 to 843.3 mV.
 
 Load step, release and start-up
 -------------------------------
@@ -197,17 +201,17 @@ Load step, release and start-up
 The 0.1 to 10 mA step of 100 ns edges was run at ten phases of the clock at
 every corner, with the output started above and below the reference so that
 the conversion before the step sees each sign. With boost the loop settles
-within 10 mV in 3.4 to 4.7 us and without boost in 10.3 to 12.6 us,
+within 10 mV in 3.4 to 4.6 us and without boost in 10.3 to 12.6 us,
 against the 20 us row. The output collapses by 777.7 to 795.7 mV. The
 peak-to-peak output over the last 6 us with boost is
 0.6 mV at most.
 
-After the release from 10 to 0.1 mA the output rises by 198.7 to 519.1 mV,
+After the release from 10 to 0.1 mA the output rises by 198.5 to 519.0 mV,
 PHI_OUT is lost above the VTC's highest level and the overrange counts down.
 The output is back inside 775 to 825 mV after 4.4 to 8.0 us, limited by
 the 0.1 mA load that discharges the capacitor. Start-up from code 0 with
 VOUT at 0 V counts up from PHI_OUT's lead at a collapsed output, is inside
-the row after 4.3 to 7.5 us and ends at 796.4 to 806.9 mV. Both leave
+the row after 4.3 to 7.5 us and ends at 798.5 to 806.9 mV. Both leave
 the counter on a whole LSB (overrange steps are whole LSBs), so at 0.1 mA the
 output then drifts across the dead band for tens of microseconds before the
 dither bit balances the load; staying within 10 mV of the final mean takes
@@ -221,9 +225,9 @@ At ff_cold the 1 to 5 mA and 0.1 to 10 mA steps over ten phases settle in
 most, and in 5.4 to 10.3 us with the plan's first hold-off, which holds boost
 off after any change of sign. Ending the hold-off after one quiet conversion
 instead of two gives 3.7 to 4.2 us. Disturbances of 40 to 100 mV of either
-sign at 5 and 10 mA end with a tail of 1.9 mV at most and a final
+sign at 5 and 10 mA end with a tail of 1.5 mV at most and a final
 error of 8.8 mV at most at every corner, inside the dead zone. Without noise the step from
-either sign of the error settles in 3.5 to 4.2 us with the chosen hold-off
+either sign of the error settles in 3.4 to 4.2 us with the chosen hold-off
 and in 10.3 to 11.7 us with the plan's at tt, ss_cold and ff_cold.
 
 Cases with boost that did not settle within 20 us or kept a tail above 10 mV:
@@ -272,7 +276,7 @@ row takes the side further from 0.8 V.
      - 775 to 825 mV
    * - vout_heavy (vout_mc_heavy)
      - 800.6
-     - 775.4 to 825.7
+     - 775.5 to 825.7
      - 775 to 825 mV
    * - delta (loadreg)
      - 10.7 at most
@@ -302,7 +306,7 @@ without boost, with the corner's measured figures:
 
 * tt: 575 kHz predicted, 24 kHz from the VREF step (-96 %), 97 kHz from the load step (-83 %) and 546 kHz unrounded (-5 %);
 * ss_cold: 192 kHz predicted, 106 kHz from the VREF step (-45 %), 144 kHz from the load step (-25 %) and 144 kHz unrounded (-25 %);
-* ff_cold: 781 kHz predicted, 469 kHz from the VREF step (-40 %), 516 kHz from the load step (-34 %) and 770 kHz unrounded (-1 %).
+* ff_cold: 781 kHz predicted, 469 kHz from the VREF step (-40 %), 508 kHz from the load step (-35 %) and 770 kHz unrounded (-1 %).
 
 The fits to the VREF step miss the 25 % bound at all three corners, and
 the fits to the load step at tt and ff_cold, which is a miss of this study.

@@ -16,6 +16,10 @@ LOOP, CORNERS = model.from_size(SIZE)
 PERIOD = 1 / LOOP.fck
 
 
+def entry_of(size, name):
+    return next(entry for entry in size["loop"]["corners"] if entry["name"] == name)
+
+
 def quiet(**changes):
     """the chosen loop without noise, boost, dither or the proportional kick"""
     return model.chosen(SIZE, **{"noise": False, "boost": False, "dither": False, "proportional": 0.0, **changes})
@@ -267,7 +271,7 @@ def test_size_errors(tmp_path):
                                  "kick.dip_q_c", "kick.settle_s", "vgl_v"])
 def test_missing_measured_figure_is_named(key):
     size = json.loads(json.dumps(SIZE))
-    entry = size["loop"]["corners"][2]
+    entry = entry_of(size, "ff_cold")
     *path, last = key.split(".")
     for part in path:
         entry = entry[part]
@@ -279,19 +283,19 @@ def test_missing_measured_figure_is_named(key):
 @pytest.mark.parametrize("value", ["fast", None, float("nan"), True])
 def test_garbled_measured_figure(value):
     size = json.loads(json.dumps(SIZE))
-    size["loop"]["corners"][0]["tdc"]["t_res_s"] = value
+    entry_of(size, "tt")["tdc"]["t_res_s"] = value
     with pytest.raises(KrailError, match="loop.corners.tt.tdc.t_res_s is"):
         model.from_size(size)
 
 
 def test_garbled_lag_curve():
     size = json.loads(json.dumps(SIZE))
-    levels = size["loop"]["corners"][0]["vtc"]["levels_v"]
+    levels = entry_of(size, "tt")["vtc"]["levels_v"]
     levels[3] = levels[2]
     with pytest.raises(KrailError, match="lag curve of loop.corners.tt is garbled"):
         model.from_size(size)
     size = json.loads(json.dumps(SIZE))
-    del size["loop"]["corners"][0]["vtc"]["lag_s"][-1]
+    del entry_of(size, "tt")["vtc"]["lag_s"][-1]
     with pytest.raises(KrailError, match="lag curve of loop.corners.tt is garbled"):
         model.from_size(size)
 
@@ -299,7 +303,7 @@ def test_garbled_lag_curve():
 @pytest.mark.parametrize("where", [0, 7])
 def test_garbled_unit_curve(where):
     size = json.loads(json.dumps(SIZE))
-    grid = size["loop"]["corners"][1]["vout_v"]
+    grid = entry_of(size, "ss_hot")["vout_v"]
     grid[where + 1] = grid[where]
     with pytest.raises(KrailError, match="unit curve of loop.corners.ss_hot is garbled"):
         model.from_size(size)
@@ -307,7 +311,7 @@ def test_garbled_unit_curve(where):
 
 def test_short_replica_curve():
     size = json.loads(json.dumps(SIZE))
-    del size["loop"]["corners"][1]["i_vgl_a"][-3:]
+    del entry_of(size, "ss_hot")["i_vgl_a"][-3:]
     with pytest.raises(KrailError, match="unit curve of loop.corners.ss_hot is garbled"):
         model.from_size(size)
 

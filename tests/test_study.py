@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from dataclasses import replace
@@ -319,6 +320,17 @@ def test_msb_carry_takes_the_kick():
     assert lows[1] - lows[0] > 0.5 * corner.kick_dip / CLOAD
 
 
+# a listed miss: at ss_cold VGL rests on VSS and recovers from the MSB's kick in about 70 ns, so a code that
+# moves across the carry loses enough charge to put the ripple over the 10 mV row
+@pytest.mark.xfail(strict=True, reason="VGL's kick at the MSB carry gives 10.4 mV of ripple at ss_cold")
+def test_ripple_at_the_msb_carry_at_ss_cold():
+    corner = CORNERS["ss_cold"]
+    options = model.chosen(SIZE)
+    vpp, _, _ = study.ripple(LOOP, corner, options, study.carry_loads(LOOP, corner, options), settle=100,
+                             window=600)
+    assert vpp.max() <= study.RIPPLE_LIMIT
+
+
 # UGF
 
 def test_fit_recovers_a_known_gain():
@@ -341,8 +353,8 @@ def test_linear_response_settles_on_the_array_conductance():
 
 
 def test_predicted_entry_needs_the_equations():
-    with pytest.raises(KrailError, match="lacks the loop equations of ss_cold"):
-        study.predicted_entry(SIZE, "ss_cold")
+    with pytest.raises(KrailError, match="lacks the loop equations of ff_hot"):
+        study.predicted_entry(SIZE, "ff_hot")
     with pytest.raises(KrailError, match="lacks the loop equations of tt at 7 mA"):
         study.predicted_entry(SIZE, "tt", 7e-3)
 
@@ -366,6 +378,9 @@ def test_revision_names_the_commit(monkeypatch, tmp_path):
 
 
 def test_study_needs_the_main_corners(tmp_path):
+    size = json.loads((CASES / "size.json").read_text())
+    size["loop"]["corners"] = [entry for entry in size["loop"]["corners"] if entry["name"] != "ss_cold"]
+    (tmp_path / "size.json").write_text(json.dumps(size))
     with pytest.raises(KrailError, match="needs the corner ss_cold"):
-        study.run(CASES / "size.json", tmp_path / "loop", plots=False)
+        study.run(tmp_path / "size.json", tmp_path / "loop", plots=False)
     assert not (tmp_path / "loop").exists()

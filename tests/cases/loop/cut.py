@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 HERE = Path(__file__).parent
 
 
