@@ -22,7 +22,8 @@ LEF abstract), which is signed off for DRC, LVS, extraction and LEF. The
 array's faults gate_short, spacing_cut and guard_ring are planted in sign-off,
 the guard-ring rule check is written, and the lsb bench on the extracted array
 proves the LSB current of the sizing. The behavioural loop model and its study
-(the document "Loop study") choose V_res, N_max, boost and the ripple measure.
+(the document "Loop study") choose V_res, N_max and the ripple measure, and run
+the loop with K_bst = 4 on the figures that the sizing measures on the cells.
 The VTC krail_vtc and its comparator krail_vtc_comparator are sized end to end
 on the schematic, drawn, and signed off for DRC, LVS, extraction and LEF, with
 benches of the time gain, the edge order of a collapsed output, the trim, the
@@ -79,10 +80,11 @@ them has been repeated by the project.
        IBIAS with a MIM load, so T_res tracks C_C/I_C.
      - Behavioural loadstep at ff_cold and ss_cold over 10 step phases, with
        boost on and off. Mixed loadstep at ff_cold.
-     - Loop study: settles after 1 to 5 mA and 0.1 to 10 mA steps at
-       ff_cold over ten phases with no sustained ringing, with the replica,
-       V_res = 6.4 mV and boost of 2 on measured counts. The replica, skew
-       cell, boost logic and loadstep bench are not built yet.
+     - Loop study on the measured figures with K_bst = 4 (the loop study at commit d0d9f5f1ba83):
+       settles after 1 to 5 mA and 0.1 to 10 mA steps at ff_cold over ten
+       phases in 3.7 to 4.2 us with a tail of 0.6 mV, and after disturbances
+       of 40 to 100 mV at every corner. The sizing's K_bst G reaches 1.06 at
+       ff_cold, where V_res is 4.7 mV. The loadstep bench is not built yet.
    * - The PPD and TDC have no defined behaviour for large errors
      - In the review's models the 0.1 to 10 mA step dropped VOUT to 0.03 to
        0.2 V. The error pulse (15 to 30 ns) outlasted the ring, which then sat
@@ -120,9 +122,10 @@ them has been repeated by the project.
        interleaved VTC pairs remain as fallbacks.
      - Behavioural ripple sweep from 4.6 to 5.4 mA in 0.05 mA steps at every
        corner, with comparator noise. Mixed ripple bench at ff_cold.
-     - Loop study: the replica, dead band, half-step dither and a
-       proportional term hold 5.8 mV at most over the sweep at seven corners.
-       The ripple bench is not built yet.
+     - Loop study on the measured figures (the loop study at commit d0d9f5f1ba83): the chosen measure holds
+       3.8 mV at most over the sweep at seven corners, but VGL's kick at the
+       MSB carry gives 10.5 mV at ss_cold (5.72 mA). The ripple bench is not
+       built yet.
    * - Sign-off does not finish in 60 minutes on two cores
      - The limits gave 80 bench runs. At the review's measured costs (about
        10 s per microsecond of the mixed circuit and 18 s per period of the
@@ -186,9 +189,11 @@ them has been repeated by the project.
        needs a review of its own.
      - The loadstep bench over step phases at tt, ss_cold and ff_cold, with
        boost on and off.
-     - Loop study: undershoot of 780 to 786 mV and a boost cut of about 1 %
-       at seven corners. Both rows stay on the pending list until the
-       loadstep bench measures them.
+     - Loop study (the loop study at commit d0d9f5f1ba83): undershoot of 777 to 785 mV and a boost cut of
+       about 1 % at seven corners with the 100 ns edge. The undershoot row
+       would hold for edges of 10 us and the boost-cut row for edges of 5 us
+       and longer. Both rows stay on the pending list until the loadstep bench
+       measures them.
    * - The trim range shrinks at the top, and Eq. (1) misses at the trim ends
      - At a trim ratio of 1.125 and VIN = 1.0 V the mirror ran out of headroom
        near the top of the ramp. The review's probe gave a VOUT of 0.85 to
@@ -281,9 +286,10 @@ built.
        overrange up).
      - The tdcrange bench with a collapsed VOUT. The startup bench from RSTN.
        The step and the release in loadstep.
-     - Held in the loop study: start-up with the plan's rule stays at 0 V,
-       with a low detector at 0.5 V it settles at 0.80 V. The PPD is not built
-       yet and the case stays on the pending list.
+     - Held in the loop study with the VTC's measured edge order (PHI_OUT
+       first below 0.5 V, no low detector): start-up from code 0 at 0 V is
+       inside 775 to 825 mV after 4.3 to 7.5 us (the loop study at commit d0d9f5f1ba83). The PPD is not
+       built yet and the case stays on the pending list.
    * - A replica that follows VOUT leaves no code to park on
      - With the replica drain on VOUT and 21 uA held by its amplifier, the
        settled unit current hardly depends on VOUT and the static g_ds is near
@@ -318,9 +324,10 @@ built.
        there.
      - Loop study at 0.1 mA. A closed-loop row on the minimum and maximum of
        VOUT at 0.1 mA.
-     - Held in the loop study: 770 to 836 mV without damping, 799.7 to
-       803.4 mV with one LSB per count for one period. The controller and the
-       row are not built yet and the case stays on the pending list.
+     - Held in the loop study on the measured figures (the loop study at commit d0d9f5f1ba83): 762.3 to
+       847.9 mV without damping, 785.3 to 814.3 mV with one LSB per count for
+       one period. The row is not built yet and the case stays on the pending
+       list.
    * - Preset starts hide the dead band from the output rows
      - Short runs start at the code predicted for 0.8 V, so at 10 mA a sample
        whose VTC balance point lies within V_res = 8 mV of 0.8 V never changes
@@ -355,10 +362,11 @@ built.
        initial error and report the slower settling.
      - Loop study of steps from both signs. The loadstep bench from both
        signs.
-     - Held in the loop study: 11.2 to 11.6 us with the plan's hold-off,
-       3.9 to 5.7 us from either sign with the hold-off started between two
-       large errors. The controller is not built yet and the case stays on
-       the pending list.
+     - Held in the loop study on the measured figures (the loop study at commit d0d9f5f1ba83): 10.3 to
+       11.7 us with the plan's hold-off for a step that arrives above the
+       reference, 3.4 to 4.2 us from either sign with the hold-off started
+       between two large errors. The loadstep bench is not built yet and the
+       case stays on the pending list.
    * - No V_res meets both the boost gain limit and the output budget
      - The plan keeps V_res between 5 and 8 mV (the plan, sections Ripple and
        the limit cycle and Budgets). K_bst G below 1 with K_bst = 4 and
@@ -380,8 +388,10 @@ built.
        schematic at every signed-off corner at VIN 1.0 and 1.32 V and at the
        corner's own VIN (size.md of the build that landed the timing cells),
        and the tdcrange bench measures it on the extracted cell
-       (4.26 mV at tt and 4.27 mV at ss_cold, below the window; not read at ff_cold). A boost of 4 on measured counts at the window's lower
-       end is the loop study's to show.
+       (4.26 mV at tt and 4.27 mV at ss_cold, below the window; not read at ff_cold). The controller boosts measured counts by 4, and the loop
+       study on the measured figures settles with it at every corner,
+       ff_cold included, where V_res is 4.7 mV and the sizing's K_bst G is
+       1.06 (the loop study at commit d0d9f5f1ba83).
 
 Cases found on the VTC schematic
 --------------------------------
@@ -554,8 +564,10 @@ budget) belong to the controller and the closed-loop benches.
      - Not met. With 85 units the sizing's kick is 7.6 mV, and the dip is
        3.96 mV at ff_cold on the extracted cells; the sizing gives 3.4 to
        14.6 mV over the signed-off corners.
-       The dip is set by the loop's recovery and not by the decoupling. Held
-       on the pending list.
+       The dip is set by the loop's recovery and not by the decoupling. The
+       loop model carries the measured kick of the units switched on, and the
+       ripple at the carry is 5.9 mV at ff_cold and 10.5 mV at ss_cold
+       (the loop study at commit d0d9f5f1ba83). Held on the pending list.
 
 Findings of the second review that the controller covers
 --------------------------------------------------------
@@ -599,7 +611,10 @@ the document "Controller logic" records them.
        at ss_cold (outside CI). The tdcrange bench takes the late cases, whose
        second count lands from about 6 ns before CK rises to just after it,
        with a thermometer at transistor level and one without delay
-       (they agree at tt, ss_cold and ff_cold).
+       (they agree at tt, ss_cold and ff_cold). The loop study applies each
+       code at the corner's CK_ADD delay after CK rises, 4.6 to 11.7 ns over
+       its seven corners, and counts only the turns that fit before CK rises
+       (the loop study at commit d0d9f5f1ba83).
 
 Cases found on the replica
 --------------------------

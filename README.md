@@ -32,10 +32,10 @@ The steps of `make build` can then be run one at a time:
 
 Values in a specification are quoted quantities with their units (`vout = "0.8 V"`, `length = "0.13 um"`), and counts are bare integers (`bits = 9`).
 
-The loop study runs the behavioural model of the loop on `build/size.json` and writes its tables and plots to `doc/loop`. It needs the plot extra and is not part of CI. The whole study ran for about four and a half minutes in the first use of the tool, and a study with `--quick` took 113 s on two cores in the run that tested the new output handling:
+The loop study runs the behavioural model of the loop on `build/size.json` and writes its tables and plots to `doc/loop`. It needs the plot extra and is not part of CI. `--jobs N` runs its cases in N processes. On the tree that landed the measured loop section, the whole study took 224 s and a study with `--quick` 64 s, each with `--jobs 2` on two cores:
 
     pip install ".[plot]"
-    krail study loop
+    krail study loop --jobs 2
 
 `krail study vgl` runs the replica's bench `benches/vgl.sp` at the two crossings that sign-off does not run (ff at 125 C with VIN 1.0 V, ss at -40 C with VIN 1.32 V), on the extracted netlists that the last sign-off run left in `build/signoff/dldo/netlists`, and prints a table. It takes a few seconds.
 
