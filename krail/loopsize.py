@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from krail import ngspice, noise
+from krail.conditions import interpolated
 from krail.errors import KrailError
 
 # the plan's ramp and counter period, which the VTC, the skew cell and the turn counter start from
@@ -189,8 +190,6 @@ def gain_rows(ramps, corner):
 def vtc_figures(ramps, corner, levels, timing_row):
     """The VTC's time gain, crossing and lag curve at the corner's VIN, the levels in ascending order; at a VIN
     between two gain benches each level is interpolated as the timing cells interpolate the gain."""
-    from krail.cells import tdc_size
-
     rows = gain_rows(ramps, corner)
     vin = corner["vin"]
     own = [row for row in rows if math.isclose(row["vin"], vin)]
@@ -202,7 +201,7 @@ def vtc_figures(ramps, corner, levels, timing_row):
         lags = list(own[0]["lag_s"])
         source = f"gain bench at VIN {vin:g} V"
     else:
-        lags = [tdc_size.interpolated([{"name": row["name"], "vin": row["vin"], "lag": row["lag_s"][k]}
+        lags = [interpolated([{"name": row["name"], "vin": row["vin"], "lag": row["lag_s"][k]}
                                        for row in rows], corner["name"], vin, "lag") for k in range(len(levels))]
         measured = " and ".join(f"{row['vin']:g}" for row in sorted(rows, key=lambda row: row["vin"]))
         source = f"interpolated between the gain benches at VIN {measured} V"
@@ -230,13 +229,10 @@ def timing_row(timing, corner):
     return row
 
 
-def tdc_figures(spec, row):
-    from krail.cells import tdc_size
-
-    room = tdc_size.count_room(row, 0.5 / spec.fck, row["entry_trim_s"], row["count_window_s"])
+def tdc_figures(row):
     return {"t_res_s": row["t_res_s"], "v_res_v": row["v_res_v"], "dead_zone_s": row["dead_zone_s"],
             "taud_s": row["boost_s"] - row["tau_s"], "v_taud_v": row["v_taud_v"],
-            "ring_period_s": row["ring_period_s"], "count_room_s": room, "turns_fit": row["turns_fit"],
+            "ring_period_s": row["ring_period_s"], "count_room_s": row["count_room_s"], "turns_fit": row["turns_fit"],
             "code_delay_s": row["ck_add_rise_s"]}
 
 
@@ -325,7 +321,7 @@ def measured(spec, stage, corners, drains, replica, ramps, timing, levels, lsb_u
         point = replica_point(replica["corners"], corner)
         unit = unit_curves(spec, corner, drains[2 * index], drains[2 * index + 1])
         row = timing_row(timing, corner)
-        tdc = tdc_figures(spec, row)
+        tdc = tdc_figures(row)
         entry = {key: corner[key] for key in ("name", "process", "temp", "vin", "cap", "signoff")}
         entry.update(vgl_v=point["vgl"], i_target_a=point["i_target"], **unit, gm_lsb_s=point["gm_rep"])
         entry["vtc"] = vtc_figures(ramps, corner, levels, row)

@@ -2,6 +2,7 @@ import math
 
 from krail import loopsize, ngspice
 from krail.cells import tdc, tdc_decks, tdcskew
+from krail.conditions import interpolated
 from krail.errors import KrailError
 
 SINK_CANDIDATES = (24, 32, 40)
@@ -9,7 +10,6 @@ SINK_RANGE = (12, 40)
 WIDE_S = 2.0e-9
 ENTRY_TARGET = 0.0          # offset of the count rule left by the entry's trim, in turns
 CK_ADD_MARGIN_S = 1.0e-9
-VOLTS = 1e-6
 
 
 def points(spec):
@@ -24,18 +24,6 @@ def points(spec):
 
 def label(point):
     return f"{point['name']} at {point['vin']:g} V"
-
-
-def interpolated(rows, name, vin, key):
-    """a figure of the VTC's end-to-end runs of one corner at vin, linear between the two VIN that bracket it"""
-    known = sorted((row["vin"], row[key]) for row in rows if row["name"] == name)
-    for (low, below), (high, above) in zip(known, known[1:]):
-        if low - VOLTS <= vin <= high + VOLTS:
-            return below + (above - below) * (vin - low) / (high - low)
-    if len(known) == 1 and abs(known[0][0] - vin) <= VOLTS:
-        return known[0][1]
-    measured = ", ".join(f"{v:g}" for v, _ in known) or "none"
-    raise KrailError(f"the VTC's {key} of {name} is measured at VIN {measured} V, not around {vin:g} V")
 
 
 def window(v_res=loopsize.V_RES, spread=loopsize.VRES_SPREAD):
@@ -201,6 +189,7 @@ def finish(row, delays, needed, count_window, half_period, n_max):
     row["ck_add_needed_s"] = needed
     row["count_window_s"] = count_window
     row["count_s"] = row["buffer_s"]
+    row["count_room_s"] = count_room(row, half_period, trim, count_window)
     row["turns_fit"] = turns_that_fit(row, half_period, trim, count_window)
     misses = []
     if not -1 < row["entry_error_turns"] < 1:
