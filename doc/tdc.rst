@@ -233,6 +233,13 @@ interpolated between the VTC's runs at 1.0 and 1.32 V.
      - 5.28
      - 2.30
 
+At the loop study's corners outside sign-off the same cells give T_res of
+137, 181 and 193 ps and V_res of 6.14, 6.69 and 7.41 mV at ff_hot (VIN
+1.32 V), sf and fs (VIN 1.2 V), inside the window, with an entry error of
+-0.94, -0.35 and -0.07 turns (the sizing of the tree that landed the
+measured loop section). ff_hot's entry error lies close to its limit of one
+turn.
+
 V_res spreads 1.68 times over the nine points, against the 1.5 times of its
 window, and falls outside it at ff_cold (1.32 V), ss_cold at 1.32 V and
 ss_hot at 1.32 V. Without the drawn cell's diffusion and wiring the same

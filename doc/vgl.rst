@@ -161,6 +161,10 @@ The lowest floor of the grid is 10.74 mA at sf, 125 C, VIN 1.32 V. K_bst G is
 unit would put it over 1. The supply of the cell is I_target, IBIAS and
 3.9 to 7.7 uA for the amplifier, against the plan's 24 and 5 uA.
 
+With 85 units the kick at the loop study's corners outside sign-off is
+4.65 mV at ff_hot, 4.62 mV at sf and 5.14 mV at fs, each over the 1 mV
+limit (the sizing of the tree that landed the measured loop section).
+
 The kick of 40, 55 and 70 units in the table below comes from the same
 sizing run. The sizing no longer runs it, because those counts miss the
 phase margin.
