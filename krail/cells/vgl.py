@@ -310,7 +310,7 @@ def dip_deck(spec, corner, sizes, unit_width, driver):
 
     vin = corner["vin"]
     length = sizes["replica_l"]
-    edge, stop = 200e-9, 700e-9
+    edge, stop = 50e-9, 550e-9
 
     units = driver["units_per_bit"]
     drives = units[max(units, key=int)]
