@@ -269,16 +269,17 @@ quit
     return ngspice.Deck(f"vgl {describe(corner)}", text, fields, 1, named=True), drains
 
 
-def loop_deck(spec, corner, sizes):
+def loop_deck(spec, corners, sizes):
+    """The replica's loop gain at corners of one process and temperature, one AC run per VIN in one deck."""
     from krail import ngspice
 
-    head = deck_head(spec, corner, f"loop gain of {NAME}", loop_text(sizes), f"xv vin 0 vref ibias vgl g {NAME}_open")
-    text = f"""{head}
-lbreak vgl g 1e9
-cinject g inject 1
-vinject inject 0 dc 0 ac 1
-.control
-set num_threads=1
+    first = corners[0]
+    if any(c["process"] != first["process"] or c["temp"] != first["temp"] for c in corners):
+        raise KrailError("one loop-gain deck takes corners of one process and temperature")
+    head = deck_head(spec, first, f"loop gain of {NAME}", loop_text(sizes), f"xv vin 0 vref ibias vgl g {NAME}_open")
+    runs = []
+    for corner in corners:
+        runs.append(f"""alter vin dc = {corner['vin']:.6g}
 ac dec 20 1k 1g
 let gain = -v(vgl) / v(g)
 let magnitude = db(gain)
@@ -293,14 +294,30 @@ else
   let ugf = 0
   let pm = 180
 end
-echo "ugf = $&ugf"
-echo "pm = $&pm"
-echo "dc_db = $&dc_db"
+echo "{ngspice.TAG} $&ugf $&pm $&dc_db\"""")
+    body = "\n".join(runs)
+    text = f"""{head}
+lbreak vgl g 1e9
+cinject g inject 1
+vinject inject 0 dc 0 ac 1
+.control
+set num_threads=1
+{body}
 quit
 .endc
 .end
 """
-    return ngspice.Deck(f"vgl loop {describe(corner)}", text, LOOP_FIELDS, 1, named=True)
+    vins = ", ".join(f"{c['vin']:g}" for c in corners)
+    name = f"vgl loop {first['process']}, {first['temp']:g} C, VIN {vins} V"
+    return ngspice.Deck(name, text, LOOP_FIELDS, len(corners))
+
+
+def by_process_and_temp(grid):
+    """the grid's corners in groups of one process and temperature, in the grid's order"""
+    groups = {}
+    for corner in grid:
+        groups.setdefault((corner["process"], corner["temp"]), []).append(corner)
+    return list(groups.values())
 
 
 def dip_deck(spec, corner, sizes, unit_width, driver):
@@ -465,13 +482,18 @@ def size(spec, grid, array, lsb_width, drop, driver, v_res, folder, jobs):
 
     # decoupling: the least that holds the MSB's dip at every signed-off corner and keeps the loop stable
     signed = [corner for corner in grid if corner["signoff"]]
-    decks = [loop_deck(spec, corner, {**sizes, "cap_units": caps}) for caps in CAP_CHOICES for corner in grid]
-    loops_of = ngspice.run(decks, folder, jobs, label="VGL loop gain")
-    tally(loops_of)
+    groups = by_process_and_temp(grid)
+    decks = [loop_deck(spec, group, {**sizes, "cap_units": caps}) for caps in CAP_CHOICES for group in groups]
+    results = ngspice.run(decks, folder, jobs, label="VGL loop gain")
+    tally(results)
     candidates = []
     for index, caps in enumerate(CAP_CHOICES):
-        loops = [dict({key: corner[key] for key in ("process", "temp", "vin", "signoff")}, **result.rows[0])
-                 for corner, result in zip(grid, loops_of[index * len(grid):(index + 1) * len(grid)])]
+        found = {}
+        for group, result in zip(groups, results[index * len(groups):(index + 1) * len(groups)]):
+            for corner, row in zip(group, result.rows):
+                found[id(corner)] = row
+        loops = [dict({key: corner[key] for key in ("process", "temp", "vin", "signoff")}, **found[id(corner)])
+                 for corner in grid]
         least = min(loops, key=lambda row: row["pm"])
         candidates.append({"cap_units": caps, "pm": least["pm"], "pm_at": describe(least), "loops": loops,
                            "least": least})
