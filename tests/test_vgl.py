@@ -222,3 +222,19 @@ def test_study_kicks_just_past_the_limits_are_misses_with_their_corner():
     assert done["misses"][2].startswith("decoupling at sf") and "101.0 ns" in done["misses"][2]
     with pytest.raises(KrailError, match="1 MSB kicks for 2 study corners"):
         vgl.study_dips(spec, replica(), corners, [kick(0.5e-12, 50e-9)])
+
+
+def test_loop_gain_decks_group_the_vin_of_one_process_and_temperature():
+    grid = [{"process": p, "temp": t, "vin": v} for p in ("tt", "ff") for t in (-40.0, 125.0) for v in (1.0, 1.32)]
+    groups = vgl.by_process_and_temp(list(reversed(grid)))
+    assert [[(c["process"], c["temp"], c["vin"]) for c in group] for group in groups][0] == [
+        ("ff", 125.0, 1.32), ("ff", 125.0, 1.0)]
+    assert sorted(len(group) for group in groups) == [2, 2, 2, 2]
+
+    spec = SimpleNamespace(library="cornerMOSlv", vout=0.8)
+    sizes = dict(vgl.SIZES, cap_units=85)
+    deck = vgl.loop_deck(spec, groups[0], sizes)
+    assert deck.points == 2 and deck.text.count("ac dec 20 1k 1g") == 2
+    assert "alter vin dc = 1.32" in deck.text and "alter vin dc = 1" in deck.text
+    with pytest.raises(KrailError, match="one process and temperature"):
+        vgl.loop_deck(spec, [grid[0], grid[2]], sizes)
