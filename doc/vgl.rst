@@ -165,6 +165,11 @@ With 85 units the kick at the loop study's corners outside sign-off is
 4.65 mV at ff_hot, 4.62 mV at sf and 5.14 mV at fs, each over the 1 mV
 limit (the sizing of the tree that landed the measured loop section).
 
+The kick runs switch the MSB 50 ns into the run and cap the solver's time
+step at 1 ns. Against the earlier runs (switched at 200 ns, steps of at
+most 0.1 ns) the dip and the settling moved by less than 0.3 % and VGL's
+step by up to 2.8 % (at sf), in about a sixth of the time.
+
 The kick of 40, 55 and 70 units in the table below comes from the same
 sizing run. The sizing no longer runs it, because those counts miss the
 phase margin.

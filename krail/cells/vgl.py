@@ -99,6 +99,7 @@ SETTLE_BAND = 0.5e-3          # VGL back within this of its level
 PHASE_MARGIN = 60.0
 SINK_RANGE = (12, 40)
 CAP_CHOICES = (40, 55, 70, 85, 100)
+KICK_STEP = 1e-9              # longest time step of the kick runs; VGL's edge still gets the solver's short steps
 NEAR_BEST = 0.10
 MSB_UNITS = 32
 PROBE_DRAINS = tuple(round(0.7 + 0.025 * k, 6) for k in range(9))
@@ -359,7 +360,7 @@ vcharge heldb railb 0
 set num_threads=1
 op
 echo "cgg = $&@n.xv.xcap0.nsg13_lv_pmos[cgg]"
-tran 0.1n {stop:.6g}
+tran 0.1n {stop:.6g} 0 {KICK_STEP:g}
 let lost = i(voutb) - i(vouta)
 let charge = integ(lost)
 meas tran dip_q max charge from={edge:.6g} to={stop:.6g}
