@@ -80,7 +80,7 @@ them has been repeated by the project.
        IBIAS with a MIM load, so T_res tracks C_C/I_C.
      - Behavioural loadstep at ff_cold and ss_cold over 10 step phases, with
        boost on and off. Mixed loadstep at ff_cold.
-     - Loop study on the measured figures with K_bst = 4 (the loop study at commit d0d9f5f1ba83):
+     - Loop study on the measured figures with K_bst = 4 (the loop study at commit a025c8e0148b):
        settles after 1 to 5 mA and 0.1 to 10 mA steps at ff_cold over ten
        phases in 3.7 to 4.2 us with a tail of 0.6 mV, and after disturbances
        of 40 to 100 mV at every corner. The sizing's K_bst G reaches 1.06 at
@@ -122,7 +122,7 @@ them has been repeated by the project.
        interleaved VTC pairs remain as fallbacks.
      - Behavioural ripple sweep from 4.6 to 5.4 mA in 0.05 mA steps at every
        corner, with comparator noise. Mixed ripple bench at ff_cold.
-     - Loop study on the measured figures (the loop study at commit d0d9f5f1ba83): the chosen measure holds
+     - Loop study on the measured figures (the loop study at commit a025c8e0148b): the chosen measure holds
        3.8 mV at most over the sweep at seven corners, but VGL's kick at the
        MSB carry gives 10.5 mV at ss_cold (5.72 mA). The ripple bench is not
        built yet.
@@ -189,7 +189,7 @@ them has been repeated by the project.
        needs a review of its own.
      - The loadstep bench over step phases at tt, ss_cold and ff_cold, with
        boost on and off.
-     - Loop study (the loop study at commit d0d9f5f1ba83): undershoot of 777 to 785 mV and a boost cut of
+     - Loop study (the loop study at commit a025c8e0148b): undershoot of 777 to 785 mV and a boost cut of
        about 1 % at seven corners with the 100 ns edge. The undershoot row
        would hold for edges of 10 us and the boost-cut row for edges of 5 us
        and longer. Both rows stay on the pending list until the loadstep bench
@@ -288,7 +288,7 @@ built.
        The step and the release in loadstep.
      - Held in the loop study with the VTC's measured edge order (PHI_OUT
        first below 0.5 V, no low detector): start-up from code 0 at 0 V is
-       inside 775 to 825 mV after 4.3 to 7.5 us (the loop study at commit d0d9f5f1ba83). The PPD is not
+       inside 775 to 825 mV after 4.3 to 7.5 us (the loop study at commit a025c8e0148b). The PPD is not
        built yet and the case stays on the pending list.
    * - A replica that follows VOUT leaves no code to park on
      - With the replica drain on VOUT and 21 uA held by its amplifier, the
@@ -324,7 +324,7 @@ built.
        there.
      - Loop study at 0.1 mA. A closed-loop row on the minimum and maximum of
        VOUT at 0.1 mA.
-     - Held in the loop study on the measured figures (the loop study at commit d0d9f5f1ba83): 762.3 to
+     - Held in the loop study on the measured figures (the loop study at commit a025c8e0148b): 762.3 to
        847.9 mV without damping, 785.3 to 814.3 mV with one LSB per count for
        one period. The row is not built yet and the case stays on the pending
        list.
@@ -362,7 +362,7 @@ built.
        initial error and report the slower settling.
      - Loop study of steps from both signs. The loadstep bench from both
        signs.
-     - Held in the loop study on the measured figures (the loop study at commit d0d9f5f1ba83): 10.3 to
+     - Held in the loop study on the measured figures (the loop study at commit a025c8e0148b): 10.3 to
        11.7 us with the plan's hold-off for a step that arrives above the
        reference, 3.4 to 4.2 us from either sign with the hold-off started
        between two large errors. The loadstep bench is not built yet and the
@@ -391,7 +391,7 @@ built.
        (4.26 mV at tt and 4.27 mV at ss_cold, below the window; not read at ff_cold). The controller boosts measured counts by 4, and the loop
        study on the measured figures settles with it at every corner,
        ff_cold included, where V_res is 4.7 mV and the sizing's K_bst G is
-       1.06 (the loop study at commit d0d9f5f1ba83).
+       1.06 (the loop study at commit a025c8e0148b).
 
 Cases found on the VTC schematic
 --------------------------------
@@ -567,7 +567,7 @@ budget) belong to the controller and the closed-loop benches.
        The dip is set by the loop's recovery and not by the decoupling. The
        loop model carries the measured kick of the units switched on, and the
        ripple at the carry is 5.9 mV at ff_cold and 10.5 mV at ss_cold
-       (the loop study at commit d0d9f5f1ba83). Held on the pending list.
+       (the loop study at commit a025c8e0148b). Held on the pending list.
 
 Findings of the second review that the controller covers
 --------------------------------------------------------
@@ -614,7 +614,7 @@ the document "Controller logic" records them.
        (they agree at tt, ss_cold and ff_cold). The loop study applies each
        code at the corner's CK_ADD delay after CK rises, 4.6 to 11.7 ns over
        its seven corners, and counts only the turns that fit before CK rises
-       (the loop study at commit d0d9f5f1ba83).
+       (the loop study at commit a025c8e0148b).
 
 Cases found on the replica
 --------------------------
