@@ -13,7 +13,7 @@ counts by 4 (K_bst = 4), as the specification asks.
 ``krail study loop`` runs the cases below and writes their tables and plots
 into ``doc/loop``. Every figure in this document comes from one run,
 ``krail study loop --jobs 2`` at commit a025c8e0148b, on the size.json that
-``krail size dldo`` wrote at that commit. The run took 224 s on two
+``krail size dldo`` wrote at that commit. The run took 226 s on two
 cores. The study is numpy only and runs outside CI. With ``--quick`` it runs
 shorter windows and 8 mismatch samples, for a first look.
 

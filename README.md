@@ -32,7 +32,7 @@ The steps of `make build` can then be run one at a time:
 
 Values in a specification are quoted quantities with their units (`vout = "0.8 V"`, `length = "0.13 um"`), and counts are bare integers (`bits = 9`).
 
-The loop study runs the behavioural model of the loop on `build/size.json` and writes its tables and plots to `doc/loop`. It needs the plot extra and is not part of CI. `--jobs N` runs its cases in N processes. On the tree that landed the measured loop section, the whole study took 224 s and a study with `--quick` 64 s, each with `--jobs 2` on two cores:
+The loop study runs the behavioural model of the loop on `build/size.json` and writes its tables and plots to `doc/loop`. It needs the plot extra and is not part of CI. `--jobs N` runs its cases in N processes. On the tree that landed the measured loop section, the whole study took 226 s and a study with `--quick` 64 s, each with `--jobs 2` on two cores:
 
     pip install ".[plot]"
     krail study loop --jobs 2
