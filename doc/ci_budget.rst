@@ -18,20 +18,22 @@ DRC, LVS and extraction 10 min, benches 32 min, faults 8 min).
 Measured run
 ------------
 
-The stage and check times come from one run of the CI script on a clean clone
-of the repository, with an empty HOME, under ``taskset -c 0,1``, made with the
-timing cells of the controller in place. It ended in 1639 s of wall time. Its build stage took 594 s against 513 s in the run before it on the same build, so the ledger keeps the run before for the build and test stages. After the run the tdcrange bench lost one of its nine periods, and its figures are scaled by eight ninths.
-``krail size dldo`` took most of the build stage cold (the LSB sweeps, the
-loop's device curves, the VTC's ramps, the twelve end-to-end VTC benches, the
-replica's runs at the corners of the grid, the controller's synthesis, timing
-and transistor-level path runs, and the skew cell's 40 runs of the ring and
-the timing cells, 31 s of it). The build also compiles the d_cosim model of
-the controller's logic, and the test stage runs the controller's RTL
-testbench. The tdcrange bench's seconds come from the times of its run
-folders in the same run. The other bench seconds are the time of a run of
-each bench on the extracted cells, two at a time, read from the times of its
-run folder in the CI run that landed the VGL replica's driver units; the VTC
-benches keep the figures of the run before it.
+Every time in the ledger comes from one run of the CI script on a clean clone
+of the repository, with an empty HOME, under ``taskset -c 0,1``, on the tree
+that landed the measured loop section. It ended in 1571 s of wall time.
+``krail size dldo`` took 451 s of the 460 s build stage cold: the LSB sweeps,
+the VTC's ramps and its fifteen end-to-end benches (316 s, most of it in the
+four trim decks), the replica's runs at the corners of the grid, its loop
+gain and the MSB's kick, the controller's synthesis, timing and path runs,
+the skew cell's ring and the timing cells, and the loop's study corners
+outside sign-off with the LSB's drain sweeps. The build also compiles the
+d_cosim model of the controller's logic, and the test stage runs the
+controller's RTL testbench. The seconds of each bench are the mean time of
+its run folders in the same run, from the start of its deck to the end of
+its log.
+A run of the same script a few commits earlier, before the replica's kick
+runs were shortened and its loop-gain runs grouped by process and
+temperature, took 563 s to build and 1657 s in all.
 
 The agree bench of the controller's logic (``make agree``) runs outside CI.
 Its two corners took 267 and 296 s of ngspice, about 5 minutes of wall time
@@ -41,33 +43,33 @@ on two cores, which the benches' allocation does not leave.
    :header: "Item", "Kind", "Budget", "Runs", "Seconds", "Source"
 
    "packages", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
-   "install", "stage", "set-up", 1, 13, "CI run under taskset -c 0,1"
-   "build", "stage", "build", 1, 513, "CI run before under taskset -c 0,1, the same build"
-   "test", "stage", "tests", 1, 44, "CI run before under taskset -c 0,1"
+   "install", "stage", "set-up", 1, 11, "CI run under taskset -c 0,1"
+   "build", "stage", "build", 1, 460, "CI run under taskset -c 0,1"
+   "test", "stage", "tests", 1, 50, "CI run under taskset -c 0,1"
    "pending", "stage", "set-up", 1, 0, "CI run under taskset -c 0,1"
    "proof", "stage", "tests", 1, 0, "CI run under taskset -c 0,1"
    "signoff lock", "check", "layout", 1, 0.0, "report.json of the same run"
-   "signoff drc", "check", "layout", 1, 10.4, "report.json of the same run"
-   "signoff lvs", "check", "layout", 1, 6.9, "report.json of the same run"
-   "signoff pex", "check", "layout", 1, 6.9, "report.json of the same run"
+   "signoff drc", "check", "layout", 1, 13.6, "report.json of the same run"
+   "signoff lvs", "check", "layout", 1, 7.9, "report.json of the same run"
+   "signoff pex", "check", "layout", 1, 7.9, "report.json of the same run"
    "signoff lef", "check", "layout", 1, 0.5, "report.json of the same run"
-   "signoff spec", "check", "benches", 1, 885, "report.json of the same run (929.1 s), less the tdcrange period dropped after it"
-   "signoff faults", "check", "faults", 1, 53.9, "report.json of the same run"
+   "signoff spec", "check", "benches", 1, 991.9, "report.json of the same run"
+   "signoff faults", "check", "faults", 1, 57.4, "report.json of the same run"
    "iq", "bench", "benches", 12, "", "not built, runs counted from the limits"
    "loadreg", "bench", "benches", 48, "", "not built, runs counted from the limits"
    "loadstep", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "lsb", "bench", "benches", 4, 4, "CI run under taskset -c 0,1, extracted array"
+   "lsb", "bench", "benches", 4, 3.2, "run folders of the same run, extracted array"
    "ripple", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "tdcrange", "bench", "benches", 3, 115, "CI run under taskset -c 0,1 (tt 111, ss_cold 161, ff_cold 114 s with nine periods), scaled to its eight periods"
+   "tdcrange", "bench", "benches", 3, 132.3, "run folders of the same run, extracted skew cell"
    "trim", "bench", "benches", 4, "", "not built, runs counted from the limits"
-   "vgl", "bench", "benches", 44, 5, "CI run under taskset -c 0,1, extracted cells"
-   "vgl_lsb", "bench", "benches", 2, 13, "CI run under taskset -c 0,1, extracted cells"
-   "vgl_msb", "bench", "benches", 1, 222, "CI run under taskset -c 0,1, extracted cells"
-   "vgl_step", "bench", "benches", 4, 24, "CI run under taskset -c 0,1, extracted cells"
-   "vtc_gain", "bench", "benches", 8, 21.5, "CI run before, extracted cell"
-   "vtc_mc", "bench", "benches", 40, 6.5, "CI run before, extracted cell"
-   "vtc_noise", "bench", "benches", 4, 0.4, "CI run before, extracted cell"
-   "vtc_trim", "bench", "benches", 4, 169, "CI run before, extracted cell"
+   "vgl", "bench", "benches", 44, 4.3, "run folders of the same run, extracted cells"
+   "vgl_lsb", "bench", "benches", 2, 8.5, "run folders of the same run, extracted cells"
+   "vgl_msb", "bench", "benches", 1, 231, "run folders of the same run, extracted cells"
+   "vgl_step", "bench", "benches", 4, 17.2, "run folders of the same run, extracted cells"
+   "vtc_gain", "bench", "benches", 8, 20.5, "run folders of the same run, extracted cell"
+   "vtc_mc", "bench", "benches", 40, 5.3, "run folders of the same run, extracted cell"
+   "vtc_noise", "bench", "benches", 4, 0.8, "run folders of the same run, extracted cell"
+   "vtc_trim", "bench", "benches", 4, 147, "run folders of the same run, extracted cell"
 
 .. csv-table:: Allocations
    :header: "Budget", "Minutes", "Covers"
