@@ -120,6 +120,8 @@ let k = 3
 while k lt 18
   let value = lag[k]
   echo "lag_$&k = $&value"
+  let value = level[k]
+  echo "level_$&k = $&value"
   let k = k + 1
 end
 .endc

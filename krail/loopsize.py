@@ -187,22 +187,25 @@ def gain_rows(ramps, corner):
     return rows
 
 
-def vtc_figures(ramps, corner, levels, timing_row):
-    """The VTC's time gain, crossing and lag curve at the corner's VIN, the levels in ascending order; at a VIN
-    between two gain benches each level is interpolated as the timing cells interpolate the gain."""
+def vtc_figures(ramps, corner, timing_row):
+    """The VTC's time gain, crossing and lag curve at the corner's VIN, at the levels that the gain bench measured,
+    in ascending order; at a VIN between two gain benches each level is interpolated as the timing cells
+    interpolate the gain."""
     rows = gain_rows(ramps, corner)
     vin = corner["vin"]
     own = [row for row in rows if math.isclose(row["vin"], vin)]
+    levels = rows[0].get("levels_v", [])
     for row in rows:
-        if len(row.get("lag_s", [])) != len(levels):
+        if row.get("levels_v") != levels or len(row.get("lag_s", [])) != len(levels) or not levels:
             raise KrailError(f"{corner['name']}: the gain bench at VIN {row['vin']:g} V gives "
-                             f"{len(row.get('lag_s', []))} lags for {len(levels)} levels")
+                             f"{len(row.get('lag_s', []))} lags at levels {row.get('levels_v')}, not at the "
+                             f"{len(levels)} levels {levels}")
     if own:
         lags = list(own[0]["lag_s"])
         source = f"gain bench at VIN {vin:g} V"
     else:
         lags = [interpolated([{"name": row["name"], "vin": row["vin"], "lag": row["lag_s"][k]}
-                                       for row in rows], corner["name"], vin, "lag") for k in range(len(levels))]
+                              for row in rows], corner["name"], vin, "lag") for k in range(len(levels))]
         measured = " and ".join(f"{row['vin']:g}" for row in sorted(rows, key=lambda row: row["vin"]))
         source = f"interpolated between the gain benches at VIN {measured} V"
     order = sorted(range(len(levels)), key=lambda k: levels[k])
@@ -312,7 +315,7 @@ def judge_cycle_gain(entries, limit=CYCLE_GAIN_LIMIT):
     return misses
 
 
-def measured(spec, stage, corners, drains, replica, ramps, timing, levels, lsb_units):
+def measured(spec, stage, corners, drains, replica, ramps, timing, lsb_units):
     """The loop's figures at every study corner from the drain sweeps and the cells' measured sections."""
     if len(drains) != 2 * len(corners):
         raise KrailError(f"{len(drains)} drain sweeps for {len(corners)} study corners")
@@ -324,7 +327,7 @@ def measured(spec, stage, corners, drains, replica, ramps, timing, levels, lsb_u
         tdc = tdc_figures(row)
         entry = {key: corner[key] for key in ("name", "process", "temp", "vin", "cap", "signoff")}
         entry.update(vgl_v=point["vgl"], i_target_a=point["i_target"], **unit, gm_lsb_s=point["gm_rep"])
-        entry["vtc"] = vtc_figures(ramps, corner, levels, row)
+        entry["vtc"] = vtc_figures(ramps, corner, row)
         entry["tdc"] = tdc
         entry["kick"] = kick_figures(replica, corner, lsb_units)
         entry["loads"] = loads(spec, unit, tdc["v_res_v"], stage["k_boost"])

@@ -209,7 +209,7 @@ def run(spec, build_dir, jobs=0):
                                 ramps["study_end_to_end"], logic)
     timing.pop("study_turns")
     loop.update(loopsize.measured(spec, loop, study, results[len(kicks) + len(chars):], replica, ramps, timing,
-                                  vtc.gain_levels(), vgl.MSB_UNITS * array.unit_lsb))
+                                  vgl.MSB_UNITS * array.unit_lsb))
     seconds = time.monotonic() - start
     result = report(spec, array, width_nm, window, ohms, sweeps, corners, seconds)
     result["loop"] = loop

@@ -109,15 +109,15 @@ def test_a_missing_kick_or_gain_bench_fails_with_its_name():
 LEVELS = [0.7, 0.8, 0.9, 0.0, 0.5]
 
 
-def gain_row(vin, lags):
-    return {"name": "tt", "vin": vin, "lag_s": lags}
+def gain_row(vin, lags, levels=LEVELS):
+    return {"name": "tt", "vin": vin, "lag_s": lags, "levels_v": levels}
 
 
 def test_lag_curve_is_interpolated_level_by_level_and_sorted():
     ramps = {"end_to_end": [gain_row(1.0, [-2e-9, 0.0, 2e-9, -20e-9, -8e-9]),
                             gain_row(1.32, [-1e-9, 1e-9, 3e-9, -10e-9, -4e-9])]}
     timing = {"time_gain_s_per_v": 28e-9, "crossing_s": 23e-9}
-    found = loopsize.vtc_figures(ramps, corner("tt", "tt", 27.0, 1.2, True), LEVELS, timing)
+    found = loopsize.vtc_figures(ramps, corner("tt", "tt", 27.0, 1.2, True), timing)
     share = 0.2 / 0.32
     assert found["levels_v"] == [0.0, 0.5, 0.7, 0.8, 0.9]
     assert found["lag_s"] == pytest.approx([-20e-9 + 10e-9 * share, -8e-9 + 4e-9 * share, -2e-9 + 1e-9 * share,
@@ -127,9 +127,10 @@ def test_lag_curve_is_interpolated_level_by_level_and_sorted():
 
 
 def test_lag_curve_at_a_measured_vin_and_a_late_collapsed_edge():
-    ramps = {"study_end_to_end": [{"name": "sf", "vin": 1.2, "lag_s": [-2e-9, 0.0, 2e-9, -20e-9, 1e-12]}]}
+    ramps = {"study_end_to_end": [{"name": "sf", "vin": 1.2, "lag_s": [-2e-9, 0.0, 2e-9, -20e-9, 1e-12],
+                                   "levels_v": LEVELS}]}
     timing = {"time_gain_s_per_v": 27e-9, "crossing_s": 23e-9}
-    found = loopsize.vtc_figures(ramps, corner("sf", "sf", 27.0, 1.2), LEVELS, timing)
+    found = loopsize.vtc_figures(ramps, corner("sf", "sf", 27.0, 1.2), timing)
     assert found["source"] == "gain bench at VIN 1.2 V"
     assert found["lag_s"] == [-20e-9, 1e-12, -2e-9, 0.0, 2e-9]
     assert found["collapse_out_first"] is False
@@ -139,19 +140,25 @@ def test_lag_curve_is_never_extrapolated_nor_taken_short():
     ramps = {"end_to_end": [gain_row(1.0, [0.0] * 5), gain_row(1.32, [0.0] * 5)]}
     timing = {"time_gain_s_per_v": 28e-9, "crossing_s": 23e-9}
     with pytest.raises(KrailError, match="not around 1.4 V"):
-        loopsize.vtc_figures(ramps, corner("tt", "tt", 27.0, 1.4, True), LEVELS, timing)
+        loopsize.vtc_figures(ramps, corner("tt", "tt", 27.0, 1.4, True), timing)
     ramps["end_to_end"][1]["lag_s"] = [0.0] * 4
-    with pytest.raises(KrailError, match="tt: the gain bench at VIN 1.32 V gives 4 lags for 5 levels"):
-        loopsize.vtc_figures(ramps, corner("tt", "tt", 27.0, 1.2, True), LEVELS, timing)
+    with pytest.raises(KrailError, match="tt: the gain bench at VIN 1.32 V gives 4 lags at levels"):
+        loopsize.vtc_figures(ramps, corner("tt", "tt", 27.0, 1.2, True), timing)
+
+    # the two VIN must have measured the same levels, or the interpolation would mix them
+    ramps = {"end_to_end": [gain_row(1.0, [0.0] * 5), gain_row(1.32, [0.0] * 5, [0.7, 0.8, 0.91, 0.0, 0.5])]}
+    with pytest.raises(KrailError, match="not at the 5 levels"):
+        loopsize.vtc_figures(ramps, corner("tt", "tt", 27.0, 1.2, True), timing)
+    ramps = {"end_to_end": [gain_row(1.0, [], []), gain_row(1.32, [], [])]}
+    with pytest.raises(KrailError, match="not at the 0 levels"):
+        loopsize.vtc_figures(ramps, corner("tt", "tt", 27.0, 1.2, True), timing)
 
 
-def test_gain_levels_are_read_from_the_bench_and_a_garbled_one_fails():
-    assert vtc.gain_levels() == [0.7, 0.725, 0.75, 0.775, 0.8, 0.825, 0.85, 0.875, 0.9, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5]
+def test_gain_bench_prints_its_levels():
+    # the deck measures each period's VOUT and prints it beside the lag, and the sizing reads both by name
     text = (ROOT / vtc.GAIN_DECK).read_text()
-    with pytest.raises(KrailError, match="no source vvout"):
-        vtc.gain_levels(text.replace("vvout vout", "bvout vout"))
-    with pytest.raises(KrailError, match="'0.x' where a number stands"):
-        vtc.gain_levels(text.replace("1300.1n 0.1", "1300.1n 0.x"))
+    assert 'echo "level_$&k = $&value"' in text
+    assert all(f"level_{k}" in vtc.GAIN_FIELDS for k in vtc.GAIN_PERIODS)
 
 
 def sweep(values, currents):

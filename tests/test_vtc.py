@@ -155,9 +155,10 @@ def test_study_corners_run_the_gain_bench_at_their_own_vin(built):
     _, misses = vtc.judge_gain(rows)
     for row in misses:
         assert any(miss.startswith(f"{row['name']} at VIN") for miss in size["vtc"]["end_to_end_misses"])
-    levels = vtc.gain_levels()
-    order = sorted(range(len(levels)), key=lambda k: levels[k])
     for row in rows:
+        levels = row["levels_v"]
+        order = sorted(range(len(levels)), key=lambda k: levels[k])
         entry = next(entry for entry in size["loop"]["corners"] if entry["name"] == row["name"])
+        assert entry["vtc"]["levels_v"] == [levels[k] for k in order]
         assert entry["vtc"]["lag_s"] == [row["lag_s"][k] for k in order]
         assert entry["vtc"]["time_gain_s_per_v"] == row["time_gain_s_per_v"]

@@ -1,9 +1,5 @@
-import itertools
 import math
-import re
 from pathlib import Path
-
-import numpy as np
 
 from krail.cells.parts import Instance, Mim, Mos, Subckt, nmos, pmos
 from krail.errors import KrailError
@@ -438,55 +434,14 @@ def end_to_end(spec, corners, library_of, folder, jobs, netlist, sizes, t_res, t
     }
 
 
-def gain_levels(text=None):
-    """VOUT of the gain bench in the periods whose lags it prints, read from its source and clock."""
-    text = (ROOT / GAIN_DECK).read_text() if text is None else text
-    lines = text.splitlines()
-
-    def statement(name):
-        for k, line in enumerate(lines):
-            if line.split()[:1] == [name]:
-                body = [line] + [more[1:] for more in itertools.takewhile(lambda l: l.startswith("+"), lines[k + 1:])]
-                return " ".join(body)
-        raise KrailError(f"{GAIN_DECK} has no source {name}")
-
-    def words(name, kind):
-        found = re.search(rf"{kind}\(([^)]*)\)", statement(name))
-        if not found:
-            raise KrailError(f"{GAIN_DECK}: source {name} is not a {kind}")
-        return found.group(1).split()
-
-    def number(word, name):
-        try:
-            return float(word[:-1]) * 1e-9 if word.endswith("n") else float(word)
-        except ValueError:
-            raise KrailError(f"{GAIN_DECK}: source {name} has {word!r} where a number stands") from None
-
-    clock = words("vck", "pulse")
-    if len(clock) != 7:
-        raise KrailError(f"{GAIN_DECK}: the clock vck is not a pulse of seven values")
-    delay, period = number(clock[2], "vck"), number(clock[6], "vck")
-    pwl = [number(word, "vvout") for word in words("vvout", "pwl")]
-    if len(pwl) % 2 or len(pwl) < 4:
-        raise KrailError(f"{GAIN_DECK}: the pwl of vvout has an odd or short list")
-    times, volts = pwl[0::2], pwl[1::2]
-    # the lag of period k is taken while CK is low, from the falling CK to the next rising one
-    levels = []
-    for k in GAIN_PERIODS:
-        at = k * period + delay + 0.5 * (period - delay)
-        if not times[0] <= at <= times[-1]:
-            raise KrailError(f"{GAIN_DECK}: vvout ends before period {k}")
-        levels.append(round(float(np.interp(at, times, volts)), 6))
-    return levels
-
-
 def gain_figures(row):
     """The gain bench's printed figures under the names of size.json."""
     return {"time_gain_s_per_v": row["time_gain"], "ramp_gain_s_per_v": row["ramp_gain"],
             "gain_ratio": row["gain_ratio"], "ratio_min": row["ratio_min"], "ratio_max": row["ratio_max"],
             "crossing_s": row["crossing"], "balance_mid_v": row["balance"], "eq1_error_v": row["eq1_error"],
             "collapse_out_first": bool(row["collapse_out_first"]), "supply_a": row["supply"],
-            "lag_s": [row[f"lag_{k}"] for k in GAIN_PERIODS]}
+            "lag_s": [row[f"lag_{k}"] for k in GAIN_PERIODS],
+            "levels_v": [round(row[f"level_{k}"], 6) for k in GAIN_PERIODS]}
 
 
 def trim_figures(row):
@@ -520,7 +475,8 @@ GAIN_DECK = "benches/vtc_gain.sp"
 GAIN_PERIODS = range(3, 18)
 TRIM_DECK = "benches/vtc_trim.sp"
 GAIN_FIELDS = ("time_gain", "ramp_gain", "gain_ratio", "ratio_min", "ratio_max", "crossing", "balance",
-               "eq1_error", "collapse_out_first", "supply") + tuple(f"lag_{k}" for k in GAIN_PERIODS)
+               "eq1_error", "collapse_out_first", "supply") + tuple(f"lag_{k}" for k in GAIN_PERIODS) + tuple(
+    f"level_{k}" for k in GAIN_PERIODS)
 TRIM_FIELDS = ("monotonic", "vout_lowest", "vout_highest", "min_step", "unbracketed") + tuple(
     f"balance_{code}" for code in range(2**TRIM_BITS))
 GAIN_LIMIT = 0.2
