@@ -10,12 +10,12 @@ import subprocess
 import sys
 import tempfile
 import time
-from dataclasses import dataclass, replace
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from krail import loopsize
+from krail import loopsize, spec
 from krail.errors import KrailError
 from krail.models import loop as model
 
@@ -29,12 +29,6 @@ SETTLE_BAND = 0.010
 PHASES = 10
 BEFORE = 20
 TAIL = 60
-RIPPLE_LIMIT = 0.010
-OUTPUT_LIMITS = (0.775, 0.825)
-LOADREG_LIMIT = 0.015
-UNDERSHOOT_LIMIT = 0.150
-BOOST_CUT_LIMIT = 40.0
-SETTLE_LIMIT = 20e-6
 UGF_LIMIT = 0.25
 UGF_STEP = 3
 FORCED = 8
@@ -69,6 +63,46 @@ class Plan:
 FULL = Plan()
 QUICK = Plan(settle=60, window=150, light_window=150, step_cycles=160, edges=(10e-9, 100e-9, 1e-6, 10e-6),
              samples=8, park=100, average=20)
+
+
+@dataclass(frozen=True)
+class Limits:
+    """The specification's limits that the study's verdicts use."""
+
+    ripple: float
+    output: tuple
+    loadreg: float
+    settle: float
+    undershoot: float
+    boost_cut: float
+
+
+def limits_of(regulator):
+    """The limits from the specification's rows; the output window at 0.1 mA is vout_light's."""
+    rows = {row.name: row for row in regulator.rows}
+
+    def bound(name, side):
+        value = getattr(rows[name], side) if name in rows else None
+        if value is None:
+            raise KrailError(f"the specification {regulator.name} gives no {side} for the row {name}")
+        return value
+
+    return Limits(ripple=bound("ripple", "max"), output=(bound("vout_light", "min"), bound("vout_light", "max")),
+                  loadreg=bound("loadreg", "max"), settle=bound("settle", "max"),
+                  undershoot=bound("undershoot", "max"), boost_cut=bound("boost_cut", "min"))
+
+
+def specification_of(size):
+    """The specification that the sizing read, which must not have changed since."""
+    try:
+        path, sha = Path(size["spec"]["path"]), size["spec"]["sha256"]
+    except (KeyError, TypeError) as error:
+        raise KrailError(f"size.json lacks the specification's path or hash ({error})") from error
+    path = path if path.is_absolute() else ROOT / path
+    regulator = spec.load(path)
+    if regulator.sha256 != sha:
+        raise KrailError(f"{path} has changed since the sizing that wrote size.json; size again")
+    return regulator
 
 
 # picks
@@ -129,7 +163,7 @@ def boost_cut(on, off):
     return 100.0 * (off - on) / off
 
 
-def loadreg(light, heavy, vref):
+def loadreg(light, heavy, vref, limits):
     """Output rows of one draw from the parked outputs of both start sides.
 
     light and heavy hold one (from below, from above) pair per sample; each row takes the side further
@@ -154,10 +188,10 @@ def loadreg(light, heavy, vref):
         mean, sigma = float(values.mean()), float(values.std(ddof=1))
         stats[name] = {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma,
                        "least": float(values.min()), "greatest": float(values.max())}
-    low, high = OUTPUT_LIMITS
+    low, high = limits.output
     for name in ("vout_light", "vout_heavy"):
         stats[name]["met"] = bool(stats[name]["low"] >= low and stats[name]["high"] <= high)
-    stats["delta"]["met"] = bool(stats["delta"]["greatest"] <= LOADREG_LIMIT)
+    stats["delta"]["met"] = bool(stats["delta"]["greatest"] <= limits.loadreg)
     return {name: values.tolist() for name, values in rows.items()}, stats
 
 
@@ -257,10 +291,10 @@ def settle_time(record, times, loop, band=SETTLE_BAND):
     return np.asarray(settled), final
 
 
-def window_time(record, times, loop, limits=OUTPUT_LIMITS):
+def window_time(record, times, loop, limits):
     """Time from the step until the output stays inside the output row, per run."""
     period = 1.0 / loop.fck
-    outside = (record.low < limits[0]) | (record.high > limits[1])
+    outside = (record.low < limits.output[0]) | (record.high > limits.output[1])
     seconds = []
     for run in range(record.low.shape[0]):
         late = np.nonzero(outside[run])[0]
@@ -319,15 +353,15 @@ def holdoff_case(loop, corner, options, light, heavy, cycles):
     return row
 
 
-def recovery_case(loop, corner, options, light, heavy, cycles):
+def recovery_case(loop, corner, options, light, heavy, cycles, limits):
     record, times = step_runs(loop, corner, options, heavy, light, cycles)
     seconds, _ = settle_time(record, times, loop)
     start = model.simulate(loop, corner, options, model.Load(start=np.array([light])), cycles + 40, [0], [0.0])
     started, final = settle_time(start, np.zeros(1), loop)
     return {"recover_max_s": float(seconds.max()), "overshoot_max_v": float(overshoot(record).max()),
-            "recover_window_max_s": float(window_time(record, times, loop).max()),
+            "recover_window_max_s": float(window_time(record, times, loop, limits).max()),
             "startup": {"final_v": float(final[0]), "settle_s": float(started[0]),
-                        "window_s": float(window_time(start, np.zeros(1), loop)[0]),
+                        "window_s": float(window_time(start, np.zeros(1), loop, limits)[0]),
                         "code": float(start.code[0, -1])}}
 
 
@@ -399,13 +433,13 @@ def forced_runs(loop, corner, options, loads, offsets, scales, park, average):
     return np.stack(sides, axis=1), np.stack(parked, axis=1), np.stack(ripples, axis=1), predicted
 
 
-def mismatch_case(loop, corner, options, size, light, heavy, plan):
+def mismatch_case(loop, corner, options, size, light, heavy, plan, limits):
     offsets, scales, offset_sigma, scale_sigma = draw(size, plan.samples)
     n = plan.samples
     loads = np.concatenate([np.full(n, light), np.full(n, heavy)])
     sides, parked, ripples, predicted = forced_runs(loop, corner, options, loads, np.tile(offsets, 2),
                                                     np.tile(scales, 2), plan.park, plan.average)
-    rows, stats = loadreg(sides[:n], sides[n:], loop.vref)
+    rows, stats = loadreg(sides[:n], sides[n:], loop.vref, limits)
     return {"offset_sigma_v": offset_sigma, "scale_sigma": scale_sigma, "seed": SEED, "average": plan.average,
             "offsets_v": offsets.tolist(), "scales": scales.tolist(), "codes": [predicted[0], predicted[n]],
             "sides_light_v": sides[:n].tolist(), "sides_heavy_v": sides[n:].tolist(),
@@ -553,7 +587,7 @@ def call(task):
     return function(*args)
 
 
-def tasks_of(size, loop, corners, chosen, plan):
+def tasks_of(size, loop, corners, chosen, plan, limits):
     """Every run of the study as (section, key, function, arguments), heaviest first."""
     conditions = size["conditions"]
     light, heavy = conditions["iload_min_a"], conditions["iload_max_a"]
@@ -577,7 +611,7 @@ def tasks_of(size, loop, corners, chosen, plan):
     for name in names:
         tasks.append(("settle", name, settle_case, (loop, corners[name], chosen, light, heavy, plan.step_cycles)))
         tasks.append(("recovery", name, recovery_case, (loop, corners[name], chosen, light, heavy,
-                                                        plan.step_cycles)))
+                                                        plan.step_cycles, limits)))
         tasks.append(("disturbance", name, disturbance_case, (loop, corners[name], chosen)))
         for label, options in (("chosen", chosen), ("no proportional", replace(chosen, proportional=0.0)),
                                ("replica and dead band", MEASURES["replica and dead band"])):
@@ -590,13 +624,13 @@ def tasks_of(size, loop, corners, chosen, plan):
         for holdoff in ("plan", "both", "short"):
             tasks.append(("stability", f"{label}|{holdoff}", stability_case,
                           (loop, cold, replace(chosen, holdoff=holdoff), low, high, plan.step_cycles)))
-    tasks.append(("mismatch", "tt", mismatch_case, (loop, corners["tt"], chosen, size, light, heavy, plan)))
+    tasks.append(("mismatch", "tt", mismatch_case, (loop, corners["tt"], chosen, size, light, heavy, plan, limits)))
     for name in MAIN_CORNERS:
         tasks.append(("ugf", name, ugf_case, (loop, corners[name], chosen, size)))
     return tasks
 
 
-def summary(results, names, plan):
+def summary(results, names, plan, limits):
     """The picks and verdicts that the document states."""
     out = {}
     table = {}
@@ -606,22 +640,22 @@ def summary(results, names, plan):
         for load, vpp in zip(entry["loads_a"] + carry["loads_a"], entry["vpp_v"] + (carry["vpp_v"] or [])):
             table[(name, round(load, 9))] = vpp
     (corner, load), vpp = pick(table)
-    out["ripple"] = {"corner": corner, "load_a": load, "vpp_v": vpp, "met": vpp <= RIPPLE_LIMIT}
+    out["ripple"] = {"corner": corner, "load_a": load, "vpp_v": vpp, "met": vpp <= limits.ripple}
 
     lowest = pick({name: results["light"][f"chosen|{name}"]["vmin_v"] for name in names}, largest=False)
     highest = pick({name: results["light"][f"chosen|{name}"]["vmax_v"] for name in names})
     out["light"] = {"lowest": lowest, "highest": highest,
-                    "met": lowest[1] >= OUTPUT_LIMITS[0] and highest[1] <= OUTPUT_LIMITS[1]}
+                    "met": lowest[1] >= limits.output[0] and highest[1] <= limits.output[1]}
 
     unstable = []
     for name in names:
         for key, entry in results["settle"][name].items():
-            if key.startswith("boost") and (entry["tail_max_v"] > RIPPLE_LIMIT or entry["settle_max_s"] > SETTLE_LIMIT):
+            if key.startswith("boost") and (entry["tail_max_v"] > limits.ripple or entry["settle_max_s"] > limits.settle):
                 unstable.append(f"{name} {key.replace('|', ', ')}")
-        if results["disturbance"][name]["tail_max_v"] > RIPPLE_LIMIT:
+        if results["disturbance"][name]["tail_max_v"] > limits.ripple:
             unstable.append(f"{name} disturbance")
     for key, entry in results["stability"].items():
-        if key.endswith("|both") and entry["tail_max_v"] > RIPPLE_LIMIT:
+        if key.endswith("|both") and entry["tail_max_v"] > limits.ripple:
             unstable.append(f"ff_cold {key.replace('|', ', hold-off ')}")
     out["unstable"] = unstable
 
@@ -629,10 +663,10 @@ def summary(results, names, plan):
     shots = np.max([results["edges"][name]["on_max_v"] for name in names], axis=0)
     cuts = np.min([results["edges"][name]["cut_min_pct"] for name in names], axis=0)
     out["edges"] = {"edges_s": sweep, "undershoot_v": shots.tolist(), "cut_pct": cuts.tolist(),
-                    "undershoot_from_s": met_from(sweep, shots, lambda value: value <= UNDERSHOOT_LIMIT),
-                    "undershoot_at_s": crossing_edge(sweep, shots, UNDERSHOOT_LIMIT),
-                    "cut_met_s": [edge for edge, cut in zip(sweep, cuts) if cut >= BOOST_CUT_LIMIT],
-                    "cut_at_s": crossing_edge(sweep, cuts, BOOST_CUT_LIMIT)}
+                    "undershoot_from_s": met_from(sweep, shots, lambda value: value <= limits.undershoot),
+                    "undershoot_at_s": crossing_edge(sweep, shots, limits.undershoot),
+                    "cut_met_s": [edge for edge, cut in zip(sweep, cuts) if cut >= limits.boost_cut],
+                    "cut_at_s": crossing_edge(sweep, cuts, limits.boost_cut)}
 
     out["ugf"] = {name: {kind: abs(results["ugf"][name][kind]["difference"]) <= UGF_LIMIT
                          for kind in ("vref", "load", "unrounded")} for name in results["ugf"]}
@@ -651,10 +685,12 @@ def run(size_path, out_dir, quick=False, plots=True, jobs=1):
     for name in MAIN_CORNERS:
         if name not in corners:
             raise KrailError(f"the loop study needs the corner {name} in size.json's loop section")
-    tasks = tasks_of(size, loop, corners, chosen, plan)
+    limits = limits_of(specification_of(size))
+    tasks = tasks_of(size, loop, corners, chosen, plan, limits)
     say(started, f"{len(tasks)} batches on {jobs} {'process' if jobs == 1 else 'processes'}")
 
     results = {"generated_by": GENERATED_BY, "commit": made_by, "quick": quick, "corners": names,
+               "limits": asdict(limits),
                "size_json": {"path": str(size_path),
                              "sha256": hashlib.sha256(Path(size_path).read_bytes()).hexdigest()[:16]},
                "loop": {key: size["loop"][key] for key in ("n_max", "k_boost", "k_overrange", "noise_v", "measure",
@@ -672,7 +708,7 @@ def run(size_path, out_dir, quick=False, plots=True, jobs=1):
         outcomes = [call((function, args)) for _, _, function, args in tasks]
     for (section, key, _, _), outcome in zip(tasks, outcomes):
         results.setdefault(section, {})[key] = outcome
-    results["summary"] = summary(results, names, plan)
+    results["summary"] = summary(results, names, plan, limits)
     say(started, "runs done")
 
     def write(folder):
@@ -734,14 +770,14 @@ def tables(results):
              f"{picks['ripple']['corner']}, {picks['ripple']['load_a'] * 1e3:.2f} mA",
              "met" if picks["ripple"]["met"] else "missed"],
             ["Lowest output at 0.1 mA", f"{mv(picks['light']['lowest'][1])} mV", picks["light"]["lowest"][0],
-             "met" if picks["light"]["lowest"][1] >= OUTPUT_LIMITS[0] else "missed"],
+             "met" if picks["light"]["lowest"][1] >= results["limits"]["output"][0] else "missed"],
             ["Highest output at 0.1 mA", f"{mv(picks['light']['highest'][1])} mV", picks["light"]["highest"][0],
-             "met" if picks["light"]["highest"][1] <= OUTPUT_LIMITS[1] else "missed"],
+             "met" if picks["light"]["highest"][1] <= results["limits"]["output"][1] else "missed"],
             ["Cases with boost that do not settle or keep oscillating", str(len(picks["unstable"])),
              ", ".join(picks["unstable"]) or "none", "met" if not picks["unstable"] else "missed"],
-            ["Undershoot of 150 mV at most, from edge time", edge_or_none(edges["undershoot_from_s"]),
+            [f"Undershoot of {results['limits']['undershoot'] * 1e3:g} mV at most, from edge time", edge_or_none(edges["undershoot_from_s"]),
              f"crossing near {edge_or_none(edges['undershoot_at_s'])}", ""],
-            ["Boost cut of 40 % at least, at edge times", ", ".join(edge_text(edge) for edge in edges["cut_met_s"])
+            [f"Boost cut of {results['limits']['boost_cut']:g} % at least, at edge times", ", ".join(edge_text(edge) for edge in edges["cut_met_s"])
              or "none", f"crossing near {edge_or_none(edges['cut_at_s'])}", ""]]
     rows += [[f"UGF fit at {name}", ", ".join(f"{kind} {'met' if met else 'missed'}" for kind, met in entry.items()),
               "", ""] for name, entry in picks["ugf"].items()]
@@ -903,7 +939,7 @@ def figures(size, loop, corners, chosen, out_dir, plan, made_by, results):
             continue
         entry = results["ripple"][f"{measure}|ff_cold"]
         axes.plot(np.array(entry["loads_a"]) * 1e3, np.array(entry["vpp_v"]) * 1e3, marker=".", label=measure)
-    axes.axhline(RIPPLE_LIMIT * 1e3, color="black", linewidth=0.8)
+    axes.axhline(results["limits"]["ripple"] * 1e3, color="black", linewidth=0.8)
     axes.set_ylim(0, 60)
     finish(figure, axes, pyplot, "ripple at ff_cold (axis cut at 60 mV)", "load (mA)", "ripple (mV peak to peak)",
            out_dir / "ripple.png", made_by)
@@ -938,7 +974,7 @@ def figures(size, loop, corners, chosen, out_dir, plan, made_by, results):
         for boost, style in ((True, "-"), (False, "--")):
             axes.plot(np.array(entry["edges_s"]) * 1e9, np.array(entry["on_max_v" if boost else "off_max_v"]) * 1e3,
                       style, color=f"C{k}", marker=".", label=f"{name}, {'boost' if boost else 'no boost'}")
-    axes.axhline(UNDERSHOOT_LIMIT * 1e3, color="black", linewidth=0.8)
+    axes.axhline(results["limits"]["undershoot"] * 1e3, color="black", linewidth=0.8)
     axes.set_xscale("log")
     finish(figure, axes, pyplot, "undershoot of the 0.1 to 10 mA step", "edge time (ns)", "undershoot (mV)",
            out_dir / "edges.png", made_by)

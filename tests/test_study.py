@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from krail import study
+from krail import spec, study
 from krail.errors import KrailError
 from krail.models import loop as model
 
@@ -16,6 +16,8 @@ SIZE = model.load_size(CASES / "size.json")
 LOOP, CORNERS = model.from_size(SIZE)
 PERIOD = 1 / LOOP.fck
 CLOAD = SIZE["conditions"]["cload_f"]
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = study.limits_of(spec.load(ROOT / "specs" / "aon_0v8.toml"))
 
 
 def in_orders(table):
@@ -67,7 +69,7 @@ def test_light_load_picks_over_corners():
     light = {"tt": (0.790, 0.806), "ff_cold": (0.780, 0.803), "ss_cold": (0.795, 0.812)}
     for given in in_orders(light):
         results, plan = fake(given)
-        out = study.summary(results, list(given), plan)
+        out = study.summary(results, list(given), plan, LIMITS)
         assert out["light"]["lowest"] == ("ff_cold", 0.780)
         assert out["light"]["highest"] == ("ss_cold", 0.812)
         assert out["light"]["met"]
@@ -75,18 +77,18 @@ def test_light_load_picks_over_corners():
     # just past each end of the output window
     for low, high, met in ((0.7749, 0.80, False), (0.7751, 0.80, True), (0.79, 0.8251, False), (0.79, 0.8249, True)):
         results, plan = fake({"tt": (low, high), "ff_cold": (0.79, 0.81)})
-        assert study.summary(results, ["tt", "ff_cold"], plan)["light"]["met"] is met
+        assert study.summary(results, ["tt", "ff_cold"], plan, LIMITS)["light"]["met"] is met
 
 
 def test_ripple_pick_over_corners_and_loads():
     vpp = {"tt": [4e-3, 9e-3], "ff_cold": [9e-3, 2e-3]}
     for given in in_orders({"tt": (0.79, 0.81), "ff_cold": (0.79, 0.81)}):
         results, plan = fake(given, vpp=vpp)
-        out = study.summary(results, list(given), plan)["ripple"]
+        out = study.summary(results, list(given), plan, LIMITS)["ripple"]
         assert (out["corner"], out["load_a"], out["vpp_v"]) == ("ff_cold", 4.6e-3, 9e-3)
         assert out["met"]
     results, plan = fake({"tt": (0.79, 0.81)}, vpp={"tt": [4e-3, 10.1e-3]})
-    assert not study.summary(results, ["tt"], plan)["ripple"]["met"]
+    assert not study.summary(results, ["tt"], plan, LIMITS)["ripple"]["met"]
 
 
 @pytest.mark.parametrize("changes, flagged", [
@@ -98,7 +100,7 @@ def test_ripple_pick_over_corners_and_loads():
 ])
 def test_unstable_cases(changes, flagged):
     results, plan = fake({"tt": (0.79, 0.81)}, **changes)
-    assert study.summary(results, ["tt"], plan)["unstable"] == flagged
+    assert study.summary(results, ["tt"], plan, LIMITS)["unstable"] == flagged
 
 
 # load regulation under mismatch
@@ -111,17 +113,17 @@ def pairs(values, other=0.8):
 def test_loadreg_takes_the_side_further_from_the_reference():
     light = [[0.795, 0.803], [0.801, 0.790]]
     heavy = [[0.799, 0.812], [0.806, 0.804]]
-    rows, _ = study.loadreg(light, heavy, 0.8)
+    rows, _ = study.loadreg(light, heavy, 0.8, LIMITS)
     assert rows["vout_light"] == pytest.approx([0.795, 0.790])
     assert rows["vout_heavy"] == pytest.approx([0.812, 0.806])
     assert rows["signed"] == pytest.approx([0.017, 0.016])
     assert rows["delta"] == pytest.approx([0.017, 0.016])
 
-    swapped, _ = study.loadreg([pair[::-1] for pair in light], [pair[::-1] for pair in heavy], 0.8)
+    swapped, _ = study.loadreg([pair[::-1] for pair in light], [pair[::-1] for pair in heavy], 0.8, LIMITS)
     assert swapped == rows
 
     # a heavy output below the light one: delta stays positive
-    rows, stats = study.loadreg(heavy, light, 0.8)
+    rows, stats = study.loadreg(heavy, light, 0.8, LIMITS)
     assert rows["signed"] == pytest.approx([-0.017, -0.016])
     assert rows["delta"] == pytest.approx([0.017, 0.016])
     assert stats["delta"]["mean"] > 0
@@ -133,7 +135,7 @@ def test_loadreg_three_sigma_limits(centre, edge, met):
     # two samples whose mean plus or minus 3 sigma (ddof 1) lands on the edge
     spread = abs(edge - centre) / (3 * math.sqrt(2))
     values = [centre - spread, centre + spread]
-    _, stats = study.loadreg(pairs(values), pairs(values), 0.8)
+    _, stats = study.loadreg(pairs(values), pairs(values), 0.8, LIMITS)
     assert (stats["vout_heavy"]["high"] if edge > centre else stats["vout_heavy"]["low"]) == pytest.approx(edge)
     assert stats["vout_light"]["met"] is met
     assert stats["vout_heavy"]["met"] is met
@@ -143,7 +145,7 @@ def test_loadreg_three_sigma_limits(centre, edge, met):
 def test_loadreg_delta_limit(delta, met):
     light = pairs([0.8 - delta / 2, 0.799])
     heavy = pairs([0.8 + delta / 2, 0.801])
-    _, stats = study.loadreg(light, heavy, 0.8)
+    _, stats = study.loadreg(light, heavy, 0.8, LIMITS)
     assert stats["delta"]["greatest"] == pytest.approx(delta)
     assert stats["delta"]["met"] is met
 
@@ -156,7 +158,7 @@ def test_loadreg_delta_limit(delta, met):
 ])
 def test_loadreg_refuses_garbled_draws(light, heavy):
     with pytest.raises(KrailError):
-        study.loadreg(light, heavy, 0.8)
+        study.loadreg(light, heavy, 0.8, LIMITS)
 
 
 def mismatch_size(total=0.0139, sigma=0.0467):
@@ -204,7 +206,7 @@ def test_forced_runs_park_at_the_offset():
 def test_mismatch_case_runs():
     plan = replace(study.QUICK, samples=2, park=30, average=10)
     size = dict(SIZE, **mismatch_size())
-    result = study.mismatch_case(LOOP, CORNERS["tt"], model.chosen(SIZE), size, 1e-4, 1e-2, plan)
+    result = study.mismatch_case(LOOP, CORNERS["tt"], model.chosen(SIZE), size, 1e-4, 1e-2, plan, LIMITS)
     assert len(result["rows"]["vout_light"]) == 2
     assert set(result["stats"]) == {"vout_light", "vout_heavy", "delta", "signed"}
     assert result["codes"][1] > result["codes"][0]
@@ -242,7 +244,7 @@ def test_window_time_against_hand():
     low[1, 25] = 0.7749
     low[1, 26] = 0.7751
     record = model.Record(sample=mean.copy(), low=low, high=high, mean=mean, code=0 * mean, boost=0 * mean)
-    assert study.window_time(record, np.full(2, 20 * PERIOD), LOOP) == pytest.approx([3 * PERIOD, 6 * PERIOD])
+    assert study.window_time(record, np.full(2, 20 * PERIOD), LOOP, LIMITS) == pytest.approx([3 * PERIOD, 6 * PERIOD])
 
 
 def test_carried_start_holds_its_sign():
@@ -328,7 +330,7 @@ def test_ripple_at_the_msb_carry_at_ss_cold():
     options = model.chosen(SIZE)
     vpp, _, _ = study.ripple(LOOP, corner, options, study.carry_loads(LOOP, corner, options), settle=100,
                              window=600)
-    assert vpp.max() <= study.RIPPLE_LIMIT
+    assert vpp.max() <= LIMITS.ripple
 
 
 # UGF
@@ -384,3 +386,19 @@ def test_study_needs_the_main_corners(tmp_path):
     with pytest.raises(KrailError, match="needs the corner ss_cold"):
         study.run(tmp_path / "size.json", tmp_path / "loop", plots=False)
     assert not (tmp_path / "loop").exists()
+
+
+def test_limits_come_from_the_specification(tmp_path):
+    assert LIMITS == study.Limits(ripple=0.010, output=(0.775, 0.825), loadreg=0.015, settle=20e-6, undershoot=0.150,
+                                  boost_cut=40.0)
+    regulator = spec.load(ROOT / "specs" / "aon_0v8.toml")
+    without = replace(regulator, rows=[row for row in regulator.rows if row.name != "boost_cut"])
+    with pytest.raises(KrailError, match="no min for the row boost_cut"):
+        study.limits_of(without)
+
+    # a specification changed after the sizing is refused
+    size = {"spec": {"path": str(ROOT / "specs" / "aon_0v8.toml"), "sha256": "0" * 64}}
+    with pytest.raises(KrailError, match="has changed since the sizing"):
+        study.specification_of(size)
+    with pytest.raises(KrailError, match="lacks the specification"):
+        study.specification_of({})
