@@ -199,7 +199,9 @@ sides.
      - CK_ADD falls, turn counter released 0.44 ns later
    * - 19.5 to 29.2 ns
      - crossing of VREF, from ff_cold at VIN 1.32 V to ss_cold at VIN 1.0 V
-       (the sizing's end-to-end runs of the VTC schematic)
+       (the sizing's end-to-end runs of the VTC schematic); the drawn VTC
+       crosses later at ss_cold and ss_hot with VIN 1.0 V (the document
+       "Voltage-to-time converter", section Sign-off on the extracted cells)
    * - up to 50 ns
      - count pulses, the last one 0.68 ns before CK rises at the latest
    * - 50 ns
@@ -285,9 +287,13 @@ The logic fixes what the PPD, the ring and the boost detector must give it.
   conversion has been sent, and high when a further count could still come.
   The loop model counts a pulse that survives exactly the turns that fit
   as finished. krail_tdc does not flag a pulse that is still circulating
-  with fewer than N_max turns at the rising CK; at least one turn more than
-  N_max fits after the VTC's latest crossing at every signed-off corner, so
-  only a later edge meets the case, and it stands on the pending list.
+  with fewer than N_max turns at the rising CK. The turns that fit are
+  counted from the latest crossing of the VTC's schematic runs, after which
+  at least one turn more than N_max fits at every signed-off corner. After
+  the drawn VTC's later crossing at ss_cold and ss_hot with VIN 1.0 V the
+  N_max-th count can arrive inside the turn counter's window (a review's run
+  of krail_tdc on the extracted skew cell, not repeated by the project), so
+  the drawn VTC's own edges can meet the case. It stands on the pending list.
 - No PHI_CNT pulse may come while CK_ADD is high.
 
 Verification

@@ -159,7 +159,8 @@ them has been repeated by the project.
        code on CK_ADD (document "Controller logic"). The sizing takes N_max
        from the measured crossings: at least 7 turns of the ring (2.51 ns at
        ss_cold, 2.76 ns at ss_hot, VIN 1.0 V) fit between the latest crossing
-       and the rising CK less the logic's count window, so N_max stays the
+       of the VTC's schematic runs and the rising CK less the logic's count
+       window, so N_max stays the
        loop's 4 (size.md of the build that landed the timing cells). The
        transistor-level run of the macro and the agree bench of the macro
        are not built yet.
@@ -703,3 +704,11 @@ landed the timing cells.
        schematic (5.30 to 7.32 mV), and the sizing with the drawn cell's
        parasitics (4.72 to 7.95 mV). The rows stay on the pending list with
        their figures.
+   * - Documents claimed more than held
+     - Turns after the drawn VTC's crossing, the boost threshold, the
+       quiescent total and the Monte Carlo and trim lines overstated, and
+       VREF's source was open.
+     - medium
+     - Documents state what the runs show.
+     - The documents.
+     - Corrected.

@@ -139,11 +139,20 @@ and the ring period the time between two turns. The offset is the PHI_ERR
 width that gives one turn, with the entry's trim, less T_res, found on a
 train of pulses whose step is three eighths of T_res, so a PHI_ERR of
 width W gives floor((W - offset) / T_res) turns. tau is PHI_ERR at dt = 0,
-the dead zone the least |dt| that gives one turn, and V_tauD the error at
-which BOOST sets over the time gain. The turns that fit are those whose
-count pulse arrives before CK rises, less the logic's count window, after
-the latest crossing of VREF. The time gain and the crossing at VIN 1.2 V are
-interpolated between the VTC's runs at 1.0 and 1.32 V.
+and the dead zone the least |dt| that gives one turn. V_tauD is the sizing's
+estimate of the error at which BOOST sets, taken as the rise delay of the
+boost delay gates less tau, over the time gain. The turns that fit are those
+whose count pulse arrives before CK rises, less the logic's count window,
+after the latest crossing of VREF in the VTC's schematic runs
+(vtc.end_to_end). The drawn VTC crosses later (the document "Voltage-to-time
+converter", section Sign-off on the extracted cells). No run of the project
+measures where BOOST sets or the turns after the drawn VTC's crossing. A
+review's run of krail_tdc on the extracted skew cell, not repeated by the
+project, gives two results at ss_cold and ss_hot with VIN 1.0 V. BOOST stays
+low for an error of 1.25 times V_tauD, and after the drawn VTC's crossing
+the N_max-th count can arrive inside the turn counter's window. The time
+gain and the crossing at VIN 1.2 V are interpolated between the VTC's
+schematic runs at 1.0 and 1.32 V.
 
 .. list-table:: The timing cells at the signed-off corners (krail size dldo on the tree that landed the timing cells: 32 sink units, no entry trim, tau_D of 4 delay gates, CK_ADD of 19 delay gates)
    :header-rows: 1
@@ -155,9 +164,9 @@ interpolated between the VTC's runs at 1.0 and 1.32 V.
      - Ring period (ns)
      - tau (ps)
      - Entry error (turns)
-     - V_tauD (mV)
+     - V_tauD, estimated (mV)
      - CK_ADD rise (ns)
-     - Turns that fit
+     - Turns that fit after the schematic's crossing
    * - tt
      - 1.2
      - 189
@@ -248,8 +257,8 @@ it was chosen; the charge that x shares with s grows with VIN and with the
 parasitic capacitance of s, and it dominates once that is counted. The
 logic needs CK_ADD 8.22 ns after CK at ss_cold and 7.51 ns at ss_hot, and
 the chain gives 9.67 and 11.68 ns. N_max is the loop's 4, and 5 turns fit at
-the slow corners. That sizing did not yet run the sf and fs corners or ff
-at 125 C.
+the slow corners after the schematic's crossing. That sizing did not yet run
+the sf and fs corners or ff at 125 C.
 
 The tdcrange bench
 ------------------
@@ -291,8 +300,10 @@ stand on the pending list with their figures.
      - 1: the late cases are counted alike by the thermometer at transistor
        level and by the one without delay
    * - boost_agree
-     - 1: BOOST is set exactly for the errors beyond the characterised
-       threshold, away from it by more than 20 %
+     - 1: for the bench's errors (0.3, 0.5, 1 and 35 ns), BOOST is set
+       exactly for those beyond the estimated threshold (the boost gates'
+       rise delay less tau, V_tauD in time). An error within 20 % of the
+       threshold is not judged.
 
 .. list-table:: The tdcrange bench on the extracted skew cell (signoff run signoff/dldo.toml on the tree that landed the timing cells)
    :header-rows: 1

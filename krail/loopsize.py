@@ -353,17 +353,19 @@ def markdown(loop):
         "",
         "Every figure below is measured by this sizing at the corner's own VIN. VGL is krail_vgl's at the corner "
         "(vgl.corners), and I_LSB and g_ds come from a drain sweep of one LSB with its gate at that VGL, at the "
-        "nominal output. The time gain and the crossing come from the VTC's gain bench (vtc.end_to_end, "
-        "vtc.study_end_to_end), interpolated between VIN 1.0 and 1.32 V where no bench ran at the corner's VIN, "
-        "and so does the edge order with VOUT collapsed. T_res, V_res, the dead zone, V_tauD, the ring period and "
-        "the code delay (CK_ADD after the rising CK) come from the timing cells (tdc.corners, tdc.study_corners). "
+        "nominal output. The time gain and the crossing come from the VTC's gain bench on the schematic "
+        "(vtc.end_to_end, vtc.study_end_to_end), interpolated between VIN 1.0 and 1.32 V where no bench ran at the "
+        "corner's VIN, and so does the edge order with VOUT collapsed. T_res, V_res, the dead zone, V_tauD "
+        "(estimated from the boost gates' rise delay less tau), the ring period and the code delay (CK_ADD after "
+        "the rising CK) come from the timing cells (tdc.corners, tdc.study_corners). "
         f"When the MSB ({kick['lsb_units']} LSB widths) switches on, its gates dump their charge onto VGL, and "
         "the units already on lose charge against a held VGL until VGL is back within "
         f"{kick['band_v'] * 1e3:g} mV (vgl.decoupling, with the chosen decoupling).",
         "",
         "| Corner | Sign-off | VIN (V) | VGL (V) | I_LSB (uA) | g_ds per LSB (uS) | Time gain (ps/mV) "
-        "| Crossing (ns) | PHI_OUT first when collapsed | T_res (ps) | V_res (mV) | Dead zone (ps) | V_tauD (mV) "
-        "| Turns that fit | Code delay (ns) | Gate charge (fC) | VGL step (mV) | Charge lost (pC) | VGL settles (ns) |",
+        "| Crossing (ns) | PHI_OUT first when collapsed | T_res (ps) | V_res (mV) | Dead zone (ps) "
+        "| V_tauD, estimated (mV) | Turns that fit after the schematic's crossing | Code delay (ns) "
+        "| Gate charge (fC) | VGL step (mV) | Charge lost (pC) | VGL settles (ns) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in loop["corners"]:

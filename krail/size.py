@@ -352,6 +352,8 @@ def markdown(result):
 # the plan's quiescent allocations, uA
 QUIESCENT_PLAN = {"VTC (comparators, ramps and bias)": 61, "replica": 24, "its amplifier": 5,
                   "controller and clock": 25, "gate drive": 8}
+QUIESCENT_UNMEASURED = {"controller and clock": "logic and timing cells built, supply not measured",
+                        "gate drive": "drivers built in the pass array, supply not measured"}
 QUIESCENT_LIMIT = 150
 
 
@@ -367,14 +369,16 @@ def quiescent(result):
              "its amplifier": supply["amplifier_a"]}
     lines = ["## Quiescent budget", "",
              "Sized figures are the worst signed-off corner of each cell; the replica counts IBIAS with I_target. "
-             "Parts not built yet carry the plan's allocation.", "",
+             "The controller's logic and timing cells and the pass array's gate drivers are built, but the sizing "
+             "does not measure their supply. The last row sums the measured parts only, so it is not the "
+             "regulator's quiescent current.", "",
              "| Part | Plan (uA) | Sized (uA) |", "|---|---|---|"]
-    total = 0.0
     for part, plan in QUIESCENT_PLAN.items():
-        value = sized.get(part)
-        total += value * 1e6 if value is not None else plan
-        lines.append(f"| {part} | {plan} | {value * 1e6:.1f} |" if value is not None else f"| {part} | {plan} | not built |")
-    lines += [f"| total | {sum(QUIESCENT_PLAN.values())} | {total:.1f} |", "",
+        value = sized[part] * 1e6 if part in sized else None
+        lines.append(f"| {part} | {plan} | {value:.1f} |" if value is not None
+                     else f"| {part} | {plan} | {QUIESCENT_UNMEASURED[part]} |")
+    lines += [f"| sum of the measured parts only | {sum(QUIESCENT_PLAN[part] for part in sized)} "
+              f"| {sum(sized.values()) * 1e6:.1f} |", "",
               f"The limit is {QUIESCENT_LIMIT} uA.", ""]
     return "\n".join(lines)
 

@@ -173,16 +173,18 @@ def test_loop_gain_against_the_kick_recovery(built):
     assert ff["settle"] == pytest.approx(hand, rel=0.5)
 
 
-def test_quiescent_budget_adds_the_sized_and_the_planned_parts():
+def test_quiescent_budget_sums_the_measured_parts_only():
     from krail import size
 
     result = {"vtc": {"end_to_end": [{"supply_a": 50e-6}, {"supply_a": 54e-6}]},
               "vgl": {"supply": {"i_target": 25e-6, "amplifier_a": 7e-6}}}
     text = size.quiescent(result)
-    # 54 + 26 + 7 sized, 25 + 8 planned
-    assert "| total | 123 | 120.0 |" in text
+    # 54 + 26 + 7 measured against 61 + 24 + 5 planned
+    assert "| sum of the measured parts only | 90 | 87.0 |" in text
     assert "| VTC (comparators, ramps and bias) | 61 | 54.0 |" in text
-    assert "| gate drive | 8 | not built |" in text
+    assert "| controller and clock | 25 | logic and timing cells built, supply not measured |" in text
+    assert "| gate drive | 8 | drivers built in the pass array, supply not measured |" in text
+    assert "| total |" not in text
     with pytest.raises(KrailError, match="supply figure"):
         size.quiescent({"vtc": {"end_to_end": []}, "vgl": {}})
     with pytest.raises(KrailError, match="supply figure"):

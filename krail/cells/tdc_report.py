@@ -1,8 +1,8 @@
 from krail.cells import tdc_size
 
 TABLE_HEAD = ("| Corner | VIN (V) | T_res (ps) | Time gain (ps/mV) | V_res (mV) | Ring period (ns) | Offset (ps) "
-              "| tau (ps) | Entry error (turns) | Dead zone (ps) | V_tauD (mV) | CK_ADD rise, fall, needed (ns) "
-              "| Turns that fit |")
+              "| tau (ps) | Entry error (turns) | Dead zone (ps) | V_tauD, estimated (mV) "
+              "| CK_ADD rise, fall, needed (ns) | Turns that fit after the schematic's crossing |")
 TABLE_RULE = "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 
 
@@ -32,9 +32,15 @@ def markdown(result):
         f"({most['point']}).", "",
         f"The ring's entry trims PHI_ERR by {delays['entry_cells']} buffers, so that a PHI_ERR of |dt| + tau gives "
         f"floor((|dt| + e) / T_res) turns with e, the entry error, near zero. tau_D is {delays['boost_cells']} delay "
-        f"gates, near {tdc_size.loopsize.V_TAUD_TURNS} T_res of error, and CK_ADD is {delays['ck_add_cells']} delay "
-        f"gates after CK. N_max is {result['n_max']}; at least {result['turns_fit']} turns fit between the latest "
-        f"crossing and the rising CK, less the logic's count window.", "",
+        "gates, chosen so that V_tauD, the sizing's estimate from their rise delay less tau over the time gain, lies "
+        f"near {tdc_size.loopsize.V_TAUD_TURNS} V_res. CK_ADD is {delays['ck_add_cells']} delay gates after CK. N_max "
+        f"is {result['n_max']}; at least {result['turns_fit']} turns fit between the latest crossing of the VTC's "
+        "schematic runs and the rising CK, less the logic's count window. The drawn VTC crosses later (the document "
+        "\"Voltage-to-time converter\", section Sign-off on the extracted cells). No run of the project measures "
+        "where BOOST sets or the turns after the drawn VTC's crossing. A review's run of krail_tdc on the extracted "
+        "skew cell, not repeated by the project, gives two results at ss_cold and ss_hot with VIN 1.0 V. BOOST stays "
+        "low for an error of 1.25 times V_tauD, and after the drawn VTC's crossing the N_max-th count can arrive "
+        "inside the turn counter's window.", "",
         "Where the VTC's gain bench did not run at a point's VIN (tt at 1.2 V), the time gain and the crossing are "
         "interpolated between its runs at 1.0 and 1.32 V. "
         "The offset is the PHI_ERR width that gives one turn less T_res, with the entry's trim and to the step of the "

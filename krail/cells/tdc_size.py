@@ -90,7 +90,8 @@ def pick_entry(rows):
 
 
 def pick_boost(rows, turns=loopsize.V_TAUD_TURNS):
-    """delay gates of tau_D so that BOOST sets near an error of V_tauD = turns V_res at every point"""
+    """delay gates of tau_D whose rise delay less tau, the estimate of V_tauD in time, lies nearest turns T_res
+    at every point"""
     best = None
     for cells in range(1, 16):
         errors = [math.log(max(cells * row["gate_rise_s"] - row["tau_s"], 1e-15) / (turns * row["t_res_s"]))
