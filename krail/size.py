@@ -374,9 +374,8 @@ def quiescent(result):
              "regulator's quiescent current.", "",
              "| Part | Plan (uA) | Sized (uA) |", "|---|---|---|"]
     for part, plan in QUIESCENT_PLAN.items():
-        value = sized[part] * 1e6 if part in sized else None
-        lines.append(f"| {part} | {plan} | {value:.1f} |" if value is not None
-                     else f"| {part} | {plan} | {QUIESCENT_UNMEASURED[part]} |")
+        shown = f"{sized[part] * 1e6:.1f}" if part in sized else QUIESCENT_UNMEASURED[part]
+        lines.append(f"| {part} | {plan} | {shown} |")
     lines += [f"| sum of the measured parts only | {sum(QUIESCENT_PLAN[part] for part in sized)} "
               f"| {sum(sized.values()) * 1e6:.1f} |", "",
               f"The limit is {QUIESCENT_LIMIT} uA.", ""]

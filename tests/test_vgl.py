@@ -185,6 +185,8 @@ def test_quiescent_budget_sums_the_measured_parts_only():
     assert "| controller and clock | 25 | logic and timing cells built, supply not measured |" in text
     assert "| gate drive | 8 | drivers built in the pass array, supply not measured |" in text
     assert "| total |" not in text
+    result["vtc"]["end_to_end"].reverse()
+    assert "| VTC (comparators, ramps and bias) | 61 | 54.0 |" in size.quiescent(result)
     with pytest.raises(KrailError, match="supply figure"):
         size.quiescent({"vtc": {"end_to_end": []}, "vgl": {}})
     with pytest.raises(KrailError, match="supply figure"):

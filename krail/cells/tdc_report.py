@@ -33,14 +33,13 @@ def markdown(result):
         f"The ring's entry trims PHI_ERR by {delays['entry_cells']} buffers, so that a PHI_ERR of |dt| + tau gives "
         f"floor((|dt| + e) / T_res) turns with e, the entry error, near zero. tau_D is {delays['boost_cells']} delay "
         "gates, chosen so that V_tauD, the sizing's estimate from their rise delay less tau over the time gain, lies "
-        f"near {tdc_size.loopsize.V_TAUD_TURNS} V_res. CK_ADD is {delays['ck_add_cells']} delay gates after CK. N_max "
-        f"is {result['n_max']}; at least {result['turns_fit']} turns fit between the latest crossing of the VTC's "
-        "schematic runs and the rising CK, less the logic's count window. The drawn VTC crosses later (the document "
-        "\"Voltage-to-time converter\", section Sign-off on the extracted cells). No run of the project measures "
-        "where BOOST sets or the turns after the drawn VTC's crossing. A review's run of krail_tdc on the extracted "
-        "skew cell, not repeated by the project, gives two results at ss_cold and ss_hot with VIN 1.0 V. BOOST stays "
-        "low for an error of 1.25 times V_tauD, and after the drawn VTC's crossing the N_max-th count can arrive "
-        "inside the turn counter's window.", "",
+        f"near {tdc_size.loopsize.V_TAUD_TURNS} V_res. The sizing does not measure where BOOST sets. CK_ADD is "
+        f"{delays['ck_add_cells']} delay gates after CK. N_max is {result['n_max']}, and at least "
+        f"{result['turns_fit']} turns fit between the latest crossing of the VTC's schematic runs and the rising CK, "
+        "less the logic's count window. After the drawn VTC's later crossing at ss_cold and ss_hot with VIN 1.0 V the "
+        "N_max-th count can arrive inside the turn counter's window, and BOOST stays low for an error of 1.25 times "
+        "V_tauD there (the document \"Timing cells of the controller\", section Characterisation, names the run).",
+        "",
         "Where the VTC's gain bench did not run at a point's VIN (tt at 1.2 V), the time gain and the crossing are "
         "interpolated between its runs at 1.0 and 1.32 V. "
         "The offset is the PHI_ERR width that gives one turn less T_res, with the entry's trim and to the step of the "
