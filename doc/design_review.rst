@@ -160,8 +160,8 @@ them has been repeated by the project.
        from the measured crossings: at least 7 turns of the ring (2.51 ns at
        ss_cold, 2.76 ns at ss_hot, VIN 1.0 V) fit between the latest crossing
        of the VTC's schematic runs and the rising CK less the logic's count
-       window, so N_max stays the
-       loop's 4 (size.md of the build that landed the timing cells). The
+       window, so N_max stays the loop's 4 (size.md of the build that landed
+       the timing cells). The
        transistor-level run of the macro and the agree bench of the macro
        are not built yet.
    * - loadreg.delta can be negative and then fails its lone maximum
