@@ -334,11 +334,12 @@ three levels, so the top of each span is extrapolated and the row
 vtc_trim_high stands on the pending list although signoff prints it as met.
 The balance point rises at every code except at ss_cold, where it falls
 3.2 mV from code 15 to 16 and jumps 26 mV from code 7 to 8. There PB lies
-near the threshold of both devices of the transmission gate that connects a leg's gate to it,
-and the wiring of the leg gates couples to the ramp, so the legs of two and
-four units do not hold their gates. The schematic rises at every code at
-every corner. A gate switch that does not pass PB at low VIN (steering each
-leg's drain instead) is the candidate fix; it is not built.
+near the threshold of both devices of the transmission gate that connects a
+leg's gate to it, and the wiring of the leg gates couples to the ramp, so
+the legs of two and four units do not hold their gates. The schematic rises
+at every code at every corner. A gate switch that does not pass PB at low
+VIN (steering each leg's drain instead) is the candidate fix; it is not
+built.
 
 The 40 mismatch samples of vtc_mc gave balance points from 787.9 to
 822.1 mV, a mean of 803.8 mV and 3 sigma of 22 mV, against 13 mV about 0.8 V.
